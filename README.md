@@ -1,0 +1,53 @@
+# TAIVO
+
+TAIVO is a Python library of layout primitives for the IHP SG13G2 process and
+of the analog blocks built from them. Its first block is a pulsed driver for a
+common-anode VCSEL in a time-of-flight camera, which sinks the laser current at
+its LDN pin and boosts every rising edge with a capacitor switched below ground.
+
+Schematics are SPICE subcircuits written from committed sizing files, layouts
+are drawn with klayout.db from the kit's SG13_dev PCells, and benches are plain
+ngspice decks.
+
+## 1. Set-up and checks
+
+Two commands do all the set-up on a fresh machine and run the work:
+
+```
+make setup      # Python venv with the package and pytest, missing apt packages
+make check      # builds, pytest, and signoff run on every configuration
+```
+
+`make check` runs the tests (`python -m pytest`) and `signoff run` on every
+configuration in signoff/. `bash .ci/run` does both with an empty HOME and
+prints signoff/pending.
+
+The following tools must be on the machine.
+
+| Tool | Use |
+|---|---|
+| ihp-sg13g2 under $PDK_ROOT | PCells, models, DRC and LVS decks |
+| ngspice, OpenVAF | simulation and the Verilog-A VCSEL model |
+| KLayout, Magic, Netgen | DRC, extraction and LVS, called by signoff |
+| signoff | the project's sign-off command |
+
+`signoff` is the sign-off of this project. A design is signed off only when
+the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that
+every failing item stands in signoff/pending, the list of open items with
+their reasons and best figures.
+
+## 2. Layout of the repository
+
+| Path | Contents |
+|---|---|
+| taivo/layout/ | PCell access, MOS blocks, rings, vias and track routing |
+| taivo/blocks/ | cell generators with their sizing files |
+| taivo/sim/ | measurements on simulated waveforms |
+| models/ | Verilog-A of the VCSEL |
+| benches/ | ngspice decks |
+| cells/ | generated schematics, each naming its generator in the first line |
+| signoff/ | configurations, the copied limits and the pending list |
+| tests/ | pytest, with tests/cases/ for inputs written here |
+| doc/ | design review table, budget and reports |
+
+`make` builds the VCSEL model, every schematic and every layout into build/.
