@@ -1,0 +1,98 @@
+Budget of CI runs
+=================
+
+1. Measured runs
+----------------
+
+CI must finish within 60 minutes on a machine with two cores, and its plan is
+45 minutes. Every figure below was measured on this project's machine with the
+command pinned to two cores by ``taskset -c 0,1``, from the project's root after
+``make``, with the unit cell as the only drawn cell. Other work ran on the
+remaining cores of the machine at the same time, so the times are an upper
+bound for an idle machine of two cores.
+
+The following table lists the measured runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - Run
+     - Time
+     - Command
+   * - Extraction of vcsel_unit
+     - 2.4 s
+     - ``taskset -c 0,1 signoff extract signoff/vcsel_driver.toml vcsel_unit``
+   * - Whole sign-off of vcsel_driver (lock, drc, lvs, pex, spec)
+     - 13.1 s
+     - ``taskset -c 0,1 signoff run signoff/vcsel_driver.toml``
+   * - One unit_pulse run on the extracted netlist (code 16, boost on, 5.8 ns
+       simulated at a 5 ps step, one thread)
+     - 118 s
+     - ``taskset -c 0,1 ngspice -b`` on the first run of the deck that
+       ``signoff sim signoff/vcsel_driver.toml unit_pulse --corner tt`` wrote,
+       with the other three runs cut from its control block
+   * - The four unit_pulse runs on the extracted netlist (code 16 boost on and
+       off, and the boost start at codes 8 and 4)
+     - 336 s
+     - ``taskset -c 0,1 signoff sim signoff/vcsel_driver.toml unit_pulse --corner tt``
+   * - The same four runs on the schematic
+     - 19 s
+     - ``signoff sim signoff/vcsel_driver.toml unit_pulse --corner tt --schematic``
+   * - Tests
+     - 2 s
+     - ``python -m pytest -q``
+
+The whole sign-off takes 9 s in DRC, 2 s in LVS and 2 s in extraction. No
+bench of a specification row exists yet, so it runs no simulation.
+
+2. Size of the extracted netlist
+--------------------------------
+
+Magic extracts every finger as a device of its own. The following table gives
+the content of the extracted unit cell (``signoff extract signoff/vcsel_driver.toml
+vcsel_unit``, counted in build/extracted/vcsel_unit.spice).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Item
+     - Unit cell
+     - 16 cells
+   * - sg13_hv_nmos fingers
+     - 166
+     - 2656
+   * - sg13_hv_pmos fingers
+     - 12
+     - 192
+   * - cap_cmim
+     - 1
+     - 16
+   * - wiring capacitors
+     - 68
+     - 1088
+   * - wiring capacitance
+     - 882 fF
+     - 14.1 pF
+
+The 166 NMOS fingers are M1 (30), M2 (60), M3 (30), M4 (6), M6 (16) and six
+body switches of 4 fingers each. The 12 PMOS fingers are M5.
+
+3. Outlook for the driver
+-------------------------
+
+The driver bench of the plan simulates a train of four pulses (24 ns) on the
+extracted netlist of 16 unit cells, the bias cell and the gate controls. At the
+measured 118 s for 5.8 ns, one train takes about 8 minutes on one thread before
+the gate controls are added, against the planned minute per corner. About 30
+trains of the plan would take about 4 hours, or 2 hours two at a time, which
+does not fit the 45 minutes of the plan.
+
+The simulated netlist is the limit, not DRC, LVS or extraction. The levers
+that remain to be measured are a netlist whose parallel fingers are merged
+into one device per transistor (179 devices of the unit cell become 13, with
+the wiring capacitance unchanged; signoff accepts such a netlist through the
+cell's ``extracted`` key when it matches the schematic and holds at least half
+of Magic's capacitance), a train cut to the pulses that differ, and the time
+step. This table is renewed with every bench, corner or fault that is added.

@@ -1,0 +1,162 @@
+Design review table of the VCSEL driver
+========================================
+
+1. Findings of the first review
+-------------------------------
+
+The design review of the driver plan found ten faults before any design work
+(DR1 to DR10). They are kept here with the test or run that covers each of
+them. The unit cell ``vcsel_unit`` exists as a schematic
+and a DRC- and LVS-clean layout, with all six gates as pins. The gate
+controls, the bias cell, the clamp, the damping path, the sizing model and the
+benches of the specification rows are not built yet, so most rows still name a
+test that belongs to a later part.
+
+The following table lists each finding with its failing case, severity, fix and
+coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - Boost capacitance scaled with the code: code 8 with 8/16 of the
+       capacitance releases at 375 mA against 288 mA (+36% of the step), code
+       12 at +14%.
+     - high
+     - Boost enables BST[15:0] apart from SEL[15:0], fired in n_b(k) cells
+       from a firing map of the sizing model.
+     - The unit cell takes its boost gates (G4, G5, G6) apart from M1 and M2,
+       so any firing map can be driven. The sizing-model test of the release
+       current at codes 8, 12 and 16 and the pulse bench at code 8 at ff_cold
+       are not built yet.
+   * - DR2
+     - Unfired cells and the bias cell conduct while LDN is below VSS; 10 to
+       70% of the boost charge is lost, and the bias device feeds about 0.29 A
+       from VSS.
+     - high
+     - M3's gate in an unfired cell is held at the lower of VSS and LDN. The
+       bias cell is isolated, body-switched and turned off by the same gate
+       control.
+     - M1, M3 and M4 of the unit cell each sit in an isolbox well with its own
+       body-switch pair (``tests/test_vcsel_unit.py`` checks every isolated
+       gate inside nBuLay and an NWell ring, and signoff LVS matches the well
+       nets W1, W3 and W4). The unit_pulse bench drives unfired gates to the
+       lower of VSS and LDN. The leakage and stress benches at codes 8 and 12
+       and the bias cell are not built yet.
+   * - DR3
+     - A gate control swinging from VDDB to B puts about 6.5 V across its off
+       PMOS.
+     - high
+     - Each swinging gate is driven through a level shift that rides on the
+       negative node, and a cell voltage table lists the largest voltage on
+       every device in every phase.
+     - Not built yet. The gate controls come with the full driver schematic,
+       and the stress bench with them.
+   * - DR4
+     - At the boost start M3 sees the idle LDN (1.8 V) against B stepping to
+       -3.2 V, 5.0 V in all.
+     - medium
+     - The fall of A is slowed by M6 so that V(LDN) - V(B) stays at or below
+       3.3 V while B falls.
+     - The unit_pulse bench prints the largest V(LDN) - V(B) over the rising
+       edge at codes 4, 8 and 16 (section 2). The stress bench over every cell
+       is not built yet.
+   * - DR5
+     - On the falling edge B is still at the release level, so a 300 ps
+       turn-off puts 3.65 to 3.8 V across M3.
+     - medium
+     - When EN falls, M4 returns B to VSS first, and M1 starts to turn off only
+       when B is within 0.1 V of VSS.
+     - The unit_pulse bench follows that order with bench sources and prints
+       the peak of LDN after the falling edge. The stress bench is not built
+       yet.
+   * - DR6
+     - The clamp fault cannot fail the rating row in a paced turn-off, and a
+       0.5 A dpantenna clamp needs tens of thousands of um2.
+     - high
+     - A supply-loss case (VDD to 0 V in 100 ps during a code-16 pulse) in the
+       stress bench, and the clamp device chosen before the driver layout.
+     - Not built yet. The unit cell has no clamp, because the clamp belongs to
+       LDN of the whole driver.
+   * - DR7
+     - The wire and at least 5 pF on LDN ring after release, with about 47% of
+       the code-8 step before damping.
+     - high
+     - A damping path near 15 ohm switched onto LDN after release, sized in the
+       Optuna study, and the LDN capacitance in the sizing model.
+     - The unit_pulse bench prints the overshoot with the boost on and off
+       (section 2). The damping path, the sizing model and the pulse bench at
+       codes 8 and 12 are not built yet.
+   * - DR8
+     - A fixed precharge to VDDB leaves no capacitor that meets both ss_hot
+       with 0.9x cmim and ff_cold with 1.1x cmim.
+     - medium
+     - A precharge level below VDDB that falls as the supply rises, or a
+       segmented cmim, with the window shown by the sizing model.
+     - Not built yet. M5 of the unit cell precharges A to VDDB until the
+       sizing model chooses the scheme.
+   * - DR9
+     - Magic's extraction has no isolbox junctions, about 0.25 pF per boost
+       well.
+     - medium
+     - The layout check writes the drawn nBuLay areas and perimeters into an
+       include of the kit's isolbox model, and every driver bench loads it.
+     - ``signoff extract signoff/vcsel_driver.toml vcsel_unit`` gives 166
+       sg13_hv_nmos fingers, 12 sg13_hv_pmos fingers and one cap_cmim, and no
+       isolbox or diode device, which shows the gap. The include and its
+       'tool:' row are not built yet.
+   * - DR10
+     - About 30 to 36 extracted pulse trains, DRC, LVS and five extractions do
+       not fit the CI budget on two cores.
+     - high
+     - CI is planned at 45 minutes, and the budget is a table of counted runs
+       with measured times.
+     - The budget (Budget of CI runs, section 1) holds the measured times of
+       the unit cell's extraction, one unit_pulse run on the extracted netlist
+       and the whole ``signoff run``, on two cores.
+
+2. Cases of the second review
+-----------------------------
+
+A second reading of the plan and the specification raised two cases. Each was
+run on the unit_pulse bench (Unit cell of the VCSEL driver, section 4) where a
+simulation could show it.
+
+The following table lists each case, whether it held and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 54
+
+   * - Case
+     - Claim
+     - Held
+     - Result and action
+   * - R1
+     - M3 is stressed most at code 4, where a single fired cell (n_b = 1)
+       faces the whole LDN capacitance, and no bench runs that code.
+     - yes
+     - The largest V(LDN) - V(B) at the boost start falls with the number of
+       fired cells: 3.39 V at code 4 (one fired), 3.29 V at code 8 (four
+       fired) and 3.01 V at code 16 on the schematic at tt, and 2.98, 2.85
+       and 2.70 V on the extracted netlist with the same bench timing. Code 4
+       breaks the 3.3 V rating on the schematic while code 8 just passes. The
+       rule that the stress bench and the Optuna study include the lowest
+       boosted code stands in the pending rows of the rating and of the stress
+       bench, which is not built yet.
+   * - R2
+     - A 10-90% rise that stops at the first crossing of 90% passes when the
+       current dips below 90% after the boost and comes back later.
+     - yes
+     - The rise measurement (``taivo.sim.measure.rise_time``) ends at the last
+       upward crossing of 90% within the pulse, and raises when the current is
+       below 90% at the end of the window. ``tests/test_measure.py`` holds a
+       dip case that the first crossing would time at less than half, and
+       compares the figure with an ngspice ``meas ... rise=last`` on the same
+       waveform.
