@@ -37,11 +37,11 @@ The following table lists the measured runs.
      - 336 s
      - ``taskset -c 0,1 signoff sim signoff/vcsel_driver.toml unit_pulse --corner tt``
    * - The same four runs on the schematic
-     - 19 s
+     - 18 s
      - ``signoff sim signoff/vcsel_driver.toml unit_pulse --corner tt --schematic``
    * - Tests
-     - 2 s
-     - ``python -m pytest -q``
+     - 3 s
+     - ``taskset -c 0,1 .venv/bin/python -m pytest -q``
 
 The whole sign-off takes 9 s in DRC, 2 s in LVS and 2 s in extraction. No
 bench of a specification row exists yet, so it runs no simulation.
