@@ -39,6 +39,9 @@ The following table lists the measured runs.
    * - The same four runs on the schematic
      - 18 s
      - ``signoff sim signoff/vcsel_driver.toml unit_pulse --corner tt --schematic``
+   * - CI from a clean clone, set-up included
+     - 57 s
+     - ``taskset -c 0,1 bash .ci/run`` in a fresh clone with shared/ beside it
    * - Tests
      - 3 s
      - ``taskset -c 0,1 .venv/bin/python -m pytest -q``
