@@ -73,8 +73,10 @@ def schematic(sizing=None):
 # ------------------------------------------------------------------
 GROUP_GAP  = 3.0    # between wells and rings
 ISO_MARGIN = 1.5    # block to the inner edge of an isolbox ring
-ISO_RING   = 1.05   # isolbox ring width drawn by the PCell
+ISO_RING   = 1.05   # isolbox NWell ring width drawn by the PCell
+ISO_TAP    = (0.24, 0.81)   # its contacted Activ ring, inside the NWell ring
 RING_GAP   = 1.0    # block to a guard ring
+RING_WIDTH = 0.6    # tap ring
 
 TRACK_WIDTH = {"LDN": 3.0, "NS": 2.0, "B": 3.0, "A": 3.0, "VSS": 3.0, "VDDB": 1.5}
 TRACK_ORDER = ["W1", "W3", "W4", "NS", "B", "A", "G1", "G2", "G3", "G4", "G5", "G6",
@@ -128,23 +130,25 @@ def layout(sizing=None):
     x = 0.0
 
     # M2 and M6 inside one p+ guard ring to VSS
-    inner_x = x + 0.6 + RING_GAP
-    left = put("M2", inner_x, 0.6 + RING_GAP)
-    right = put("M6", left.x2 + 2.0, 0.6 + RING_GAP)
-    inner = Box(inner_x - RING_GAP, RING_GAP * 0 + 0.6, right.x2 + RING_GAP,
+    inner_x = x + RING_WIDTH + RING_GAP
+    left = put("M2", inner_x, RING_WIDTH + RING_GAP)
+    right = put("M6", left.x2 + 2.0, RING_WIDTH + RING_GAP)
+    inner = Box(inner_x - RING_GAP, RING_WIDTH, right.x2 + RING_GAP,
                 max(left.y2, right.y2) + RING_GAP)
-    draw.tap_ring(inner, "p")
-    _ring_pin(draw, router, Box(inner.x1 - 0.6, inner.y2, inner.x2 + 0.6, inner.y2 + 0.6), "VSS")
-    x = inner.x2 + 0.6 + GROUP_GAP
+    draw.tap_ring(inner, "p", RING_WIDTH)
+    _ring_pin(draw, router, Box(inner.x1 - RING_WIDTH, inner.y2, inner.x2 + RING_WIDTH,
+                                inner.y2 + RING_WIDTH), "VSS")
+    x = inner.x2 + RING_WIDTH + GROUP_GAP
 
     # M5 inside an NWell with its n+ ring to VDDB
     nwell_margin = 0.6
-    inner_x = x + nwell_margin + 0.6 + RING_GAP
-    box = put("M5", inner_x, nwell_margin + 0.6 + RING_GAP)
-    inner = Box(box.x1 - RING_GAP, box.y1 - RING_GAP, box.x2 + RING_GAP, box.y2 + RING_GAP)
-    outer = draw.tap_ring(inner, "n")
+    inner_x = x + nwell_margin + RING_WIDTH + RING_GAP
+    box = put("M5", inner_x, nwell_margin + RING_WIDTH + RING_GAP)
+    inner = box.grown(RING_GAP)
+    outer = draw.tap_ring(inner, "n", RING_WIDTH)
     draw.box("NWell", outer.grown(nwell_margin))
-    _ring_pin(draw, router, Box(inner.x1 - 0.6, inner.y2, inner.x2 + 0.6, inner.y2 + 0.6), "VDDB")
+    _ring_pin(draw, router, Box(inner.x1 - RING_WIDTH, inner.y2, inner.x2 + RING_WIDTH,
+                                inner.y2 + RING_WIDTH), "VDDB")
     x = outer.x2 + nwell_margin + GROUP_GAP
 
     # isolated devices with their body switches and well taps
@@ -168,7 +172,9 @@ def layout(sizing=None):
         inner_w = cursor + ISO_MARGIN - origin_x
         inner_h = top + ISO_MARGIN - origin_y
         draw.place(pdk.isolbox(ly, inner_h + 2 * ISO_RING, inner_w + 2 * ISO_RING), origin_x, origin_y)
-        ring_top = Box(origin_x - 0.81, origin_y + inner_h + 0.24, origin_x + inner_w + 0.81, origin_y + inner_h + 0.81)
+        near, far = ISO_TAP
+        ring_top = Box(origin_x - far, origin_y + inner_h + near,
+                       origin_x + inner_w + far, origin_y + inner_h + far)
         _ring_pin(draw, router, ring_top, "VDD")
         x = origin_x + inner_w + ISO_RING + GROUP_GAP
 
