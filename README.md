@@ -19,8 +19,8 @@ make check      # builds, pytest, and signoff run on every configuration
 ```
 
 `make check` runs the tests (`python -m pytest`) and `signoff run` on every
-configuration in signoff/. `bash .ci/run` does both with an empty HOME and
-prints signoff/pending.
+configuration in signoff/. `bash .ci/run` runs both, the second with an empty
+HOME, prints signoff/pending and fails on SIGNOFF FAIL or ERROR.
 
 The following tools must be on the machine.
 
