@@ -36,6 +36,11 @@ The following table lists the measured runs.
        off, and the boost start at codes 8 and 4)
      - 336 s
      - ``taskset -c 0,1 signoff sim signoff/vcsel_driver.toml unit_pulse --corner tt``
+   * - The same four runs at tt, ss_hot and ff_cold, three runs side by side
+       on the eight cores, not pinned
+     - 320 s, 322 s, 536 s
+     - ``signoff sim signoff/vcsel_driver.toml unit_pulse --corner CORNER``,
+       each in a copy of the project of its own
    * - The same four runs on the schematic
      - 18 s
      - ``signoff sim signoff/vcsel_driver.toml unit_pulse --corner tt --schematic``

@@ -227,6 +227,59 @@ the damping path and the Optuna study are to settle them. The bench mirror also
 needs a 1 nF capacitor on its gate line, because without it the sixteen M2
 gates rise by 0.17 V when NS steps up and each cell settles near 51 mA.
 
+The same bench was run on the extracted netlist at the three corners of the
+specification (``signoff sim signoff/vcsel_driver.toml unit_pulse --corner
+CORNER``), with the bench timing unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - rise with the boost, code 16 (ps)
+     - 543
+     - 502
+     - 600
+   * - rise with BST all low, code 16 (ps)
+     - 308
+     - 393
+     - 307
+   * - rise ratio
+     - 1.76
+     - 1.28
+     - 1.95
+   * - settled current, boost on (A)
+     - 0.545
+     - 0.519
+     - 0.550
+   * - overshoot, boost on (%)
+     - 11.9
+     - 9.8
+     - 9.7
+   * - overshoot, BST all low (%)
+     - 24.7
+     - 10.7
+     - 26.6
+   * - lowest B (V)
+     - -1.37
+     - -1.28
+     - -1.39
+   * - largest V(LDN) - V(B), codes 4, 8 and 16 (V)
+     - 2.98, 2.85, 2.70
+     - 2.65, 2.55, 2.38
+     - 2.94, 2.81, 2.68
+   * - largest LDN after EN falls (V)
+     - 3.25
+     - 2.27
+     - 3.54
+
+At ff_cold the wire drives LDN to 3.54 V after EN falls, above the 3.3 V
+rating, with the bench's 1.5 ns turn-off of M1. The falling-edge sequence of
+DR5 and the stress bench are to hold it.
+
 The M1 delay was swept on the extracted netlist at tt with the boost on (the
 first run of the deck that ``signoff sim`` wrote, run with ``ngspice -b`` and
 ``.param t_m1`` changed, figures from ``taivo.sim.pulse_post``). The rise with
