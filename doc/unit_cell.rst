@@ -109,14 +109,54 @@ The following table gives the sizes.
      - 1
      - cap_cmim, 1.249 pF at 1.5 fF/um2 and 40 aF/um
 
-M2 was sized from a DC sweep at ss and 125 C with a diode-connected reference
-of 1/100 of its width fed by 0.3 mA. It gives 29.4 mA at a drain voltage of
-1.0 V, 26.7 mA at 0.5 V and 25.2 mA at 0.4 V. M1 drops 0.15 V at 30 mA with
-3.0 V on its gate at the same corner. At code 16 and 3.0 V, LDN settles near
-3.0 - 1.45 - 0.528 x 1.15 = 0.94 V, which leaves M2 about 0.8 V. A wider M2
-does not buy headroom at this length, because the short hv device loses output
-resistance as fast as it gains saturation margin (2400 um gives 26.8 mA at
-0.5 V).
+M2 and M1 were sized for the drive phase at 3.0 V. At code 16 LDN settles near
+3.0 - 1.45 - 0.528 x 1.15 = 0.94 V, and M1 and M2 in series must hold the unit
+current from about 0.5 V of LDN up. The bench benches/unit_sink.sp holds one
+cell in the drive phase (G1 at VDD, the boost idle), feeds M2's gate from a
+diode-connected reference of 1/100 of its width at 0.3 mA, and sweeps LDN.
+
+The following table gives the sink current and M1's drop at the three corners
+(``signoff sim signoff/vcsel_driver.toml unit_sink --corner CORNER``, the same
+on the extracted netlist and with ``--schematic``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - sink current at LDN = 0.4 V (mA)
+     - 24.7
+     - 22.0
+     - 25.8
+   * - sink current at LDN = 0.6 V (mA)
+     - 27.3
+     - 26.0
+     - 27.6
+   * - sink current at LDN = 0.8 V (mA)
+     - 28.4
+     - 27.8
+     - 28.4
+   * - sink current at LDN = 1.0 V (mA)
+     - 29.0
+     - 28.7
+     - 29.0
+   * - sink current at LDN = 1.5 V (mA)
+     - 30.1
+     - 29.8
+     - 30.2
+   * - drop across M1 at LDN = 1.0 V (mV)
+     - 115
+     - 204
+     - 80
+
+The current still rises by about 5% from 0.8 V to 1.5 V, because the short hv
+device has little output resistance. A wider M2 does not buy headroom at this
+length (the output slope stays), so the code-dependent LDN level moves the unit
+current of every enabled cell alike. That shifts the gain of the code, not the
+DNL, which compares cells at the same LDN.
 
 3. Layout
 ---------
