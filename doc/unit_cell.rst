@@ -153,9 +153,8 @@ on the extracted netlist and with ``--schematic``).
      - 80
 
 The current still rises by about 5% from 0.8 V to 1.5 V, because the short hv
-device has little output resistance. A wider M2 does not buy headroom at this
-length (the output slope stays), so the code-dependent LDN level moves the unit
-current of every enabled cell alike. That shifts the gain of the code, not the
+device has little output resistance. The code-dependent LDN level therefore
+moves the unit current of every enabled cell alike. That shifts the gain of the code, not the
 DNL, which compares cells at the same LDN.
 
 3. Layout
