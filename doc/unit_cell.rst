@@ -255,14 +255,15 @@ timing.
 
 The boost barely shortens the rise on the schematic and lengthens it on the
 extracted netlist. The cause is the capacitance on LDN. The drains of 16 M1 and
-16 M3 (19200 um in all) put about 7 to 8 pF on LDN, which idles at about 1.8 V.
-When M3 connects LDN to B, the 20 pF of the sixteen capacitors precharged to
-3.3 V share their charge with it, so B reaches only (20 x -3.3 + 8 x 1.8) / 28 =
--1.8 V instead of about -3.2 V. The extracted wiring adds about 0.9 pF per cell
-and lowers B further, and the fixed M1 delay that suits the schematic then turns
-M1 on too late. These are the effects that DR7 and DR8 of the design review of
-the driver plan name, and the sizing model, the M1 gate control that senses LDN,
-the damping path and the Optuna study are to settle them. The bench mirror also
+16 M3 (19200 um in all) load LDN, which idles at about 1.8 V, and when M3
+connects LDN to B, the 20 pF of the sixteen capacitors precharged to 3.3 V share
+their charge with it. The lowest B on the schematic (-1.86 V) fits about 8 pF on
+LDN, since (20 x -3.3 + 8 x 1.8) / 28 = -1.84 V, against about -3.2 V without
+that load. The extracted wiring (882 fF per cell in signoff's pex figure) lowers
+B further, and the fixed M1 delay that suits the schematic then turns M1 on too
+late. These are the effects that DR7 and DR8 of the design review of the driver
+plan name, and the sizing model, the M1 gate control that senses LDN, the
+damping path and the Optuna study are to settle them. The bench mirror also
 needs a 1 nF capacitor on its gate line, because without it the sixteen M2
 gates rise by 0.17 V when NS steps up and each cell settles near 51 mA.
 
