@@ -264,8 +264,12 @@ B further, and the fixed M1 delay that suits the schematic then turns M1 on too
 late. These are the effects that DR7 and DR8 of the design review of the driver
 plan name, and the sizing model, the M1 gate control that senses LDN, the
 damping path and the Optuna study are to settle them. The bench mirror also
-needs a 1 nF capacitor on its gate line, because without it the sixteen M2
-gates rise by 0.17 V when NS steps up and each cell settles near 51 mA.
+needs a 1 nF capacitor on its gate line (c_gref), a stand-in for the buffered
+gate line of the driver. With 1 fF in its place (``signoff sim
+signoff/vcsel_driver.toml unit_pulse --corner tt --schematic --at
+c_gref=1e-15``) the sixteen M2 gates are pulled up through their gate-drain
+capacitance when NS steps up, the settled current reaches 0.866 A (51 mA per
+cell) and the rise takes 739 ps with or without the boost.
 
 The same bench was run on the extracted netlist at the three corners of the
 specification (``signoff sim signoff/vcsel_driver.toml unit_pulse --corner
