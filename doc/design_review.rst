@@ -65,8 +65,8 @@ coverage.
      - The fall of A is slowed by M6 so that V(LDN) - V(B) stays at or below
        3.3 V while B falls.
      - The unit_pulse bench prints the largest V(LDN) - V(B) over the rising
-       edge at codes 4, 8 and 16 (section 2). The stress bench over every cell
-       is not built yet.
+       edge at codes 4, 8 and 16 (Unit cell of the VCSEL driver, section 4).
+       The stress bench over every cell is not built yet.
    * - DR5
      - On the falling edge B is still at the release level, so a 300 ps
        turn-off puts 3.65 to 3.8 V across M3.
@@ -91,8 +91,9 @@ coverage.
      - A damping path near 15 ohm switched onto LDN after release, sized in the
        Optuna study, and the LDN capacitance in the sizing model.
      - The unit_pulse bench prints the overshoot with the boost on and off
-       (section 2). The damping path, the sizing model and the pulse bench at
-       codes 8 and 12 are not built yet.
+       (Unit cell of the VCSEL driver, section 4): 11.9% and 24.7% at tt on the
+       extracted netlist. The damping path, the sizing model and the pulse
+       bench at codes 8 and 12 are not built yet.
    * - DR8
      - A fixed precharge to VDDB leaves no capacitor that meets both ss_hot
        with 0.9x cmim and ff_cold with 1.1x cmim.
