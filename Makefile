@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 CELLS   := vcsel_unit
 
-APT_PACKAGES := make patch
+APT_PACKAGES := patch
 
 .PHONY: all setup models cells check test signoff clean
 

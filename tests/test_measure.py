@@ -2,7 +2,6 @@
 # test_measure.py   rise, levels and extremes of pulse waveforms
 # ------------------------------------------------------------------
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -11,11 +10,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from spice_output import read_value
 from taivo.sim import measure, pulse_post
 
 CASES  = Path(__file__).resolve().parent / "cases"
 ROOT   = Path(__file__).resolve().parents[1]
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 BIAS    = 0.1
 SETTLED = 1.1
@@ -29,13 +28,6 @@ END     = 3.0e-9
 def rise_of(name):
     wave = measure.read_waveform(CASES / name)
     return measure.rise_time(wave["time"], wave["i(vwire)"], EDGE, END, BIAS, SETTLED)
-
-
-def read_value(text, name):
-    match = re.search(rf"^{re.escape(name)}\s*=\s*({NUMBER})", text, re.MULTILINE)
-    if match is None:
-        raise ValueError(f"no number for {name} in ngspice output")
-    return float(match.group(1))
 
 
 # ------------------------------------------------------------------

@@ -3,16 +3,16 @@
 # ------------------------------------------------------------------
 import math
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from spice_output import read_value
+
 SOURCE    = Path(__file__).resolve().parents[1] / "models" / "vcsel.va"
 FREQUENCY = 1e6
-NUMBER    = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 MODELS = {
     "vcsel_a": {"vknee": 1.45, "rs": 1.1, "cj": 2e-12},
@@ -33,13 +33,6 @@ POINTS = [
 # ------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------
-def read_value(text, name):
-    match = re.search(rf"^{re.escape(name)}\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)
-    if match is None:
-        raise ValueError(f"no number for {name} in ngspice output")
-    return float(match.group(1))
-
-
 def run(command, folder):
     if shutil.which(command[0]) is None:
         pytest.fail(f"{command[0]} is not on PATH")
