@@ -11,9 +11,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 CELLS   := vcsel_unit
 
-APT_PACKAGES := patch
+APT_PACKAGES := python3-venv
 
-.PHONY: all setup models cells check test signoff clean
+.PHONY: all setup models cells check test signoff sweep-t-m1 clean
 
 all: models cells
 
@@ -62,6 +62,14 @@ signoff: all
 	done; exit $$status
 
 check: test signoff
+
+# ------------------------------------------------------------------
+# Studies outside CI
+# ------------------------------------------------------------------
+# M1 turn-on delay of the unit-cell note, extracted netlist at tt
+sweep-t-m1: all
+	$(SIGNOFF) sim signoff/vcsel_driver.toml unit_pulse --corner tt \
+	  --at t_m1=150p,200p,250p,300p,350p,400p
 
 clean:
 	rm -rf build

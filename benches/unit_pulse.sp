@@ -21,20 +21,26 @@ unit_pulse
 .param t_b      = 100p
 .param t_look   = 0.6n
 
-* G6 rises over 200 ps to hold V(LDN) - V(B) near 3.0 V at code 16. At 100 ps
-* M3 sees 3.25 V.
+* G6 rises over 200 ps, which holds the largest V(LDN) - V(B) to 2.75 V at code
+* 16 and 3.01 V at code 4 (signoff sim signoff/vcsel_driver.toml unit_pulse
+* --corner tt --schematic). At 100 ps it reaches 3.70 V at code 16 (the same
+* with --at t_g6=100p).
 .param t_g6     = 200p
 
-* M1 turns off over 1.5 ns. At 300 ps the wire drives LDN up to 7.7 V.
+* M1 turns off over 1.5 ns. At 300 ps the wire drives LDN up to 6.8 V (signoff
+* sim signoff/vcsel_driver.toml unit_pulse --corner tt --schematic --at
+* t_g1fall=300p).
 .param t_g1fall = 1.5n
 
 * M1 waits until LDN is back above VSS. Turned on earlier, it lets VSS feed
 * LDN through M2, and turned on later, it lets the wire current charge LDN up
-* by volts before M1 takes over.
+* by volts before M1 takes over (make sweep-t-m1). signoff's --at finds only a
+* parameter that stands alone in braces, hence m1_wait.
 .param t_m1     = 350p
+.param m1_wait  = {t_m1}
 
 .param t_off    = {t_on + t_width}
-.param t_m1on   = {t_on + t_drv + boost * t_m1}
+.param t_m1on   = {t_on + t_drv + boost * m1_wait}
 .param t_m1off  = {t_off + t_drv + t_b}
 .param t_m6off  = {t_m1off + t_g1fall}
 .param t_m5on   = {t_m6off + t_g6}
@@ -62,7 +68,9 @@ iref    vdd      gref     {i_unit / 100}
 xmref   gref     gref 0 0 sg13_hv_nmos w=12u l=0.6u ng=1
 
 * Stiffen the mirror gate line. On the bare 12u reference the sixteen M2
-* gates rise by 0.17 V when NS steps up, and each cell settles near 51 mA.
+* gates rise by 0.28 V when NS steps up, and each cell settles near 52 mA
+* (signoff sim signoff/vcsel_driver.toml unit_pulse --corner tt --schematic
+* --at c_gref=1e-15).
 .param c_gref   = 1n
 cgref   gref     0        {c_gref}
 
@@ -124,13 +132,13 @@ set wr_vecnames
 
 * code 16, boost on
 run
-wrdata pulse_on.txt v(en) i(vwire) v(ldn) v(xslot1.xdut.b)
+wrdata pulse_on.txt v(en) i(vwire) v(ldn) v(xslot1.xdut.b) v(xslot1.xdut.a) v(xslot1.xdut.ns) v(gref)
 
 * code 16, BST all low
 alterparam boost=0
 reset
 run
-wrdata pulse_off.txt v(en) i(vwire) v(ldn) v(xslot1.xdut.b)
+wrdata pulse_off.txt v(en) i(vwire) v(ldn) v(xslot1.xdut.b) v(xslot1.xdut.a) v(xslot1.xdut.ns) v(gref)
 
 * boost start at codes 8 and 4
 alterparam boost=1
@@ -139,13 +147,13 @@ alterparam code=8
 alterparam nfired=4
 reset
 run
-wrdata edge_8.txt v(en) i(vwire) v(ldn) v(xslot1.xdut.b)
+wrdata edge_8.txt v(en) i(vwire) v(ldn) v(xslot1.xdut.b) v(xslot1.xdut.a) v(xslot1.xdut.ns) v(gref)
 
 alterparam code=4
 alterparam nfired=1
 reset
 run
-wrdata edge_4.txt v(en) i(vwire) v(ldn) v(xslot1.xdut.b)
+wrdata edge_4.txt v(en) i(vwire) v(ldn) v(xslot1.xdut.b) v(xslot1.xdut.a) v(xslot1.xdut.ns) v(gref)
 .endc
 
 .end

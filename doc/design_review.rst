@@ -65,7 +65,7 @@ coverage.
      - The fall of A is slowed by M6 so that V(LDN) - V(B) stays at or below
        3.3 V while B falls.
      - The unit_pulse bench prints the largest V(LDN) - V(B) over the rising
-       edge at codes 4, 8 and 16 (Unit cell of the VCSEL driver, section 4).
+       edge at codes 4, 8 and 16 (Unit cell of the VCSEL driver, section 5).
        The stress bench over every cell is not built yet.
    * - DR5
      - On the falling edge B is still at the release level, so a 300 ps
@@ -91,7 +91,7 @@ coverage.
      - A damping path near 15 ohm switched onto LDN after release, sized in the
        Optuna study, and the LDN capacitance in the sizing model.
      - The unit_pulse bench prints the overshoot with the boost on and off
-       (Unit cell of the VCSEL driver, section 4): 11.9% and 24.7% at tt on the
+       (Unit cell of the VCSEL driver, section 5): 11.9% and 24.7% at tt on the
        extracted netlist. The damping path, the sizing model and the pulse
        bench at codes 8 and 12 are not built yet.
    * - DR8
@@ -126,7 +126,7 @@ coverage.
 -----------------------------
 
 A second reading of the plan and the specification raised two cases. Each was
-run on the unit_pulse bench (Unit cell of the VCSEL driver, section 4) where a
+run on the unit_pulse bench (Unit cell of the VCSEL driver, section 5) where a
 simulation could show it.
 
 The following table lists each case, whether it held and what was done.
@@ -144,13 +144,14 @@ The following table lists each case, whether it held and what was done.
        faces the whole LDN capacitance, and no bench runs that code.
      - yes
      - The largest V(LDN) - V(B) at the boost start falls with the number of
-       fired cells: 3.39 V at code 4 (one fired), 3.29 V at code 8 (four
-       fired) and 3.01 V at code 16 on the schematic at tt, and 2.98, 2.85
-       and 2.70 V on the extracted netlist with the same bench timing. Code 4
-       breaks the 3.3 V rating on the schematic while code 8 just passes. The
-       rule that the stress bench and the Optuna study include the lowest
-       boosted code stands in the pending rows of the rating and of the stress
-       bench, which is not built yet.
+       fired cells: 3.01 V at code 4 (one fired), 2.90 V at code 8 (four
+       fired) and 2.75 V at code 16 on the per-finger schematic at tt, and
+       2.98, 2.85 and 2.70 V on the extracted netlist with the same bench
+       timing. The schematic in the ng form of the first cut read 3.39 V at
+       code 4, above the 3.3 V rating. The margin rests on G6 rising over
+       200 ps, and the rule that the stress bench and the Optuna study include
+       the lowest boosted code stands in the pending rows of the rating and of
+       the stress bench, which is not built yet.
    * - R2
      - A 10-90% rise that stops at the first crossing of 90% passes when the
        current dips below 90% after the boost and comes back later.
@@ -160,4 +161,6 @@ The following table lists each case, whether it held and what was done.
        below 90% at the end of the window. ``tests/test_measure.py`` holds a
        dip case that the first crossing would time at less than half, and
        compares the figure with an ngspice ``meas ... rise=last`` on the same
-       waveform.
+       waveform. The unit_pulse ratio takes the reference to its first 90%
+       crossing (DR13), and the test's ringing reference shows that the
+       reading of its last crossing would give another ratio.

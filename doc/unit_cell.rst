@@ -116,8 +116,9 @@ cell in the drive phase (G1 at VDD, the boost idle), feeds M2's gate from a
 diode-connected reference of 1/100 of its width at 0.3 mA, and sweeps LDN.
 
 The following table gives the sink current and M1's drop at the three corners
-(``signoff sim signoff/vcsel_driver.toml unit_sink --corner CORNER``, the same
-on the extracted netlist and with ``--schematic``).
+on the extracted netlist (``signoff sim signoff/vcsel_driver.toml unit_sink
+--corner CORNER``). The schematic (the same with ``--schematic``) gives the same
+figures within 0.01 mA and 0.1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -154,15 +155,54 @@ on the extracted netlist and with ``--schematic``).
 
 The current still rises by about 5% from 0.8 V to 1.5 V, because the short hv
 device has little output resistance. The code-dependent LDN level therefore
-moves the unit current of every enabled cell alike. That shifts the gain of the code, not the
-DNL, which compares cells at the same LDN.
+moves the unit current of every enabled cell alike. That shifts the gain of
+the code, not the DNL, which compares cells at the same LDN.
 
-3. Layout
----------
+Two checks in ``tests/test_unit_sink.py`` hold the bench's reading of its
+sweep. Each swept point at 0.4 V, 1.0 V and 1.5 V must equal an operating point
+of the same circuit within 0.5%, and at 1.5 V, where M2 is saturated, the sink
+current must equal the mirror ratio of 100 times 0.3 mA within 5%.
 
-The cell is 273.5 um x 69.5 um (19018 um2 as signoff measures it) and passes
-the kit's DRC, Magic's LVS and extraction in ``signoff run
-signoff/vcsel_driver.toml``. Every transistor is one SG13_dev PCell with its
+3. Phases and isolation
+-----------------------
+
+The cell works in the three phases of the driver plan. The following table
+gives the nets that each phase takes below VSS. The well of an isolated device
+follows the lower of its drain and source through its body switch, so W1, W3
+and W4 go below VSS with the nets that their switches join, and they are not
+listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Phase
+     - Below VSS
+     - Cause
+   * - precharge
+     - none
+     - EN low. M5 charges A to VDDB and M4 holds B at VSS.
+   * - boost
+     - LDN, B
+     - M6 pulls A to VSS, so B falls to about minus the precharge level, and
+       M3 pulls LDN down with it.
+   * - drive
+     - B
+     - LDN is back above VSS, and B stays near the release level until M4
+       returns it to VSS after EN falls.
+
+Every NMOS with a drain, source or body on one of these nets sits in an isolbox
+well. ``tests/test_vcsel_unit.py`` derives the nets from this table and the
+written schematic and checks that the gate of every such NMOS lies inside
+nBuLay and an NWell ring in the drawn layout.
+
+4. Layout
+----------
+
+The cell's bounding box is 273.5 um x 69.5 um, and it passes the kit's DRC,
+Magic's LVS and extraction in ``signoff run signoff/vcsel_driver.toml``, which
+reports an area of 19018 um2 (vcsel_unit.area_um2) and 882 fF of wiring
+capacitance (vcsel_unit.wiring_fF). Every transistor is one SG13_dev PCell with its
 drain stripes joined on a Metal1 and Metal2 bus above the fingers, its source
 stripes on a bus below, and its gates on a contacted poly bar under the source
 bus. M1, M3 and M4 each sit with their body switches and a p+ tap of their well
@@ -175,163 +215,197 @@ its track.
 
 The wiring is a first cut and is not sized for current density yet. Against
 section 2.15 of the SG13G2 Process Specification, a drain stripe of M1 or M3
-carries up to 2 mA at 30 mA per cell on 0.16 um of Metal1 (0.36 mA allowed),
-and the 1 um buses and 3 um tracks allow 2 mA and 6 mA against 30 mA, and up to
-about 170 mA in M3 and M6 of a cell that boosts alone. The straps of the
-primitives are to replace them.
+carries 2 mA (30 mA over 15 drain stripes) on 0.16 um of Metal1, where 0.36 mA
+is allowed. The 1 um buses and 3 um tracks allow 2 mA and 6 mA, against 30 mA
+in the drive phase and a peak Cb current of 44 to 51 mA in M3 and M6 of the one
+fired cell at code 4 (section 5). The straps of the primitives are to replace
+them.
 
-4. First look at the boost
+5. First look at the boost
 --------------------------
 
 The bench benches/unit_pulse.sp puts 16 cells in parallel on LDN, with the
 specified bond wire, VCSEL and pad, the bias as a 48 mA bench source and M2's
 gate from a diode-connected reference. Bench sources stand in for the gate
-controls: M1's gate waits a fixed delay (t_m1 = 350 ps after the driver delay)
+controls. M1's gate waits a fixed delay (t_m1 = 350 ps after the driver delay)
 before it rises, and the gates of M1, M3 and M4 are held at the lower of VSS and
-their negative terminal while off. The rise is timed from 10% of the step to the
-last upward crossing of 90% within the pulse.
+their negative terminal while off. The rise is timed from the last upward 10%
+crossing before the current first reaches 90% of the step. It ends at the last
+upward 90% crossing within the pulse for the boosted run and at the first one
+for the run with BST all low, and the rise ratio is taken between these two
+readings. The bench prints both readings of both runs.
 
-The following table gives the figures at tt, on the schematic (``signoff sim
-signoff/vcsel_driver.toml unit_pulse --corner tt --schematic``) and on the
+The schematic writes each transistor as m devices of one finger's width, as the
+extraction sees it. The kit scales rbulko, rwello and rgo differently for one
+device with ng fingers. In that form the first cut of the schematic read a
+boosted rise of 286 ps and a ratio of 0.88 at tt, against 543 ps and 1.76 on the
+extracted netlist. In the per-finger form the schematic reads 532 ps, so the
+gap was a model effect and not the wiring.
+
+The extracted netlist holds the wiring capacitance only. Signoff's pex runs
+with parasitics = "c", so no figure below contains wire resistance.
+
+The following table gives the figures on the schematic (``signoff sim
+signoff/vcsel_driver.toml unit_pulse --corner CORNER --schematic``) and on the
 extracted netlist (the same without ``--schematic``), with the same bench
-timing.
+timing at every corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 40 10 10 10 10 10 10
 
    * - Figure
-     - Schematic
-     - Extracted
-     - Unit
-   * - rise with the boost, code 16
-     - 286
-     - 543
-     - ps
-   * - rise with BST all low, code 16
-     - 326
-     - 308
-     - ps
-   * - rise ratio
-     - 0.88
-     - 1.76
-     -
-   * - settled current, boost on
-     - 0.547
-     - 0.545
-     - A
-   * - overshoot, boost on
-     - 17.5
-     - 11.9
-     - %
-   * - overshoot, BST all low
-     - 26.3
-     - 24.7
-     - %
-   * - lowest LDN
-     - -1.39
-     - -1.19
-     - V
-   * - lowest B
-     - -1.86
-     - -1.37
-     - V
-   * - largest V(LDN) - V(B), code 16
-     - 3.01
-     - 2.70
-     - V
-   * - largest V(LDN) - V(B), code 8, four fired
-     - 3.29
-     - 2.85
-     - V
-   * - largest V(LDN) - V(B), code 4, one fired
-     - 3.39
-     - 2.98
-     - V
-   * - largest LDN after EN falls
-     - 2.78
-     - 3.25
-     - V
-
-The boost barely shortens the rise on the schematic and lengthens it on the
-extracted netlist. The cause is the capacitance on LDN. The drains of 16 M1 and
-16 M3 (19200 um in all) load LDN, which idles at about 1.8 V, and when M3
-connects LDN to B, the 20 pF of the sixteen capacitors precharged to 3.3 V share
-their charge with it. The lowest B on the schematic (-1.86 V) fits about 8 pF on
-LDN, since (20 x -3.3 + 8 x 1.8) / 28 = -1.84 V, against about -3.2 V without
-that load. The extracted wiring (882 fF per cell in signoff's pex figure) lowers
-B further, and the fixed M1 delay that suits the schematic then turns M1 on too
-late. These are the effects that DR7 and DR8 of the design review of the driver
-plan name, and the sizing model, the M1 gate control that senses LDN, the
-damping path and the Optuna study are to settle them. The bench mirror also
-needs a 1 nF capacitor on its gate line (c_gref), a stand-in for the buffered
-gate line of the driver. With 1 fF in its place (``signoff sim
-signoff/vcsel_driver.toml unit_pulse --corner tt --schematic --at
-c_gref=1e-15``) the sixteen M2 gates are pulled up through their gate-drain
-capacitance when NS steps up, the settled current reaches 0.866 A (51 mA per
-cell) and the rise takes 739 ps with or without the boost.
-
-The same bench was run on the extracted netlist at the three corners of the
-specification (``signoff sim signoff/vcsel_driver.toml unit_pulse --corner
-CORNER``), with the bench timing unchanged.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
+     - tt sch.
+     - tt ext.
+     - ss_hot sch.
+     - ss_hot ext.
+     - ff_cold sch.
+     - ff_cold ext.
    * - rise with the boost, code 16 (ps)
+     - 532
      - 543
+     - 510
      - 502
+     - 579
      - 600
-   * - rise with BST all low, code 16 (ps)
+   * - rise with BST all low, first 90% (ps)
+     - 319
      - 308
+     - 400
      - 393
+     - 320
+     - 307
+   * - rise with BST all low, last 90% (ps)
+     - 319
+     - 308
+     - 400
+     - 393
+     - 1452
      - 307
    * - rise ratio
+     - 1.67
      - 1.76
      - 1.28
+     - 1.28
+     - 1.81
      - 1.95
    * - settled current, boost on (A)
+     - 0.553
      - 0.545
+     - 0.523
      - 0.519
+     - 0.558
      - 0.550
    * - overshoot, boost on (%)
+     - 12.2
      - 11.9
+     - 10.0
+     - 9.8
      - 9.8
      - 9.7
    * - overshoot, BST all low (%)
+     - 24.4
      - 24.7
+     - 10.9
      - 10.7
+     - 25.8
      - 26.6
-   * - lowest B (V)
-     - -1.37
+   * - lowest LDN (V)
+     - -1.10
+     - -1.19
+     - -0.77
+     - -0.96
+     - -1.22
      - -1.28
+   * - lowest B (V)
+     - -1.38
+     - -1.37
+     - -1.29
+     - -1.28
+     - -1.38
      - -1.39
-   * - largest V(LDN) - V(B), codes 4, 8 and 16 (V)
-     - 2.98, 2.85, 2.70
-     - 2.65, 2.55, 2.38
-     - 2.94, 2.81, 2.68
+   * - lowest NS (V)
+     - -0.079
+     - -0.087
+     - -0.051
+     - -0.063
+     - -0.094
+     - -0.098
+   * - largest V(LDN) - V(B), code 16 (V)
+     - 2.75
+     - 2.70
+     - 2.43
+     - 2.38
+     - 2.73
+     - 2.68
+   * - largest V(LDN) - V(B), code 8, four fired (V)
+     - 2.90
+     - 2.85
+     - 2.59
+     - 2.55
+     - 2.85
+     - 2.81
+   * - largest V(LDN) - V(B), code 4, one fired (V)
+     - 3.01
+     - 2.98
+     - 2.67
+     - 2.65
+     - 2.97
+     - 2.94
    * - largest LDN after EN falls (V)
+     - 3.02
      - 3.25
+     - 2.24
      - 2.27
+     - 3.25
      - 3.54
+   * - peak Cb current of one cell, code 4 (mA)
+     - 44.8
+     - 44.3
+     - 32.3
+     - 32.2
+     - 51.3
+     - 50.9
 
-At ff_cold the wire drives LDN to 3.54 V after EN falls, above the 3.3 V
-rating, with the bench's 1.5 ns turn-off of M1. The falling-edge sequence of
-DR5 and the stress bench are to hold it.
+The boost lengthens the rise at every corner. The following sequence was read
+from the waveforms of the schematic run at tt. When M3 connects LDN to B, the
+20 pF of the sixteen capacitors precharged to 3.3 V share their charge with the
+capacitance on LDN, which idles at about 1.8 V. The drains of 16 M1 and 16 M3
+(19200 um in all) make most of it. B reaches only -1.38 V, where
+(20 x -3.3 + C x 1.8) / (20 + C) = -1.38 V fits C = 12 pF, against about
+-3.2 V without that load. The current reaches about 0.39 A, 70% of the step,
+when LDN comes back above VSS about 700 ps into the pulse. M1 turns on about
+50 ps later, and in that time the wire current charges LDN to 1.74 V. That
+leaves the wire almost no voltage, so the current stays near 0.39 A until LDN
+falls back, and it reaches 90% of the step only after the ring of the wire
+with the NS side. These are the effects of DR7, DR8 and DR11 of the design
+review of the driver plan, and the sizing model, the M1 gate control that
+senses LDN, the damping path and the Optuna study are to settle them.
 
-The M1 delay was swept on the extracted netlist at tt with the boost on (the
-first run of the deck that ``signoff sim`` wrote, run with ``ngspice -b`` and
-``.param t_m1`` changed, figures from ``taivo.sim.pulse_post``). The rise with
-BST all low is 308 ps.
+At ff_cold on the extracted netlist the wire drives LDN to 3.54 V after EN
+falls, above the 3.3 V rating, with the bench's 1.5 ns turn-off of M1. The
+falling-edge sequence of DR5 and the stress bench are to hold it.
+
+The lowest NS is -0.10 V (ff_cold, extracted), so the drain junction of M2 to
+the substrate is forward biased by at most 0.1 V, well below the 0.3 V at which
+it would conduct. M2 therefore stays outside nBuLay, and NS is not among the
+nets of section 3.
+
+The bench mirror needs a 1 nF capacitor on its gate line (c_gref), a stand-in
+for the buffered gate line of the driver. With 1 fF in its place (``signoff sim
+signoff/vcsel_driver.toml unit_pulse --corner tt --schematic --at
+c_gref=1e-15``) the sixteen M2 gates are pulled up by 0.28 V through their
+gate-drain capacitance when NS steps up, the settled current reaches 0.881 A
+(52 mA per cell after the 48 mA bias) and the rise takes 811 ps with the boost
+and 777 ps without it.
+
+The M1 delay was swept on the extracted netlist at tt (``make sweep-t-m1``,
+which runs ``signoff sim signoff/vcsel_driver.toml unit_pulse --corner tt --at
+t_m1=150p,...,400p``). The rise with BST all low is 308 ps.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 16 16 18 18
+   :widths: 14 16 14 16 20 20
 
    * - t_m1
      - Rise
@@ -346,7 +420,7 @@ BST all low is 308 ps.
      - 3.26 V
      - 25.5%
    * - 200 ps
-     - 321 ps
+     - 320 ps
      - 1.04
      - -0.08 V
      - 2.70 V
@@ -363,18 +437,26 @@ BST all low is 308 ps.
      - -1.19 V
      - 2.70 V
      - 16.2%
+   * - 350 ps
+     - 543 ps
+     - 1.76
+     - -1.19 V
+     - 2.70 V
+     - 11.9%
    * - 400 ps
      - 1689 ps
-     - 5.5
+     - 5.48
      - -1.19 V
      - 4.08 V
      - 16.1%
 
 No fixed delay makes the boost pay on the extracted cell. At 150 ps M1 turns
-on before LDN goes below VSS, so the edge is an unboosted one, and from 400 ps
-on the wire current charges LDN up by volts before M1 takes over, which also
+on before LDN goes below VSS, so the edge is an unboosted one, and at 400 ps
+the wire current charges LDN up by volts before M1 takes over, which also
 breaks the rating.
 
 The largest V(LDN) - V(B) at the boost start grows as fewer cells fire, which is
-the second review's case R1: code 4 with one fired cell breaks the 3.3 V rating
-on the schematic while code 8 just meets it.
+the second review's case R1. With G6 rising over 200 ps it stays within the
+rating at every corner, 3.01 V at code 4 on the schematic at tt. With G6 rising
+over 100 ps (``signoff sim signoff/vcsel_driver.toml unit_pulse --corner tt
+--schematic --at t_g6=100p``) it reaches 3.70 V at code 16 and 3.12 V at code 4.

@@ -36,8 +36,8 @@ DEVICES = {
 }
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
-# nets that can go below VSS, for the isolation check
-NEGATIVE_NETS = ["LDN", "NS", "B", "W1", "W3", "W4"]
+# nets below VSS in some phase, with the wells their switches join
+NEGATIVE_NETS = ["LDN", "B", "W1", "W3", "W4"]
 
 
 def load_sizing(path=SIZING):
@@ -56,13 +56,16 @@ def load_sizing(path=SIZING):
 # Schematic
 # ------------------------------------------------------------------
 def schematic(sizing=None):
+    # Each transistor is written as m devices of one finger, as the extraction
+    # sees it. The kit scales rbulko, rwello and rgo differently for one device
+    # with ng fingers, which made the boosted rise read 286 ps against 532 ps.
     devices, (cap_w, cap_l) = sizing or load_sizing()
     lines = [f"* {CELL}, written by taivo/blocks/vcsel_unit.py from vcsel_unit.toml",
              f".subckt {CELL} {' '.join(PORTS)}"]
     for name, (kind, drain, gate, source, body, _) in DEVICES.items():
         finger_w, ng, l = devices[name]
         lines.append(f"X{name} {drain} {gate} {source} {body} {MODELS[kind]} "
-                     f"w={finger_w * ng:g}u l={l:g}u ng={ng}")
+                     f"w={finger_w:g}u l={l:g}u ng=1 m={ng}")
     lines.append(f"XCB A B cap_cmim w={cap_w:g}u l={cap_l:g}u")
     lines.append(f".ends {CELL}")
     return "\n".join(lines) + "\n"

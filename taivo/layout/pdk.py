@@ -77,6 +77,18 @@ def pmos_hv(layout, w, l, ng=1):
     return pcell(layout, "pmosHV", w=um(w), l=um(l), ng=str(ng))
 
 
+# cap_cmim of the kit's typical corner (cornerCAP.lib, capacitors_mod.lib)
+CMIM_AREA_F_PER_UM2  = 1.5e-15
+CMIM_PERIM_F_PER_UM  = 40e-18
+
+
+def cmim_capacitance(w, l):
+    """Typical capacitance of one cmim of w x l um, from the kit's area and perimeter values."""
+    if not (w > 0 and l > 0):
+        raise ValueError(f"a cmim needs a positive w and l, not {w} x {l} um")
+    return CMIM_AREA_F_PER_UM2 * w * l + CMIM_PERIM_F_PER_UM * 2 * (w + l)
+
+
 def cmim(layout, w, l):
     return pcell(layout, "cmim", w=um(w), l=um(l))
 

@@ -92,14 +92,19 @@ def crossings(t, y, level, rising=True):
 # ------------------------------------------------------------------
 # Pulse figures
 # ------------------------------------------------------------------
-def rise_time(t, i, t_edge, t_end, low_level, high_level, low=0.1, high=0.9):
+def rise_time(t, i, t_edge, t_end, low_level, high_level, low=0.1, high=0.9, end="last"):
     """10-90% rise of i between low_level and high_level, within [t_edge, t_end].
 
-    The rise starts at the first upward crossing of the low threshold and ends at
-    the last upward crossing of the high threshold, so a current that passes 90%,
-    dips below it and comes back is timed to its return. Raises ValueError when the
-    current never reaches the high threshold or is below it again at t_end.
+    With end="last" the rise ends at the last upward crossing of the high
+    threshold, so a current that passes 90%, dips below it and comes back is timed
+    to its return, and a current below 90% at t_end raises ValueError. With
+    end="first" it ends at the first upward crossing. Either way the rise starts at
+    the last upward crossing of the low threshold before the first crossing of the
+    high one, so a glitch through 10% that falls back does not start it. Raises
+    ValueError when the current never reaches the high threshold.
     """
+    if end not in ("first", "last"):
+        raise ValueError(f"end is 'first' or 'last', not {end!r}")
     if not high_level > low_level:
         raise ValueError(f"no rising step from {low_level:.4g} to {high_level:.4g}")
     times, values = clip(t, i, t_edge, t_end)
@@ -110,14 +115,15 @@ def rise_time(t, i, t_edge, t_end, low_level, high_level, low=0.1, high=0.9):
     ends = crossings(times, values, level_high)
     if ends.size == 0:
         raise ValueError(f"the current never rises through {level_high:.4g}")
-    if values[-1] < level_high:
+    if end == "last" and values[-1] < level_high:
         raise ValueError(f"the current is below {level_high:.4g} again at the end of the window")
 
     starts = crossings(times, values, level_low)
-    starts = starts[starts <= ends[-1]]
+    starts = starts[starts <= ends[0]]
     if starts.size == 0:
         raise ValueError(f"the current starts above {level_low:.4g} at the edge")
-    return float(ends[-1] - starts[0])
+    stop = ends[-1] if end == "last" else ends[0]
+    return float(stop - starts[-1])
 
 
 def overshoot_pct(t, i, start, stop, low_level, high_level):
