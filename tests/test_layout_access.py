@@ -101,3 +101,17 @@ def test_isolbox_size_is_outer(layout):
 def test_unknown_pcell_fails(layout):
     with pytest.raises(pdk.KitError):
         pdk.pcell(layout, "nosuchdevice")
+
+
+# ------------------------------------------------------------------
+# cmim capacitance
+# ------------------------------------------------------------------
+def test_cmim_capacitance_by_hand():
+    # 28.8 x 28.8 um: 829.44 um2 x 1.5 fF plus 115.2 um x 40 aF
+    assert pdk.cmim_capacitance(28.8, 28.8) == pytest.approx(1244.16e-15 + 4.608e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("w, l", [(0.0, 10.0), (10.0, -1.0)])
+def test_cmim_capacitance_needs_positive_sides(w, l):
+    with pytest.raises(ValueError):
+        pdk.cmim_capacitance(w, l)

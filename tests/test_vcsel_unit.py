@@ -1,15 +1,33 @@
 # ------------------------------------------------------------------
 # test_vcsel_unit.py   unit cell schematic and layout
 # ------------------------------------------------------------------
+import re
+import tomllib
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from taivo.blocks import vcsel_unit
 
-NBULAY = (32, 0)
-NWELL  = (31, 0)
-ACTIV  = (1, 0)
-POLY   = (5, 0)
+ROOT      = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "cells" / "vcsel_unit.spice"
+SIZING    = ROOT / "taivo" / "blocks" / "vcsel_unit.toml"
+NOTE      = ROOT / "doc" / "unit_cell.rst"
+
+ACTIV       = (1, 0)
+POLY        = (5, 0)
+PSD         = (14, 0)
+NWELL       = (31, 0)
+NBULAY      = (32, 0)
+MIM         = (36, 0)
+THICK_OXIDE = (44, 0)
+
+PARAMETERS = {"sg13_hv_nmos": ("w", "l", "ng", "m"),
+              "sg13_hv_pmos": ("w", "l", "ng", "m"),
+              "cap_cmim":     ("w", "l")}
+NETS       = {"sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "cap_cmim": 2}
+NM         = 0.001   # um
 
 
 @pytest.fixture(scope="module")
@@ -19,9 +37,61 @@ def built(tmp_path_factory):
     vcsel_unit.main(["--spice", str(spice), "--gds", str(gds)])
     layout = db.Layout()
     layout.read(str(gds))
-    return spice.read_text(), layout
+    return spice.read_bytes(), layout
 
 
+@pytest.fixture(scope="module")
+def sizing():
+    with open(SIZING, "rb") as handle:
+        return tomllib.load(handle)
+
+
+# ------------------------------------------------------------------
+# Schematic reader
+# ------------------------------------------------------------------
+def _value(text, unit):
+    if not text.endswith(unit):
+        raise ValueError(f"'{text}' does not end in '{unit}'")
+    return float(text[:-len(unit)]) if unit else int(text)
+
+
+def parse_schematic(text):
+    """Ports and devices of the one subckt: name -> nets, model, values."""
+    ports, devices, ended = None, {}, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt" and ports is None and len(words) > 2:
+            ports = words[2:]
+        elif words[0] == ".ends" and ports is not None and not ended:
+            ended = True
+        elif words[0][0] == "X" and ports is not None and not ended:
+            positional = [word for word in words[1:] if "=" not in word]
+            values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            model = positional[-1] if positional else None
+            if model not in PARAMETERS or len(positional) != NETS[model] + 1:
+                raise ValueError(f"unknown model or wrong net count: {line}")
+            if sorted(values) != sorted(PARAMETERS[model]):
+                raise ValueError(f"parameters {sorted(values)} for {model}: {line}")
+            devices[words[0][1:]] = {
+                "nets": positional[:-1], "model": model,
+                **{key: _value(values[key], "u" if key in "wl" else "")
+                   for key in values}}
+        else:
+            raise ValueError(f"unexpected line: {line}")
+    if ports is None or not ended:
+        raise ValueError("no complete .subckt")
+    return ports, devices
+
+
+def _mos(devices):
+    return {name: device for name, device in devices.items() if device["model"] != "cap_cmim"}
+
+
+# ------------------------------------------------------------------
+# Layout reader
+# ------------------------------------------------------------------
 def _region(layout, cell, layer):
     index = layout.find_layer(*layer)
     if index is None:
@@ -29,83 +99,234 @@ def _region(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def _gates(layout, top, block):
-    """Gate areas of one device block, in top-cell coordinates."""
+def _block(layout, name):
+    cell = layout.cell(f"vcsel_unit_{name}")
+    assert cell is not None, f"no block cell for {name}"
+    return cell
+
+
+def _gates(layout, cell):
+    return _region(layout, cell, POLY) & _region(layout, cell, ACTIV)
+
+
+def _gate_size(gate, diffusion):
+    """W and L of one rectangular gate in dbu, L along the current."""
+    assert gate.is_box(), f"gate {gate} is not a rectangle"
+    box = gate.bbox()
+
+    def touches(x1, y1, x2, y2):
+        return not (diffusion & db.Region(db.Box(x1, y1, x2, y2))).is_empty()
+
+    across_x = (touches(box.left - 1, box.bottom, box.left, box.top)
+                and touches(box.right, box.bottom, box.right + 1, box.top))
+    across_y = (touches(box.left, box.bottom - 1, box.right, box.bottom)
+                and touches(box.left, box.top, box.right, box.top + 1))
+    assert across_x != across_y, f"gate {box} has no clear source and drain"
+    return (box.height(), box.width()) if across_x else (box.width(), box.height())
+
+
+def _top_gates(layout, top, name):
+    """Gates of one block in top-cell coordinates."""
+    block = _block(layout, name)
     region = db.Region()
     for instance in top.each_inst():
-        if layout.cell(instance.cell_index).name != block:
-            continue
-        cell = layout.cell(instance.cell_index)
-        gates = _region(layout, cell, POLY) & _region(layout, cell, ACTIV)
-        region += gates.transformed(instance.trans)
+        if instance.cell_index == block.cell_index():
+            region += _gates(layout, block).transformed(instance.cplx_trans)
     return region
+
+
+# ------------------------------------------------------------------
+# Phase table
+# ------------------------------------------------------------------
+def _section(text, title):
+    pattern = rf"^\d+\. {re.escape(title)}\n-+\n(.*?)(?=^\d+\. [^\n]*\n-+\n|\Z)"
+    match = re.search(pattern, text, re.M | re.S)
+    if not match:
+        raise ValueError(f"no section '{title}'")
+    return match.group(1)
+
+
+def _list_table(text):
+    lines = text.splitlines()
+    start = next((i for i, line in enumerate(lines) if line.strip() == ".. list-table::"), None)
+    if start is None:
+        raise ValueError("no list-table")
+    rows = []
+    for line in lines[start + 1:]:
+        stripped = line.strip()
+        if not stripped or (stripped.startswith(":") and not rows):
+            continue
+        if not line.startswith(" "):
+            break
+        if stripped.startswith("* - "):
+            rows.append([stripped[4:]])
+        elif rows and stripped.startswith("- "):
+            rows[-1].append(stripped[2:])
+        elif rows:
+            rows[-1][-1] += " " + stripped
+        else:
+            raise ValueError(f"unexpected table line: {line}")
+    if len(rows) < 2:
+        raise ValueError("list-table without rows")
+    return rows
+
+
+def phase_seeds(doc_text):
+    """Nets that the phase table takes below VSS, over all phases."""
+    header, *rows = _list_table(_section(doc_text, "Phases and isolation"))
+    if "Below VSS" not in header:
+        raise ValueError(f"phase table columns {header} lack 'Below VSS'")
+    column = header.index("Below VSS")
+    seeds = set()
+    for row in rows:
+        cell = row[column].strip()
+        if cell != "none":
+            seeds |= {net.strip() for net in cell.split(",")}
+    return seeds
+
+
+def negative_nets(devices, seeds):
+    negative = set(seeds)
+    while True:
+        grown = set(negative)
+        for device in _mos(devices).values():
+            drain, _, source, body = device["nets"]
+            switch = device["model"].endswith("nmos") and source == body != "VSS"
+            if switch and drain in negative:
+                grown.add(body)
+        if grown == negative:
+            return negative
+        negative = grown
+
+
+def check_isolation(schematic_text, doc_text, layout):
+    _, devices = parse_schematic(schematic_text)
+    negative = negative_nets(devices, phase_seeds(doc_text))
+    top = layout.cell("vcsel_unit")
+    nbulay = _region(layout, top, NBULAY)
+    enclosed = db.Region()
+    for polygon in _region(layout, top, NWELL).each():
+        for hole in range(polygon.holes()):
+            enclosed.insert(db.Polygon(list(polygon.each_point_hole(hole))))
+
+    for name, device in _mos(devices).items():
+        if not device["model"].endswith("nmos"):
+            continue
+        gates = _top_gates(layout, top, name)
+        assert not gates.is_empty(), f"{name} has no gates in the top cell"
+        drain, _, source, body = device["nets"]
+        if {drain, source, body} & negative:
+            assert (gates - nbulay).is_empty(), f"{name} lies outside nBuLay"
+            assert (gates - enclosed).is_empty(), f"{name} lies outside an NWell ring"
+        else:
+            assert (gates & nbulay).is_empty(), f"{name} lies over nBuLay"
+    return negative
 
 
 # ------------------------------------------------------------------
 # Schematic
 # ------------------------------------------------------------------
-def test_schematic_names_every_device(built):
-    text, _ = built
-    first = text.splitlines()[0]
-    assert "taivo/blocks/vcsel_unit.py" in first
-    for name in vcsel_unit.DEVICES:
-        assert f"\nX{name} " in text
-    assert "\nXCB A B cap_cmim" in text
-    assert f".subckt vcsel_unit {' '.join(vcsel_unit.PORTS)}" in text
+def test_schematic_matches_the_sizing(sizing):
+    ports, devices = parse_schematic(SCHEMATIC.read_text())
+    assert ports == vcsel_unit.PORTS
+    used = set()
+    for name, device in _mos(devices).items():
+        key = "body" if name.startswith("MB") else name
+        entry = sizing["device"][key]
+        used.add(key)
+        assert device["w"] == pytest.approx(entry["finger_w"], abs=NM), name
+        assert device["l"] == pytest.approx(entry["l"], abs=NM), name
+        assert (device["ng"], device["m"]) == (1, entry["ng"]), name
+    assert used == set(sizing["device"])
+
+    cap, entry = devices["CB"], sizing["cap"]["Cb"]
+    assert (cap["nets"], cap["model"]) == (["A", "B"], "cap_cmim")
+    assert (cap["w"], cap["l"]) == pytest.approx((entry["w"], entry["l"]), abs=NM)
 
 
-def test_schematic_lengths_meet_the_gate_rating(built):
-    text, _ = built
-    for line in text.splitlines():
-        if "sg13_hv_nmos" in line:
-            assert "l=0.6u" in line
-        if "sg13_hv_pmos" in line:
-            assert "l=0.5u" in line
+def test_written_schematic_equals_the_committed_one(built):
+    written, _ = built
+    assert written == SCHEMATIC.read_bytes()
 
 
-def test_isolated_devices_have_their_own_wells(built):
-    text, _ = built
-    for name, (_, _, _, _, body, well) in vcsel_unit.DEVICES.items():
-        line = next(l for l in text.splitlines() if l.startswith(f"X{name} "))
-        assert line.split()[4] == body
-        if well:
-            assert body == well and body.startswith("W")
+def test_lengths_meet_the_gate_rating():
+    _, devices = parse_schematic(SCHEMATIC.read_text())
+    rating = {"sg13_hv_nmos": 0.6, "sg13_hv_pmos": 0.5}
+    for name, device in _mos(devices).items():
+        assert device["l"] == pytest.approx(rating[device["model"]], abs=NM), name
+
+
+@pytest.mark.parametrize("garbled", [
+    "XM2 NS G2 VSS VSS sg13_hv_nmos l=0.6u ng=1 m=60",
+    "XM2 NS G2 VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=60",
+    "XM2 NS G2 VSS VSS sg13_hv_nmos w=20 l=0.6u ng=1 m=60",
+    "XM2 NS G2 VSS VSS nokit_nmos w=20u l=0.6u ng=1 m=60",
+])
+def test_garbled_schematic_line_is_refused(tmp_path, garbled):
+    original = "XM2 NS G2 VSS VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=60"
+    text = SCHEMATIC.read_text()
+    assert original in text
+    path = tmp_path / "garbled.spice"
+    path.write_text(text.replace(original, garbled))
+    with pytest.raises(ValueError):
+        parse_schematic(path.read_text())
 
 
 # ------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------
-def test_every_device_is_drawn(built):
+def test_every_block_is_placed_once(built):
     _, layout = built
     top = layout.cell("vcsel_unit")
-    placed = {layout.cell(instance.cell_index).name for instance in top.each_inst()}
-    for name in vcsel_unit.DEVICES:
-        assert f"vcsel_unit_{name}" in placed
-        block = layout.cell(f"vcsel_unit_{name}")
-        fingers = len((_region(layout, block, POLY) & _region(layout, block, ACTIV)).merged())
-        assert fingers == vcsel_unit.load_sizing()[0][name][1]
-    mim = _region(layout, top, (36, 0))
-    assert len(mim) == 1
+    _, devices = parse_schematic(SCHEMATIC.read_text())
+    for name in _mos(devices):
+        block = _block(layout, name)
+        count = sum(instance.size() for instance in top.each_inst()
+                    if instance.cell_index == block.cell_index())
+        assert count == 1, f"{name} is placed {count} times"
 
 
-def test_isolated_nmos_lie_inside_nbulay_and_ring(built):
+def test_gates_match_the_sizing(built, sizing):
     _, layout = built
-    top = layout.cell("vcsel_unit")
-    nbulay = _region(layout, top, NBULAY)
-    wells = _region(layout, top, NWELL)
-    assert not nbulay.is_empty()
-    enclosed = db.Region()
-    for polygon in wells.each():
-        for hole in range(polygon.holes()):
-            enclosed.insert(db.Polygon(list(polygon.each_point_hole(hole))))
-    for name, (_, _, _, _, _, well) in vcsel_unit.DEVICES.items():
-        gates = _gates(layout, top, f"vcsel_unit_{name}")
-        assert not gates.is_empty(), name
-        if well:
-            assert (gates - nbulay).is_empty(), f"{name} lies outside nBuLay"
-            assert (gates - enclosed).is_empty(), f"{name} lies outside an NWell ring"
-        else:
-            assert (gates & nbulay).is_empty(), f"{name} lies over nBuLay"
+    _, devices = parse_schematic(SCHEMATIC.read_text())
+    for name in _mos(devices):
+        entry = sizing["device"]["body" if name.startswith("MB") else name]
+        block = _block(layout, name)
+        diffusion = _region(layout, block, ACTIV) - _region(layout, block, POLY)
+        gates = list(_gates(layout, block).each())
+        assert len(gates) == entry["ng"], name
+        for gate in gates:
+            w, l = (size * layout.dbu for size in _gate_size(gate, diffusion))
+            assert w == pytest.approx(entry["finger_w"], abs=NM), name
+            assert l == pytest.approx(entry["l"], abs=NM), name
+
+
+def test_gate_width_totals_match_the_schematic(built):
+    _, layout = built
+    _, devices = parse_schematic(SCHEMATIC.read_text())
+    drawn, written = {}, {}
+    for name, device in _mos(devices).items():
+        written[device["model"]] = written.get(device["model"], 0.0) + device["w"] * device["m"]
+
+        # model from the layers over the gates
+        block = _block(layout, name)
+        gates = _gates(layout, block)
+        diffusion = _region(layout, block, ACTIV) - _region(layout, block, POLY)
+        voltage = "hv" if (gates - _region(layout, block, THICK_OXIDE)).is_empty() else "lv"
+        kind = "pmos" if (gates - _region(layout, block, PSD)).is_empty() else "nmos"
+        model = f"sg13_{voltage}_{kind}"
+        width = sum(_gate_size(gate, diffusion)[0] for gate in gates.each()) * layout.dbu
+        drawn[model] = drawn.get(model, 0.0) + width
+    assert drawn.keys() == written.keys()
+    for model, width in written.items():
+        assert drawn[model] == pytest.approx(width, abs=NM), model
+
+
+def test_mim_area_matches_the_sizing(built, sizing):
+    _, layout = built
+    entry = sizing["cap"]["Cb"]
+    area = _region(layout, layout.cell("vcsel_unit"), MIM).area() * layout.dbu ** 2
+    assert area == pytest.approx(entry["w"] * entry["l"], abs=0.01)
 
 
 def test_ports_are_labelled_on_metal(built):
@@ -114,3 +335,47 @@ def test_ports_are_labelled_on_metal(built):
     index = layout.find_layer(50, 25)
     labels = {shape.text_string for shape in top.shapes(index).each() if shape.is_text()}
     assert labels == set(vcsel_unit.PORTS)
+
+
+# ------------------------------------------------------------------
+# Isolation
+# ------------------------------------------------------------------
+def test_isolation_follows_the_phases(built):
+    _, layout = built
+    negative = check_isolation(SCHEMATIC.read_text(), NOTE.read_text(), layout)
+    assert negative == set(vcsel_unit.NEGATIVE_NETS)
+
+
+def test_isolation_fails_when_ns_goes_negative(built, tmp_path):
+    _, layout = built
+    boost = "   * - boost\n     - LDN, B\n"
+    text = NOTE.read_text()
+    assert text.count(boost) == 1
+    path = tmp_path / "unit_cell.rst"
+    path.write_text(text.replace(boost, "   * - boost\n     - LDN, B, NS\n"))
+    with pytest.raises(AssertionError, match=r"\bM2\b"):
+        check_isolation(SCHEMATIC.read_text(), path.read_text(), layout)
+
+
+def test_isolation_fails_without_nbulay(built):
+    _, layout = built
+    stripped = layout.dup()
+    stripped.delete_layer(stripped.find_layer(*NBULAY))
+    with pytest.raises(AssertionError, match="nBuLay"):
+        check_isolation(SCHEMATIC.read_text(), NOTE.read_text(), stripped)
+
+
+@pytest.mark.parametrize("edit", ["no table", "no column"])
+def test_phase_table_must_be_readable(tmp_path, edit):
+    text = NOTE.read_text()
+    section = _section(text, "Phases and isolation")
+    table = section[section.index(".. list-table::"):section.index("\nEvery NMOS")]
+    if edit == "no table":
+        changed = text.replace(table, "")
+    else:
+        changed = text.replace(table, table.replace("- Below VSS", "- Below ground"))
+    assert changed != text
+    path = tmp_path / "unit_cell.rst"
+    path.write_text(changed)
+    with pytest.raises(ValueError):
+        phase_seeds(path.read_text())

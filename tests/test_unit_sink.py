@@ -1,0 +1,107 @@
+# ------------------------------------------------------------------
+# test_unit_sink.py   unit_sink figures against a second simulation
+# ------------------------------------------------------------------
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from spice_output import read_value
+
+ROOT    = Path(__file__).resolve().parents[1]
+BENCH   = ROOT / "benches" / "unit_sink.sp"
+CONFIG  = "signoff/vcsel_driver.toml"
+LIMITS  = ROOT / "signoff" / "vcsel_driver.limits.toml"
+POINTS  = {"i_sink_ma_0v4": 0.4, "i_sink_ma_1v0": 1.0, "i_sink_ma_1v5": 1.5}
+
+# mirror ratio of the bench: M2 (60 x 20 um) over its 12 um reference
+MIRROR_RATIO = 60 * 20 / 12
+
+
+# ------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------
+def tt_corner():
+    with open(LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    corner = next(corner for corner in limits["corner"] if corner["name"] == "tt")
+    return corner["vdd"], corner["temp"], corner["params"]["i_unit"]
+
+
+def bench_figures(text):
+    """Figures of a 'unit_sink tt: a=1, b=2' line of signoff sim."""
+    line = next((line for line in text.splitlines() if line.startswith("unit_sink tt:")), None)
+    if line is None:
+        raise ValueError("signoff sim printed no unit_sink figures")
+    pairs = re.findall(r"(\w+)=([-+0-9.eE]+)", line.split(":", 1)[1])
+    return {name: float(value) for name, value in pairs}
+
+
+def operating_point(folder, ldn):
+    """-i(vldn) from an op of the bench circuit at one LDN level."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    vdd, temp, i_unit = tt_corner()
+    circuit = BENCH.read_text().split(".control")[0].splitlines()[1:]
+    deck = [
+        "unit sink operating point",
+        f".lib {kit}/models/cornerMOShv.lib mos_tt",
+        f".lib {kit}/models/cornerCAP.lib cap_typ",
+        f".temp {temp}",
+        f".param vdd={vdd} i_unit={i_unit}",
+        f".include {ROOT}/cells/vcsel_unit.spice",
+        *[line.replace("vldn    ldn      0        1.0", f"vldn    ldn      0        {ldn}")
+          for line in circuit],
+        ".control",
+        "op",
+        "let sink = -i(vldn)",
+        "print sink",
+        ".endc",
+        ".end",
+    ]
+    (folder / "op.cir").write_text("\n".join(deck) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(
+        f"osdi {kit}/osdi/{name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
+    result = subprocess.run(["ngspice", "-b", "op.cir"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, HOME=str(folder)), timeout=120)
+    if result.returncode != 0:
+        pytest.fail(f"ngspice exited with {result.returncode}\n{result.stdout}\n{result.stderr}")
+    return read_value(result.stdout, "sink")
+
+
+@pytest.fixture(scope="module")
+def figures():
+    if shutil.which("signoff") is None or shutil.which("ngspice") is None:
+        pytest.fail("signoff and ngspice must be on PATH")
+    result = subprocess.run(["signoff", "sim", CONFIG, "unit_sink", "--corner", "tt", "--schematic"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    if result.returncode != 0:
+        pytest.fail(f"signoff sim exited with {result.returncode}\n{result.stdout}\n{result.stderr}")
+    return bench_figures(result.stdout)
+
+
+# ------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("name", sorted(POINTS))
+def test_sweep_matches_operating_point(figures, tmp_path, name):
+    sink = operating_point(tmp_path, POINTS[name])
+    assert sink > 0
+    assert figures[name] == pytest.approx(1000 * sink, rel=0.005)
+
+
+def test_saturated_sink_matches_mirror_ratio(figures):
+    # at LDN = 1.5 V M2 is saturated and carries the mirror ratio times 0.3 mA
+    _, _, i_unit = tt_corner()
+    hand = 1000 * MIRROR_RATIO * i_unit / 100
+    assert figures["i_sink_ma_1v5"] == pytest.approx(hand, rel=0.05)
+
+
+def test_bench_figures_reader():
+    text = "unit_sink tt: i_sink_ma_0v4=24.7, v_m1_mv_1v0=115\nNot a sign-off."
+    assert bench_figures(text) == {"i_sink_ma_0v4": 24.7, "v_m1_mv_1v0": 115.0}
+    with pytest.raises(ValueError):
+        bench_figures("unit_sink ss_hot: i_sink_ma_0v4=22.0")
