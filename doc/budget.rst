@@ -41,18 +41,31 @@ The following table lists the measured runs.
      - 320 s, 322 s, 536 s
      - ``signoff sim signoff/vcsel_driver.toml unit_pulse --corner CORNER``,
        each in a copy of the project of its own
-   * - The same four runs on the schematic
-     - 18 s
+   * - The same four runs at the three corners again, after the schematic
+       was written in the per-finger form, side by side with six other
+       ngspice runs on the eight cores, not pinned
+     - 417 s, 415 s, 660 s
+     - ``signoff sim signoff/vcsel_driver.toml unit_pulse --corner CORNER``,
+       each in a copy of the project of its own
+   * - The same four runs on the per-finger schematic, with five other runs
+       on the eight cores
+     - 14 s
      - ``signoff sim signoff/vcsel_driver.toml unit_pulse --corner tt --schematic``
+   * - The M1 delay sweep, six points of four runs each on the extracted
+       netlist, with three other runs on the eight cores
+     - 450 s
+     - ``make sweep-t-m1``
    * - CI from a clean clone, set-up included
-     - 57 s
+     - 58 s
      - ``taskset -c 0,1 bash .ci/run`` in a fresh clone with shared/ beside it
-   * - Tests
-     - 3 s
-     - ``taskset -c 0,1 .venv/bin/python -m pytest -q``
+   * - Tests, within that CI run
+     - 5 s
+     - ``python -m pytest -q`` as ``make check`` calls it
 
-The whole sign-off takes 9 s in DRC, 2 s in LVS and 2 s in extraction. No
-bench of a specification row exists yet, so it runs no simulation.
+The whole sign-off in that CI run took 15 s in DRC, 2 s in LVS and 2 s in
+extraction. No bench of a specification row exists yet, so it runs no
+simulation. The tests run the unit_sink bench once on the schematic and three
+operating points of the same circuit, about 2 s of the 5 s.
 
 2. Size of the extracted netlist
 --------------------------------
