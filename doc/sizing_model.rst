@@ -1,0 +1,901 @@
+Sizing model of the boost
+=========================
+
+1. Design
+---------
+
+The package ``taivo.sizing`` sizes the boost capacitor of the VCSEL driver and
+sets the number of cells that fire it at each code. It follows the analytical
+model of "Power Efficient Current Driver Based on Negative Boosting for
+High-Speed Lasers" (section 2 and section 3.1), derived afresh, and extends it
+by the LDN capacitance, the hand-over to the M1 and M2 sink, the firing map and
+the window of C_boost between the corners.
+
+The model is a loop of ideal elements. The VCSEL anode sits at VDD. The VCSEL
+drops its knee voltage plus its series resistance times the current, and the
+bond wire adds its resistance and inductance on the way to LDN. During the
+boost M3 is a short from LDN to B while B is below the release level, and the
+fired capacitors hang from B with their top plates at VSS. When M3 connects,
+LDN (at its idle level) and the fired capacitors (at minus the precharge level)
+share their charge. After the release, LDN carries the wire current alone until
+it rises through VSS. There the bias and the k enabled unit currents turn on
+together as an ideal sink, which stands for M1 and M2.
+
+The following table gives the elements and where their values come from. The
+load and the corners are read from the driver's specification at run time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 52
+
+   * - Element
+     - Value
+     - Source
+   * - supply VDD
+     - 3.3 V, 3.0 V
+     - corners of the driver's specification (tt and ff_cold, ss_hot)
+   * - VCSEL knee, series resistance
+     - 1.45 V, 1.1 ohm
+     - bench load of the driver's specification
+   * - bond wire
+     - 1 nH, 50 mOhm
+     - bench load of the driver's specification
+   * - bias, unit current
+     - 48 mA, 30 mA
+     - bench load of the driver's specification
+   * - cmim at ss_hot, ff_cold
+     - 0.9x, 1.1x
+     - area capacitance of the kit's cap_bcs and cap_wcs corners
+   * - LDN capacitance
+     - 9.9 pF
+     - extracted unit cells with M1 off and the pad ("TAIVO architecture",
+       section 2), never less than 5 pF (DR7 of the design review of the
+       driver plan)
+   * - LDN idle level
+     - VDD - 1.505 V
+     - knee plus 1.15 ohm times the 48 mA bias
+   * - precharge loss
+     - 0.1 V
+     - B starts at minus (precharge level - 0.1 V), as the paper's -3.2 V
+       for a 3.3 V precharge
+   * - release level
+     - -0.55 V
+     - M3 turns off about one threshold below VSS
+   * - cells
+     - 16
+     - "TAIVO architecture", section 1
+
+The LDN capacitance is a parameter (``driver.ldn_capacitance``). The 9.9 pF are
+the figure of the plan and are to be replaced by the capacitance measured on the
+extracted driver.
+
+The following table lists the modules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Module
+     - Contents
+   * - ``wire``
+     - rise time of a series R-L wire at a constant voltage (equation 5)
+   * - ``rlc``
+     - closed form of the loop, release time and current, capacitor search,
+       and the paper's printed current for comparison
+   * - ``ode``
+     - scipy integration of the same loop and of the whole pulse
+   * - ``driver``
+     - corners, charge sharing with LDN, hand-over, firing map and window
+   * - ``__main__``
+     - the tables of this note
+
+Each table below names the command that prints it, and ``python -m
+taivo.sizing`` prints them all. The output is deterministic. The tests are ``python -m pytest -q
+tests/test_sizing*.py``, and they run in about 6 s.
+
+2. Rise through the wire
+------------------------
+
+A constant voltage V_RL across the wire drives the current from zero towards
+V_RL / R. Its rise from 10% to 90% of a target current I is the paper's
+equation 5:
+
+.. math::
+
+   t_r = \frac{L}{R} \ln \frac{V_{RL} - 0.1\,I R}{V_{RL} - 0.9\,I R}
+
+The rise is undefined when V_RL does not exceed 0.9 I R, and the code raises an
+error there. With R = 0 the rise is the ramp 0.8 L I / V_RL.
+
+The following table gives the unboosted rise at code 16 with the VCSEL drop
+taken at 528 mA (``python -m taivo.sizing wire``), and the check point of 1 V
+towards 1 A.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Case
+     - V_RL
+     - Current
+     - Rise
+   * - tt, ff_cold
+     - 1.269 V
+     - 528 mA
+     - 336.3 ps
+   * - ss_hot
+     - 0.969 V
+     - 528 mA
+     - 441.9 ps
+   * - check point
+     - 1.000 V
+     - 1 A
+     - 820.6 ps
+
+An ngspice transient of the same R-L at the check point gives 820.63 ps against
+820.63 ps from the formula (``python -m pytest -s -q
+tests/test_sizing_spice.py``).
+
+3. Boost loop
+-------------
+
+3.1 Closed form
+~~~~~~~~~~~~~~~
+
+Kirchhoff's voltage law around the loop and the charge balance of the
+capacitance C on B and LDN give, with R the sum of the wire and VCSEL
+resistances and V_RL = VDD - V_knee:
+
+.. math::
+
+   L \frac{di}{dt} = V_{RL} - R\,i - v, \qquad C \frac{dv}{dt} = i - I_s
+
+The sink I_s is zero during the boost and the climb of LDN, and it is the bias
+plus k unit currents once M1 conducts. The settled point is i = I_s and
+v_s = V_RL - R I_s. The deviation x = v - v_s obeys
+
+.. math::
+
+   L C \ddot{x} + R C \dot{x} + x = 0
+
+whose characteristic roots are
+
+.. math::
+
+   s = -\alpha \pm \sqrt{\alpha^2 - \omega_0^2}, \qquad
+   \alpha = \frac{R}{2L}, \qquad \omega_0^2 = \frac{1}{LC}
+
+With A_1 = v(0) - v_s and y_0 = i(0) - I_s, the under-damped loop
+(omega_0 > alpha) has beta = sqrt(omega_0^2 - alpha^2) and
+
+.. math::
+
+   v(t) &= v_s + e^{-\alpha t} \left( A_1 \cos\beta t + A_2 \sin\beta t \right),
+   \qquad A_2 = \frac{y_0 / C + \alpha A_1}{\beta}
+
+   i(t) &= I_s + C e^{-\alpha t} \left[ (\beta A_2 - \alpha A_1) \cos\beta t
+           - (\alpha A_2 + \beta A_1) \sin\beta t \right]
+
+The over-damped loop has the real roots s_1 = -alpha + gamma and
+s_2 = -alpha - gamma, with gamma = sqrt(alpha^2 - omega_0^2). It is written in
+exponentials rather than in cosh and sinh, which overflow for long times:
+
+.. math::
+
+   v(t) = v_s + c_1 e^{s_1 t} + c_2 e^{s_2 t}, \qquad
+   c_1 = \frac{y_0 / C - s_2 A_1}{s_1 - s_2}, \qquad c_2 = A_1 - c_1
+
+   i(t) = I_s + C \left( s_1 c_1 e^{s_1 t} + s_2 c_2 e^{s_2 t} \right)
+
+A loop within a relative 1e-9 of critical damping takes the limit
+v = v_s + e^{-alpha t} (A_1 + B t), with B = y_0 / C + alpha A_1 and
+i = I_s + C e^{-alpha t} (B - alpha (A_1 + B t)).
+
+With I_s = 0, v(0) = V_C0 and i(0) = I_LD0 the under-damped form is the
+paper's equation 7 with the paper's A_1 and A_2.
+
+3.2 Departures from the paper
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The paper prints beta = sqrt((R/2L)^2 - 4/LC). The roots of the characteristic
+equation put alpha^2 - 1/LC under the root, so the printed form differs in two
+ways. Its sign is reversed, so for the under-damped loop that the paper asks
+for (beta^2 < 0 in its own test) it is imaginary, and the real frequency is
+sqrt(1/LC - alpha^2). It also carries 4/LC where 1/LC belongs, because the
+factor 4 goes with (R/L)^2 - 4/LC before the root is halved. With 4/LC the
+frequency would double and the capacitor that the procedure finds would fall by
+about a factor of four, so the paper's 94 pF follows from 1/LC (section 4).
+
+The paper's equation 8 prints the sine term of the current as
+(alpha A_2 - beta A_1). The derivative of equation 7 gives
+-(alpha A_2 + beta A_1), so the two differ by 2 alpha A_2 C e^(-alpha t) sin(beta t).
+The following table gives the effect over the boost
+(``python -m taivo.sizing paper``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 16 16 14
+
+   * - Case
+     - R
+     - C
+     - Derived at release
+     - Printed at release
+     - Largest departure
+   * - paper, V_RL = 0.55 V
+     - 0.05 ohm
+     - 94.96 pF
+     - 1100.0 mA
+     - 1101.3 mA
+     - 0.13% of the step
+   * - this driver, tt, code 16
+     - 1.15 ohm
+     - 15.90 pF
+     - 528.0 mA
+     - 528.2 mA
+     - 0.04% of the step
+
+The printed sign barely moves either case, because alpha is small in the
+paper's loop and A_2 nearly vanishes in this driver's. In a loop with a large
+A_2 (0.4 A into 20 pF through 1 ohm) the printed current is more than 3% off
+the integrated one, while the derived form agrees within 0.5%
+(``python -m pytest -q tests/test_sizing_rlc.py``).
+
+3.3 Release and capacitor search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The release is the first time at which the capacitor voltage rises to the
+release level. It is sought within the first turn of the voltage (half a period
+of an under-damped loop, 50 slow time constants of an over-damped one), first on
+4000 samples and then by root finding. The release current grows with C, so the
+capacitor search solves for the C whose release current is the target on a log
+scale between 1 fF and 1 uF.
+
+The search raises an error for a non-positive inductance or capacitance, a
+negative resistance, a release level at or below V_C0, a target at or below the
+bias, a number that is not finite, and a target that no capacitor within the
+bracket reaches.
+
+3.4 Check by integration
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``ode.loop_ode`` integrates the same two equations with scipy's solve_ivp
+(DOP853, relative tolerance 1e-10). The tests compare the closed form with it at
+nine points over the whole boost of an under-damped, an over-damped, a
+critically damped and a sinking loop, within 0.5%. ``ode.pulse_ode`` integrates
+the whole pulse phase by phase with events at the release and at the crossing
+of VSS, and its peak is printed next to the closed form in section 7.
+
+4. The paper's capacitor
+------------------------
+
+The paper sizes 94 pF for 1 A of switching current on 100 mA of bias, with
+V_C0 = -3.2 V, a release at -0.55 V, 1 nH and 50 mOhm. It defines the wire
+voltage as V_RL = VDD - V_LD - V_Drv (equation 2), but gives neither the VCSEL
+drop nor the driver drop. The recomputation takes V_RL = 0.55 V, and the result
+depends on it.
+
+The following table gives the capacitor at which the current reaches 1.1 A as
+the capacitor voltage reaches -0.55 V (``python -m taivo.sizing paper``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - V_RL
+     - C
+     - Release time
+     - Release current
+   * - 0 V
+     - 123.51 pF
+     - 462.7 ps
+     - 1100.0 mA
+   * - 0.55 V
+     - 94.96 pF
+     - 367.5 ps
+     - 1100.0 mA
+   * - 1.0 V
+     - 79.87 pF
+     - 314.8 ps
+     - 1100.0 mA
+
+At V_RL = 0.55 V the model gives the paper's 94 pF within 1%. Half and double
+the capacitor miss the target by far more than 10% of the step, as the
+following table shows (``python -m taivo.sizing paper``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Scale
+     - C
+     - Release current
+     - Off target
+   * - 0.5
+     - 47.48 pF
+     - 782.9 mA
+     - -31.7% of the step
+   * - 1.0
+     - 94.96 pF
+     - 1100.0 mA
+     - 0.0% of the step
+   * - 2.0
+     - 189.92 pF
+     - 1547.1 mA
+     - +44.7% of the step
+
+5. Codes below 16 without the LDN load
+--------------------------------------
+
+A capacitor that is shared equally among the cells and fired with the current
+enables scales the charge linearly with the code, while the wire needs energy in
+proportion to the square of the step (DR1 of the design review of the driver
+plan). The following table gives the release current at codes 8, 12 and 16 when
+k of 16 cells fire, and the firing map that the model picks without the LDN load
+(``python -m taivo.sizing paper``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 8 12 11 11 8 9 9
+
+   * - Case
+     - C16
+     - Code
+     - Release, k cells
+     - Target
+     - Off target
+     - n_b
+     - At n_b
+     - At n_b - 1
+   * - paper, 1 A
+     - 94.96 pF
+     - 8
+     - 782.9 mA
+     - 600.0 mA
+     - +36.6%
+     - 5
+     - +4.5%
+     - -8.2%
+   * - paper, 1 A
+     - 94.96 pF
+     - 12
+     - 955.0 mA
+     - 850.0 mA
+     - +14.0%
+     - 9
+     - -2.8%
+     - -8.9%
+   * - this driver's currents
+     - 21.69 pF
+     - 8
+     - 375.3 mA
+     - 288.0 mA
+     - +36.4%
+     - 5
+     - +4.3%
+     - -8.4%
+   * - this driver's currents
+     - 21.69 pF
+     - 12
+     - 458.1 mA
+     - 408.0 mA
+     - +13.9%
+     - 9
+     - -2.9%
+     - -9.1%
+
+The design review's 375 mA against 288 mA and 458 mA against 408 mA are this
+driver's currents (48 mA plus k times 30 mA) in the paper's loop (V_RL = 0.55 V,
+50 mOhm, V_C0 = -3.2 V), with 21.69 pF sized for code 16. The paper's own 1 A
+driver overshoots by the same share of its step. The map picks the cell count
+nearest to the target, 5 at code 8 and 9 at code 12. The plan's figure of about
+4 at code 8 is the count just below, which is also within 10%.
+
+6. This driver at code 16
+-------------------------
+
+This driver's loop takes the VCSEL's series resistance into R, so the VCSEL
+drop follows the current during the rise. The paper's form (equation 2) takes the
+VCSEL drop at the final current as part of a constant V_RL and leaves the wire
+alone in R. The paper's form overstates the drop during the rise and asks for
+about 5% more capacitance. The model uses this driver's loop everywhere except
+in the column marked lumped.
+
+The following table gives the fired capacitance that brings the current to
+528 mA as B reaches -0.55 V at code 16, with all 16 cells fired
+(``python -m taivo.sizing corners``). V_C0 is minus the precharge level plus
+the 0.1 V loss. The nominal columns divide by the corner's cmim scale. The last
+column gives the release current of today's cells (1.249 pF each, 19.98 pF) with
+the LDN load and a precharge to VDDB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 11 11 11 12 11 12 10
+
+   * - Corner
+     - V_C0
+     - No LDN, lumped
+     - No LDN
+     - LDN, VDDB
+     - LDN, VDDB, nominal
+     - LDN, falling
+     - LDN, falling, nominal
+     - Today
+   * - tt
+     - -3.20 V
+     - 16.69 pF
+     - 15.90 pF
+     - 28.47 pF
+     - 28.47 pF
+     - 36.41 pF
+     - 36.41 pF
+     - 74.7%
+   * - ss_hot
+     - -2.90 V
+     - 21.99 pF
+     - 20.79 pF
+     - 33.76 pF
+     - 37.51 pF
+     - 33.76 pF
+     - 37.51 pF
+     - 60.1%
+   * - ff_cold
+     - -3.20 V
+     - 16.69 pF
+     - 15.90 pF
+     - 28.47 pF
+     - 25.88 pF
+     - 36.41 pF
+     - 33.10 pF
+     - 81.3%
+
+The lumped column gives the plan's 17 pF at 3.3 V and 22 pF at 3.0 V (16.7 pF
+and 22.0 pF in the design review, DR8). The 9.9 pF of LDN add 12.6 pF at tt and
+13.0 pF at ss_hot, because LDN must be pulled from its idle level (1.79 V at
+3.3 V) to the release level before the wire sees any boost. The falling
+precharge is defined in section 9.
+
+7. Hand-over to the sink
+------------------------
+
+After the release, M3 is open and the wire current charges the LDN capacitance
+alone, so LDN climbs from -0.55 V to VSS within about 20 ps while the current
+still rises. As LDN crosses VSS the sink of the bias and k unit currents turns
+on. LDN must then still rise to its settled level V_s = V_RL - R I_s (1.52 V at
+code 8 and tt), and the wire current rings about the sink current with an
+amplitude of about V_s / Z_0, where Z_0 = sqrt(L / C_LDN) is about 10 ohm. That
+is about 150 mA before damping, or 63% of the 240 mA step of code 8, whatever
+the release current. The 1.15 ohm of the VCSEL and the wire damp the first peak
+only a little.
+
+The following table gives the pulse at codes 8, 12 and 16 under the firing map
+of section 8 (``python -m taivo.sizing handover``). Times are from the moment M3
+connects. The column ODE repeats the peak from the phase-by-phase integration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 5 10 9 9 9 9 9 9 9 8
+
+   * - Code
+     - n_b
+     - Corner
+     - Shared level
+     - Release
+     - Release current
+     - VSS crossing
+     - Peak time
+     - Peak
+     - ODE
+     - Overshoot
+   * - 8
+     - 8
+     - tt
+     - -1.061 V
+     - 86.3 ps
+     - 266.0 mA
+     - 105.4 ps
+     - 248.0 ps
+     - 427.0 mA
+     - 427.0 mA
+     - +57.9%
+   * - 8
+     - 8
+     - ss_hot
+     - -1.205 V
+     - 99.0 ps
+     - 276.3 mA
+     - 117.7 ps
+     - 255.2 ps
+     - 400.2 mA
+     - 400.2 mA
+     - +46.8%
+   * - 8
+     - 8
+     - ff_cold
+     - -1.158 V
+     - 98.0 ps
+     - 299.4 mA
+     - 115.2 ps
+     - 238.7 ps
+     - 431.9 mA
+     - 431.9 mA
+     - +60.0%
+   * - 12
+     - 11
+     - tt
+     - -1.373 V
+     - 124.2 ps
+     - 377.5 mA
+     - 138.1 ps
+     - 294.1 ps
+     - 534.1 mA
+     - 534.1 mA
+     - +35.0%
+   * - 12
+     - 11
+     - ss_hot
+     - -1.522 V
+     - 134.8 ps
+     - 377.1 mA
+     - 148.8 ps
+     - 310.2 ps
+     - 507.2 mA
+     - 507.2 mA
+     - +27.5%
+   * - 12
+     - 11
+     - ff_cold
+     - -1.459 V
+     - 135.2 ps
+     - 411.3 mA
+     - 148.1 ps
+     - 281.3 ps
+     - 536.0 mA
+     - 536.0 mA
+     - +35.6%
+   * - 16
+     - 16
+     - tt
+     - -1.690 V
+     - 168.3 ps
+     - 513.5 mA
+     - 178.7 ps
+     - 328.4 ps
+     - 641.4 mA
+     - 641.4 mA
+     - +23.6%
+   * - 16
+     - 16
+     - ss_hot
+     - -1.850 V
+     - 177.6 ps
+     - 503.7 mA
+     - 188.3 ps
+     - 350.7 ps
+     - 614.6 mA
+     - 614.6 mA
+     - +18.0%
+   * - 16
+     - 16
+     - ff_cold
+     - -1.762 V
+     - 180.0 ps
+     - 549.8 mA
+     - 189.8 ps
+     - 311.8 ps
+     - 646.3 mA
+     - 646.3 mA
+     - +24.6%
+
+With an ideal sink switched on at the crossing, the ring of LDN alone exceeds
+the 10% overshoot rows at every code and corner, by the most at code 8. The
+release current is within 10% of the target in every row. The overshoot must
+therefore be taken by the damping path of DR7 or by a sink that follows LDN, and
+neither is part of this model.
+
+An ngspice transient of the same idealised circuit checks one point (tt,
+code 8, eight cells of 2.19 pF starting at -2.675 V, 9.9 pF on LDN). M3 is a
+voltage-controlled switch that opens as B rises through -0.55 V, and the sink
+is a behavioural current source that turns on as LDN rises through VSS. The
+following table compares the two (``python -m pytest -s -q
+tests/test_sizing_spice.py``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Model
+     - ngspice
+   * - release time
+     - 86.27 ps
+     - 86.29 ps
+   * - release current
+     - 265.93 mA
+     - 265.78 mA
+   * - VSS crossing
+     - 105.43 ps
+     - 105.78 ps
+   * - peak current
+     - 427.04 mA
+     - 427.07 mA
+
+8. Firing map
+-------------
+
+The firing map n_b(k) gives the number of cells that fire their boost at code k.
+For each code the model tries 0 to 16 cells at tt, ss_hot and ff_cold with the
+nominal C_boost and the precharge of section 9, and keeps the count whose worst
+release current is nearest to the target, the fewer cells on a tie. The LDN
+charge (9.9 pF from 1.79 V down to -0.55 V at tt, 23.2 pC) is the same at every
+code and takes a large share of a few cells' charge, so the map stays close to
+linear from code 8 up (DR14).
+
+The following table gives the map for C_boost = 35.04 pF (2.19 pF per cell),
+with the release current in % of the step off target and the peak of section 7
+(``python -m taivo.sizing map``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 14 14 14 14 14 14
+
+   * - Code
+     - n_b
+     - Release tt
+     - Release ss_hot
+     - Release ff_cold
+     - Peak tt
+     - Peak ss_hot
+     - Peak ff_cold
+   * - 8
+     - 8
+     - -9.2%
+     - -4.9%
+     - +4.8%
+     - +57.9%
+     - +46.8%
+     - +60.0%
+   * - 9
+     - 9
+     - -4.0%
+     - -1.8%
+     - +8.4%
+     - +50.6%
+     - +40.6%
+     - +52.9%
+   * - 10
+     - 10
+     - -1.3%
+     - -0.5%
+     - +9.8%
+     - +44.6%
+     - +35.5%
+     - +47.0%
+   * - 11
+     - 11
+     - -0.1%
+     - -0.3%
+     - +10.1%
+     - +39.7%
+     - +31.3%
+     - +42.0%
+   * - 12
+     - 11
+     - -8.5%
+     - -8.6%
+     - +0.9%
+     - +35.0%
+     - +27.5%
+     - +35.6%
+   * - 13
+     - 12
+     - -7.6%
+     - -8.3%
+     - +1.2%
+     - +31.6%
+     - +24.7%
+     - +32.0%
+   * - 14
+     - 14
+     - -1.0%
+     - -2.5%
+     - +7.4%
+     - +28.7%
+     - +22.0%
+     - +30.4%
+   * - 15
+     - 15
+     - -1.9%
+     - -3.8%
+     - +6.0%
+     - +26.0%
+     - +19.8%
+     - +27.3%
+   * - 16
+     - 16
+     - -3.0%
+     - -5.1%
+     - +4.5%
+     - +23.6%
+     - +18.0%
+     - +24.6%
+
+At codes 8, 12 and 16 the release current stays within 9.2% of the step at all
+three corners. Below code 8 whole cells are too coarse against the fixed LDN
+charge, and the release misses by more than 10% of the step at one corner or more.
+At codes 2 and 3 the ring reverses the loop current at some corners, which the
+linear VCSEL cannot follow, and the command marks those peaks as off.
+
+9. Corner window
+----------------
+
+The window is the range of nominal C_boost over which all 16 cells at code 16
+bring the current to at least 90% of the step by the release at ss_hot (3.0 V,
+cmim 0.9x), and to no more than 10% above the target at ff_cold (3.3 V, cmim
+1.1x). The lower edge sets the rise at the slow pairing, and the upper edge the
+overshoot of the boost itself at the fast pairing. Two precharge schemes are
+compared. The first charges A to VDDB. The second holds A at VDDB at 3.0 V and
+lowers the level by 0.75 V for every volt that the supply rises above 3.0 V
+(2.775 V at 3.3 V).
+
+The following table gives both windows for 9.9 pF of LDN, for the 5 pF floor,
+and without the LDN load (``python -m taivo.sizing window``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 17 17 12 12 10
+
+   * - LDN
+     - Precharge
+     - Lower edge
+     - Upper edge
+     - Ratio
+     - Window
+     - Chosen
+   * - 9.9 pF
+     - VDDB
+     - 32.75 pF
+     - 29.20 pF
+     - 0.892
+     - empty
+     - no
+   * - 9.9 pF
+     - falling
+     - 32.75 pF
+     - 37.50 pF
+     - 1.145
+     - open
+     - yes
+   * - 5.0 pF
+     - VDDB
+     - 26.45 pF
+     - 23.87 pF
+     - 0.903
+     - empty
+     - no
+   * - 5.0 pF
+     - falling
+     - 26.45 pF
+     - 31.10 pF
+     - 1.176
+     - open
+     - yes
+   * - none
+     - VDDB
+     - 18.78 pF
+     - 17.44 pF
+     - 0.928
+     - empty
+     - no
+   * - none
+     - falling
+     - 18.78 pF
+     - 23.64 pF
+     - 1.258
+     - open
+     - yes
+
+A precharge to VDDB leaves no window, with or without the LDN load, because the
+fast pairing holds 1.1 / 0.9 times the capacitance at a higher supply. The
+falling level opens a window of 32.75 pF to 37.50 pF, and the model takes its
+geometric middle, 35.04 pF or 2.19 pF per cell.
+
+The slope of 0.75 V per volt was chosen from the following table, which gives
+the window and the firing map at its middle for a range of slopes at 9.9 pF of
+LDN (``python -m taivo.sizing window``). The worst figure is the largest
+release error at codes 8, 12 and 16 over tt, ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 14 14 10
+
+   * - Slope
+     - Level at 3.3 V
+     - Lower edge
+     - Upper edge
+     - Middle
+     - n_b at 8, 12, 16
+     - Worst
+   * - +1.00 (VDDB)
+     - 3.300 V
+     - 32.75 pF
+     - 29.20 pF
+     - empty
+     -
+     -
+   * - +0.50
+     - 3.150 V
+     - 32.75 pF
+     - 31.19 pF
+     - empty
+     -
+     -
+   * - 0
+     - 3.000 V
+     - 32.75 pF
+     - 33.46 pF
+     - 33.10 pF
+     - 8, 11, 16
+     - 13.7%
+   * - -0.25
+     - 2.925 V
+     - 32.75 pF
+     - 34.71 pF
+     - 33.72 pF
+     - 8, 11, 16
+     - 12.0%
+   * - -0.50
+     - 2.850 V
+     - 32.75 pF
+     - 36.05 pF
+     - 34.36 pF
+     - 8, 11, 16
+     - 10.3%
+   * - -0.75
+     - 2.775 V
+     - 32.75 pF
+     - 37.50 pF
+     - 35.04 pF
+     - 8, 11, 16
+     - 9.2%
+   * - -1.00
+     - 2.700 V
+     - 32.75 pF
+     - 39.05 pF
+     - 35.76 pF
+     - 8, 12, 16
+     - 11.6%
+   * - -1.25
+     - 2.625 V
+     - 32.75 pF
+     - 40.73 pF
+     - 36.52 pF
+     - 8, 12, 16
+     - 14.1%
+   * - -1.50
+     - 2.550 V
+     - 32.75 pF
+     - 42.54 pF
+     - 37.33 pF
+     - 8, 12, 16
+     - 16.7%
+
+A steeper slope widens the window at code 16, but at code 8 the fixed LDN charge
+then leaves tt, with its lower precharge and nominal cmim, short of the target.
+Of the slopes in the table, only 0.75 V per volt keeps every code of the map
+within 10% at all three corners.
+
+10. Limits of the model
+-----------------------
+
+The model leaves out the following effects, which the Optuna study and the
+benches cover.
+
+- The VCSEL junction capacitance (2 pF across the VCSEL, 2.2 ps with its 1.1 ohm).
+- The resistance of M3 and its gradual turn-off near the release level.
+- The NS side of M1 (2.6 pF per cell once M1 conducts), the damping path and a
+  sink current that depends on the LDN voltage.
+- The isolbox junctions on B, which the extraction misses (DR9).
+- The perimeter part of the cmim, which the kit does not scale with the corner
+  (0.4% of a 28.8 um cell).
+- Reversal of the loop current, which would turn the VCSEL off.
