@@ -32,9 +32,15 @@ coverage.
      - Boost enables BST[15:0] apart from SEL[15:0], fired in n_b(k) cells
        from a firing map of the sizing model.
      - The unit cell takes its boost gates (G4, G5, G6) apart from M1 and M2,
-       so any firing map can be driven. The sizing-model test of the release
-       current at codes 8, 12 and 16 and the pulse bench at code 8 at ff_cold
-       are not built yet.
+       so any firing map can be driven. ``tests/test_sizing_driver.py``
+       reproduces the review's 375 mA and 458 mA
+       (test_linear_scaling_overshoots_as_the_review_found), shows that firing
+       k cells at code 8 overshoots by 30% or more while the map holds it
+       within 10% (test_firing_k_cells_at_code_8_overshoots_and_the_map_holds_it),
+       and holds the map within 10% at codes 8, 12 and 16 at every corner
+       (test_map_with_ldn_holds_codes_8_12_16_at_every_corner). The map is
+       n_b = 8, 11 and 16 (Sizing model of the boost). The pulse bench at code
+       8 at ff_cold is not built yet.
    * - DR2
      - Unfired cells and the bias cell conduct while LDN is below VSS; 10 to
        70% of the boost charge is lost, and the bias device feeds about 0.29 A
@@ -92,16 +98,26 @@ coverage.
        Optuna study, and the LDN capacitance in the sizing model.
      - The unit_pulse bench prints the overshoot with the boost on and off
        (Unit cell of the VCSEL driver, section 5): 11.9% and 24.7% at tt on the
-       extracted netlist. The damping path, the sizing model and the pulse
-       bench at codes 8 and 12 are not built yet.
+       extracted netlist. The sizing model carries the LDN capacitance and the
+       hand-over to an ideal sink (test_pulse_reports_the_overshoot_of_codes_8_12_16,
+       and test_handover_matches_ngspice against an ngspice run of the same
+       circuit), and it confirms the finding: +57.9%, +35.0% and +23.6% at
+       codes 8, 12 and 16 at tt, listed as miss:handover_overshoot. The
+       damping path and the pulse bench at codes 8 and 12 are not built yet.
    * - DR8
      - A fixed precharge to VDDB leaves no capacitor that meets both ss_hot
        with 0.9x cmim and ff_cold with 1.1x cmim.
      - medium
      - A precharge level below VDDB that falls as the supply rises, or a
        segmented cmim, with the window shown by the sizing model.
-     - Not built yet. M5 of the unit cell precharges A to VDDB until the
-       sizing model chooses the scheme.
+     - ``tests/test_sizing_driver.py`` shows both windows
+       (test_windows_of_both_schemes, test_fixed_precharge_leaves_no_window,
+       test_window_edges_meet_their_corners). With 9.9 pF on LDN a precharge
+       to VDDB leaves no window (32.75 pF needed at ss_hot against 29.20 pF
+       allowed at ff_cold), and a precharge level of 3.0 V at a 3.0 V supply
+       that falls by 0.75 V per volt opens 32.75 to 37.50 pF (Sizing model of
+       the boost). M5 of the unit cell still precharges A to VDDB, and the
+       driver is to take the falling level.
    * - DR9
      - Magic's extraction has no isolbox junctions, about 0.25 pF per boost
        well.
