@@ -10,12 +10,14 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 CELLS   := vcsel_unit
+PRIMITIVES := demo_mirror demo_unit_array demo_cmim_array demo_ptap_ring \
+              demo_ntap_ring demo_isolbox_ring demo_strap
 
-APT_PACKAGES := python3-venv
+APT_PACKAGES := python3-venv patch
 
-.PHONY: all setup models cells check test signoff sweep-t-m1 clean
+.PHONY: all setup models cells primitives wells check layout-check test signoff sweep-t-m1 clean
 
-all: models cells
+all: models cells wells primitives
 
 # ------------------------------------------------------------------
 # Set-up
@@ -50,6 +52,18 @@ cells: $(foreach c,$(CELLS),build/gds/$(c).gds)
 build/gds/vcsel_unit.gds: taivo/blocks/vcsel_unit.py taivo/blocks/vcsel_unit.toml $(wildcard taivo/layout/*.py)
 	$(PYTHON) -m taivo.blocks.vcsel_unit --spice cells/vcsel_unit.spice --gds $@
 
+# demo cells of the layout primitives, written by one generator
+primitives: $(foreach c,$(PRIMITIVES),build/gds/$(c).gds)
+
+$(foreach c,$(PRIMITIVES),build/gds/$(c).gds) &: taivo/blocks/primitives.py $(wildcard taivo/layout/*.py)
+	$(PYTHON) -m taivo.blocks.primitives --spice-dir cells --gds-dir build/gds
+
+# isolbox junctions of the isolated wells, for every driver bench
+wells: build/models/vcsel_unit_wells.spice
+
+build/models/vcsel_unit_wells.spice: build/gds/vcsel_unit.gds taivo/checks/isolation.py
+	$(PYTHON) -m taivo.checks.isolation $< --block vcsel_unit --include $@
+
 # ------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------
@@ -61,7 +75,10 @@ signoff: all
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-check: test signoff
+layout-check: build/gds/vcsel_unit.gds
+	$(PYTHON) -m taivo.checks.isolation $< --block vcsel_unit
+
+check: layout-check test signoff
 
 # ------------------------------------------------------------------
 # Studies outside CI

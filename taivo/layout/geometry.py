@@ -27,6 +27,8 @@ LAYERS = {
     "Metal5":     (67, 0),
     "TopVia1":    (125, 0),
     "TopMetal1":  (126, 0),
+    "TopVia2":    (133, 0),
+    "TopMetal2":  (134, 0),
 }
 PIN_DATATYPE  = 2
 TEXT_DATATYPE = 25

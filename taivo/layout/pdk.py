@@ -110,3 +110,15 @@ def via_stack(layout, bottom, top, columns=2, rows=2):
     return pcell(layout, "via_stack", b_layer=bottom, t_layer=top,
                  vn_columns=columns, vn_rows=rows,
                  vt1_columns=1, vt1_rows=1, vt2_columns=1, vt2_rows=1)
+
+
+# area term of cap_cmim at the kit's capacitor corners (cornerCAP.lib)
+CMIM_AREA_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+
+
+def cmim_corner_capacitance(w, l, cap="typ"):
+    """Capacitance of one cmim of w x l um at a capacitor corner; the perimeter term is fixed."""
+    if cap not in CMIM_AREA_SCALE:
+        raise ValueError(f"no capacitor corner '{cap}'; known: {', '.join(CMIM_AREA_SCALE)}")
+    cmim_capacitance(w, l)
+    return CMIM_AREA_SCALE[cap] * CMIM_AREA_F_PER_UM2 * w * l + CMIM_PERIM_F_PER_UM * 2 * (w + l)
