@@ -92,6 +92,9 @@ vk6     k6  0  pwl(0 0 {t_on + t_drv + t_m6} 0 {t_on + t_drv + t_m6 + t_g6} 1 {t
 
 xdut    ldn vdd vddb vss g1 g2 g3 g4 g5 g6 vcsel_unit
 
+* isolbox junctions of the isolated wells, which the extraction lacks
+xwells  xdut.w1 xdut.w3 xdut.w4 vdd vss vcsel_unit_wells
+
 * off at the lower of VSS and the negative terminal
 bg1     g1  vss  v = {enable} * v(k1) * v(vdd) + (1 - {enable} * v(k1)) * min(0, v(ldn))
 bg3     g3  vss  v = (1 - {fire}) * min(0, v(ldn))

@@ -126,8 +126,13 @@ coverage.
        include of the kit's isolbox model, and every driver bench loads it.
      - ``signoff extract signoff/vcsel_driver.toml vcsel_unit`` gives 166
        sg13_hv_nmos fingers, 12 sg13_hv_pmos fingers and one cap_cmim, and no
-       isolbox or diode device, which shows the gap. The include and its
-       'tool:' row are not built yet.
+       isolbox or diode device, which shows the gap. The layout check writes
+       the include (Unit cell of the VCSEL driver, section 6), and
+       ``tests/test_isolation_check.py`` holds its l and w to the drawn nBuLay
+       and p-well. unit_pulse at tt on the extracted netlist reads a lowest B
+       of -1.37 V and a rise ratio of 1.76 without the include, and -1.25 V
+       and 1.61 with it. A 'tool:' row stands until signoff extracts the
+       junctions.
    * - DR10
      - About 30 to 36 extracted pulse trains, DRC, LVS and five extractions do
        not fit the CI budget on two cores.

@@ -460,3 +460,102 @@ the second review's case R1. With G6 rising over 200 ps it stays within the
 rating at every corner, 3.01 V at code 4 on the schematic at tt. With G6 rising
 over 100 ps (``signoff sim signoff/vcsel_driver.toml unit_pulse --corner tt
 --schematic --at t_g6=100p``) it reaches 3.70 V at code 16 and 3.12 V at code 4.
+
+6. Isolation check and isolbox junctions
+----------------------------------------
+
+The layout check ``python3 -m taivo.checks.isolation GDS --block vcsel_unit``
+(``make layout-check``) reads the layout and the declarations of the
+generator. Every NMOS with a drain, source or body on a net of NEGATIVE_NETS
+must have its gates inside drawn nBuLay and inside a hole of the merged NWell,
+and the NWell around that hole must lie over nBuLay for at least 0.62 um
+(nmosi.d of the SG13G2 Layout Rules). Every device group of GUARD_RINGS must
+lie inside a closed ring of tie Activ (p+ outside NWell, n+ inside NWell) that
+carries a closed Metal1 ring, and no part of the ring's Activ may lie more than
+6 um from a contact (LU.d and LU.d1). A ring open by one 5 nm grid step fails.
+The check prints one line for each violation and exits non-zero, as it does
+for a missing or unreadable GDS, a missing top cell and an unknown block. On
+the unit cell it prints a single line:
+
+.. code-block:: text
+
+   isolation PASS vcsel_unit: 9 NMOS in isolated wells W1 W3 W4, guard rings closed: p+ ring VSS around M2 M6, n+ ring VDDB around M5
+
+Magic's extraction has no device for the isolbox junctions (p-well to nBuLay
+and nBuLay to substrate). ``signoff extract signoff/vcsel_driver.toml
+vcsel_unit`` gives 166 sg13_hv_nmos fingers, 12 sg13_hv_pmos fingers and one
+cap_cmim. On a pass the check therefore also writes
+build/models/vcsel_unit_wells.spice (``make wells``), a subcircuit with one
+instance of the kit's isolbox model for each isolated well, with the ring on
+VDD and the substrate on VSS. The model's l and w are the outer edge of the
+NWell ring, which the isolbox PCell draws 0.4 um beyond its nBuLay. The
+unit_pulse bench instantiates the subcircuit in every slot on the cell's inner
+nets (xdut.w1, xdut.w3 and xdut.w4), which ngspice finds in the schematic and
+in the extracted netlist alike, and signoff loads the file through the
+[spice] include of the sign-off configuration.
+
+The following table gives the wells and the zero-bias capacitance of the
+p-well to nBuLay junction from the model's area and sidewall terms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 26 24 20 20
+
+   * - Well
+     - Drawn nBuLay (um)
+     - Model l x w (um)
+     - p-well area (um2)
+     - Junction at 0 V (pF)
+   * - W1
+     - 50.56 x 28.74
+     - 51.36 x 29.54
+     - 1351.7
+     - 1.37
+   * - W3
+     - 50.56 x 28.74
+     - 51.36 x 29.54
+     - 1351.7
+     - 1.37
+   * - W4
+     - 27.04 x 18.74
+     - 27.84 x 19.54
+     - 448.9
+     - 0.47
+
+At the lowest B (about 4.6 V of reverse bias against the VDD ring) the W3
+junction falls to about half of its zero-bias value, about 0.7 pF against the
+1.25 pF of Cb. This is more than the 0.25 pF per boost well that the design
+review of the driver plan estimated.
+
+The following table gives the figures of unit_pulse at tt on the extracted
+netlist with and without the include (``signoff sim signoff/vcsel_driver.toml
+unit_pulse --corner tt``). The run without it is the same command in a copy of
+the project whose unit_pulse bench has no xwells line and whose configuration
+has no [spice] include.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - Without
+     - With
+   * - rise with the boost, code 16 (ps)
+     - 543
+     - 499
+   * - rise with BST all low, first 90% (ps)
+     - 308
+     - 311
+   * - rise ratio
+     - 1.76
+     - 1.61
+   * - lowest B (V)
+     - -1.37
+     - -1.25
+   * - lowest LDN (V)
+     - -1.19
+     - -1.02
+
+W3 and W4 follow B through their body switches, so their junctions to the
+VDD ring load B at the boost start, and B falls 0.13 V less. The figures of
+section 5 were taken without the include.

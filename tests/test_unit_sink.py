@@ -50,11 +50,15 @@ def operating_point(folder, ldn):
         "unit sink operating point",
         f".lib {kit}/models/cornerMOShv.lib mos_tt",
         f".lib {kit}/models/cornerCAP.lib cap_typ",
+        f".lib {kit}/models/cornerDIO.lib dio_tt",
+        f".include {ROOT}/build/models/vcsel_unit_wells.spice",
         f".temp {temp}",
         f".param vdd={vdd} i_unit={i_unit}",
         f".include {ROOT}/cells/vcsel_unit.spice",
         *[line.replace("vldn    ldn      0        1.0", f"vldn    ldn      0        {ldn}")
           for line in circuit],
+        # the isolbox include also admits an operating point with W1 near -4.5 V
+        ".nodeset v(xdut.w1)=0 v(xdut.w3)=0 v(xdut.w4)=0",
         ".control",
         "op",
         "let sink = -i(vldn)",

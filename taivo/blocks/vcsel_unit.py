@@ -39,6 +39,20 @@ MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 # nets below VSS in some phase, with the wells their switches join
 NEGATIVE_NETS = ["LDN", "B", "W1", "W3", "W4"]
 
+# isolbox rings and the substrate under them
+WELL_RING = "VDD"
+SUBSTRATE = "VSS"
+
+# guard rings: tap kind, ring net, devices inside
+GUARD_RINGS = [
+    ("p", "VSS",  ("M2", "M6")),
+    ("n", "VDDB", ("M5",)),
+]
+
+
+def block_cell(name):
+    return f"{CELL}_{name}"
+
 
 def load_sizing(path=SIZING):
     with open(path, "rb") as handle:
@@ -120,7 +134,7 @@ def layout(sizing=None):
     for name, (kind, *_rest) in DEVICES.items():
         finger_w, ng, l = devices[name]
         bus = 0.5 if name.startswith("MB") else 1.0
-        blocks[name] = mos_block(ly, f"{CELL}_{name}", kind, finger_w, l, ng, bus)
+        blocks[name] = mos_block(ly, block_cell(name), kind, finger_w, l, ng, bus)
 
     def put(name, x, y):
         block = blocks[name]
