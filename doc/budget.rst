@@ -61,6 +61,22 @@ The following table lists the measured runs.
    * - Tests, within that CI run
      - 5 s
      - ``python -m pytest -q`` as ``make check`` calls it
+   * - Tests after the sizing model, the primitives and the layout check
+       were added (393 tests), with other runs on the eight cores
+     - 21 s
+     - ``.venv/bin/python -m pytest -q``
+   * - Sign-off of the primitives (seven demo cells, DRC, LVS, extraction,
+       mirror and cmim benches with 40 mismatch samples)
+     - 18 s, 20 s
+     - ``taskset -c 0,1 signoff run signoff/primitives.toml``, two runs
+   * - Layout check of vcsel_unit
+     - 0.6 s
+     - ``taskset -c 0,1 python3 -m taivo.checks.isolation
+       build/gds/vcsel_unit.gds --block vcsel_unit``
+   * - Whole sign-off of vcsel_driver with the two layout faults
+     - 15.5 s
+     - ``taskset -c 0,1 signoff run signoff/vcsel_driver.toml`` in a copy
+       of the project
 
 The whole sign-off in that CI run took 15 s in DRC, 2 s in LVS and 2 s in
 extraction. No bench of a specification row exists yet, so it runs no
