@@ -199,27 +199,65 @@ nBuLay and an NWell ring in the drawn layout.
 4. Layout
 ----------
 
-The cell's bounding box is 273.5 um x 69.5 um, and it passes the kit's DRC,
+The cell's bounding box is 273.5 um x 177.8 um, and it passes the kit's DRC,
 Magic's LVS and extraction in ``signoff run signoff/vcsel_driver.toml``, which
-reports an area of 19018 um2 (vcsel_unit.area_um2) and 882 fF of wiring
-capacitance (vcsel_unit.wiring_fF). Every transistor is one SG13_dev PCell with its
-drain stripes joined on a Metal1 and Metal2 bus above the fingers, its source
-stripes on a bus below, and its gates on a contacted poly bar under the source
-bus. M1, M3 and M4 each sit with their body switches and a p+ tap of their well
-in an isolbox well (nBuLay under an NWell ring, tied to VDD). M2 and M6 share a
-p+ ring to VSS, and M5 sits in an NWell with an n+ ring to VDDB. Cb is a single
-cmim with its bottom plate brought out on Metal5 and its top plate on
-TopMetal1. Each net runs on one horizontal Metal4 track above the devices,
-reached by vertical Metal3 straps from the buses, and each port is labelled on
-its track.
+reports an area of 48640 um2 (vcsel_unit.area_um2) and 2137 fF of wiring
+capacitance (vcsel_unit.wiring_fF). Every transistor is one SG13_dev PCell with
+its drain stripes joined on a Metal1 and Metal2 bus above the fingers, its
+source stripes on a bus below, and its gates on a contacted poly bar under the
+source bus. M1, M3 and M4 each sit with their body switches and a p+ tap of
+their well in an isolbox well (nBuLay under an NWell ring, tied to VDD). M2 and
+M6 share a p+ ring to VSS, and M5 sits in an NWell with an n+ ring to VDDB. The
+rings are drawn by the guard-ring primitives. Cb is a single cmim with its
+bottom plate brought out on Metal5 and its top plate on TopMetal1. Each net
+runs on one horizontal Metal4 track above the devices, reached by vertical
+Metal3 straps from the buses, and each port is labelled on its track.
 
-The wiring is a first cut and is not sized for current density yet. Against
-section 2.15 of the SG13G2 Process Specification, a drain stripe of M1 or M3
-carries 2 mA (30 mA over 15 drain stripes) on 0.16 um of Metal1, where 0.36 mA
-is allowed. The 1 um buses and 3 um tracks allow 2 mA and 6 mA, against 30 mA
-in the drive phase and a peak Cb current of 44 to 51 mA in M3 and M6 of the one
-fired cell at code 4 (section 5). The straps of the primitives are to replace
-them.
+The wiring of M1, M2, M3 and M6 is sized with the strap primitive against the
+current densities of section 2.15 of the SG13G2 Process Specification. M1 and
+M2 carry 30 mA in the drive phase, and M3, M6 and Cb carry the peak Cb current
+of the one fired cell at code 4, taken as 51 mA (section 5). Every finger
+stripe of these devices is widened to Metal1 and Metal2 of equal width, joined
+by a column of vias, and each bus feeds two Metal3 straps. The gate strap of
+such a device rises at its left end. The following table lists the wires that
+meet their limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wire
+     - Current (mA)
+     - Drawn
+   * - M1 stripe
+     - 2.0
+     - 0.67 um of Metal1 and Metal2
+   * - M2 stripe
+     - 1.0
+     - 0.39 um of Metal1 and Metal2
+   * - M2 strap
+     - 15
+     - 7.5 um of Metal3
+   * - M1 and M2 bus
+     - 7.5
+     - 3.75 um of Metal1 and Metal2
+   * - M3 and M6 bus
+     - 12.75
+     - 6.38 um of Metal1 and Metal2
+   * - NS track
+     - 30
+     - 15 um of Metal4
+   * - LDN, B, A and VSS track
+     - 51
+     - 25.5 um of Metal4
+
+The finger width of M3 and M6 is kept, so their stripes exceed the limit. A
+stripe can be widened only to 0.74 um at the 0.98 um finger pitch, which
+carries 2.22 mA, against 3.4 mA in M3 and 6.4 mA in M6. The straps on these two
+devices share the width of their own bus, so a strap of M3 carries 13.6 mA
+against 25.5 mA and one of M6 carries 6.7 mA against 25.5 mA. The straps of M1
+carry 13.5 mA against 15 mA, and the Metal5 tab of the bottom plate of Cb
+carries 13.2 mA against 51 mA. ``tests/test_vcsel_unit.py`` finds every sized
+wire in the drawn layout and holds these shortfalls.
 
 5. First look at the boost
 --------------------------

@@ -379,3 +379,103 @@ def test_phase_table_must_be_readable(tmp_path, edit):
     path.write_text(changed)
     with pytest.raises(ValueError):
         phase_seeds(path.read_text())
+
+
+# ------------------------------------------------------------------
+# Current density
+# ------------------------------------------------------------------
+LAYER_NUMBERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
+                 "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0)}
+DENSITY_NETS  = {"LDN", "NS", "B", "A", "VSS"}
+
+# wires that the peak Cb current overloads with the devices' finger width
+# kept, as capacity against current in mA
+SHORT = {
+    ("A",   "M6 drain stripe"):     (2.22, 6.375),
+    ("VSS", "M6 source stripe"):    (2.22, 6.375),
+    ("LDN", "M3 drain stripe"):     (2.22, 3.4),
+    ("B",   "M3 source stripe"):    (2.22, 3.4),
+    ("A",   "M6 drain strap"):      (6.7, 25.5),
+    ("VSS", "M6 source strap"):     (6.7, 25.5),
+    ("LDN", "M3 drain strap"):      (13.56, 25.5),
+    ("B",   "M3 source strap"):     (13.56, 25.5),
+    ("LDN", "M1 drain strap"):      (13.54, 15.0),
+    ("NS",  "M1 source strap"):     (13.54, 15.0),
+    ("B",   "Cb bottom plate tab"): (13.2, 51.0),
+}
+
+
+@pytest.fixture(scope="module")
+def wiring():
+    ly, cell, wires = vcsel_unit.layout_with_wiring()
+    return ly, cell, wires
+
+
+def density_shortfalls(wires):
+    """Each wire whose stacked metals carry less than its current."""
+    short = {}
+    for wire in wires:
+        if not (wire.current > 0 and wire.width > 0 and wire.layers):
+            raise ValueError(f"{wire.net} {wire.path}: no current, width or layer")
+        if wire.capacity < wire.current - 1e-9:
+            short[(wire.net, wire.path)] = (round(wire.capacity, 2), round(wire.current, 3))
+    return short
+
+
+def test_every_path_is_sized(wiring):
+    _, _, wires = wiring
+    nets = {wire.net for wire in wires}
+    assert DENSITY_NETS <= nets
+    for net in DENSITY_NETS:
+        kinds = {wire.path.split()[-1] for wire in wires if wire.net == net}
+        assert {"track"} <= kinds, net
+    for net in ("LDN", "NS", "B", "A", "VSS"):
+        assert any(wire.path.endswith("strap") for wire in wires if wire.net == net), net
+        assert any(wire.path.endswith("bus") for wire in wires if wire.net == net), net
+
+
+def test_declared_wires_are_drawn_at_their_width(wiring):
+    ly, cell, wires = wiring
+    for wire in wires:
+        for layer in wire.layers:
+            drawn = _region(ly, cell, LAYER_NUMBERS[layer])
+            box = db.DBox(wire.box.x1, wire.box.y1, wire.box.x2, wire.box.y2).to_itype(ly.dbu)
+            assert (db.Region(box) - drawn).is_empty(), f"{wire.net} {wire.path} on {layer}"
+        along_x = wire.path.endswith(("bus", "track"))
+        across = wire.box.height if along_x else wire.box.width
+        assert across == pytest.approx(wire.width, abs=NM), f"{wire.net} {wire.path}"
+
+
+def test_current_density_within_the_strap_rule(wiring):
+    _, _, wires = wiring
+    assert density_shortfalls(wires) == SHORT
+
+
+def test_drive_paths_meet_the_strap_rule(wiring):
+    _, _, wires = wiring
+    drive = [wire for wire in wires if wire.path.split()[0] in ("M2", "NS")
+             or wire.path in ("LDN track", "VSS track", "A track", "B track")
+             or wire.path.endswith("bus") or wire.path.startswith("M1 ") and "stripe" in wire.path]
+    assert drive
+    assert not density_shortfalls(drive)
+
+
+@pytest.mark.parametrize("scale, short", [(1.0, False), (0.99, True)])
+def test_a_track_one_percent_narrow_fails(wiring, scale, short):
+    _, _, wires = wiring
+    track = next(wire for wire in wires if wire.path == "NS track")
+    narrowed = vcsel_unit.Wire(track.net, track.path, track.layers, track.box,
+                               track.width * scale, track.current)
+    assert bool(density_shortfalls([narrowed])) == short
+
+
+@pytest.mark.parametrize("field, value", [("layers", ()), ("current", 0.0),
+                                          ("width", float("nan"))])
+def test_garbled_wire_is_refused(wiring, field, value):
+    _, _, wires = wiring
+    track = next(wire for wire in wires if wire.path == "LDN track")
+    values = {"net": track.net, "path": track.path, "layers": track.layers,
+              "box": track.box, "width": track.width, "current": track.current}
+    values[field] = value
+    with pytest.raises(ValueError):
+        density_shortfalls([vcsel_unit.Wire(**values)])

@@ -5,11 +5,12 @@ import argparse
 import os
 import sys
 import tomllib
+from dataclasses import dataclass
 
 import klayout.db as db
 
-from taivo.layout import pdk
-from taivo.layout.geometry import Box, Drawing
+from taivo.layout import pdk, rings, straps
+from taivo.layout.geometry import Box, Drawing, snap
 from taivo.layout.mos import mos_block
 from taivo.layout.route import Pin, TrackRouter
 
@@ -90,15 +91,55 @@ def schematic(sizing=None):
 # ------------------------------------------------------------------
 GROUP_GAP  = 3.0    # between wells and rings
 ISO_MARGIN = 1.5    # block to the inner edge of an isolbox ring
-ISO_RING   = 1.05   # isolbox NWell ring width drawn by the PCell
-ISO_TAP    = (0.24, 0.81)   # its contacted Activ ring, inside the NWell ring
 RING_GAP   = 1.0    # block to a guard ring
-RING_WIDTH = 0.6    # tap ring
+RING_WIDTH = rings.WIDTH
+SLOT_SPACE = 0.45   # between straps on one device
 
 TRACK_WIDTH = {"LDN": 3.0, "NS": 2.0, "B": 3.0, "A": 3.0, "VSS": 3.0, "VDDB": 1.5}
 TRACK_ORDER = ["W1", "W3", "W4", "NS", "B", "A", "G1", "G2", "G3", "G4", "G5", "G6",
                "VDD", "VDDB", "VSS", "LDN"]
 STRAPS = {"LDN": 4, "NS": 4, "B": 3, "A": 3, "VSS": 4, "VDDB": 2}
+
+# ------------------------------------------------------------------
+# Currents (mA)
+# ------------------------------------------------------------------
+DRIVE_MA = 30.0     # unit current in the drive phase
+BOOST_MA = 51.0     # peak Cb current of the one fired cell at code 4 (i_cb_peak_ma_4)
+
+DEVICE_CURRENT = {"M1": DRIVE_MA, "M2": DRIVE_MA, "M3": BOOST_MA, "M6": BOOST_MA}
+NET_CURRENT    = {"LDN": BOOST_MA, "NS": DRIVE_MA, "B": BOOST_MA, "A": BOOST_MA,
+                  "VSS": BOOST_MA}
+CURRENT_STRAPS = 2  # straps per drain or source bus of a device above
+
+# finger pitch of the hv PCells at the drawn lengths, and the widened stripes
+FINGER_PITCH = {"nmos": 0.98, "pmos": 0.88}
+STRIPE_SPACE = 0.24   # wide Metal2 lines (Mn.e); Metal1 needs 0.22 (M1.e)
+VIA_STRIPE   = 0.39   # narrowest stripe that holds a Via1 column
+
+
+@dataclass
+class Wire:
+    net:     str
+    path:    str      # what the wire is, e.g. "M1 drain stripe"
+    layers:  tuple    # stacked metals that carry the current together
+    box:     Box
+    width:   float    # across the current (um)
+    current: float    # mA
+
+    @property
+    def capacity(self):
+        return sum(straps.capacity(self.width, layer) for layer in self.layers)
+
+
+def stripe_width(current_ma, pitch):
+    """Stacked Metal1 and Metal2 width over a finger stripe, at most what the pitch allows."""
+    widest = snap(pitch - STRIPE_SPACE)
+    width = VIA_STRIPE
+    while width < widest - 1e-9:
+        if sum(straps.capacity(width, layer) for layer in ("Metal1", "Metal2")) >= current_ma:
+            return width
+        width = snap(width + 0.01)
+    return widest
 
 
 def _pins(router, block, x, y, drain, gate, source, straps_of):
@@ -108,20 +149,44 @@ def _pins(router, block, x, y, drain, gate, source, straps_of):
         router.add(Pin(net, box, "Metal2", count, 1.0 if count > 1 else 0.6))
 
 
+def _current_pins(router, wires, name, block, x, y, drain, gate, source):
+    """A gate strap at the left end, then drain and source straps in turn, each
+    as wide as its share of the device current needs or its slot allows."""
+    current = DEVICE_CURRENT[name]
+    gate_pin = block.pins["G"].moved(x, y)
+    router.add(Pin(gate, Box(gate_pin.x1, gate_pin.y1, gate_pin.x1 + 0.61, gate_pin.y2), "Metal2", 1, 0.6))
+    drain_pin, source_pin = block.pins["D"].moved(x, y), block.pins["S"].moved(x, y)
+    left = gate_pin.x1 + 0.61 + SLOT_SPACE
+    count = 2 * CURRENT_STRAPS
+    slot = snap((drain_pin.x2 - left - (count - 1) * SLOT_SPACE) / count - 0.005, 0.01)
+    need = straps.strap(current / CURRENT_STRAPS, "Metal3").width
+    width = min(need, snap(slot - 0.01, 0.01))
+    for index in range(count):
+        net, pin = (drain, drain_pin) if index % 2 == 0 else (source, source_pin)
+        x1 = snap(left + index * (slot + SLOT_SPACE), 0.01)
+        router.add(Pin(net, Box(x1, pin.y1, x1 + slot, pin.y2), "Metal2", 1, width))
+        centre = snap(x1 + slot / 2)
+        strap = Box(centre - width / 2, pin.y1, centre + width / 2, pin.y2)
+        wires.append(Wire(net, f"{name} {'drain' if index % 2 == 0 else 'source'} strap",
+                          ("Metal3",), strap, width, current / CURRENT_STRAPS))
+    for key, net, pin in (("drain", drain, drain_pin), ("source", source, source_pin)):
+        wires.append(Wire(net, f"{name} {key} bus", ("Metal1", "Metal2"), pin, pin.height,
+                          current / (2 * CURRENT_STRAPS)))
+
+
 def _strap_count(net, box):
     if net not in STRAPS:
         return 1
     return max(1, min(STRAPS[net], int(box.width // 6)))
 
 
-def _ring_pin(draw, router, side, net, length=1.4):
-    """A Metal2 landing on the top left corner of a tap ring."""
-    box = Box(side.x1, side.y1, side.x1 + length, side.y2)
-    draw.via("Metal1", "Metal2", box)
-    router.add(Pin(net, box, "Metal2", 1, 0.6))
-
-
 def layout(sizing=None):
+    ly, cell, _ = layout_with_wiring(sizing)
+    return ly, cell
+
+
+def layout_with_wiring(sizing=None):
+    """The cell, and every wire sized for a current with the current it carries."""
     devices, (cap_w, cap_l) = sizing or load_sizing()
     pdk.library()
     ly = db.Layout()
@@ -129,19 +194,28 @@ def layout(sizing=None):
     ly.technology_name = "sg13g2"
     draw = Drawing(ly, CELL)
     router = TrackRouter(draw)
+    wires = []
 
     blocks = {}
     for name, (kind, *_rest) in DEVICES.items():
         finger_w, ng, l = devices[name]
         bus = 0.5 if name.startswith("MB") else 1.0
-        blocks[name] = mos_block(ly, block_cell(name), kind, finger_w, l, ng, bus)
+        stripe = None
+        if name in DEVICE_CURRENT:
+            current = DEVICE_CURRENT[name]
+            bus = max(bus, straps.width(current / (2 * CURRENT_STRAPS), "Metal2"))
+            stripe = stripe_width(2 * current / ng, FINGER_PITCH[kind])
+        blocks[name] = mos_block(ly, block_cell(name), kind, finger_w, l, ng, bus, stripe)
 
     def put(name, x, y):
         block = blocks[name]
-        draw.place(block.cell, x - block.outline.x1, y - block.outline.y1)
+        dx, dy = x - block.outline.x1, y - block.outline.y1
+        draw.place(block.cell, dx, dy)
         kind, drain, gate, source, *_ = DEVICES[name]
-        _pins(router, block, x - block.outline.x1, y - block.outline.y1,
-              drain, gate, source, _strap_count)
+        if name in DEVICE_CURRENT:
+            _current_pins(router, wires, name, block, dx, dy, drain, gate, source)
+        else:
+            _pins(router, block, dx, dy, drain, gate, source, _strap_count)
         return Box(x, y, x + block.outline.width, y + block.outline.height)
 
     x = 0.0
@@ -152,28 +226,23 @@ def layout(sizing=None):
     right = put("M6", left.x2 + 2.0, RING_WIDTH + RING_GAP)
     inner = Box(inner_x - RING_GAP, RING_WIDTH, right.x2 + RING_GAP,
                 max(left.y2, right.y2) + RING_GAP)
-    draw.tap_ring(inner, "p", RING_WIDTH)
-    _ring_pin(draw, router, Box(inner.x1 - RING_WIDTH, inner.y2, inner.x2 + RING_WIDTH,
-                                inner.y2 + RING_WIDTH), "VSS")
-    x = inner.x2 + RING_WIDTH + GROUP_GAP
+    guard = rings.ptap_ring(draw, inner, "VSS")
+    router.add(Pin("VSS", guard.pin, "Metal2", 1, 0.6))
+    x = guard.outer.x2 + GROUP_GAP
 
     # M5 inside an NWell with its n+ ring to VDDB
-    nwell_margin = 0.6
-    inner_x = x + nwell_margin + RING_WIDTH + RING_GAP
-    box = put("M5", inner_x, nwell_margin + RING_WIDTH + RING_GAP)
-    inner = box.grown(RING_GAP)
-    outer = draw.tap_ring(inner, "n", RING_WIDTH)
-    draw.box("NWell", outer.grown(nwell_margin))
-    _ring_pin(draw, router, Box(inner.x1 - RING_WIDTH, inner.y2, inner.x2 + RING_WIDTH,
-                                inner.y2 + RING_WIDTH), "VDDB")
-    x = outer.x2 + nwell_margin + GROUP_GAP
+    start = rings.WELL + RING_WIDTH + RING_GAP
+    box = put("M5", x + start, start)
+    guard = rings.ntap_ring(draw, box.grown(RING_GAP), "VDDB")
+    router.add(Pin("VDDB", guard.pin, "Metal2", 1, 0.6))
+    x = guard.outer.x2 + GROUP_GAP
 
     # isolated devices with their body switches and well taps
     for main, switches, well in (("M1", ("MB1A", "MB1B"), "W1"),
                                  ("M3", ("MB3A", "MB3B"), "W3"),
                                  ("M4", ("MB4A", "MB4B"), "W4")):
-        origin_x = x + ISO_RING
-        origin_y = ISO_RING
+        origin_x = x + rings.ISOLBOX_NWELL
+        origin_y = rings.ISOLBOX_NWELL
         cursor = origin_x + ISO_MARGIN
         top = 0.0
         for name in (main,) + switches:
@@ -186,14 +255,10 @@ def layout(sizing=None):
         draw.via("Metal1", "Metal2", tap_pin)
         router.add(Pin(well, tap_pin, "Metal2", 1, 0.6))
         cursor += 2.0
-        inner_w = cursor + ISO_MARGIN - origin_x
-        inner_h = top + ISO_MARGIN - origin_y
-        draw.place(pdk.isolbox(ly, inner_h + 2 * ISO_RING, inner_w + 2 * ISO_RING), origin_x, origin_y)
-        near, far = ISO_TAP
-        ring_top = Box(origin_x - far, origin_y + inner_h + near,
-                       origin_x + inner_w + far, origin_y + inner_h + far)
-        _ring_pin(draw, router, ring_top, "VDD")
-        x = origin_x + inner_w + ISO_RING + GROUP_GAP
+        inner = Box(origin_x, origin_y, cursor + ISO_MARGIN, top + ISO_MARGIN)
+        isolation = rings.isolbox_ring(draw, inner, WELL_RING)
+        router.add(Pin(WELL_RING, isolation.pin, "Metal2", 1, 0.6))
+        x = isolation.outer.x2 + GROUP_GAP
 
     # boost capacitor with its two tabs
     cap_x, cap_y = x + 0.6, 0.6
@@ -210,17 +275,35 @@ def layout(sizing=None):
     draw.place(stack, tab_a.center[0], plate_top + 3.2)
     pin_a = Box(tab_a.center[0] - 1.4, plate_top + 3.2 - 0.5, tab_a.center[0] + 1.4, plate_top + 3.2 + 0.5)
     router.add(Pin("A", pin_a, "Metal4", 2, 0.8))
+    wires.append(Wire("B", "Cb bottom plate tab", ("Metal5",), tab_b, tab_b.width, BOOST_MA))
+    wires.append(Wire("A", "Cb top plate tab", ("TopMetal1",), tab_a, tab_a.width, BOOST_MA))
 
     # tracks and ports
     row_top = draw.bbox().y2
-    tracks = router.route(row_top + 2.0, TRACK_WIDTH, TRACK_ORDER)
+    widths = dict(TRACK_WIDTH)
+    for net, current in NET_CURRENT.items():
+        widths[net] = max(widths[net], straps.width(current, "Metal4"))
+    tracks = router.route(row_top + 2.0, widths, TRACK_ORDER)
+    for net, current in NET_CURRENT.items():
+        wires.append(Wire(net, f"{net} track", ("Metal4",), tracks[net], tracks[net].height, current))
     for port in PORTS:
         track = tracks[port]
         height = min(track.height, 0.8)
         width = min(track.width, 2.0)
         pin = Box(track.x1, track.y1, track.x1 + width, track.y1 + height)
         draw.label("Metal4", port, track.x1 + width / 2, track.y1 + height / 2, pin)
-    return ly, draw.cell
+
+    # finger stripes in top-cell coordinates
+    placed = {instance.cell_index: instance.dcplx_trans.disp for instance in draw.cell.each_inst()}
+    for name, current in DEVICE_CURRENT.items():
+        block, ng = blocks[name], devices[name][1]
+        shift = placed[block.cell.cell_index()]
+        for key, net in (("D", DEVICES[name][1]), ("S", DEVICES[name][3])):
+            for finger in block.stripes[key]:
+                wires.append(Wire(net, f"{name} {'drain' if key == 'D' else 'source'} stripe",
+                                  ("Metal1", "Metal2"), finger.moved(shift.x, shift.y),
+                                  finger.width, 2 * current / ng))
+    return ly, draw.cell, wires
 
 
 def main(argv=None):

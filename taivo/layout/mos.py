@@ -4,7 +4,7 @@
 from dataclasses import dataclass, field
 
 from . import pdk
-from .geometry import Box, Drawing
+from .geometry import Box, Drawing, snap
 
 STRIPE_GAP = 0.50   # finger metal to its bus
 GATE_GAP   = 0.40   # source bus to gate bar
@@ -17,6 +17,7 @@ class Block:
     pins: dict = field(default_factory=dict)   # name -> Box on Metal2
     outline: Box = None
     devices: int = 0
+    stripes: dict = field(default_factory=dict)   # "D" and "S" -> widened stripe boxes
 
 
 def _shapes(layout, cell, name):
@@ -31,11 +32,17 @@ def _shapes(layout, cell, name):
     return sorted(boxes, key=lambda b: b.x1)
 
 
-def mos_block(layout, name, kind, finger_w, l, ng, bus=1.0):
+def _widened(finger, width):
+    centre = finger.center[0]
+    return Box(snap(centre - width / 2), finger.y1, snap(centre + width / 2), finger.y2)
+
+
+def mos_block(layout, name, kind, finger_w, l, ng, bus=1.0, stripe=None):
     """One PCell device of ng fingers, sources on the bottom bus, drains on the top.
 
     Every bus is Metal1 under Metal2 with a via array, and the gate poly runs
-    under the source bus to a contacted bar below it.
+    under the source bus to a contacted bar below it. A stripe width widens
+    every finger stripe to Metal1 and Metal2 of that width, joined by vias.
     """
     if ng < 2 or ng % 2:
         raise ValueError("ng must be even so that both end stripes are sources")
@@ -49,20 +56,30 @@ def mos_block(layout, name, kind, finger_w, l, ng, bus=1.0):
     if len(stripes) != ng + 1 or len(gates) != ng:
         raise RuntimeError(f"{name}: PCell gave {len(stripes)} stripes and {len(gates)} gates for ng={ng}")
 
-    # drain stripes and bus
-    drains = stripes[1::2]
     top = finger_w + STRIPE_GAP
-    for stripe in drains:
-        draw.rect("Metal1", stripe.x1, finger_w, stripe.x2, top)
-    drain_bus = Box(stripes[0].x1, top, stripes[-1].x2, top + bus)
+    bottom = -STRIPE_GAP
+    if stripe is not None:
+        stripes = [_widened(finger, stripe) for finger in stripes]
+    drains = stripes[1::2]
+    sources = stripes[0::2]
+    left, right = stripes[0].x1, stripes[-1].x2
+
+    # drain stripes and bus
+    for finger in drains:
+        if stripe is None:
+            draw.rect("Metal1", finger.x1, finger_w, finger.x2, top)
+        else:
+            draw.via("Metal1", "Metal2", Box(finger.x1, 0, finger.x2, top))
+    drain_bus = Box(left, top, right, top + bus)
     draw.via("Metal1", "Metal2", drain_bus)
 
     # source stripes and bus
-    sources = stripes[0::2]
-    bottom = -STRIPE_GAP
-    for stripe in sources:
-        draw.rect("Metal1", stripe.x1, bottom, stripe.x2, 0)
-    source_bus = Box(stripes[0].x1, bottom - bus, stripes[-1].x2, bottom)
+    for finger in sources:
+        if stripe is None:
+            draw.rect("Metal1", finger.x1, bottom, finger.x2, 0)
+        else:
+            draw.via("Metal1", "Metal2", Box(finger.x1, bottom, finger.x2, finger_w))
+    source_bus = Box(left, bottom - bus, right, bottom)
     draw.via("Metal1", "Metal2", source_bus)
 
     # gate poly, bar and bus
@@ -79,4 +96,6 @@ def mos_block(layout, name, kind, finger_w, l, ng, bus=1.0):
 
     pins = {"D": drain_bus, "S": source_bus,
             "G": Box(bar.x1, gate_bus.y1, bar.x2, bar.y1 + 0.05)}
-    return Block(draw.cell, pins, draw.bbox(), ng)
+    widened = {"D": [Box(f.x1, 0, f.x2, top) for f in drains],
+               "S": [Box(f.x1, bottom, f.x2, finger_w) for f in sources]} if stripe else {}
+    return Block(draw.cell, pins, draw.bbox(), ng, widened)
