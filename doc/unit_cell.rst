@@ -199,28 +199,38 @@ nBuLay and an NWell ring in the drawn layout.
 4. Layout
 ----------
 
-The cell's bounding box is 273.5 um x 177.8 um, and it passes the kit's DRC,
+The cell's bounding box is 273.5 um x 89.6 um, and it passes the kit's DRC,
 Magic's LVS and extraction in ``signoff run signoff/vcsel_driver.toml``, which
-reports an area of 48640 um2 (vcsel_unit.area_um2) and 2137 fF of wiring
+reports an area of 24505 um2 (vcsel_unit.area_um2) and 1661 fF of wiring
 capacitance (vcsel_unit.wiring_fF). Every transistor is one SG13_dev PCell with
 its drain stripes joined on a Metal1 and Metal2 bus above the fingers, its
 source stripes on a bus below, and its gates on a contacted poly bar under the
 source bus. M1, M3 and M4 each sit with their body switches and a p+ tap of
 their well in an isolbox well (nBuLay under an NWell ring, tied to VDD). M2 and
 M6 share a p+ ring to VSS, and M5 sits in an NWell with an n+ ring to VDDB. The
-rings are drawn by the guard-ring primitives. Cb is a single cmim with its
-bottom plate brought out on Metal5 and its top plate on TopMetal1. Each net
-runs on one horizontal Metal4 track above the devices, reached by vertical
-Metal3 straps from the buses, and each port is labelled on its track.
+rings are drawn by the guard-ring primitives. Cb is a single cmim. Its bottom
+plate is brought out through a Metal5 tab along its top edge to a TopMetal1
+bar, and its top plate rises on a TopMetal1 lead.
 
-The wiring of M1, M2, M3 and M6 is sized with the strap primitive against the
-current densities of section 2.15 of the SG13G2 Process Specification. M1 and
-M2 carry 30 mA in the drive phase, and M3, M6 and Cb carry the peak Cb current
-of the one fired cell at code 4, taken as 51 mA (section 5). Every finger
-stripe of these devices is widened to Metal1 and Metal2 of equal width, joined
-by a column of vias, and each bus feeds two Metal3 straps. The gate strap of
-such a device rises at its left end. The following table lists the wires that
-meet their limit.
+The nets that carry the drive or boost current (LDN, B, A, VSS and NS) run on
+horizontal TopMetal1 tracks directly above the devices, with LDN nearest so
+that its straps stay short. The signal and well nets run on Metal4 tracks above
+them. Each bus reaches its track through a vertical Metal3 strap, stacked with
+Metal4 and Metal5 where its current needs them, and a strap of TopMetal1 nets
+lands on its track through Via3, Via4 and TopVia1 arrays. The drain straps of
+M6 meet no other TopMetal1 track on their way, so they rise on TopMetal1 from
+the bus. Each port is labelled on Metal4, on the landing of its first strap for
+a TopMetal1 net.
+
+The wiring of M1, M2, M3, M6 and Cb is sized with the strap primitive against
+the current densities of section 2.15 of the SG13G2 Process Specification. M1
+and M2 carry 30 mA in the drive phase, and M3, M6 and Cb carry the peak Cb
+current of the one fired cell at code 4, taken as 51 mA (section 5). Every
+finger stripe of these devices is widened to Metal1 and Metal2 of equal width,
+joined by a column of vias, and each bus feeds two straps. The gate strap of
+such a device rises at its left end. Every via array of a strap carries its
+current at 0.4 mA per Via2 to Via4 and 1.4 mA per TopVia1. The following table
+lists the wires that meet their limit.
 
 .. list-table::
    :header-rows: 1
@@ -234,30 +244,48 @@ meet their limit.
    * - M2 stripe
      - 1.0
      - 0.39 um of Metal1 and Metal2
-   * - M2 strap
-     - 15
-     - 7.5 um of Metal3
    * - M1 and M2 bus
      - 7.5
      - 3.75 um of Metal1 and Metal2
    * - M3 and M6 bus
      - 12.75
      - 6.38 um of Metal1 and Metal2
+   * - M2 strap
+     - 15
+     - 7.5 um of Metal3
+   * - M1 strap
+     - 15
+     - 3.75 um of Metal3 and Metal4
+   * - M3 strap
+     - 25.5
+     - 6.38 um of Metal3 and Metal4
+   * - M6 drain strap
+     - 25.5
+     - 3.35 um of Metal3, Metal4, Metal5 and TopMetal1
+   * - Cb bottom plate tab
+     - 51
+     - 30 um of Metal5
+   * - Cb bottom plate bar and top plate lead
+     - 51
+     - 3.4 um of TopMetal1
    * - NS track
      - 30
-     - 15 um of Metal4
+     - 2.0 um of TopMetal1
    * - LDN, B, A and VSS track
      - 51
-     - 25.5 um of Metal4
+     - 3.4 um of TopMetal1
 
 The finger width of M3 and M6 is kept, so their stripes exceed the limit. A
 stripe can be widened only to 0.74 um at the 0.98 um finger pitch, which
-carries 2.22 mA, against 3.4 mA in M3 and 6.4 mA in M6. The straps on these two
-devices share the width of their own bus, so a strap of M3 carries 13.6 mA
-against 25.5 mA and one of M6 carries 6.7 mA against 25.5 mA. The straps of M1
-carry 13.5 mA against 15 mA, and the Metal5 tab of the bottom plate of Cb
-carries 13.2 mA against 51 mA. ``tests/test_vcsel_unit.py`` finds every sized
-wire in the drawn layout and holds these shortfalls.
+carries 2.22 mA, against 3.4 mA in M3 and 6.4 mA in M6. The source straps of
+M6 cross the A track, so they cannot use TopMetal1, and 3.35 um of Metal3,
+Metal4 and Metal5 carry 20.1 mA against 25.5 mA. ``tests/test_vcsel_unit.py``
+finds every sized wire in the drawn layout and holds these shortfalls.
+
+The small-signal capacitance of LDN on 16 idle cells with the pad
+(c_ldn_pf of ``signoff sim signoff/vcsel_driver.toml ldn_cap --corner tt``) is
+14.18 pF. Most of the LDN wiring capacitance lies between the widened drain
+stripes of M1 and M3 and the source stripes beside them (NS and B).
 
 5. First look at the boost
 --------------------------

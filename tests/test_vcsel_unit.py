@@ -395,13 +395,7 @@ SHORT = {
     ("VSS", "M6 source stripe"):    (2.22, 6.375),
     ("LDN", "M3 drain stripe"):     (2.22, 3.4),
     ("B",   "M3 source stripe"):    (2.22, 3.4),
-    ("A",   "M6 drain strap"):      (6.7, 25.5),
-    ("VSS", "M6 source strap"):     (6.7, 25.5),
-    ("LDN", "M3 drain strap"):      (13.56, 25.5),
-    ("B",   "M3 source strap"):     (13.56, 25.5),
-    ("LDN", "M1 drain strap"):      (13.54, 15.0),
-    ("NS",  "M1 source strap"):     (13.54, 15.0),
-    ("B",   "Cb bottom plate tab"): (13.2, 51.0),
+    ("VSS", "M6 source strap"):     (20.1, 25.5),
 }
 
 

@@ -12,7 +12,7 @@ import klayout.db as db
 from taivo.layout import pdk, rings, straps
 from taivo.layout.geometry import Box, Drawing, snap
 from taivo.layout.mos import mos_block
-from taivo.layout.route import Pin, TrackRouter
+from taivo.layout.route import TOP_SPACE, Pin, TrackRouter
 
 CELL = "vcsel_unit"
 PORTS = ["LDN", "VDD", "VDDB", "VSS", "G1", "G2", "G3", "G4", "G5", "G6"]
@@ -95,10 +95,12 @@ RING_GAP   = 1.0    # block to a guard ring
 RING_WIDTH = rings.WIDTH
 SLOT_SPACE = 0.45   # between straps on one device
 
-TRACK_WIDTH = {"LDN": 3.0, "NS": 2.0, "B": 3.0, "A": 3.0, "VSS": 3.0, "VDDB": 1.5}
-TRACK_ORDER = ["W1", "W3", "W4", "NS", "B", "A", "G1", "G2", "G3", "G4", "G5", "G6",
-               "VDD", "VDDB", "VSS", "LDN"]
+# the current-carrying nets on TopMetal1 next to the row, LDN first to keep its straps short
+TOP_NETS    = ["LDN", "B", "A", "VSS", "NS"]
+TRACK_WIDTH = {"VDDB": 1.5}
+TRACK_ORDER = TOP_NETS + ["W1", "W3", "W4", "G1", "G2", "G3", "G4", "G5", "G6", "VDD", "VDDB"]
 STRAPS = {"LDN": 4, "NS": 4, "B": 3, "A": 3, "VSS": 4, "VDDB": 2}
+STRAP_STACKS = [("Metal3",), ("Metal3", "Metal4"), ("Metal3", "Metal4", "Metal5")]
 
 # ------------------------------------------------------------------
 # Currents (mA)
@@ -149,7 +151,19 @@ def _pins(router, block, x, y, drain, gate, source, straps_of):
         router.add(Pin(net, box, "Metal2", count, 1.0 if count > 1 else 0.6))
 
 
-def _current_pins(router, wires, name, block, x, y, drain, gate, source):
+def strap_stack(current_ma, slot):
+    """Fewest stacked metals, and their width within slot, that carry the current;
+    the widest stack at the full slot where none does."""
+    for layers in STRAP_STACKS:
+        width = max(straps.LINES[layer].least_w for layer in layers)
+        while width <= slot + 1e-9:
+            if sum(straps.capacity(width, layer) for layer in layers) >= current_ma - 1e-9:
+                return layers, width
+            width = snap(width + 0.01, 0.01)
+    return STRAP_STACKS[-1], snap(slot, 0.01)
+
+
+def _current_pins(router, struts, name, block, x, y, drain, gate, source):
     """A gate strap at the left end, then drain and source straps in turn, each
     as wide as its share of the device current needs or its slot allows."""
     current = DEVICE_CURRENT[name]
@@ -159,19 +173,20 @@ def _current_pins(router, wires, name, block, x, y, drain, gate, source):
     left = gate_pin.x1 + 0.61 + SLOT_SPACE
     count = 2 * CURRENT_STRAPS
     slot = snap((drain_pin.x2 - left - (count - 1) * SLOT_SPACE) / count - 0.005, 0.01)
-    need = straps.strap(current / CURRENT_STRAPS, "Metal3").width
-    width = min(need, snap(slot - 0.01, 0.01))
+    layers, width = strap_stack(current / CURRENT_STRAPS, snap(slot - 0.01, 0.01))
     for index in range(count):
         net, pin = (drain, drain_pin) if index % 2 == 0 else (source, source_pin)
         x1 = snap(left + index * (slot + SLOT_SPACE), 0.01)
-        router.add(Pin(net, Box(x1, pin.y1, x1 + slot, pin.y2), "Metal2", 1, width))
+        strap_pin = Pin(net, Box(x1, pin.y1, x1 + slot, pin.y2), "Metal2", 1, width,
+                        current / CURRENT_STRAPS, layers)
+        router.add(strap_pin)
         centre = snap(x1 + slot / 2)
         strap = Box(centre - width / 2, pin.y1, centre + width / 2, pin.y2)
-        wires.append(Wire(net, f"{name} {'drain' if index % 2 == 0 else 'source'} strap",
-                          ("Metal3",), strap, width, current / CURRENT_STRAPS))
+        struts.append((strap_pin, Wire(net, f"{name} {'drain' if index % 2 == 0 else 'source'} strap",
+                                       layers, strap, width, current / CURRENT_STRAPS)))
     for key, net, pin in (("drain", drain, drain_pin), ("source", source, source_pin)):
-        wires.append(Wire(net, f"{name} {key} bus", ("Metal1", "Metal2"), pin, pin.height,
-                          current / (2 * CURRENT_STRAPS)))
+        struts.append((None, Wire(net, f"{name} {key} bus", ("Metal1", "Metal2"), pin, pin.height,
+                                  current / (2 * CURRENT_STRAPS))))
 
 
 def _strap_count(net, box):
@@ -194,7 +209,7 @@ def layout_with_wiring(sizing=None):
     ly.technology_name = "sg13g2"
     draw = Drawing(ly, CELL)
     router = TrackRouter(draw)
-    wires = []
+    wires, struts = [], []
 
     blocks = {}
     for name, (kind, *_rest) in DEVICES.items():
@@ -213,7 +228,7 @@ def layout_with_wiring(sizing=None):
         draw.place(block.cell, dx, dy)
         kind, drain, gate, source, *_ = DEVICES[name]
         if name in DEVICE_CURRENT:
-            _current_pins(router, wires, name, block, dx, dy, drain, gate, source)
+            _current_pins(router, struts, name, block, dx, dy, drain, gate, source)
         else:
             _pins(router, block, dx, dy, drain, gate, source, _strap_count)
         return Box(x, y, x + block.outline.width, y + block.outline.height)
@@ -260,34 +275,41 @@ def layout_with_wiring(sizing=None):
         router.add(Pin(WELL_RING, isolation.pin, "Metal2", 1, 0.6))
         x = isolation.outer.x2 + GROUP_GAP
 
-    # boost capacitor with its two tabs
+    # boost capacitor, its bottom plate up through a Metal5 tab and its top plate straight up
     cap_x, cap_y = x + 0.6, 0.6
     draw.place(pdk.cmim(ly, cap_w, cap_l), cap_x, cap_y)
     plate_top = cap_y + cap_l + 0.6
-    tab_b = Box(cap_x - 0.6, plate_top - 0.1, cap_x + 6.0, plate_top + 3.5)
+    lead = straps.width(BOOST_MA, "TopMetal1")
+    top_plate = Box(cap_x + 0.54, cap_y + 0.54, cap_x + cap_w - 0.54, cap_y + cap_l - 0.54)
+    pin_a = Box(top_plate.x2 - lead, top_plate.y2 - 3.0, top_plate.x2, top_plate.y2)
+    router.add(Pin("A", pin_a, "TopMetal1", 1, lead, BOOST_MA, ("TopMetal1",)))
+    bar_b = Box(cap_x - 0.6, top_plate.y2 + TOP_SPACE, pin_a.x1 - TOP_SPACE, top_plate.y2 + TOP_SPACE + lead)
+    tab_b = Box(cap_x - 0.6, plate_top - 0.1, cap_x + cap_w + 0.6, bar_b.y2)
     draw.box("Metal5", tab_b)
-    pin_b = Box(tab_b.x1, plate_top + 1.5, tab_b.x2, tab_b.y2)
-    draw.via("Metal4", "Metal5", pin_b)
-    router.add(Pin("B", pin_b, "Metal4", 3, 1.0))
-    tab_a = Box(cap_x + cap_w - 8.0, cap_y + cap_l - 3.0, cap_x + cap_w - 0.54, plate_top + 5.0)
-    draw.box("TopMetal1", tab_a)
-    stack = pdk.via_stack(ly, "Metal4", "TopMetal1", 6, 3)
-    draw.place(stack, tab_a.center[0], plate_top + 3.2)
-    pin_a = Box(tab_a.center[0] - 1.4, plate_top + 3.2 - 0.5, tab_a.center[0] + 1.4, plate_top + 3.2 + 0.5)
-    router.add(Pin("A", pin_a, "Metal4", 2, 0.8))
+    draw.box("TopMetal1", bar_b)
+    rule = straps.CUTS["TopVia1"]
+    if draw.cut_array("TopVia1", bar_b, rule.size, rule.pitch, rule.above) < straps.cuts(BOOST_MA, "TopVia1"):
+        raise ValueError("the bottom plate bar of Cb holds too few TopVia1")
+    router.add(Pin("B", bar_b, "TopMetal1", 1, lead, BOOST_MA, ("TopMetal1",)))
     wires.append(Wire("B", "Cb bottom plate tab", ("Metal5",), tab_b, tab_b.width, BOOST_MA))
-    wires.append(Wire("A", "Cb top plate tab", ("TopMetal1",), tab_a, tab_a.width, BOOST_MA))
+    wires.append(Wire("B", "Cb bottom plate bus", ("TopMetal1",), bar_b, bar_b.height, BOOST_MA))
+    wires.append(Wire("A", "Cb top plate tab", ("TopMetal1",), pin_a, pin_a.width, BOOST_MA))
 
     # tracks and ports
     row_top = draw.bbox().y2
     widths = dict(TRACK_WIDTH)
     for net, current in NET_CURRENT.items():
-        widths[net] = max(widths[net], straps.width(current, "Metal4"))
-    tracks = router.route(row_top + 2.0, widths, TRACK_ORDER)
+        widths[net] = straps.width(current, "TopMetal1")
+    tracks = router.route(row_top + 2.0, widths, TRACK_ORDER, TOP_NETS)
+    for pin, wire in struts:
+        if pin is not None:
+            wire.layers = pin.layers
+        wires.append(wire)
     for net, current in NET_CURRENT.items():
-        wires.append(Wire(net, f"{net} track", ("Metal4",), tracks[net], tracks[net].height, current))
+        wires.append(Wire(net, f"{net} track", ("TopMetal1",), tracks[net], tracks[net].height, current))
     for port in PORTS:
-        track = tracks[port]
+        # a TopMetal1 net takes its label on the Metal4 of its first landing
+        track = router.landings[port][0] if port in TOP_NETS else tracks[port]
         height = min(track.height, 0.8)
         width = min(track.width, 2.0)
         pin = Box(track.x1, track.y1, track.x1 + width, track.y1 + height)
