@@ -49,7 +49,8 @@ build/models/vcsel.osdi: models/vcsel.va
 # ------------------------------------------------------------------
 cells: $(foreach c,$(CELLS),build/gds/$(c).gds)
 
-build/gds/vcsel_unit.gds: taivo/blocks/vcsel_unit.py taivo/blocks/vcsel_unit.toml $(wildcard taivo/layout/*.py)
+build/gds/vcsel_unit.gds: taivo/blocks/vcsel_unit.py taivo/blocks/vcsel_unit.toml \
+                          signoff/vcsel_driver.limits.toml $(wildcard taivo/layout/*.py)
 	$(PYTHON) -m taivo.blocks.vcsel_unit --spice cells/vcsel_unit.spice --gds $@
 
 # demo cells of the layout primitives, written by one generator

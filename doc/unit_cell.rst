@@ -199,93 +199,120 @@ nBuLay and an NWell ring in the drawn layout.
 4. Layout
 ----------
 
-The cell's bounding box is 273.5 um x 89.6 um, and it passes the kit's DRC,
-Magic's LVS and extraction in ``signoff run signoff/vcsel_driver.toml``, which
-reports an area of 24505 um2 (vcsel_unit.area_um2) and 1661 fF of wiring
-capacitance (vcsel_unit.wiring_fF). Every transistor is one SG13_dev PCell with
-its drain stripes joined on a Metal1 and Metal2 bus above the fingers, its
-source stripes on a bus below, and its gates on a contacted poly bar under the
-source bus. M1, M3 and M4 each sit with their body switches and a p+ tap of
-their well in an isolbox well (nBuLay under an NWell ring, tied to VDD). M2 and
-M6 share a p+ ring to VSS, and M5 sits in an NWell with an n+ ring to VDDB. The
-rings are drawn by the guard-ring primitives. Cb is a single cmim. Its bottom
-plate is brought out through a Metal5 tab along its top edge to a TopMetal1
-bar, and its top plate rises on a TopMetal1 lead.
+The cell's bounding box is 273.5 um x 67.5 um, and it passes the kit's DRC,
+Magic's LVS and extraction in ``signoff run signoff/vcsel_driver.toml --only
+lock,drc,lvs,pex,faults``, which reports an area of 18449 um2
+(vcsel_unit.area_um2) and 1050 fF of wiring capacitance (vcsel_unit.wiring_fF).
+Every transistor is one SG13_dev PCell with its drain stripes joined on a
+Metal1 and Metal2 bus above the fingers, its source stripes on a bus below, and
+its gates on a contacted poly bar under the source bus. M1, M3 and M4 each sit
+with their body switches and a p+ tap of their well in an isolbox well (nBuLay
+under an NWell ring, tied to VDD). M2 and M6 share a p+ ring to VSS, and M5
+sits in an NWell with an n+ ring to VDDB. The rings are drawn by the guard-ring
+primitives. Cb is a single cmim. Its bottom plate is brought out through a
+Metal5 tab along its top edge to a TopMetal1 bar, and its top plate rises on a
+TopMetal1 lead.
 
 The nets that carry the drive or boost current (LDN, B, A, VSS and NS) run on
 horizontal TopMetal1 tracks directly above the devices, with LDN nearest so
 that its straps stay short. The signal and well nets run on Metal4 tracks above
-them. Each bus reaches its track through a vertical Metal3 strap, stacked with
-Metal4 and Metal5 where its current needs them, and a strap of TopMetal1 nets
-lands on its track through Via3, Via4 and TopVia1 arrays. The drain straps of
-M6 meet no other TopMetal1 track on their way, so they rise on TopMetal1 from
-the bus. Each port is labelled on Metal4, on the landing of its first strap for
-a TopMetal1 net.
+them. Each bus reaches its track through a vertical Metal3 strap, and a strap
+of a TopMetal1 net lands on its track through Via3, Via4 and TopVia1 arrays.
+Each port is labelled on Metal4, on the landing of its first strap for a
+TopMetal1 net.
 
 The wiring of M1, M2, M3, M6 and Cb is sized with the strap primitive against
-the current densities of section 2.15 of the SG13G2 Process Specification. M1
-and M2 carry 30 mA in the drive phase, and M3, M6 and Cb carry the peak Cb
-current of the one fired cell at code 4, taken as 51 mA (section 5). Every
-finger stripe of these devices is widened to Metal1 and Metal2 of equal width,
-joined by a column of vias, and each bus feeds two straps. The gate strap of
-such a device rises at its left end. Every via array of a strap carries its
-current at 0.4 mA per Via2 to Via4 and 1.4 mA per TopVia1. The following table
-lists the wires that meet their limit.
+the Maximum Current Densities of the SG13G2 Process Specification (section
+2.15). Note A.v of that specification (Maximum Current Density of Metal Lines,
+Contacts and Vias) gives them as electromigration limits for 11 years at
+105 C, so every wire is sized for its average current, the peak current times
+the fraction of the time it flows. No heating (RMS) limit is checked, because
+the process specification gives none.
+
+M1, M2 and NS carry the 30 mA unit current in the drive phase, for
+t_width / t_period = 0.5 of the time in the pulse train of the specification.
+M3, M6, A, B and Cb carry the peak Cb current of the one fired cell at code 4,
+taken as 51 mA (section 5), for a boost time of 250 ps in every 6 ns period
+(0.042 of the time). LDN and VSS carry both in turn. The generator reads
+t_width and t_period from the limits file of the specification and takes the
+largest duty over the corners. Every via array of a strap carries its average
+current at 0.4 mA per Via2 to Via4 and 1.4 mA per TopVia1.
+
+The finger stripes of M1 and M2 are widened to Metal1 and Metal2 of equal
+width, joined by a column of vias, and M3 and M6 keep the 0.16 um Metal1
+stripes of the PCell. Each bus feeds two straps, and the gate strap of such a
+device rises at its left end. The M3 and M6 straps are 0.89 um wide, so that
+their landing on the 1 um bus holds the three Via2 that 1.06 mA needs. The
+following table lists the sized wires with their currents.
 
 .. list-table::
    :header-rows: 1
 
    * - Wire
-     - Current (mA)
+     - Peak (mA)
+     - Average (mA)
      - Drawn
    * - M1 stripe
      - 2.0
-     - 0.67 um of Metal1 and Metal2
-   * - M2 stripe
      - 1.0
      - 0.39 um of Metal1 and Metal2
+   * - M2 stripe
+     - 1.0
+     - 0.5
+     - 0.39 um of Metal1 and Metal2
+   * - M3 stripe
+     - 3.4
+     - 0.14
+     - 0.16 um of Metal1
+   * - M6 stripe
+     - 6.4
+     - 0.27
+     - 0.16 um of Metal1
    * - M1 and M2 bus
      - 7.5
-     - 3.75 um of Metal1 and Metal2
+     - 3.75
+     - 1.88 um of Metal1 and Metal2
    * - M3 and M6 bus
      - 12.75
-     - 6.38 um of Metal1 and Metal2
-   * - M2 strap
+     - 0.53
+     - 1.0 um of Metal1 and Metal2
+   * - M1 and M2 strap
      - 15
-     - 7.5 um of Metal3
-   * - M1 strap
-     - 15
-     - 3.75 um of Metal3 and Metal4
-   * - M3 strap
+     - 7.5
+     - 3.75 um of Metal3
+   * - M3 and M6 strap
      - 25.5
-     - 6.38 um of Metal3 and Metal4
-   * - M6 drain strap
-     - 25.5
-     - 3.35 um of Metal3, Metal4, Metal5 and TopMetal1
+     - 1.06
+     - 0.89 um of Metal3
    * - Cb bottom plate tab
      - 51
+     - 2.13
      - 30 um of Metal5
    * - Cb bottom plate bar and top plate lead
      - 51
-     - 3.4 um of TopMetal1
+     - 2.13
+     - 1.64 um of TopMetal1
    * - NS track
      - 30
-     - 2.0 um of TopMetal1
-   * - LDN, B, A and VSS track
+     - 15
+     - 1.64 um of TopMetal1
+   * - LDN and VSS track
      - 51
-     - 3.4 um of TopMetal1
+     - 17.1
+     - 1.64 um of TopMetal1
+   * - A and B track
+     - 51
+     - 2.13
+     - 1.64 um of TopMetal1
 
-The finger width of M3 and M6 is kept, so their stripes exceed the limit. A
-stripe can be widened only to 0.74 um at the 0.98 um finger pitch, which
-carries 2.22 mA, against 3.4 mA in M3 and 6.4 mA in M6. The source straps of
-M6 cross the A track, so they cannot use TopMetal1, and 3.35 um of Metal3,
-Metal4 and Metal5 carry 20.1 mA against 25.5 mA. ``tests/test_vcsel_unit.py``
-finds every sized wire in the drawn layout and holds these shortfalls.
+Every wire meets its limit. ``tests/test_vcsel_unit.py`` finds every sized
+wire in the drawn layout and holds the list of wires that fall short of their
+average current, which is empty.
 
-The small-signal capacitance of LDN on 16 idle cells with the pad
-(c_ldn_pf of ``signoff sim signoff/vcsel_driver.toml ldn_cap --corner tt``) is
-14.18 pF. Most of the LDN wiring capacitance lies between the widened drain
-stripes of M1 and M3 and the source stripes beside them (NS and B).
+The small-signal capacitance of LDN on 16 idle cells with the pad (c_ldn_pf of
+``signoff sim signoff/vcsel_driver.toml ldn_cap --corner tt``) is 9.54 pF,
+against 14.18 pF with every wire sized for its peak current, when the drain
+stripes on LDN were 0.67 um wide in M1 and 0.74 um in M3.
 
 5. First look at the boost
 --------------------------
@@ -573,10 +600,10 @@ p-well to nBuLay junction from the model's area and sidewall terms.
      - p-well area (um2)
      - Junction at 0 V (pF)
    * - W1
-     - 50.56 x 28.74
-     - 51.36 x 29.54
-     - 1351.7
-     - 1.37
+     - 50.56 x 30.50
+     - 51.36 x 31.30
+     - 1438.4
+     - 1.46
    * - W3
      - 50.56 x 28.74
      - 51.36 x 29.54

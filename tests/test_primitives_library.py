@@ -182,6 +182,31 @@ def test_garbled_current_fails(current):
         straps.width(current, "Metal2")
 
 
+def test_width_follows_the_average_of_a_pulsed_current():
+    # 8 mA for half the time is 4 mA on average, 2.0 um of Metal3; a longer duty is wider
+    half = straps.Current(8.0, 0.5)
+    assert (half.peak, half.average) == (8.0, 4.0)
+    assert straps.width(half, "Metal3") == pytest.approx(2.0)
+    assert straps.width(straps.Current(8.0, 0.5013), "Metal3") == pytest.approx(2.01)
+    assert straps.cuts(straps.Current(0.8, 0.5), "Via2") == 1
+    assert straps.cuts(straps.Current(0.8, 0.5013), "Via2") == 2
+    assert straps.strap(half, "Metal3").current == half
+
+
+def test_currents_in_turn_add_their_averages():
+    joined = straps.in_turn(straps.Current(30.0, 0.5), straps.Current(51.0, 0.25 / 6))
+    assert joined.peak == pytest.approx(51.0)
+    assert joined.average == pytest.approx(15.0 + 2.125)
+    with pytest.raises(ValueError):
+        straps.in_turn(straps.Current(10.0, 0.6), straps.Current(10.0, 0.6))
+
+
+@pytest.mark.parametrize("duty", [0, 0.0, -0.1, 1.001, float("nan"), float("inf"), "0.5", None, True])
+def test_duty_outside_zero_to_one_fails(duty):
+    with pytest.raises(ValueError):
+        straps.Current(10.0, duty)
+
+
 def test_width_below_the_layout_rules_fails():
     with pytest.raises(ValueError):
         straps.capacity(0.1, "Metal1")

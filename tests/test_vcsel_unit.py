@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from taivo.blocks import vcsel_unit
+from taivo.layout import straps
 
 ROOT      = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cells" / "vcsel_unit.spice"
@@ -387,16 +388,11 @@ def test_phase_table_must_be_readable(tmp_path, edit):
 LAYER_NUMBERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
                  "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0)}
 DENSITY_NETS  = {"LDN", "NS", "B", "A", "VSS"}
+LIMITS        = ROOT / "signoff" / "vcsel_driver.limits.toml"
 
-# wires that the peak Cb current overloads with the devices' finger width
-# kept, as capacity against current in mA
-SHORT = {
-    ("A",   "M6 drain stripe"):     (2.22, 6.375),
-    ("VSS", "M6 source stripe"):    (2.22, 6.375),
-    ("LDN", "M3 drain stripe"):     (2.22, 3.4),
-    ("B",   "M3 source stripe"):    (2.22, 3.4),
-    ("VSS", "M6 source strap"):     (20.1, 25.5),
-}
+# wires whose stacked metals carry less than their average current, as
+# capacity, peak and average in mA
+SHORT = {}
 
 
 @pytest.fixture(scope="module")
@@ -406,13 +402,14 @@ def wiring():
 
 
 def density_shortfalls(wires):
-    """Each wire whose stacked metals carry less than its current."""
+    """Each wire whose stacked metals carry less than its average current."""
     short = {}
     for wire in wires:
-        if not (wire.current > 0 and wire.width > 0 and wire.layers):
-            raise ValueError(f"{wire.net} {wire.path}: no current, width or layer")
-        if wire.capacity < wire.current - 1e-9:
-            short[(wire.net, wire.path)] = (round(wire.capacity, 2), round(wire.current, 3))
+        if not (isinstance(wire.current, straps.Current) and wire.width > 0 and wire.layers):
+            raise ValueError(f"{wire.net} {wire.path}: no peak and duty, width or layer")
+        if wire.capacity < wire.current.average - 1e-9:
+            short[(wire.net, wire.path)] = (round(wire.capacity, 2), round(wire.current.peak, 3),
+                                            round(wire.current.average, 3))
     return short
 
 
@@ -454,17 +451,52 @@ def test_drive_paths_meet_the_strap_rule(wiring):
     assert not density_shortfalls(drive)
 
 
-@pytest.mark.parametrize("scale, short", [(1.0, False), (0.99, True)])
-def test_a_track_one_percent_narrow_fails(wiring, scale, short):
+def test_duties_follow_the_locked_pulse_train(wiring):
+    with open(LIMITS, "rb") as handle:
+        params = tomllib.load(handle)["corner"][0]["params"]
+    drive = params["t_width"] / params["t_period"]
+    boost = vcsel_unit.BOOST_TIME / params["t_period"]
+    assert vcsel_unit.pulse_duties() == pytest.approx((drive, boost))
     _, _, wires = wiring
-    track = next(wire for wire in wires if wire.path == "NS track")
-    narrowed = vcsel_unit.Wire(track.net, track.path, track.layers, track.box,
-                               track.width * scale, track.current)
+    for wire in wires:
+        phase = vcsel_unit.DEVICE_PHASE.get(wire.path.split()[0])
+        if phase:
+            assert wire.current.duty == pytest.approx(drive if phase == "drive" else boost), wire.path
+    ldn = next(wire for wire in wires if wire.path == "LDN track")
+    assert ldn.current.peak == pytest.approx(vcsel_unit.BOOST_MA)
+    assert ldn.current.average == pytest.approx(vcsel_unit.DRIVE_MA * drive
+                                                + vcsel_unit.BOOST_MA * boost)
+
+
+def test_boost_stripes_keep_the_pcell_width(wiring):
+    _, _, wires = wiring
+    for path in ("M3 drain stripe", "M3 source stripe", "M6 drain stripe", "M6 source stripe"):
+        stripes = [wire for wire in wires if wire.path == path]
+        assert stripes, path
+        for wire in stripes:
+            assert (wire.layers, wire.width) == (("Metal1",), pytest.approx(0.16)), path
+
+
+@pytest.mark.parametrize("scale, short", [(1.0, False), (0.99, True)])
+def test_a_strap_one_percent_narrow_fails(wiring, scale, short):
+    _, _, wires = wiring
+    strap = next(wire for wire in wires if wire.path == "M2 drain strap")
+    narrowed = vcsel_unit.Wire(strap.net, strap.path, strap.layers, strap.box,
+                               strap.width * scale, strap.current)
     assert bool(density_shortfalls([narrowed])) == short
 
 
+@pytest.mark.parametrize("factor, short", [(1.0, False), (1.01, True)])
+def test_a_duty_one_percent_long_fails(wiring, factor, short):
+    _, _, wires = wiring
+    strap = next(wire for wire in wires if wire.path == "M1 drain strap")
+    current = straps.Current(strap.current.peak, strap.current.duty * factor)
+    longer = vcsel_unit.Wire(strap.net, strap.path, strap.layers, strap.box, strap.width, current)
+    assert bool(density_shortfalls([longer])) == short
+
+
 @pytest.mark.parametrize("field, value", [("layers", ()), ("current", 0.0),
-                                          ("width", float("nan"))])
+                                          ("current", 30.0), ("width", float("nan"))])
 def test_garbled_wire_is_refused(wiring, field, value):
     _, _, wires = wiring
     track = next(wire for wire in wires if wire.path == "LDN track")
@@ -473,3 +505,25 @@ def test_garbled_wire_is_refused(wiring, field, value):
     values[field] = value
     with pytest.raises(ValueError):
         density_shortfalls([vcsel_unit.Wire(**values)])
+
+
+@pytest.mark.parametrize("old, new", [
+    ("t_width = 3e-9, ", ""),
+    ("t_period = 6e-9", "t_period = \"6n\""),
+    ("t_width = 3e-9", "t_width = 0"),
+    ("t_width = 3e-9", "t_width = 7e-9"),
+    ("t_period = 6e-9", "t_period = 2e-10"),
+    ("[[corner]]", "[[corner"),
+])
+def test_garbled_pulse_train_fails(tmp_path, old, new):
+    text = LIMITS.read_text()
+    assert old in text
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(ValueError):
+        vcsel_unit.pulse_duties(path)
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        vcsel_unit.pulse_duties(tmp_path / "absent.toml")

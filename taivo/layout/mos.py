@@ -9,6 +9,7 @@ from .geometry import Box, Drawing, snap
 STRIPE_GAP = 0.50   # finger metal to its bus
 GATE_GAP   = 0.40   # source bus to gate bar
 GATE_BAR   = 0.44
+FINGER_M1  = 0.16   # Metal1 finger stripe of the hv PCells
 
 
 @dataclass
@@ -17,7 +18,8 @@ class Block:
     pins: dict = field(default_factory=dict)   # name -> Box on Metal2
     outline: Box = None
     devices: int = 0
-    stripes: dict = field(default_factory=dict)   # "D" and "S" -> widened stripe boxes
+    stripes: dict = field(default_factory=dict)   # "D" and "S" -> finger stripe boxes, bus to bus
+    stripe_layers: tuple = ("Metal1",)            # metals of every finger stripe
 
 
 def _shapes(layout, cell, name):
@@ -55,6 +57,8 @@ def mos_block(layout, name, kind, finger_w, l, ng, bus=1.0, stripe=None):
     gates = [b for b in _shapes(layout, device, "GatPoly") if b.height > finger_w]
     if len(stripes) != ng + 1 or len(gates) != ng:
         raise RuntimeError(f"{name}: PCell gave {len(stripes)} stripes and {len(gates)} gates for ng={ng}")
+    if any(abs(finger.width - FINGER_M1) > 1e-6 for finger in stripes):
+        raise RuntimeError(f"{name}: PCell stripes are not {FINGER_M1} um of Metal1")
 
     top = finger_w + STRIPE_GAP
     bottom = -STRIPE_GAP
@@ -96,6 +100,7 @@ def mos_block(layout, name, kind, finger_w, l, ng, bus=1.0, stripe=None):
 
     pins = {"D": drain_bus, "S": source_bus,
             "G": Box(bar.x1, gate_bus.y1, bar.x2, bar.y1 + 0.05)}
-    widened = {"D": [Box(f.x1, 0, f.x2, top) for f in drains],
-               "S": [Box(f.x1, bottom, f.x2, finger_w) for f in sources]} if stripe else {}
-    return Block(draw.cell, pins, draw.bbox(), ng, widened)
+    fingers = {"D": [Box(f.x1, 0, f.x2, top) for f in drains],
+               "S": [Box(f.x1, bottom, f.x2, finger_w) for f in sources]}
+    layers = ("Metal1",) if stripe is None else ("Metal1", "Metal2")
+    return Block(draw.cell, pins, draw.bbox(), ng, fingers, layers)

@@ -22,11 +22,11 @@ class Pin:
     metal: str = "Metal2"
     straps: int = 1
     strap_w: float = 0.6
-    current: float = 0.0                       # mA per strap, 0 for a signal
+    current: float = 0.0                       # average mA per strap, 0 for a signal
     layers: tuple = field(default=("Metal3",))  # metals of the strap, stacked
 
 
-def _fit(cut, width, height):
+def fit(cut, width, height):
     """Cuts of one kind that an array fills into a pad of width x height."""
     rule = rules.CUTS[cut]
     margin = max(rule.below, rule.above)
@@ -43,7 +43,7 @@ def _pad_height(width, current, least):
     for cut in ("Via3", "Via4", "TopVia1"):
         across = max(width, TOP_LANDING) if cut == "TopVia1" else width
         need = rules.cuts(current, cut) if current > 0 else 1
-        while _fit(cut, across, height) < need:
+        while fit(cut, across, height) < need:
             height = snap(height + 0.01, 0.01)
             if height > 100:
                 raise ValueError(f"no pad of {width} um holds {need} {cut}")

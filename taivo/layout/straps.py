@@ -61,11 +61,52 @@ def _known(table, name, what):
     return table[name]
 
 
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def _current(current_ma):
-    number = isinstance(current_ma, (int, float)) and not isinstance(current_ma, bool)
-    if not (number and math.isfinite(current_ma) and current_ma > 0):
+    if not (_number(current_ma) and current_ma > 0):
         raise ValueError(f"a strap needs a positive current in mA, not {current_ma!r}")
     return float(current_ma)
+
+
+# ------------------------------------------------------------------
+# Pulsed currents
+# ------------------------------------------------------------------
+@dataclass(frozen=True)
+class Current:
+    """A current in one direction of peak mA that flows for a duty fraction of the time."""
+    peak: float           # mA while it flows
+    duty: float = 1.0     # fraction of the time it flows
+
+    def __post_init__(self):
+        _current(self.peak)
+        if not (_number(self.duty) and 0 < self.duty <= 1):
+            raise ValueError(f"a duty lies in (0, 1], not {self.duty!r}")
+
+    @property
+    def average(self):
+        return self.peak * self.duty
+
+    def scaled(self, factor):
+        """The share of this current that one of several parallel wires carries."""
+        return Current(self.peak * factor, self.duty)
+
+
+def in_turn(*currents):
+    """Current of a wire that carries each of the currents in a phase of its own."""
+    if not currents or not all(isinstance(item, Current) for item in currents):
+        raise ValueError(f"in_turn takes Current values, not {currents!r}")
+    peak = max(item.peak for item in currents)
+    return Current(peak, sum(item.average for item in currents) / peak)
+
+
+def average(current_ma):
+    """Time average in mA of a Current, or of a steady current given in mA."""
+    if isinstance(current_ma, Current):
+        return current_ma.average
+    return _current(current_ma)
 
 
 def _up(value):
@@ -86,18 +127,18 @@ def capacity(width, layer):
 
 
 def width(current_ma, layer):
-    """Least width in um, on a 10 nm grid, that carries the current."""
+    """Least width in um, on a 10 nm grid, that carries the current's average."""
     rule = _known(LINES, layer, "metal layer")
-    current = _current(current_ma)
+    current = average(current_ma)
     if rule.narrow_ma is not None and current <= rule.narrow_ma:
         return rule.least_w
     return max(rule.least_w, _up(current / rule.ma_per_um))
 
 
 def cuts(current_ma, cut):
-    """Number of cuts of one kind that carry the current."""
+    """Number of cuts of one kind that carry the current's average."""
     rule = _known(CUTS, cut, "cut layer")
-    return max(1, math.ceil(_current(current_ma) / rule.ma - 1e-9))
+    return max(1, math.ceil(average(current_ma) / rule.ma - 1e-9))
 
 
 # ------------------------------------------------------------------
@@ -106,7 +147,7 @@ def cuts(current_ma, cut):
 @dataclass(frozen=True)
 class Strap:
     layer:   str
-    current: float        # mA
+    current: Current      # peak and duty
     width:   float        # um
     cut:     str          # lands the strap from the layer below
     cuts:    int
@@ -133,7 +174,8 @@ def strap(current_ma, layer, least=0.0):
         room = 0.0
     columns = min(count, 1 + int(room / rule.pitch + 1e-9))
     rows = math.ceil(count / columns)
-    return Strap(layer, float(current_ma), line, cut, count, columns, rows)
+    current = current_ma if isinstance(current_ma, Current) else Current(_current(current_ma))
+    return Strap(layer, current, line, cut, count, columns, rows)
 
 
 def _cuts(draw, item, x, y):
