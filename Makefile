@@ -15,9 +15,9 @@ PRIMITIVES := demo_mirror demo_unit_array demo_cmim_array demo_ptap_ring \
 
 APT_PACKAGES := python3-venv patch
 
-.PHONY: all setup models cells primitives wells check layout-check test signoff sweep-t-m1 clean
+.PHONY: all setup models cells driver primitives wells check layout-check test signoff sweep-t-m1 clean
 
-all: models cells wells primitives
+all: models cells wells primitives driver
 
 # ------------------------------------------------------------------
 # Set-up
@@ -52,6 +52,12 @@ cells: $(foreach c,$(CELLS),build/gds/$(c).gds)
 build/gds/vcsel_unit.gds: taivo/blocks/vcsel_unit.py taivo/blocks/vcsel_unit.toml \
                           signoff/vcsel_driver.limits.toml $(wildcard taivo/layout/*.py)
 	$(PYTHON) -m taivo.blocks.vcsel_unit --spice cells/vcsel_unit.spice --gds $@
+
+# driver schematic, until its layout exists
+driver: cells/vcsel_driver.spice
+
+cells/vcsel_driver.spice: taivo/blocks/vcsel_driver.py taivo/blocks/vcsel_driver.toml
+	$(PYTHON) -m taivo.blocks.vcsel_driver --spice $@
 
 # demo cells of the layout primitives, written by one generator
 primitives: $(foreach c,$(PRIMITIVES),build/gds/$(c).gds)

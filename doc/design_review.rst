@@ -143,8 +143,78 @@ coverage.
        the unit cell's extraction, one unit_pulse run on the extracted netlist
        and the whole ``signoff run``, on two cores.
 
-2. Cases of the second review
------------------------------
+2. Findings of the review of the plan changes
+---------------------------------------------
+
+A second review of the changed plan found five more faults (DR11 to DR15). The
+following table lists each of them with the test or run that covers it, or
+the step that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR11
+     - M1 turned on by sensing LDN conducts about 50 ps after LDN crosses
+       VSS, and the wire current charges LDN by volts.
+     - high
+     - M1's gate drive starts before the crossing, with a sense of LDN as a
+       guard and a time-out.
+     - The driver starts M1's drive on H, a delay from EN's rise set by a
+       copy of IREF, and its guard holds G1 at LDN while LDN is below VSS
+       (VCSEL driver, sections 2 and 3). ``signoff sim
+       signoff/vcsel_driver.toml pulse --corner CORNER --schematic`` gives
+       a highest LDN while EN is high of 2.18 V at tt, 1.80 V at ss_hot and
+       2.21 V at ff_cold (ldn_on_max_v), against idle levels of 1.8 V and
+       1.5 V. No sense of B starts the drive, so the timing is set for tt and
+       listed as miss:handover_timing.
+   * - DR12
+     - M2 switched by EN empties NS before M1 connects it, and the NS hold
+       costs 4 to 6% of the VCSEL energy.
+     - high
+     - M2 switched by the M1 control, and the NS hold and every boost gate
+       drive counted in the boost energy.
+     - The driver keeps M2 on from the mirror line while SEL is set, so NS
+       idles at VSS and the mirror line gives no charge at each pulse (VCSEL
+       driver, section 2). NS is not held near its settled level, which is
+       listed as miss:ns_hold. The boost energy of the pulse bench counts
+       every device supplied from VDDB.
+   * - DR13
+     - A rise to the last 90% crossing lets the reference's ring set the bar.
+     - high
+     - The boosted rise to its last 90% crossing over the reference's rise to
+       its first, both readings printed.
+     - ``taivo.sim.train_post`` and ``tests/test_pulse_train.py``
+       (test_reference_ring_does_not_set_the_bar,
+       test_dip_after_the_boost_counts_against_it and the ratio tests, each
+       with the figures worked by hand). The pulse bench prints both
+       readings of both runs.
+   * - DR14
+     - A firing map that ignores the LDN charge leaves code 8 unboosted at
+       ss_hot.
+     - medium
+     - n_b(k) counts the LDN charge.
+     - The sizing model's map counts it (n_b = 8, 11 and 16;
+       test_map_with_ldn_holds_codes_8_12_16_at_every_corner), and the pulse
+       bench takes it, held there by test_bench_map_is_the_sizing_models.
+       Code 8 is boosted at every corner on the schematic, and overshoots
+       (VCSEL driver, section 5).
+   * - DR15
+     - The CI count is short by about 20 pulse trains.
+     - medium
+     - The budget is recounted from measured times, each row with a deck of
+       its own.
+     - The budget (Budget of CI runs) holds the measured time of the pulse
+       bench per corner on the driver's schematic. The stress, leakage and
+       mismatch benches and the faults are not built yet.
+
+3. Cases of the second reading
+------------------------------
 
 A second reading of the plan and the specification raised two cases. Each was
 run on the unit_pulse bench (Unit cell of the VCSEL driver, section 5) where a

@@ -1,0 +1,105 @@
+pulse
+* ------------------------------------------------------------------
+* pulse.sp   four-pulse trains of the driver at codes 8, 12 and 16
+* ------------------------------------------------------------------
+
+* ------------------------------------------------------------------
+* Code and firing map
+* ------------------------------------------------------------------
+* n_b(k) of the sizing model (python -m taivo.sizing map): 8, 11 and 16 cells
+* at codes 8, 12 and 16. tests/test_pulse_train.py holds these values to it.
+.param code   = 16
+.param boost  = 1
+.param nb_8   = 8
+.param nb_12  = 11
+.param nb_16  = 16
+.param nfired = {boost * (code == 16 ? nb_16 : (code == 12 ? nb_12 : nb_8))}
+
+* ------------------------------------------------------------------
+* Load
+* ------------------------------------------------------------------
+.model vcsel_m vcsel vknee={vcsel_vknee} rs={vcsel_rs} cj={vcsel_cj}
+
+vanode  anode    0        {vdd}
+nlaser  anode    cathode  vcsel_m
+vwire   cathode  wire     0
+rwire   wire     bond     {rw}
+lwire   bond     ldn      {lw}
+cpad    ldn      0        {cpad}
+
+* ------------------------------------------------------------------
+* Supplies, references and the pulse train
+* ------------------------------------------------------------------
+* IREF and IBIAS feed the driver's 1:8 and 1:13 mirror references
+.param t_on   = 0.5n
+.param t_stop = {t_on + n_pulses * t_period}
+
+vvdd    vdd      0        {vdd}
+vvddb   vddb     0        {vdd}
+iref    vdd      iref     {i_unit / 8}
+ibias   vdd      ibias    {i_bias / 13}
+ven     en       0        pulse(0 {vdd} {t_on} {t_edge} {t_edge} {t_width - t_edge} {t_period})
+
+* ------------------------------------------------------------------
+* Cell enables, thermometer codes
+* ------------------------------------------------------------------
+.subckt enables sel bst params: index=0
+vsel    sel      0        {vdd * (code > index)}
+vbst    bst      0        {vdd * (nfired > index)}
+.ends enables
+
+xen0   sel0 bst0 enables index=0
+xen1   sel1 bst1 enables index=1
+xen2   sel2 bst2 enables index=2
+xen3   sel3 bst3 enables index=3
+xen4   sel4 bst4 enables index=4
+xen5   sel5 bst5 enables index=5
+xen6   sel6 bst6 enables index=6
+xen7   sel7 bst7 enables index=7
+xen8   sel8 bst8 enables index=8
+xen9   sel9 bst9 enables index=9
+xen10  sel10 bst10 enables index=10
+xen11  sel11 bst11 enables index=11
+xen12  sel12 bst12 enables index=12
+xen13  sel13 bst13 enables index=13
+xen14  sel14 bst14 enables index=14
+xen15  sel15 bst15 enables index=15
+
+xdut    vdd vddb 0 ldn en
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 bst8 bst9 bst10 bst11 bst12 bst13 bst14 bst15
++ iref ibias vcsel_driver
+
+.tran 5p {t_stop} 0 10p
+
+* ------------------------------------------------------------------
+* Runs
+* ------------------------------------------------------------------
+.control
+set wr_singlescale
+set wr_vecnames
+
+* code 16, boost on
+run
+wrdata train_on_16.txt v(en) i(vwire) v(ldn) v(anode) v(cathode) i(vvddb)
+
+* code 16, BST all low
+alterparam boost=0
+reset
+run
+wrdata train_off_16.txt v(en) i(vwire) v(ldn) v(anode) v(cathode) i(vvddb)
+
+* codes 12 and 8, boost on
+alterparam boost=1
+alterparam code=12
+reset
+run
+wrdata train_on_12.txt v(en) i(vwire) v(ldn) v(anode) v(cathode) i(vvddb)
+
+alterparam code=8
+reset
+run
+wrdata train_on_8.txt v(en) i(vwire) v(ldn) v(anode) v(cathode) i(vvddb)
+.endc
+
+.end

@@ -1,0 +1,271 @@
+# ------------------------------------------------------------------
+# vcsel_driver.py   schematic of the 16-cell VCSEL driver
+# ------------------------------------------------------------------
+import argparse
+import math
+import os
+import tomllib
+
+CELL   = "vcsel_driver"
+SIZING = os.path.join(os.path.dirname(__file__), "vcsel_driver.toml")
+NMOS   = "sg13_hv_nmos"
+PMOS   = "sg13_hv_pmos"
+L_NMOS = 0.6
+L_PMOS = 0.5
+FINGER_MAX = 20.0
+
+
+def load_sizing(path=SIZING):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def cells(sizing):
+    count = int(sizing["cells"])
+    if count < 1:
+        raise ValueError(f"a driver needs at least one cell, not {count}")
+    return count
+
+
+def ports(count):
+    sel = " ".join(f"SEL[{i}]" for i in range(count))
+    bst = " ".join(f"BST[{i}]" for i in range(count))
+    return f"VDD VDDB VSS LDN EN {sel} {bst} IREF IBIAS"
+
+
+# ------------------------------------------------------------------
+# Netlist lines
+# ------------------------------------------------------------------
+class Netlist:
+    def __init__(self):
+        self.lines = []
+
+    def mos(self, name, kind, d, g, s, b, w, m=1, l=None):
+        """One transistor as m devices of one finger; a finger wider than
+        FINGER_MAX is split into equal narrower ones."""
+        model = NMOS if kind == "n" else PMOS
+        l = l if l is not None else (L_NMOS if kind == "n" else L_PMOS)
+        if w <= 0 or m < 1 or l < (L_NMOS if kind == "n" else L_PMOS):
+            raise ValueError(f"{name}: w={w} m={m} l={l} is not a legal hv device")
+        split = math.ceil(w / FINGER_MAX - 1e-9)
+        w, m = round(w / split, 3), int(m) * split
+        self.lines.append(f"X{name} {d} {g} {s} {b} {model} w={w:g}u l={l:g}u ng=1 m={m}")
+
+    def cap(self, name, top, bottom, w, l):
+        self.lines.append(f"X{name} {top} {bottom} cap_cmim w={w:g}u l={l:g}u")
+
+    def inv(self, name, out, inp, high, low, wn, wp, mn=1, mp=1, ln=None, lp=None):
+        self.mos(f"{name}P", "p", out, inp, high, high, wp, mp, lp)
+        self.mos(f"{name}N", "n", out, inp, low, low, wn, mn, ln)
+
+    def nand(self, name, out, a, b, high, low, wn, wp, ln=None, lp=None):
+        self.mos(f"{name}PA", "p", out, a, high, high, wp, 1, lp)
+        self.mos(f"{name}PB", "p", out, b, high, high, wp, 1, lp)
+        self.mos(f"{name}NA", "n", out, a, f"{name}_x", low, 2 * wn, 1, ln)
+        self.mos(f"{name}NB", "n", f"{name}_x", b, low, low, 2 * wn, 1, ln)
+
+    def text(self):
+        return "\n".join(self.lines)
+
+
+# ------------------------------------------------------------------
+# One unit cell with its gate controls
+# ------------------------------------------------------------------
+SLICE_PORTS = "LDN VDD VDDB VSS EN SEL BST H GM"
+
+
+def slice_subckt(sizing):
+    core, ctl = sizing["core"], sizing["control"]
+    logic, g1 = ctl["logic"], ctl["G1"]
+    net = Netlist()
+    dev = lambda key: (core[key]["w"], core[key]["m"], core[key]["l"])  # noqa: E731
+
+    # core of the unit cell, as vcsel_unit
+    w, m, l = dev("M1")
+    net.mos("M1", "n", "LDN", "G1", "NS", "W1", w, m, l)
+    w, m, l = dev("M2")
+    net.mos("M2", "n", "NS", "G2", "VSS", "VSS", w, m, l)
+    w, m, l = dev("M3")
+    net.mos("M3", "n", "LDN", "G3", "B", "W3", w, m, l)
+    w, m, l = dev("M4")
+    net.mos("M4", "n", "B", "G4", "VSS", "W4", w, m, l)
+    w, m, l = dev("M5")
+    net.mos("M5", "p", "A", "G5", "VDDB", "VDDB", w, m, l)
+    w, m, l = dev("M6")
+    net.mos("M6", "n", "A", "G6", "VSS", "VSS", w, m, l)
+    w, m, l = dev("body")
+    for name, a, b, well in (("MB1", "LDN", "NS", "W1"), ("MB3", "LDN", "B", "W3"),
+                             ("MB4", "B", "VSS", "W4")):
+        net.mos(f"{name}A", "n", a, b, well, well, w, m, l)
+        net.mos(f"{name}B", "n", b, a, well, well, w, m, l)
+    net.cap("CB", "A", "B", core["Cb"]["w"], core["Cb"]["l"])
+
+    # logic at VDD: fire = EN and BST, D1 = H and SEL
+    wn, wp, ln, lp = logic["wn"], logic["wp"], logic["l"], logic["lp"]
+    net.nand("NF", "FN0", "EN", "BST", "VDD", "VSS", wn, wp, ln, lp)
+    net.inv("IF", "F", "FN0", "VDD", "VSS", 2 * wn, 2 * wp, ln=ln, lp=lp)
+    net.inv("IFN", "FN", "F", "VDD", "VSS", 4 * wn, 4 * wp, ln=ln, lp=lp)
+    # D1N falls fast to turn M1 on
+    net.nand("ND", "D1N", "H", "SEL", "VDD", "VSS", g1["nand_wn"], g1["nand_wp"], ln, lp)
+
+    # M5 and M6 gates from VDDB. M5 must be off before M6 pulls A down, so G6
+    # follows FN through two more stages.
+    g6, g5 = ctl["G6"], ctl["G5"]
+    net.inv("IG5", "G5", "FN", "VDDB", "VSS", g5["wn"], g5["wp"], g5["mn"], g5["mp"])
+    net.inv("IE1", "FE", "FN", "VDD", "VSS", 2 * wn, 2 * wp, ln=ln, lp=lp)
+    net.inv("IE2", "FNE", "FE", "VDD", "VSS", 4 * wn, 4 * wp, ln=ln, lp=lp)
+    net.inv("IG6", "G6", "FNE", "VDDB", "VSS", g6["wn"], g6["wp"], g6["mn"], g6["mp"])
+
+    # well of the gate controls, the lower of VSS and LDN
+    well = ctl["well"]
+    net.mos("MWA", "n", "WG", "LDN", "VSS", "WG", well["w"], well["m"])
+    net.mos("MWB", "n", "WG", "VSS", "LDN", "WG", well["w"], well["m"])
+
+    # M4: D4 high in precharge, coupled to G4, G4 follows B below VSS
+    g4 = ctl["G4"]
+    net.inv("ID4", "D4", "F", "VDD", "VSS", g4["wn"], g4["wp"], g4["mn"], g4["mp"])
+    net.cap("CC4", "D4", "G4", g4["cc_w"], g4["cc_l"])
+    net.mos("MR4", "p", "G4", "VSS", "D4", "D4", g4["restore_w"])
+    net.mos("MF4", "n", "G4", "VSS", "B", "W4", g4["follow_w"], g4["follow_m"])
+
+    # M3: held at VSS in a cell whose BST is set, else the lower of VSS and
+    # LDN. The hold's gate KH comes up from BST, which is static over a pulse
+    # train, and follows G3 below VSS, so that no device sees more than G3's
+    # own swing.
+    g3 = ctl["G3"]
+    net.mos("MK3", "n", "G3", "LDN", "VSS", "WG", g3["keep_w"], 1, g3["keep_l"])
+    net.mos("MF3", "n", "G3", "B", "LDN", "WG", g3["follow_w"])
+    net.mos("MH3", "n", "G3", "KH", "VSS", "WG", g3["hold_w"], g3["hold_m"])
+    net.inv("IBN", "BN", "BST", "VDD", "VSS", wn, wp, ln=ln, lp=lp)
+    net.inv("IBB", "BB", "BN", "VDD", "VSS", wn, wp, ln=ln, lp=lp)
+    net.mos("MRH", "p", "KH", "VSS", "BB", "BB", g3["kh_w"], g3["kh_m"])
+    net.mos("MFH", "n", "KH", "VSS", "G3", "WG", g3["follow_kh_w"], 1, g3["follow_kh_l"])
+
+    # M1: G1 follows D1 up through a PMOS and falls through MK1 at a slope that
+    # keeps LDN under the rating. MK1's gate KO comes up from D1N and follows G1
+    # below VSS, and the guard MG1 holds G1 at LDN while LDN is below VSS.
+    # D1 falls through a copy of IREF, so that the turn-off slope of G1 hardly
+    # moves with the process
+    net.mos("ID1P", "p", "D1", "D1N", "VDD", "VDD", g1["wp"], g1["mp"])
+    net.mos("ID1N", "n", "D1", "D1N", "DQ", "VSS", g1["wn"], g1["mn"])
+    net.mos("ID1C", "n", "DQ", "GM", "VSS", "VSS", core["M2"]["w"], g1["fall_fingers"],
+            core["M2"]["l"])
+    net.mos("MR1", "p", "G1", "VSS", "D1", "D1", g1["restore_w"], g1["restore_m"])
+    net.mos("MG1", "n", "G1", "VSS", "LDN", "WG", g1["guard_w"], g1["guard_m"])
+    net.mos("MK1", "n", "G1", "KO", "VSS", "WG", g1["fall_w"], g1["fall_m"])
+    net.mos("MRK", "p", "KO", "VSS", "D1N", "D1N", g1["ko_w"])
+    net.mos("MFK", "n", "KO", "VSS", "G1", "WG", g1["ko_w"])
+    net.cap("CKO", "D1N", "KO", g1["ko_cap"], g1["ko_cap"])
+
+    # M2 gate from the mirror line in a selected cell. SEL is static over a
+    # pulse train, so the mirror line gives no charge at each pulse. M2 stays
+    # on while M1 is off, so NS idles at VSS.
+    g2 = ctl["G2"]
+    net.inv("ISN", "SN", "SEL", "VDD", "VSS", wn, wp, ln=ln, lp=lp)
+    net.mos("MS2N", "n", "GM", "SEL", "G2", "VSS", g2["wn"], g2["m"])
+    net.mos("MS2P", "p", "GM", "SN", "G2", "VDD", g2["wp"], g2["m"])
+    net.mos("MS2D", "n", "G2", "SN", "VSS", "VSS", g2["wn"], g2["m"])
+
+    return f".subckt vcsel_slice {SLICE_PORTS}\n{net.text()}\n.ends vcsel_slice"
+
+
+# ------------------------------------------------------------------
+# Bias cell: on except from EN's rise to the hand-over
+# ------------------------------------------------------------------
+BIAS_PORTS = "LDN VDD VSS EN BST H GB"
+
+
+def bias_subckt(sizing):
+    bias, ctl = sizing["bias"], sizing["control"]
+    logic, g1, well = ctl["logic"], ctl["G1"], ctl["well"]
+    net = Netlist()
+    scale = bias["M1"]["m"] / sizing["core"]["M1"]["m"]
+
+    net.mos("M1", "n", "LDN", "G1", "NS", "W1", bias["M1"]["w"], bias["M1"]["m"], bias["M1"]["l"])
+    net.mos("M2", "n", "NS", "GB", "VSS", "VSS", bias["M2"]["w"], bias["M2"]["m"], bias["M2"]["l"])
+    body = sizing["core"]["body"]
+    net.mos("MB1A", "n", "LDN", "NS", "W1", "W1", body["w"], body["m"], body["l"])
+    net.mos("MB1B", "n", "NS", "LDN", "W1", "W1", body["w"], body["m"], body["l"])
+
+    wn, wp, ln, lp = logic["wn"], logic["wp"], logic["l"], logic["lp"]
+    net.inv("IH", "HN", "H", "VDD", "VSS", wn, wp, ln=ln, lp=lp)
+    net.nand("NB", "BW", "EN", "BST", "VDD", "VSS", wn, wp, ln, lp)
+    net.inv("IB", "BWP", "BW", "VDD", "VSS", wn, wp, ln=ln, lp=lp)
+    net.nand("ND", "D1", "BWP", "HN", "VDD", "VSS", wn, wp, ln, lp)
+    net.inv("ID", "D1N", "D1", "VDD", "VSS", wn, wp, ln=ln, lp=lp)
+    net.inv("ID1", "D1B", "D1N", "VDD", "VSS", g1["wn"], g1["wp"], g1["mn"],
+            max(1, round(g1["mp"] * scale)))
+
+    net.mos("MWA", "n", "WG", "LDN", "VSS", "WG", well["w"], well["m"])
+    net.mos("MWB", "n", "WG", "VSS", "LDN", "WG", well["w"], well["m"])
+    net.mos("MR1", "p", "G1", "VSS", "D1B", "D1B", g1["restore_w"], g1["restore_m"])
+    net.mos("MG1", "n", "G1", "VSS", "LDN", "WG", g1["guard_w"], g1["guard_m"])
+    net.mos("MK1", "n", "G1", "KO", "VSS", "WG", g1["fall_w"], g1["fall_m"])
+    net.mos("MRK", "p", "KO", "VSS", "D1N", "D1N", g1["ko_w"])
+    net.mos("MFK", "n", "KO", "VSS", "G1", "WG", g1["ko_w"])
+    net.cap("CKO", "D1N", "KO", g1["ko_cap"], g1["ko_cap"])
+    return f".subckt vcsel_bias {BIAS_PORTS}\n{net.text()}\n.ends vcsel_bias"
+
+
+# ------------------------------------------------------------------
+# Driver: references, hold level, hand-over delay and the cells
+# ------------------------------------------------------------------
+def driver_subckt(sizing):
+    count = cells(sizing)
+    ref, hand = sizing["reference"], sizing["handover"]
+    logic = sizing["control"]["logic"]
+    net = Netlist()
+
+    # mirror lines with their decoupling
+    net.mos("MREF", "n", "IREF", "IREF", "VSS", "VSS", ref["w"], ref["unit_m"], ref["l"])
+    net.mos("MBREF", "n", "IBIAS", "IBIAS", "VSS", "VSS", ref["w"], ref["bias_m"], ref["l"])
+    net.cap("CGM", "IREF", "VSS", ref["cap_w"], ref["cap_l"])
+    net.cap("CGB", "IBIAS", "VSS", ref["cap_w"], ref["cap_l"])
+
+    # hand-over signal: from EN's rise a copy of IREF discharges HC, so that the
+    # delay hardly moves with the process, and EN's fall recharges HC at once
+    net.mos("MHR", "p", "HC", "EN", "VDD", "VDD", hand["reset_w"], hand["reset_m"])
+    net.mos("MHS", "n", "HC", "EN", "HQ", "VSS", hand["switch_w"], hand["switch_m"])
+    net.mos("MHM", "n", "HQ", "IREF", "VSS", "VSS", ref["w"], hand["mirror_m"], ref["l"])
+    if hand["cap"] > 0:
+        net.cap("CH", "HC", "VSS", hand["cap"], hand["cap"])
+
+    # buffer to the seventeen cells: H rises as HC falls
+    wn, wp, ln, lp = logic["wn"], logic["wp"], logic["l"], logic["lp"]
+    scales = [int(scale) for scale in hand["buffer"]]
+    if len(scales) % 2 == 0:
+        raise ValueError("the hand-over buffer must invert HC")
+    node = "HC"
+    for number, scale in enumerate(scales):
+        out = "H" if number == len(scales) - 1 else f"HB{number}"
+        net.inv(f"IHO{number}", out, node, "VDD", "VSS", scale * wn, scale * wp,
+                ln=ln, lp=lp)
+        node = out
+
+    net.lines.append("XBIAS LDN VDD VSS EN BST[0] H IBIAS vcsel_bias")
+    for index in range(count):
+        net.lines.append(f"XU{index} LDN VDD VDDB VSS EN SEL[{index}] BST[{index}] H IREF "
+                         "vcsel_slice")
+    return f".subckt {CELL} {ports(count)}\n{net.text()}\n.ends {CELL}"
+
+
+def schematic(sizing=None):
+    sizing = sizing or load_sizing()
+    header = f"* {CELL}, written by taivo/blocks/vcsel_driver.py from vcsel_driver.toml"
+    parts = [header, slice_subckt(sizing), bias_subckt(sizing), driver_subckt(sizing)]
+    return "\n\n".join(parts) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=f"write the {CELL} schematic")
+    parser.add_argument("--spice", default=f"cells/{CELL}.spice")
+    args = parser.parse_args(argv)
+    text = schematic()
+    os.makedirs(os.path.dirname(args.spice) or ".", exist_ok=True)
+    with open(args.spice, "w") as handle:
+        handle.write(text)
+    print(f"wrote {args.spice}")
+
+
+if __name__ == "__main__":
+    main()
