@@ -13,7 +13,12 @@ pulse
 .param nb_8   = 8
 .param nb_12  = 11
 .param nb_16  = 16
-.param nfired = {boost * (code == 16 ? nb_16 : (code == 12 ? nb_12 : nb_8))}
+
+* signoff's --at finds only a parameter that stands alone in braces
+.param fire_8  = {nb_8}
+.param fire_12 = {nb_12}
+.param fire_16 = {nb_16}
+.param nfired = {boost * (code == 16 ? fire_16 : (code == 12 ? fire_12 : fire_8))}
 
 * ------------------------------------------------------------------
 * Load

@@ -5,8 +5,8 @@ XM1 LDN G1 NS W1 sg13_hv_nmos w=20u l=0.6u ng=1 m=24
 XM2 NS G2 VSS VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=16
 XM3 LDN G3 B W3 sg13_hv_nmos w=20u l=0.6u ng=1 m=30
 XM4 B G4 VSS W4 sg13_hv_nmos w=10u l=0.6u ng=1 m=2
-XM5 A G5 VDDB VDDB sg13_hv_pmos w=10u l=0.5u ng=1 m=12
-XM6 A G6 VSS VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=16
+XM5 A G5 VDDB VDDB sg13_hv_pmos w=10u l=0.5u ng=1 m=6
+XM6 A G6 VSS VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=12
 XMB1A LDN NS W1 W1 sg13_hv_nmos w=1u l=0.6u ng=1 m=4
 XMB1B NS LDN W1 W1 sg13_hv_nmos w=1u l=0.6u ng=1 m=4
 XMB3A LDN B W3 W3 sg13_hv_nmos w=1u l=0.6u ng=1 m=4
@@ -24,16 +24,18 @@ XIFNP FN F VDD VDD sg13_hv_pmos w=16u l=0.5u ng=1 m=3
 XIFNN FN F VSS VSS sg13_hv_nmos w=12u l=0.6u ng=1 m=2
 XNDPA D1N H VDD VDD sg13_hv_pmos w=15u l=0.5u ng=1 m=2
 XNDPB D1N SEL VDD VDD sg13_hv_pmos w=15u l=0.5u ng=1 m=2
-XNDNA D1N H ND_x VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=3
-XNDNB ND_x SEL VSS VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=3
+XNDPC D1N EN VDD VDD sg13_hv_pmos w=15u l=0.5u ng=1 m=2
+XNDNA D1N H ND_x VSS sg13_hv_nmos w=18u l=0.6u ng=1 m=5
+XNDNB ND_x SEL ND_y VSS sg13_hv_nmos w=18u l=0.6u ng=1 m=5
+XNDNC ND_y EN VSS VSS sg13_hv_nmos w=18u l=0.6u ng=1 m=5
 XIG5P G5 FN VDDB VDDB sg13_hv_pmos w=10u l=0.5u ng=1 m=2
-XIG5N G5 FN VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+XIG5N G5 FN VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 XIE1P FE FN VDD VDD sg13_hv_pmos w=12u l=0.5u ng=1 m=2
 XIE1N FE FN VSS VSS sg13_hv_nmos w=12u l=0.6u ng=1 m=1
 XIE2P FNE FE VDD VDD sg13_hv_pmos w=16u l=0.5u ng=1 m=3
 XIE2N FNE FE VSS VSS sg13_hv_nmos w=12u l=0.6u ng=1 m=2
-XIG6P G6 FNE VDDB VDDB sg13_hv_pmos w=10u l=0.5u ng=1 m=12
-XIG6N G6 FNE VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=4
+XIG6P G6 FNE VDDB VDDB sg13_hv_pmos w=10u l=0.5u ng=1 m=6
+XIG6N G6 FNE VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=2
 XMWA WG LDN VSS WG sg13_hv_nmos w=1u l=0.6u ng=1 m=2
 XMWB WG VSS LDN WG sg13_hv_nmos w=1u l=0.6u ng=1 m=2
 XID4P D4 F VDD VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=2
@@ -52,7 +54,7 @@ XMRH KH VSS BB BB sg13_hv_pmos w=10u l=0.5u ng=1 m=4
 XMFH KH VSS G3 WG sg13_hv_nmos w=1u l=2u ng=1 m=1
 XID1P D1 D1N VDD VDD sg13_hv_pmos w=20u l=0.5u ng=1 m=12
 XID1N D1 D1N DQ VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=1
-XID1C DQ GM VSS VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=2
+XID1C DQ GM VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=3
 XMR1 G1 VSS D1 D1 sg13_hv_pmos w=10u l=0.5u ng=1 m=12
 XMG1 G1 VSS LDN WG sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 XMK1 G1 KO VSS WG sg13_hv_nmos w=2u l=0.6u ng=1 m=1

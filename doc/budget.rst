@@ -73,6 +73,15 @@ The following table lists the measured runs.
      - 0.6 s
      - ``taskset -c 0,1 python3 -m taivo.checks.isolation
        build/gds/vcsel_unit.gds --block vcsel_unit``
+   * - The pulse bench on the driver's schematic, four trains of 24.5 ns at
+       one corner in one ngspice run, with five other runs on the eight cores
+     - 265 s to 280 s
+     - ``signoff sim signoff/vcsel_driver.toml pulse --corner CORNER
+       --schematic``, each corner in a copy of the project of its own
+   * - Whole sign-off of vcsel_driver with the pulse bench at the three
+       corners side by side, on the eight cores, not pinned
+     - 226 s
+     - ``signoff run signoff/vcsel_driver.toml`` in a copy of the project
    * - Whole sign-off of vcsel_driver with the two layout faults
      - 15.5 s
      - ``taskset -c 0,1 signoff run signoff/vcsel_driver.toml`` in a copy

@@ -339,9 +339,10 @@ The extracted netlist holds the wiring capacitance only. Signoff's pex runs
 with parasitics = "c", so no figure below contains wire resistance.
 
 The following table gives the figures on the schematic (``signoff sim
-signoff/vcsel_driver.toml unit_pulse --corner CORNER --schematic``) and on the
-extracted netlist (the same without ``--schematic``), with the same bench
-timing at every corner.
+signoff/vcsel_driver.toml unit_pulse --corner CORNER --schematic``), taken
+before the isolbox include existed, and on the extracted netlist of the
+present layout with the include (the same without ``--schematic``), with the
+same bench timing at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -356,109 +357,109 @@ timing at every corner.
      - ff_cold ext.
    * - rise with the boost, code 16 (ps)
      - 532
-     - 543
+     - 497
      - 510
-     - 502
+     - 487
      - 579
-     - 600
+     - 542
    * - rise with BST all low, first 90% (ps)
      - 319
-     - 308
+     - 312
      - 400
-     - 393
+     - 394
      - 320
-     - 307
+     - 313
    * - rise with BST all low, last 90% (ps)
      - 319
-     - 308
+     - 1363
      - 400
-     - 393
+     - 394
      - 1452
-     - 307
+     - 1444
    * - rise ratio
      - 1.67
-     - 1.76
+     - 1.59
      - 1.28
-     - 1.28
+     - 1.24
      - 1.81
-     - 1.95
+     - 1.73
    * - settled current, boost on (A)
      - 0.553
-     - 0.545
+     - 0.546
      - 0.523
      - 0.519
      - 0.558
-     - 0.550
+     - 0.55
    * - overshoot, boost on (%)
      - 12.2
-     - 11.9
+     - 11.6
      - 10.0
+     - 10.3
      - 9.8
-     - 9.8
-     - 9.7
+     - 8.5
    * - overshoot, BST all low (%)
      - 24.4
-     - 24.7
+     - 26.1
      - 10.9
-     - 10.7
+     - 11.5
      - 25.8
-     - 26.6
+     - 27.8
    * - lowest LDN (V)
-     - -1.10
-     - -1.19
+     - -1.1
+     - -1.01
      - -0.77
-     - -0.96
+     - -0.69
      - -1.22
-     - -1.28
+     - -1.12
    * - lowest B (V)
      - -1.38
-     - -1.37
+     - -1.24
      - -1.29
-     - -1.28
+     - -1.16
      - -1.38
-     - -1.39
+     - -1.23
    * - lowest NS (V)
      - -0.079
-     - -0.087
+     - -0.074
      - -0.051
-     - -0.063
+     - -0.044
      - -0.094
-     - -0.098
+     - -0.089
    * - largest V(LDN) - V(B), code 16 (V)
      - 2.75
-     - 2.70
-     - 2.43
-     - 2.38
-     - 2.73
      - 2.68
+     - 2.43
+     - 2.36
+     - 2.73
+     - 2.66
    * - largest V(LDN) - V(B), code 8, four fired (V)
-     - 2.90
-     - 2.85
+     - 2.9
+     - 2.79
      - 2.59
-     - 2.55
+     - 2.48
      - 2.85
-     - 2.81
+     - 2.74
    * - largest V(LDN) - V(B), code 4, one fired (V)
      - 3.01
-     - 2.98
+     - 2.9
      - 2.67
-     - 2.65
+     - 2.56
      - 2.97
-     - 2.94
+     - 2.86
    * - largest LDN after EN falls (V)
      - 3.02
-     - 3.25
+     - 3.23
      - 2.24
-     - 2.27
+     - 2.1
      - 3.25
-     - 3.54
+     - 3.63
    * - peak Cb current of one cell, code 4 (mA)
      - 44.8
-     - 44.3
+     - 45.7
      - 32.3
-     - 32.2
+     - 33.7
      - 51.3
-     - 50.9
+     - 52.2
 
 The boost lengthens the rise at every corner. The following sequence was read
 from the waveforms of the schematic run at tt. When M3 connects LDN to B, the
@@ -475,11 +476,12 @@ with the NS side. These are the effects of DR7, DR8 and DR11 of the design
 review of the driver plan, and the sizing model, the M1 gate control that
 senses LDN, the damping path and the Optuna study are to settle them.
 
-At ff_cold on the extracted netlist the wire drives LDN to 3.54 V after EN
+At ff_cold on the extracted netlist the wire drives LDN to 3.63 V after EN
 falls, above the 3.3 V rating, with the bench's 1.5 ns turn-off of M1. The
-falling-edge sequence of DR5 and the stress bench are to hold it.
+driver's own turn-off (VCSEL driver, section 3) and the stress bench are to
+hold it.
 
-The lowest NS is -0.10 V (ff_cold, extracted), so the drain junction of M2 to
+The lowest NS is -0.09 V (ff_cold, extracted), so the drain junction of M2 to
 the substrate is forward biased by at most 0.1 V, well below the 0.3 V at which
 it would conduct. M2 therefore stays outside nBuLay, and NS is not among the
 nets of section 3.
@@ -492,9 +494,10 @@ gate-drain capacitance when NS steps up, the settled current reaches 0.881 A
 (52 mA per cell after the 48 mA bias) and the rise takes 811 ps with the boost
 and 777 ps without it.
 
-The M1 delay was swept on the extracted netlist at tt (``make sweep-t-m1``,
-which runs ``signoff sim signoff/vcsel_driver.toml unit_pulse --corner tt --at
-t_m1=150p,...,400p``). The rise with BST all low is 308 ps.
+The M1 delay was swept on the extracted netlist of an earlier layout of the
+cell, before the isolbox include existed (``make sweep-t-m1``, which runs
+``signoff sim signoff/vcsel_driver.toml unit_pulse --corner tt --at
+t_m1=150p,...,400p``). The rise with BST all low was 308 ps.
 
 .. list-table::
    :header-rows: 1

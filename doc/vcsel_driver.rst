@@ -69,6 +69,10 @@ the unit cell ``vcsel_unit``.
    * - Device
      - Size
      - Reason
+   * - M1
+     - 24 x 20 um
+     - 0.8 of the unit cell's width, which trims the gate charge of the
+       hand-over and M1's share of the LDN capacitance.
    * - M2
      - 16 x 20 um
      - A quarter of the unit cell's width, so that the mirror line carries a
@@ -78,6 +82,13 @@ the unit cell ``vcsel_unit``.
      - 2 x 10 um
      - It only returns B to VSS in the idle phase. Its gate follows B below
        VSS, and the charge of that node comes out of the boost.
+   * - M5
+     - 2 x 10 um
+     - It recharges Cb over the idle phase with about 3 mA, and its gate
+       charge comes from VDDB.
+   * - M6
+     - 8 x 20 um
+     - Half the unit cell's width, for the same reason.
    * - Cb
      - 44 x 44 um, 2.91 pF
      - See section 4.
@@ -108,17 +119,24 @@ of body switches.
        a cell whose BST is low, an NMOS with its gate at B pulls G3 to LDN
        while LDN is below VSS, so M3 stays off.
    * - G1
-     - D1 = H and SEL. G1 rises from D1 through a PMOS, falls through a 2 um
-       NMOS at a slope that keeps LDN within the rating after EN falls, and
-       is held at LDN by the guard MG1 while LDN is below VSS.
+     - D1 = H and SEL and EN. G1 rises from D1 through a PMOS and follows D1
+       down when EN falls. D1 falls through a copy of IREF, so that the
+       turn-off slope keeps LDN within the rating and hardly moves with the
+       process. The guard MG1 holds G1 at LDN while LDN is below VSS, and a
+       2 um NMOS whose gate follows G1 below VSS keeps G1 at VSS while M1 is
+       off.
    * - G2
      - The mirror line in a selected cell and VSS otherwise. SEL is static
        over a train, so the line gives no charge at each pulse, and M2 stays
        on while M1 is off.
 
-H is EN through two inverters and a tapered buffer to the 17 cells. It is
-timed so that M1 conducts as LDN comes back above VSS at code 16 at tt. It
-also serves as the time-out for codes at which LDN never goes below VSS.
+H rises a set time after EN: a copy of IREF (two fingers, 3.75 mA) empties
+the node HC from EN's rise, and H follows HC through a tapered buffer to the
+17 cells. The delay rests on a current and not on gate delays alone, so it
+follows the boost's timing at ss_hot and ff_cold better than a chain of
+gates. It is set so that M1 conducts as LDN comes back above VSS at code 16
+at tt, and it also serves as the time-out for codes at which LDN never goes
+below VSS.
 
 The bias cell is an isolated M1 with the same gate control as a unit cell's
 M1, in series with a bias M2 of 26 x 20 um on its own mirror line. Its D1 is
@@ -154,9 +172,9 @@ BST are set. The times are those of the schematic at tt, from EN's rise at
        above VSS. D1 has risen, so M1 conducts as LDN crosses VSS and NS
        takes the hand-over.
    * - EN falls
-     - D4 rises and G4 returns B to VSS. H falls, and D1 falls through a
-       copy of IREF, so G1 and the current fall over about 0.7 ns. M6 turns
-       off and M5 recharges Cb through its weak gate pull-down.
+     - D4 rises and G4 returns B to VSS. D1N rises at once, and D1 falls
+       through a copy of IREF, so G1 and the current fall over about 1 ns.
+       M6 turns off and M5 recharges Cb.
 
 The bias cell turns off from EN's rise to H when BST[0] is set, because the
 bias device would conduct backwards while LDN is below VSS.
@@ -199,54 +217,54 @@ signoff/vcsel_driver.toml pulse --corner CORNER --schematic``).
      - ff_cold
      - Limit
    * - rise ratio, code 16
-     - 0.56
-     - 1.08
-     - 0.50
+     - 0.69
+     - 1.09
+     - 0.52
      - 0.5
    * - boosted rise, code 16 (ps)
-     - 215
-     - 608
-     - 187
+     - 268
+     - 612
+     - 195
      - 300 (stretch)
    * - reference rise, first 90%, least and worst (ps)
-     - 384, 411
-     - 563, 582
-     - 375, 397
+     - 389, 412
+     - 562, 584
+     - 378, 398
      -
    * - overshoot, code 8 (%)
-     - 19.4
-     - 12.7
-     - 25.2
+     - 19.3
+     - 11.9
+     - 23.5
      - 10
    * - overshoot, code 12 (%)
-     - 12.9
-     - 6.5
-     - 11.6
+     - 12.8
+     - 6.1
+     - 10.9
      - 10
    * - overshoot, code 16 (%)
-     - 8.8
-     - 2.5
-     - 8.9
+     - 8.4
+     - 2.4
+     - 8.3
      - 10
    * - overshoot, code 16, BST all low (%)
-     - 12.4
-     - 1.7
-     - 14.1
+     - 12.2
+     - 1.5
+     - 14.0
      -
    * - settled current, code 16 (A)
-     - 0.536
-     - 0.491
-     - 0.551
+     - 0.539
+     - 0.493
+     - 0.553
      -
    * - boost energy (%)
-     - 17.0
-     - 12.9
-     - 18.4
+     - 16.9
+     - 14.5
+     - 17.8
      - 15
    * - largest current before a pulse (A)
-     - 0.055
-     - 0.046
+     - 0.059
      - 0.049
+     - 0.050
      -
    * - highest LDN while EN is high (V)
      - 2.18
@@ -254,21 +272,28 @@ signoff/vcsel_driver.toml pulse --corner CORNER --schematic``).
      - 2.21
      -
    * - highest LDN after EN falls (V)
-     - 3.12
-     - 2.25
-     - 3.48
+     - 2.87
+     - 2.12
+     - 3.20
      - 3.3 (rating row)
 
-The boost meets the rise ratio at ff_cold and comes within 12% of it at tt.
-At ss_hot the precharge of 3.0 V on the bcs cmim releases at about 75% of the
-step, and the rest of the rise follows the wire without boost. Codes 8 and 12
-overshoot at tt and ff_cold, because the firing map was made for 2.19 pF
-per cell. The boost energy exceeds the row at tt and ff_cold, where Cb is
-recharged from 3.3 V. A precharge level that falls as the supply rises is the
-fix that the sizing model found for all three, and it is not built yet.
+The boost comes within 4% of the rise ratio at ff_cold and within 38% at tt,
+and the absolute rise meets the stretch row at both. At ss_hot the precharge
+of 3.0 V on the bcs cmim releases well short of the step, and the rest of the
+rise follows the wire without boost. Codes 8 and 12 overshoot at tt and
+ff_cold. Firing fewer cells does not lower it at tt (``signoff sim
+signoff/vcsel_driver.toml pulse --corner tt --schematic --at nb_8=5,6,7``, and
+the same with ``--at nb_12=8,9,10``). Code 8 overshoots by 22.0%, 20.9% and
+19.9% with five to seven fired cells against 19.3% with eight, and code 12 by
+13.8%, 13.4% and 13.0% with eight to ten against 12.8% with eleven. The cause
+is therefore the ring after the hand-over rather than the firing map. NS idles at VSS and the NS side joins LDN far below its settled
+level, which is the case DR7 and DR12 of the design review describe. The
+boost energy exceeds the row at tt and ff_cold, where Cb is recharged from
+3.3 V. A precharge level that falls as the supply rises is the fix that the
+sizing model found for the energy and the corner spread, and it is not built
+yet.
 
 The settled current of code 16 is 7% under 528 mA at ss_hot, where M1 and M2
-in series run short of headroom at 3.0 V. After EN falls, LDN rises to 3.48 V
-at ff_cold, above the 3.3 V rating of the gate of the off M1. The turn-off
-slope is set by a copy of IREF, so it hardly moves with the process, and the
-fast corner's smaller LDN drop leaves less margin.
+in series run short of headroom at 3.0 V. After EN falls, LDN stays within the
+3.3 V rating at every corner, 3.20 V at ff_cold. The turn-off slope is set by
+a copy of IREF, so it hardly moves with the process.

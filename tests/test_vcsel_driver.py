@@ -93,7 +93,7 @@ def test_wide_finger_is_split():
     lambda sizing: sizing.update(cells=0),
     lambda sizing: sizing["core"]["M3"].update(w=-1.0),
     lambda sizing: sizing["core"]["M1"].update(l=0.3),
-    lambda sizing: sizing["handover"].update(buffer=[4, 16, 64]),
+    lambda sizing: sizing["handover"].update(buffer=[4, 16]),
     lambda sizing: sizing["core"].pop("Cb"),
 ])
 def test_garbled_sizing_fails(change):

@@ -64,6 +64,13 @@ class Netlist:
         self.mos(f"{name}NA", "n", out, a, f"{name}_x", low, 2 * wn, 1, ln)
         self.mos(f"{name}NB", "n", f"{name}_x", b, low, low, 2 * wn, 1, ln)
 
+    def nand3(self, name, out, a, b, c, high, low, wn, wp, ln=None, lp=None):
+        for pin, gate in (("A", a), ("B", b), ("C", c)):
+            self.mos(f"{name}P{pin}", "p", out, gate, high, high, wp, 1, lp)
+        self.mos(f"{name}NA", "n", out, a, f"{name}_x", low, 3 * wn, 1, ln)
+        self.mos(f"{name}NB", "n", f"{name}_x", b, f"{name}_y", low, 3 * wn, 1, ln)
+        self.mos(f"{name}NC", "n", f"{name}_y", c, low, low, 3 * wn, 1, ln)
+
     def text(self):
         return "\n".join(self.lines)
 
@@ -105,8 +112,8 @@ def slice_subckt(sizing):
     net.nand("NF", "FN0", "EN", "BST", "VDD", "VSS", wn, wp, ln, lp)
     net.inv("IF", "F", "FN0", "VDD", "VSS", 2 * wn, 2 * wp, ln=ln, lp=lp)
     net.inv("IFN", "FN", "F", "VDD", "VSS", 4 * wn, 4 * wp, ln=ln, lp=lp)
-    # D1N falls fast to turn M1 on
-    net.nand("ND", "D1N", "H", "SEL", "VDD", "VSS", g1["nand_wn"], g1["nand_wp"], ln, lp)
+    # D1N falls on H to turn M1 on, and rises as soon as EN falls
+    net.nand3("ND", "D1N", "H", "SEL", "EN", "VDD", "VSS", g1["nand_wn"], g1["nand_wp"], ln, lp)
 
     # M5 and M6 gates from VDDB. M5 must be off before M6 pulls A down, so G6
     # follows FN through two more stages.
@@ -148,7 +155,7 @@ def slice_subckt(sizing):
     # moves with the process
     net.mos("ID1P", "p", "D1", "D1N", "VDD", "VDD", g1["wp"], g1["mp"])
     net.mos("ID1N", "n", "D1", "D1N", "DQ", "VSS", g1["wn"], g1["mn"])
-    net.mos("ID1C", "n", "DQ", "GM", "VSS", "VSS", core["M2"]["w"], g1["fall_fingers"],
+    net.mos("ID1C", "n", "DQ", "GM", "VSS", "VSS", g1["fall_source_w"], g1["fall_source_m"],
             core["M2"]["l"])
     net.mos("MR1", "p", "G1", "VSS", "D1", "D1", g1["restore_w"], g1["restore_m"])
     net.mos("MG1", "n", "G1", "VSS", "LDN", "WG", g1["guard_w"], g1["guard_m"])
