@@ -39,8 +39,11 @@ coverage.
        within 10% (test_firing_k_cells_at_code_8_overshoots_and_the_map_holds_it),
        and holds the map within 10% at codes 8, 12 and 16 at every corner
        (test_map_with_ldn_holds_codes_8_12_16_at_every_corner). The map is
-       n_b = 8, 11 and 16 (Sizing model of the boost). The pulse bench at code
-       8 at ff_cold is not built yet.
+       n_b = 8, 11 and 16 (Sizing model of the boost). The pulse bench runs
+       code 8 under the map at every corner (``signoff sim
+       signoff/vcsel_driver.toml pulse --corner CORNER --schematic``): 19.3%,
+       11.9% and 23.5% overshoot at tt, ss_hot and ff_cold, from the ring
+       after the hand-over and not from the map (VCSEL driver, section 5).
    * - DR2
      - Unfired cells and the bias cell conduct while LDN is below VSS; 10 to
        70% of the boost charge is lost, and the bias device feeds about 0.29 A
@@ -52,9 +55,11 @@ coverage.
      - M1, M3 and M4 of the unit cell each sit in an isolbox well with its own
        body-switch pair (``tests/test_vcsel_unit.py`` checks every isolated
        gate inside nBuLay and an NWell ring, and signoff LVS matches the well
-       nets W1, W3 and W4). The unit_pulse bench drives unfired gates to the
-       lower of VSS and LDN. The leakage and stress benches at codes 8 and 12
-       and the bias cell are not built yet.
+       nets W1, W3 and W4). In the driver's schematic an unfired cell's G3 is
+       pulled to LDN by an NMOS whose gate is B, and the bias cell is
+       isolated, body-switched and turned off from EN's rise to H (VCSEL
+       driver, section 2). The leakage bench that measures the charge lost
+       is not built yet.
    * - DR3
      - A gate control swinging from VDDB to B puts about 6.5 V across its off
        PMOS.
@@ -62,8 +67,11 @@ coverage.
      - Each swinging gate is driven through a level shift that rides on the
        negative node, and a cell voltage table lists the largest voltage on
        every device in every phase.
-     - Not built yet. The gate controls come with the full driver schematic,
-       and the stress bench with them.
+     - The driver's G4 and G1 are moved by coupling and restored by PMOS
+       switches from their drivers, and their followers to B and LDN have
+       their gates at VSS, so that no device of the schematic spans the swing
+       of its gate (VCSEL driver, section 2). The stress bench that checks
+       every device and the cell voltage table are not built yet.
    * - DR4
      - At the boost start M3 sees the idle LDN (1.8 V) against B stepping to
        -3.2 V, 5.0 V in all.
@@ -97,13 +105,15 @@ coverage.
      - A damping path near 15 ohm switched onto LDN after release, sized in the
        Optuna study, and the LDN capacitance in the sizing model.
      - The unit_pulse bench prints the overshoot with the boost on and off
-       (Unit cell of the VCSEL driver, section 5): 11.9% and 24.7% at tt on the
+       (Unit cell of the VCSEL driver, section 5): 11.6% and 26.1% at tt on the
        extracted netlist. The sizing model carries the LDN capacitance and the
        hand-over to an ideal sink (test_pulse_reports_the_overshoot_of_codes_8_12_16,
        and test_handover_matches_ngspice against an ngspice run of the same
        circuit), and it confirms the finding: +57.9%, +35.0% and +23.6% at
        codes 8, 12 and 16 at tt, listed as miss:handover_overshoot. The
-       damping path and the pulse bench at codes 8 and 12 are not built yet.
+       driver's pulse bench gives 19.3%, 12.8% and 8.4% at codes 8, 12 and 16
+       at tt (``signoff sim signoff/vcsel_driver.toml pulse --corner tt
+       --schematic``). The damping path is not built.
    * - DR8
      - A fixed precharge to VDDB leaves no capacitor that meets both ss_hot
        with 0.9x cmim and ff_cold with 1.1x cmim.
@@ -116,8 +126,10 @@ coverage.
        to VDDB leaves no window (32.75 pF needed at ss_hot against 29.20 pF
        allowed at ff_cold), and a precharge level of 3.0 V at a 3.0 V supply
        that falls by 0.75 V per volt opens 32.75 to 37.50 pF (Sizing model of
-       the boost). M5 of the unit cell still precharges A to VDDB, and the
-       driver is to take the falling level.
+       the boost). The driver still precharges A to VDDB with 2.91 pF per
+       cell, and its pulse bench shows the missing window: a rise ratio of
+       1.09 at ss_hot against a boost energy of 16.9% and 17.8% at tt and
+       ff_cold (miss:falling_precharge).
    * - DR9
      - Magic's extraction has no isolbox junctions, about 0.25 pF per boost
        well.
