@@ -204,7 +204,7 @@ the step that will.
      - ``taivo.sim.train_post`` and ``tests/test_pulse_train.py``
        (test_reference_ring_does_not_set_the_bar,
        test_dip_after_the_boost_counts_against_it and the ratio tests, each
-       with the figures worked by hand). The pulse bench prints both
+       with its figure worked out in the test). The pulse bench prints both
        readings of both runs.
    * - DR14
      - A firing map that ignores the LDN charge leaves code 8 unboosted at

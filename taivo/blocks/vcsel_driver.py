@@ -85,26 +85,20 @@ def slice_subckt(sizing):
     core, ctl = sizing["core"], sizing["control"]
     logic, g1 = ctl["logic"], ctl["G1"]
     net = Netlist()
-    dev = lambda key: (core[key]["w"], core[key]["m"], core[key]["l"])  # noqa: E731
 
-    # core of the unit cell, as vcsel_unit
-    w, m, l = dev("M1")
-    net.mos("M1", "n", "LDN", "G1", "NS", "W1", w, m, l)
-    w, m, l = dev("M2")
-    net.mos("M2", "n", "NS", "G2", "VSS", "VSS", w, m, l)
-    w, m, l = dev("M3")
-    net.mos("M3", "n", "LDN", "G3", "B", "W3", w, m, l)
-    w, m, l = dev("M4")
-    net.mos("M4", "n", "B", "G4", "VSS", "W4", w, m, l)
-    w, m, l = dev("M5")
-    net.mos("M5", "p", "A", "G5", "VDDB", "VDDB", w, m, l)
-    w, m, l = dev("M6")
-    net.mos("M6", "n", "A", "G6", "VSS", "VSS", w, m, l)
-    w, m, l = dev("body")
+    # core of the unit cell, as vcsel_unit: kind, drain, gate, source, body
+    for name, kind, d, g, src, b in (("M1", "n", "LDN", "G1", "NS", "W1"),
+                                     ("M2", "n", "NS", "G2", "VSS", "VSS"),
+                                     ("M3", "n", "LDN", "G3", "B", "W3"),
+                                     ("M4", "n", "B", "G4", "VSS", "W4"),
+                                     ("M5", "p", "A", "G5", "VDDB", "VDDB"),
+                                     ("M6", "n", "A", "G6", "VSS", "VSS")):
+        net.mos(name, kind, d, g, src, b, core[name]["w"], core[name]["m"], core[name]["l"])
+    body = core["body"]
     for name, a, b, well in (("MB1", "LDN", "NS", "W1"), ("MB3", "LDN", "B", "W3"),
                              ("MB4", "B", "VSS", "W4")):
-        net.mos(f"{name}A", "n", a, b, well, well, w, m, l)
-        net.mos(f"{name}B", "n", b, a, well, well, w, m, l)
+        net.mos(f"{name}A", "n", a, b, well, well, body["w"], body["m"], body["l"])
+        net.mos(f"{name}B", "n", b, a, well, well, body["w"], body["m"], body["l"])
     net.cap("CB", "A", "B", core["Cb"]["w"], core["Cb"]["l"])
 
     # logic at VDD: fire = EN and BST, D1 = H and SEL
