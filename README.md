@@ -40,14 +40,17 @@ their reasons and best figures.
 
 | Path | Contents |
 |---|---|
-| taivo/layout/ | PCell access, MOS blocks, rings, vias and track routing |
-| taivo/blocks/ | cell generators with their sizing files |
-| taivo/sim/ | measurements on simulated waveforms |
+| taivo/layout/ | PCell access, MOS blocks, arrays, cmim arrays, rings, straps, vias and track routing |
+| taivo/blocks/ | cell generators with their sizing files: the unit cell, the driver's schematic and the primitives' demo cells |
+| taivo/sizing/ | analytical model of the boost, with its ODE check (`python -m taivo.sizing`) |
+| taivo/checks/ | the isolation and guard-ring layout check and the isolbox junction include |
+| taivo/sim/ | measurements on simulated waveforms and the benches' post scripts |
 | models/ | Verilog-A of the VCSEL |
 | benches/ | ngspice decks |
 | cells/ | generated schematics, each naming its generator in the first line |
 | signoff/ | configurations, the copied limits and the pending list |
-| tests/ | pytest, with tests/cases/ for inputs written here |
-| doc/ | design review table, budget and reports |
+| tests/ | pytest, with tests/cases/ for inputs written here and tests/faults/ for the planted faults |
+| doc/ | design notes, datasheets, design review table and budget |
 
-`make` builds the VCSEL model, every schematic and every layout into build/.
+`make` builds the VCSEL model, every schematic and every layout into build/,
+with the isolbox include of the unit cell's wells.
