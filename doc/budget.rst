@@ -55,9 +55,13 @@ The following table lists the measured runs.
        netlist, with three other runs on the eight cores
      - 450 s
      - ``make sweep-t-m1``
-   * - CI from a clean clone, set-up included
+   * - CI from a clean clone, set-up included, before the driver's benches
      - 58 s
      - ``taskset -c 0,1 bash .ci/run`` in a fresh clone with shared/ beside it
+   * - CI from a clean clone with the primitives' sign-off and the driver's
+       pulse bench at three corners
+     - 13 min 55 s
+     - the same
    * - Tests, within that CI run
      - 5 s
      - ``python -m pytest -q`` as ``make check`` calls it
