@@ -86,15 +86,28 @@ The following table lists the measured runs.
        corners side by side, on the eight cores, not pinned
      - 226 s
      - ``signoff run signoff/vcsel_driver.toml`` in a copy of the project
+   * - The stress bench on the driver's schematic, five cases at one corner,
+       one ngspice run per case in turn, with other runs on the eight cores
+     - about 3 min per corner
+     - ``signoff sim signoff/vcsel_driver.toml stress --corner CORNER
+       --schematic``, each corner in a copy of the project of its own
+   * - The leakage bench on the driver's schematic, one corner
+     - 2 min to 2.5 min per corner
+     - ``signoff sim signoff/vcsel_driver.toml leakage --corner CORNER
+       --schematic``, each corner in a copy of the project of its own
+   * - The dnl bench on the driver's schematic, 40 mismatch samples at tt,
+       pinned to two cores
+     - 6.1 min
+     - ``signoff sim signoff/vcsel_driver.toml dnl --corner tt --schematic``
    * - Whole sign-off of vcsel_driver with the two layout faults
      - 15.5 s
      - ``taskset -c 0,1 signoff run signoff/vcsel_driver.toml`` in a copy
        of the project
 
-The whole sign-off in that CI run took 15 s in DRC, 2 s in LVS and 2 s in
-extraction. No bench of a specification row exists yet, so it runs no
-simulation. The tests run the unit_sink bench once on the schematic and three
-operating points of the same circuit, about 2 s of the 5 s.
+In the 58 s CI run, before the driver's benches, the whole sign-off took 15 s
+in DRC, 2 s in LVS and 2 s in extraction and ran no simulation. The tests run
+the unit_sink bench once on the schematic and three operating points of the
+same circuit, about 2 s of the 5 s.
 
 2. Size of the extracted netlist
 --------------------------------

@@ -297,3 +297,444 @@ The settled current of code 16 is 7% under 528 mA at ss_hot, where M1 and M2
 in series run short of headroom at 3.0 V. After EN falls, LDN stays within the
 3.3 V rating at every corner, 3.20 V at ff_cold. The turn-off slope is set by
 a copy of IREF, so it hardly moves with the process.
+
+6. Mismatch
+-----------
+
+The DNL bench benches/dnl.sp measures the unit current of every cell in DC.
+LDN is held by a source at the settled level of code 16, VDD - vcsel_vknee -
+(vcsel_rs + rw) x (i_bias + 16 x i_unit), which is 1.243 V at tt. EN is held
+high, so H is high and M1 conducts in the bias cell and in every selected
+cell, and BST is all low. One DC sweep selects no cell, then each unit cell
+alone, then all 16. The unit current I_k of cell k is the LDN current with
+SEL[k] alone less the current of the bias cell alone.
+``taivo.sim.dnl_post`` takes the LSB as the mean of the 16 unit currents and
+prints the largest of abs(I_k / LSB - 1) as ``dnl_max_lsb``.
+
+This is the DNL of a thermometer code. Code k enables k cells, so each code
+step adds exactly one unit current and the DNL of a step is that of the cell
+it enables. The largest abs(DNL) over codes 1 to 16 is therefore the largest
+over the 16 cells, whatever the order in which the cells are enabled. The
+shared mirror reference moves every unit current alike, so it sets the gain of
+the driver and not its DNL.
+
+Without mismatch every cell carries 28.90 mA at tt and the bias cell 45.87 mA
+(``signoff sim signoff/vcsel_driver.toml dnl --corner tt --schematic
+--samples 0``). The second reading, all 16 cells selected at once in an
+operating point of its own less the bias cell and divided by 16, also gives
+28.90 mA, and ``tests/test_dnl.py`` holds the two within 0.1%.
+
+The row is judged over the 40 mismatch samples of the specification at tt
+(``signoff sim signoff/vcsel_driver.toml dnl --corner tt --schematic``). The
+following table gives the result on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Value
+     - Limit
+   * - dnl_max_lsb, mean of 40 samples (LSB)
+     - 0.0103
+     -
+   * - dnl_max_lsb, sigma (LSB)
+     - 0.0026
+     -
+   * - dnl_max_lsb, mean + 3 sigma (LSB)
+     - 0.018
+     - 0.25
+   * - dnl_max_lsb, least and largest sample (LSB)
+     - 0.0062, 0.0178
+     -
+   * - unit current sigma over all cells and samples (% of LSB)
+     - 0.50
+     -
+   * - LSB, mean and sigma over the samples (mA)
+     - 28.87, 0.19
+     -
+
+The row holds on the schematic by more than a factor of ten. Each
+sample takes about 18 s of one core, and the 40 samples took 6.1 minutes
+pinned to two cores while other runs used the remaining cores.
+
+7. Voltage stress
+-----------------
+
+The stress bench (``python3 -m taivo.sim.stress``, a command bench of
+signoff) reads the netlist that signoff gives it, follows its subcircuits down
+from ``vcsel_driver`` and visits every sg13_hv_nmos and sg13_hv_pmos instance,
+1030 on the schematic. It writes one ngspice deck for each case with the pulse
+bench's load, one pulse of the locked width and a 5 ps maximum step, and saves
+only the nodes of those devices. For every device it takes the largest of the
+six terminal-pair voltages (d-g, d-s, g-s, d-b, s-b and g-b) in each window.
+The row's figure ``vpair_max_v`` is the largest over every device and case,
+and the bench's log names the device, the pair and the time that set each
+figure. The extracted netlist of the layout is read the same way.
+
+The following table lists the cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Case
+     - Conditions
+   * - code 4
+     - SEL on 4 cells and BST on one, so that a single M3 meets the whole
+       LDN capacitance at the boost start
+   * - codes 8, 12, 16
+     - SEL on 8, 12 and 16 cells and BST on 8, 11 and 16 cells, the firing
+       map of the pulse bench
+   * - supply loss
+     - code 16, VDD falls to 0 V in 100 ps 1 ns before EN falls, and the
+       VCSEL anode stays at the corner's supply
+
+Each pulse is read in two windows. The boost start and drive run from the
+start of the run until EN leaves its high level, and the falling edge runs from
+there to the end of the period. The supply-loss window opens as VDD leaves its
+level. VDDB is the same rail as VDD off the block, so it falls with VDD. EN,
+SEL, BST and the two reference currents follow the rail, because their drivers
+sit on it, and an input held high over a dead rail would itself put the full
+swing across the input gates.
+
+The following table gives the largest pair voltage on the schematic in volts,
+with the device and the pair that set it (``signoff sim
+signoff/vcsel_driver.toml stress --corner CORNER --schematic``). A cell number
+is that of the unit-cell instance XU0 to XU15, and the timing devices are those
+of the H generator at the top of the driver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 8
+
+   * - Case
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - boost start and drive, code 4
+     - 3.65 (NBNA, bias cell, d-b)
+     - 3.39 (NBNA, bias cell, d-b)
+     - 3.66 (ID1P, cell 1, d-s)
+     - 3.3
+   * - boost start and drive, code 8
+     - 4.34 (MK1, cell 14, d-g)
+     - 3.64 (MK1, cell 15, d-g)
+     - 4.52 (MK1, cell 14, d-g)
+     - 3.3
+   * - boost start and drive, code 12
+     - 4.51 (MK1, cell 14, d-g)
+     - 3.81 (MK1, cell 12, d-g)
+     - 4.66 (MK1, cell 14, d-g)
+     - 3.3
+   * - boost start and drive, code 16
+     - 3.71 (MG1, bias cell, d-b)
+     - 3.39 (NBNA, bias cell, d-b)
+     - 4.27 (MK1, cell 0, d-g)
+     - 3.3
+   * - falling edge, code 4
+     - 3.88 (MHR, timing, d-s)
+     - 3.62 (MHR, timing, d-s)
+     - 3.80 (MHR, timing, d-s)
+     - 3.3
+   * - falling edge, code 8
+     - 3.88 (MHR, timing, d-s)
+     - 3.61 (MHR, timing, d-s)
+     - 3.80 (MHR, timing, d-s)
+     - 3.3
+   * - falling edge, code 12
+     - 3.88 (MHR, timing, d-s)
+     - 3.61 (MHR, timing, d-s)
+     - 3.80 (MHR, timing, d-s)
+     - 3.3
+   * - falling edge, code 16
+     - 3.88 (MHR, timing, d-s)
+     - 3.61 (MHR, timing, d-s)
+     - 3.80 (MHR, timing, d-s)
+     - 3.3
+   * - supply loss, code 16
+     - 5.43 (M3, cell 14, d-s)
+     - 4.79 (M3, cell 15, d-s)
+     - 5.42 (M3, cell 14, d-s)
+     - 3.3
+   * - highest LDN after VDD falls (V)
+     - 5.06
+     - 4.50
+     - 5.02
+     -
+
+The row is missed in every case at every corner. Four causes set the figures.
+
+The two tables of this section come from the bench's runs on the present
+netlist. The node voltages in the list of causes below, the V(LDN) - V(B)
+figures and the clamp trials come from an earlier run of the same bench on a
+netlist whose MG1 guards were two fingers of 10 um, and they were not run
+again; their devices and pairs are the same, and the figures of the two runs
+differ by up to 0.1 V.
+
+1. MK1 of a unit cell sees 4.3 to 4.7 V from drain to gate at the boost start
+   at codes 8 and 12 at tt and ff_cold, and at code 16 at ff_cold. MG1 pulls
+   G1 down with LDN (to -1.26 V at ff_cold) while MRK holds KO at D1N
+   (3.37 V), because D1N stays high until H rises. MK1's gate does not ride on
+   the negative node, which is the case DR3 of the design review describes.
+2. EN's 50 ps edges couple the timing node HC to -0.58 V as EN falls (tt), so
+   MHR sees 3.88 V from drain to source at every code. As EN rises, the bias
+   cell's node BW is pushed to 3.65 V above its body (NBNA).
+3. At code 4 at ff_cold, D1 of the fired cell dips to -0.36 V, and ID1P sees
+   3.66 V from drain to source.
+4. After VDD falls, M1 turns off with its gate control, and the wire's current
+   charges LDN to 5.06 V at tt while B sits near -0.4 V, so M3 sees 5.43 V from
+   drain to source. The driver has no clamp from LDN to VDD yet.
+
+The output path itself holds the rating in paced operation. The largest
+V(LDN) - V(B) across M3 at the boost start is 2.93 V at code 4 at tt (2.59 V
+at ss_hot, 2.92 V at ff_cold), and M3's largest pair on the falling edge is
+3.20 V (drain to gate) at code 16 at ff_cold. At tt and ff_cold the supply
+equals the rating, so any swing of a logic node beyond the rails breaks the
+row, and most logic devices read between 3.3 V and 3.7 V from edge coupling
+alone.
+
+A clamp from LDN to VDD was tried in copies of the supply-loss deck, with the
+driver unchanged. One diodevdd_4kv of the kit (70 um2 junction, about 0.06 pF
+at 0 V, LDN on its PAD terminal) holds LDN at 2.15 V at ss_hot and 2.55 V at
+ff_cold after VDD falls, with a peak clamp current of 0.29 A and 0.36 A, and
+the devices on LDN at 2.67 V and 3.11 V. Two in parallel hold LDN at 1.65 V and
+1.96 V and M3 at 2.56 V at ff_cold, and a schottky_nbl1 array of 40 x 40
+holds LDN at 0.98 V and 1.20 V. With any of these clamps the case still misses
+the row, because the fall of the rail in 100 ps couples KO below VSS, and the
+bias cell's MK1 sees 3.55 V (ss_hot) and 3.82 V (ff_cold) from drain to gate,
+the unit cells' MK1 3.33 V and 3.52 V. The dpantenna was not tried, because
+its model is fitted for reverse bias.
+
+The following table gives the largest pair voltage of each device of the unit
+cell, its gate controls, the bias cell and the timing generator at ff_cold, the
+corner with the largest figure in paced operation. The pulse columns hold the
+worst of codes 4 to 16 and of both windows, and each unit-cell device is the
+worst of the 16 cells (``python3 -m taivo.sim.stress --table FOLDER`` on the
+bench's run folder).
+
+=============  ======  ==========  ====  ========  ===============  ====
+Group          Device  Pulses (V)  Pair  Case      Supply loss (V)  Pair
+=============  ======  ==========  ====  ========  ===============  ====
+unit cell      M1      3.15        d-s   fall 16   4.73             d-s
+               M2      1.66        d-s   boost 4   1.51             g-s
+               M3      3.20        d-g   fall 16   5.42             d-s
+               M4      3.56        g-b   fall 16   0.77             g-s
+               M5      3.47        d-g   fall 8    3.28             d-g
+               M6      3.64        d-s   boost 16  3.29             d-g
+               MB1A    3.15        d-g   fall 16   4.73             d-g
+               MB1B    3.15        d-g   fall 16   4.73             d-g
+               MB3A    2.92        d-g   boost 4   5.42             d-g
+               MB3B    2.92        d-g   boost 4   5.42             d-g
+               MB4A    1.61        d-g   boost 16  0.70             g-s
+               MB4B    1.61        d-g   boost 16  0.70             d-s
+gate controls  IBBN    3.33        d-g   boost 12  3.36             d-g
+               IBBP    3.33        d-s   boost 12  3.36             d-g
+               IBNN    3.30        d-g   boost 4   3.28             d-g
+               IBNP    3.30        d-g   boost 4   3.28             d-g
+               ID1C    1.69        d-g   boost 8   1.52             d-g
+               ID1N    3.45        d-g   boost 12  3.30             d-g
+               ID1P    3.68        d-s   boost 8   3.30             d-g
+               ID4N    3.41        d-s   boost 4   3.29             d-g
+               ID4P    3.41        d-s   boost 16  3.29             d-g
+               IE1N    3.44        d-s   fall 16   3.30             d-g
+               IE1P    3.41        d-g   boost 4   3.30             d-g
+               IE2N    3.45        d-s   boost 4   3.30             d-g
+               IE2P    3.43        d-g   fall 4    3.30             d-g
+               IFN     3.59        d-g   fall 16   3.33             d-g
+               IFNN    3.41        d-s   boost 4   3.30             d-g
+               IFNP    3.40        d-g   fall 16   3.30             d-g
+               IFP     3.62        g-s   fall 4    3.33             d-g
+               IG5N    3.48        d-s   fall 4    3.29             d-g
+               IG5P    3.41        d-g   boost 4   3.29             d-g
+               IG6N    3.45        g-s   boost 4   3.34             d-g
+               IG6P    3.43        d-g   boost 4   3.34             d-g
+               ISNN    3.32        d-g   boost 12  3.28             d-g
+               ISNP    3.32        d-g   boost 12  3.28             d-g
+               MF3     3.20        d-s   fall 16   5.42             g-s
+               MF4     3.56        d-b   fall 16   0.77             d-g
+               MFH     3.54        d-b   boost 16  3.34             d-b
+               MFK     4.66        d-s   boost 12  3.52             d-s
+               MG1     3.46        d-g   boost 4   5.05             s-b
+               MH3     3.54        g-b   boost 16  3.34             g-b
+               MK1     4.66        d-g   boost 12  3.52             d-g
+               MK3     3.20        d-g   fall 16   5.05             g-b
+               MR1     3.46        d-g   boost 4   3.29             d-g
+               MR4     3.41        g-s   boost 4   0.77             d-g
+               MRH     3.33        d-g   boost 16  3.30             d-g
+               MRK     3.44        g-s   boost 4   1.38             g-s
+               MS2D    3.42        d-g   boost 12  1.65             d-g
+               MS2N    3.30        g-b   boost 4   3.27             g-b
+               MS2P    3.44        s-b   boost 12  3.28             g-b
+               MWA     3.20        g-s   fall 16   5.05             d-g
+               MWB     3.20        g-s   fall 16   5.05             d-s
+               NDNA    3.50        g-b   fall 16   3.30             d-g
+               NDNB    3.55        g-s   fall 16   3.28             d-g
+               NDNC    3.30        d-g   boost 4   3.28             d-g
+               NDPA    3.43        d-g   boost 4   3.30             d-g
+               NDPB    3.41        d-g   boost 4   3.29             d-g
+               NDPC    3.39        d-s   fall 16   3.29             d-g
+               NFNA    3.53        d-b   boost 16  3.29             d-g
+               NFNB    3.50        d-g   fall 4    3.28             d-g
+               NFPA    3.62        d-s   fall 4    3.29             d-g
+               NFPB    3.62        d-g   fall 4    3.29             d-g
+bias cell      IBN     3.64        d-g   fall 16   3.30             d-g
+               IBP     3.67        g-s   fall 16   3.30             d-g
+               ID1N    3.50        d-s   boost 8   3.32             d-g
+               ID1P    3.39        d-g   fall 16   3.32             d-g
+               IDN     3.51        g-s   boost 4   3.31             d-g
+               IDP     3.51        d-g   boost 4   3.31             d-g
+               IHN     3.50        g-s   fall 16   3.29             d-g
+               IHP     3.49        d-g   fall 16   3.29             d-g
+               M1      3.14        g-b   boost 16  4.83             d-s
+               M2      2.22        d-g   boost 16  1.44             g-s
+               MB1A    1.30        d-g   fall 16   4.83             d-g
+               MB1B    1.30        d-g   fall 16   4.83             d-g
+               MFK     3.85        g-s   boost 8   3.82             d-s
+               MG1     3.85        d-g   boost 8   5.02             g-s
+               MK1     3.85        d-s   boost 8   3.82             d-g
+               MR1     3.85        d-g   boost 8   3.29             d-g
+               MRK     1.95        g-s   boost 12  2.23             g-s
+               MWA     3.20        g-s   fall 16   5.02             g-s
+               MWB     3.20        g-s   fall 16   5.02             g-s
+               NBNA    3.60        d-b   boost 4   3.29             d-g
+               NBNB    3.52        d-g   fall 4    3.28             d-g
+               NBPA    3.67        d-s   fall 16   3.29             d-g
+               NBPB    3.67        d-g   fall 16   3.29             d-g
+               NDNA    3.60        g-b   boost 8   3.28             d-b
+               NDNB    3.41        g-s   boost 4   2.33             d-g
+               NDPA    3.52        g-s   boost 4   0.55             d-s
+               NDPB    3.41        g-s   fall 16   3.29             d-g
+timing         IHO0N   3.78        d-g   fall 4    3.30             d-g
+               IHO0P   3.80        g-s   fall 4    3.30             d-g
+               IHO1N   3.39        g-s   fall 16   3.30             d-g
+               IHO1P   3.38        d-g   fall 4    3.30             d-g
+               IHO2N   3.50        d-s   fall 16   3.29             d-g
+               IHO2P   3.46        d-g   fall 16   3.29             d-g
+               MBREF   1.45        d-s   fall 16   1.44             d-s
+               MHM     1.87        d-g   fall 16   1.89             d-g
+               MHR     3.80        d-s   fall 4    3.29             d-g
+               MHS     3.57        d-b   boost 12  3.29             d-g
+               MREF    1.52        d-s   boost 16  1.52             d-s
+=============  ======  ==========  ====  ========  ===============  ====
+
+8. Charge lost during the boost
+-------------------------------
+
+The leakage bench (``taivo.sim.leakage``, a command bench of signoff) holds
+LDN below VSS while the driver is in the boost state and weighs the charge
+that reaches LDN through every other path against the charge that the fired
+capacitors draw. It first runs a code-16 edge with the pulse bench's load and
+takes LDN's waveform from it, so the lowest level and the time below VSS are
+those of the first pulse of the pulse bench. It then drives LDN from a source
+that follows this waveform, with the part below VSS kept as it is or scaled
+so that its lowest point is -VDD. Both levels are run at codes 8, 12 and 16
+(SEL on 8, 12 and 16 cells, BST on 8, 11 and 16 cells, EN rising as in the
+pulse bench).
+
+The bench writes a copy of the netlist that it is given with a 0 V source
+between LDN and every device terminal on LDN, eleven in each unit cell and
+six in the bias cell, and integrates each source's current from LDN's fall
+through VSS to its return. The driver's own netlist is not changed. The
+charges are counted as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Charge
+     - Terminals
+   * - boost charge
+     - M3 of every fired cell, from LDN into M3
+   * - loss
+     - every other terminal on LDN, from the device into LDN: M3 of the
+       unfired cells, M1 of every cell, the bias cell, the body switches
+       of W1 and W3, the well ties (MWA, MWB) and the gate controls (MF3,
+       MK3, MG1)
+
+Every path from LDN into the driver starts at one of these terminals, so the
+loss holds the off devices, their junctions and the isolbox junctions, whose
+current reaches LDN through the body switches. In every run the probes add up
+to the LDN source's charge within 0.1%, which shows that no terminal was
+missed. The window begins and ends with LDN at VSS, so the charge of LDN's own
+capacitance returns within it and is not counted. With LDN held at -VDD the
+fired cells' B no longer falls below LDN, so the boost charge of each code is
+the one at the pulse bench's level at both levels. The runs load
+``vcsel_unit_wells`` on W1, W3 and W4 of every unit cell. These are the drawn
+junctions of the unit cell ``vcsel_unit``, not of the driver, which has no
+layout, and the bias cell's well has no junction model.
+
+The following table gives the loss over the boost charge on the schematic
+(``signoff sim signoff/vcsel_driver.toml leakage --corner CORNER
+--schematic``). The lowest level of the pulse bench is -1.25 V for 157 ps at
+tt, -0.67 V for 133 ps at ss_hot and -1.42 V for 167 ps at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - code 8, pulse bench's level (%)
+     - 66.7
+     - 34.8
+     - 81.5
+     - 5
+   * - code 12, pulse bench's level (%)
+     - 44.7
+     - 27.0
+     - 55.4
+     - 5
+   * - code 16, pulse bench's level (%)
+     - 27.9
+     - 19.2
+     - 35.1
+     - 5
+   * - code 8, -VDD (%)
+     - 265
+     - 295
+     - 269
+     - 5
+   * - code 12, -VDD (%)
+     - 182
+     - 205
+     - 188
+     - 5
+   * - code 16, -VDD (%)
+     - 112
+     - 127
+     - 119
+     - 5
+   * - boost charge, code 16 (pC)
+     - 64.4
+     - 38.8
+     - 78.0
+     -
+   * - through the bias cell (pC)
+     - 13.0
+     - 4.1
+     - 20.8
+     -
+   * - through M1 of the unit cells, code 8 (pC)
+     - 7.1
+     - 2.3
+     - 8.6
+     -
+
+The bias cell carries most of the loss at the pulse bench's level, the same
+at every code, because its M1 turns on again at H while LDN is still below
+VSS. The M1 of the unit cells follows. At code 8 at tt the eight unselected
+cells, whose M1 gate stays near VSS while LDN is below it, carry 4.7 pC, and
+the eight selected cells, whose M1 gate drive starts at H, carry 2.4 pC. The
+unfired M3, the body switches and the gate controls together carry 1.3 pC at
+tt and 2.4 pC at ff_cold. At -VDD the M1 of the unit cells and the bias cell
+carry about equal shares, and at tt and ss_hot the fired M3 return charge
+into LDN. The bias cell's charge does not depend on the code, and the ratio is
+worst at code 8, where the fewest cells fire. A second reading at
+tt with BST all low at code 16, where the whole LDN charge is loss, gave
+19.0 pC through the LDN source and the same through the probes, 13.5 pC of it
+through the bias cell.

@@ -1,0 +1,91 @@
+# ------------------------------------------------------------------
+# dnl_post.py   unit-current DNL of the driver's dnl bench
+# ------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CELLS  = 16
+SWEEP  = "dnl_sweep.txt"
+HEADER = ["v-sweep", "i_ldn"]
+
+
+# ------------------------------------------------------------------
+# Sweep file
+# ------------------------------------------------------------------
+def read_sweep(path):
+    """LDN currents of the bench's sweep: no cell, each cell alone, then all cells.
+
+    Raises ValueError for a header other than the bench's, a row count other than
+    CELLS + 2, a word that is not a number, NaN or infinity, or sweep points out of order.
+    """
+    path  = Path(path)
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or [name.lower() for name in lines[0].split()] != HEADER:
+        raise ValueError(f"{path}: header is not '{' '.join(HEADER)}'")
+    if len(lines) != CELLS + 3:
+        raise ValueError(f"{path}: {len(lines) - 1} sweep points, the bench writes {CELLS + 2}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(HEADER):
+            raise ValueError(f"{path}:{number}: {len(words)} columns, the header has {len(HEADER)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: NaN or infinite values")
+    if not np.allclose(data[:, 0], np.arange(CELLS + 2)):
+        raise ValueError(f"{path}: sweep points are not 0 to {CELLS + 1}")
+    return data[:, 1]
+
+
+# ------------------------------------------------------------------
+# DNL
+# ------------------------------------------------------------------
+def dnl(units):
+    """DNL of each unit current of a thermometer code, in LSB of the mean unit current."""
+    units = np.asarray(units, float)
+    if units.shape != (CELLS,) or not np.all(np.isfinite(units)):
+        raise ValueError(f"DNL needs {CELLS} finite unit currents")
+    lsb = float(np.mean(units))
+    if not lsb > 0:
+        raise ValueError(f"the mean unit current is {lsb:.4g} A, not a positive sink")
+    return units / lsb - 1
+
+
+def figures(folder):
+    sink  = read_sweep(Path(folder) / SWEEP)
+    units = sink[1:CELLS + 1] - sink[0]
+    return {
+        "dnl_max_lsb":   float(np.max(np.abs(dnl(units)))),
+        "i_lsb_ma":      1000 * float(np.mean(units)),
+        "i_unit_min_ma": 1000 * float(np.min(units)),
+        "i_unit_max_ma": 1000 * float(np.max(units)),
+        "i_unit_all_ma": 1000 * float(sink[CELLS + 1] - sink[0]) / CELLS,
+    }
+
+
+# ------------------------------------------------------------------
+# Entry point
+# ------------------------------------------------------------------
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("dnl_post: SIGNOFF_DIR must be set")
+    try:
+        found = figures(folder)
+    except (OSError, ValueError) as error:
+        sys.exit(f"dnl_post: {error}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
