@@ -58,8 +58,13 @@ coverage.
        nets W1, W3 and W4). In the driver's schematic an unfired cell's G3 is
        pulled to LDN by an NMOS whose gate is B, and the bias cell is
        isolated, body-switched and turned off from EN's rise to H (VCSEL
-       driver, section 2). The leakage bench that measures the charge lost
-       is not built yet.
+       driver, section 2). The leakage bench (``signoff sim
+       signoff/vcsel_driver.toml leakage --corner CORNER --schematic``) finds
+       265%, 295% and 269% of the boost charge lost at tt, ss_hot and ff_cold
+       with LDN held at -VDD at code 8, and 66.7%, 34.8% and 81.5% at the
+       pulse bench's own lowest level. The bias cell conducts from H on, and
+       M1 of the unit cells conducts with LDN below its gate (VCSEL driver,
+       section 8); the row is missed.
    * - DR3
      - A gate control swinging from VDDB to B puts about 6.5 V across its off
        PMOS.
@@ -70,8 +75,12 @@ coverage.
      - The driver's G4 and G1 are moved by coupling and restored by PMOS
        switches from their drivers, and their followers to B and LDN have
        their gates at VSS, so that no device of the schematic spans the swing
-       of its gate (VCSEL driver, section 2). The stress bench that checks
-       every device and the cell voltage table are not built yet.
+       of its gate (VCSEL driver, section 2). The stress bench (``signoff
+       sim signoff/vcsel_driver.toml stress --corner CORNER --schematic``)
+       visits every hv device: in paced pulses MK1 of a unit cell sees 4.51 V
+       at tt and 4.66 V at ff_cold from drain to gate, because its gate does
+       not ride on the negative node. The cell voltage table at ff_cold is in
+       VCSEL driver, section 7; the row is missed.
    * - DR4
      - At the boost start M3 sees the idle LDN (1.8 V) against B stepping to
        -3.2 V, 5.0 V in all.
@@ -80,7 +89,10 @@ coverage.
        3.3 V while B falls.
      - The unit_pulse bench prints the largest V(LDN) - V(B) over the rising
        edge at codes 4, 8 and 16 (Unit cell of the VCSEL driver, section 5).
-       The stress bench over every cell is not built yet.
+       The stress bench runs the boost start at codes 4, 8, 12 and 16 on the
+       driver's schematic at three corners; M3's largest V(LDN) - V(B) there
+       is 2.93 V at code 4 at tt, from a run on a netlist whose MG1 guards
+       were two fingers of 10 um (VCSEL driver, section 7).
    * - DR5
      - On the falling edge B is still at the release level, so a 300 ps
        turn-off puts 3.65 to 3.8 V across M3.
@@ -88,16 +100,22 @@ coverage.
      - When EN falls, M4 returns B to VSS first, and M1 starts to turn off only
        when B is within 0.1 V of VSS.
      - The unit_pulse bench follows that order with bench sources and prints
-       the peak of LDN after the falling edge. The stress bench is not built
-       yet.
+       the peak of LDN after the falling edge. The stress bench's falling-edge
+       window gives M3 at most 3.20 V (drain to gate, code 16, ff_cold), and
+       the timing device MHR 3.88 V at tt from EN's edge coupling (VCSEL
+       driver, section 7).
    * - DR6
      - The clamp fault cannot fail the rating row in a paced turn-off, and a
        0.5 A dpantenna clamp needs tens of thousands of um2.
      - high
      - A supply-loss case (VDD to 0 V in 100 ps during a code-16 pulse) in the
        stress bench, and the clamp device chosen before the driver layout.
-     - Not built yet. The unit cell has no clamp, because the clamp belongs to
-       LDN of the whole driver.
+     - The stress bench's supply-loss case runs at three corners: without a
+       clamp M3 sees 5.43 V at tt, 4.79 V at ss_hot and 5.42 V at ff_cold,
+       and LDN reaches 5.06 V at tt. Clamps of the kit's devices were tried
+       in copies of the deck; they hold LDN but leave MK1 above the rating
+       through KO's coupling, so no clamp is drawn yet
+       (miss:clamp_supply_loss, VCSEL driver, section 7).
    * - DR7
      - The wire and at least 5 pF on LDN ring after release, with about 47% of
        the code-8 step before damping.
