@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from taivo.sim import measure
+from taivo.sim import measure, stress
 
 ROOT   = Path(__file__).resolve().parents[2]
 PULSE  = ROOT / "benches" / "pulse.sp"
@@ -290,13 +290,7 @@ def figures(folder, runs, instances, probes):
 # Firing map of the pulse bench
 # ------------------------------------------------------------------
 def firing_map(text):
-    fired = {}
-    for code in CODES:
-        match = re.search(rf"^\.param nb_{code}\s*=\s*(\d+)\s*$", text, re.MULTILINE)
-        if match is None:
-            raise ValueError(f"no nb_{code} in the pulse bench")
-        fired[code] = int(match.group(1))
-    return fired
+    return stress.fired_cells(text, CODES)
 
 
 # ------------------------------------------------------------------
@@ -334,13 +328,7 @@ def edge_deck(header, netlist, fired):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f".param nfired = {fired[16]}",
-        ".model vcsel_m vcsel vknee={vcsel_vknee} rs={vcsel_rs} cj={vcsel_cj}",
-        "vanode anode 0 {vdd}",
-        "nlaser anode cathode vcsel_m",
-        "vwire cathode wire 0",
-        "rwire wire bond {rw}",
-        "lwire bond ldn {lw}",
-        "cpad ldn 0 {cpad}",
+        *stress.LOAD,
         *supplies(), *enables(16), driver_line(),
         f".tran 5p {T_ON + T_RUN} 0 10p",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",

@@ -31,6 +31,17 @@ T_STEP    = "5p"
 ONE_FIRED = 4
 CHUNK     = 256
 
+# the pulse bench's load on LDN: the VCSEL, its bond wire and the pad
+LOAD = [
+    ".model vcsel_m vcsel vknee={vcsel_vknee} rs={vcsel_rs} cj={vcsel_cj}",
+    "vanode  anode    0        {vdd}",
+    "nlaser  anode    cathode  vcsel_m",
+    "vwire   cathode  wire     0",
+    "rwire   wire     bond     {rw}",
+    "lwire   bond     ldn      {lw}",
+    "cpad    ldn      0        {cpad}",
+]
+
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                     r"no such vector|unable to open|too (few|many) parameters|undefined parameter",
                     re.IGNORECASE | re.MULTILINE)
@@ -276,12 +287,18 @@ def firing_map(path=PULSE_BENCH):
     Code 4 fires a single cell on purpose, because its M3 then meets the whole LDN
     capacitance at the boost start, which is the largest V(LDN) - V(B).
     """
-    text  = Path(path).read_text()
     fired = {ONE_FIRED: 1}
-    for code in (8, 12, 16):
+    fired.update(fired_cells(Path(path).read_text(), (8, 12, 16), path))
+    return fired
+
+
+def fired_cells(text, codes, where=PULSE_BENCH):
+    """The pulse bench's n_b of each code, from its .param nb_CODE lines."""
+    fired = {}
+    for code in codes:
         match = re.search(rf"^\.param\s+nb_{code}\s*=\s*(\d+)\s*$", text, re.MULTILINE)
         if not match:
-            raise ValueError(f"{path}: no .param nb_{code}")
+            raise ValueError(f"{where}: no .param nb_{code}")
         fired[code] = int(match.group(1))
     return fired
 
@@ -346,13 +363,7 @@ def deck(case, header, netlist, ports, nodes):
         f'.include "{netlist}"',
         "",
         "* load",
-        ".model vcsel_m vcsel vknee={vcsel_vknee} rs={vcsel_rs} cj={vcsel_cj}",
-        "vanode  anode    0        {vdd}",
-        "nlaser  anode    cathode  vcsel_m",
-        "vwire   cathode  wire     0",
-        "rwire   wire     bond     {rw}",
-        "lwire   bond     ldn      {lw}",
-        "cpad    ldn      0        {cpad}",
+        *LOAD,
         "",
         "* rail, which falls 1 ns before EN does in the supply-loss case",
         ".param t_on   = 0.5n",
