@@ -152,11 +152,7 @@ def slice_subckt(sizing):
     net.mos("ID1C", "n", "DQ", "GM", "VSS", "VSS", g1["fall_source_w"], g1["fall_source_m"],
             core["M2"]["l"])
     net.mos("MR1", "p", "G1", "VSS", "D1", "D1", g1["restore_w"], g1["restore_m"])
-    net.mos("MG1", "n", "G1", "VSS", "LDN", "WG", g1["guard_w"], g1["guard_m"])
-    net.mos("MK1", "n", "G1", "KO", "VSS", "WG", g1["fall_w"], g1["fall_m"])
-    net.mos("MRK", "p", "KO", "VSS", "D1N", "D1N", g1["ko_w"])
-    net.mos("MFK", "n", "KO", "VSS", "G1", "WG", g1["ko_w"])
-    net.cap("CKO", "D1N", "KO", g1["ko_cap"], g1["ko_cap"])
+    g1_fall(net, g1)
 
     # M2 gate from the mirror line in a selected cell. SEL is static over a
     # pulse train, so the mirror line gives no charge at each pulse. M2 stays
@@ -168,6 +164,17 @@ def slice_subckt(sizing):
     net.mos("MS2D", "n", "G2", "SN", "VSS", "VSS", g2["wn"], g2["m"])
 
     return f".subckt vcsel_slice {SLICE_PORTS}\n{net.text()}\n.ends vcsel_slice"
+
+
+def g1_fall(net, g1):
+    """G1's fall through MK1, KO that follows G1 below VSS, and the guard MG1.
+
+    The unit cell and the bias cell share these devices as they stand."""
+    net.mos("MG1", "n", "G1", "VSS", "LDN", "WG", g1["guard_w"], g1["guard_m"])
+    net.mos("MK1", "n", "G1", "KO", "VSS", "WG", g1["fall_w"], g1["fall_m"])
+    net.mos("MRK", "p", "KO", "VSS", "D1N", "D1N", g1["ko_w"])
+    net.mos("MFK", "n", "KO", "VSS", "G1", "WG", g1["ko_w"])
+    net.cap("CKO", "D1N", "KO", g1["ko_cap"], g1["ko_cap"])
 
 
 # ------------------------------------------------------------------
@@ -200,11 +207,7 @@ def bias_subckt(sizing):
     net.mos("MWA", "n", "WG", "LDN", "VSS", "WG", well["w"], well["m"])
     net.mos("MWB", "n", "WG", "VSS", "LDN", "WG", well["w"], well["m"])
     net.mos("MR1", "p", "G1", "VSS", "D1B", "D1B", g1["restore_w"], g1["restore_m"])
-    net.mos("MG1", "n", "G1", "VSS", "LDN", "WG", g1["guard_w"], g1["guard_m"])
-    net.mos("MK1", "n", "G1", "KO", "VSS", "WG", g1["fall_w"], g1["fall_m"])
-    net.mos("MRK", "p", "KO", "VSS", "D1N", "D1N", g1["ko_w"])
-    net.mos("MFK", "n", "KO", "VSS", "G1", "WG", g1["ko_w"])
-    net.cap("CKO", "D1N", "KO", g1["ko_cap"], g1["ko_cap"])
+    g1_fall(net, g1)
     return f".subckt vcsel_bias {BIAS_PORTS}\n{net.text()}\n.ends vcsel_bias"
 
 
