@@ -65,6 +65,22 @@ The following table lists the measured runs.
    * - Tests, within that CI run
      - 5 s
      - ``python -m pytest -q`` as ``make check`` calls it
+   * - CI from a clean clone with the primitives' sign-off and the driver's
+       pulse, stress, leakage and dnl benches at their corners (commit
+       765d3d2), two cores
+     - 22 min 21 s
+     - the same
+   * - The driver's spec stage within that CI run (pulse, stress and leakage
+       at three corners, dnl with 40 samples at tt)
+     - 1247 s
+     - ``signoff run signoff/vcsel_driver.toml`` as ``make check`` calls it
+   * - DRC of vcsel_unit within that CI run
+     - 260 s
+     - the same; an earlier CI run of the same layout, stopped before its
+       end, took 12 s, and the cause of the difference was not traced
+   * - Tests within the 22 min 21 s CI run (512 tests)
+     - 39.8 s
+     - ``python -m pytest -q`` as ``make check`` calls it
    * - Tests after the sizing model, the primitives and the layout check
        were added (393 tests), with other runs on the eight cores
      - 21 s
