@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------
 # test_primitives_library.py   orders, straps, rings and cmim arrays
 # ------------------------------------------------------------------
-import klayout.db as db
 import pytest
 
 from taivo.layout import pdk, rings, straps
@@ -15,11 +14,7 @@ NM = 0.001
 
 @pytest.fixture()
 def layout():
-    pdk.library()
-    ly = db.Layout()
-    ly.dbu = 0.001
-    ly.technology_name = "sg13g2"
-    return ly
+    return pdk.new_layout()
 
 
 # ------------------------------------------------------------------

@@ -5,8 +5,6 @@ import argparse
 import os
 import sys
 
-import klayout.db as db
-
 from taivo.layout import pdk, rings, straps
 from taivo.layout.arrays import Pin, label_ports, mirror_array, route_row, unit_array
 from taivo.layout.cmim_array import cmim_array
@@ -96,14 +94,6 @@ def schematic(cell):
 # ------------------------------------------------------------------
 # Layouts
 # ------------------------------------------------------------------
-def _layout():
-    pdk.library()
-    ly = db.Layout()
-    ly.dbu = 0.001
-    ly.technology_name = "sg13g2"
-    return ly
-
-
 def _block(draw, kind, size, x, y, bus=1.0):
     block = mos_block(draw.layout, f"{draw.cell.name}_{kind}", kind,
                       size["finger_w"], size["l"], size["ng"], bus)
@@ -114,7 +104,7 @@ def _block(draw, kind, size, x, y, bus=1.0):
 
 
 def mirror_layout():
-    ly = _layout()
+    ly = pdk.new_layout()
     currents = {"IN": IREF_MA, "OUT": 8 * IREF_MA, "VSS": 9 * IREF_MA}
     array = mirror_array(ly, "demo_mirror", MIRROR_DEVICES, gate="IN", source="VSS",
                          currents=currents, **MIRROR_UNIT)
@@ -122,7 +112,7 @@ def mirror_layout():
 
 
 def unit_array_layout():
-    ly = _layout()
+    ly = pdk.new_layout()
     unit = mos_block(ly, "demo_unit_array_unit", "nmos", **UNIT_DEVICE)
     array = unit_array(ly, "demo_unit_array", unit, UNIT_COUNT,
                        nets={"D": "D{code}", "G": "G", "S": "VSS"},
@@ -132,14 +122,14 @@ def unit_array_layout():
 
 
 def cmim_array_layout():
-    ly = _layout()
+    ly = pdk.new_layout()
     array = cmim_array(ly, "demo_cmim_array", CMIM["unit_w"], CMIM["unit_l"],
                        CMIM["columns"], CMIM["rows"], ring="p", ring_net="VSS")
     return ly, array
 
 
 def _tap_ring_demo(cell, kind, size, ring, net):
-    ly = _layout()
+    ly = pdk.new_layout()
     draw = Drawing(ly, cell)
     start = rings.WIDTH + RING_GAP + (rings.WELL if kind == "pmos" else 0.0)
     box, pins = _block(draw, kind, size, start, start)
@@ -160,7 +150,7 @@ def ntap_ring_layout():
 
 
 def isolbox_ring_layout():
-    ly = _layout()
+    ly = pdk.new_layout()
     draw = Drawing(ly, "demo_isolbox_ring")
     start = rings.ISOLBOX_NWELL + ISO_GAP + rings.WIDTH + RING_GAP
     box, pins = _block(draw, "nmos", RING_NMOS, start, start)
@@ -174,7 +164,7 @@ def isolbox_ring_layout():
 
 
 def strap_layout():
-    ly = _layout()
+    ly = pdk.new_layout()
     draw = Drawing(ly, "demo_strap")
     bus = straps.strap(STRAP_MA, "Metal2").width
     start = rings.WIDTH + RING_GAP

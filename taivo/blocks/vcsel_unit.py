@@ -9,7 +9,6 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-import klayout.db as db
 
 from taivo.layout import pdk, rings, straps
 from taivo.layout.geometry import Box, Drawing, snap
@@ -271,10 +270,7 @@ def layout_with_wiring(sizing=None, limits=LIMITS):
     devices, (cap_w, cap_l) = sizing or load_sizing()
     phases = phase_currents(limits)
     device_current, net_current, boost = device_currents(phases), net_currents(phases), phases["boost"]
-    pdk.library()
-    ly = db.Layout()
-    ly.dbu = 0.001
-    ly.technology_name = "sg13g2"
+    ly = pdk.new_layout()
     draw = Drawing(ly, CELL)
     router = TrackRouter(draw)
     wires, struts = [], []

@@ -53,6 +53,16 @@ def library(kit=KIT):
     return lib
 
 
+def new_layout(kit=KIT):
+    """An empty sg13g2 layout at 1 nm, with the SG13_dev PCells registered."""
+    import klayout.db as db
+    library(kit)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout
+
+
 # ------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------
