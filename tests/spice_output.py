@@ -1,9 +1,20 @@
 # ------------------------------------------------------------------
-# spice_output.py   named numbers from ngspice output
+# spice_output.py   ngspice runs of the tests, and named numbers and
+#                   bench figures from what they print
 # ------------------------------------------------------------------
+import os
 import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# the kit's ngspice folder and the compiled models that its decks need
+KIT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 
 def read_value(text, name):
@@ -12,3 +23,30 @@ def read_value(text, name):
     if match is None:
         raise ValueError(f"no number for {name} in ngspice output")
     return float(match.group(1))
+
+
+def bench_figures(text, prefix):
+    """Figures of a 'PREFIX: a=1, b=2' line of signoff sim, e.g. prefix 'dnl tt'."""
+    line = next((line for line in text.splitlines() if line.startswith(f"{prefix}:")), None)
+    if line is None:
+        raise ValueError(f"signoff sim printed no {prefix} figures")
+    pairs = re.findall(r"(\w+)=([-+0-9.eE]+)", line.split(":", 1)[1])
+    return {name: float(value) for name, value in pairs}
+
+
+def ngspice(folder, name, timeout, kit_models=False):
+    """stdout of 'ngspice -b NAME' in FOLDER; the test fails on a non-zero exit.
+
+    HOME in the run folder keeps a user's .spiceinit out of the run. With
+    kit_models, a .spiceinit there sets one thread and loads the kit's OSDI models.
+    """
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    if kit_models:
+        (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(
+            f"osdi {KIT}/osdi/{model}.osdi\n" for model in OSDI))
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, HOME=str(folder)), timeout=timeout)
+    if result.returncode != 0:
+        pytest.fail(f"ngspice exited with {result.returncode}\n{result.stdout}\n{result.stderr}")
+    return result.stdout

@@ -2,7 +2,6 @@
 # test_dnl.py   unit-current DNL of the driver's dnl bench
 # ------------------------------------------------------------------
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -12,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from spice_output import read_value
+from spice_output import KIT, bench_figures, ngspice, read_value
 from taivo.sim import dnl_post
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -142,18 +141,9 @@ def tt_corner():
     return next(corner for corner in limits["corner"] if corner["name"] == "tt")
 
 
-def bench_figures(text):
-    """Figures of a 'dnl tt: a=1, b=2' line of signoff sim."""
-    line = next((line for line in text.splitlines() if line.startswith("dnl tt:")), None)
-    if line is None:
-        raise ValueError("signoff sim printed no dnl figures")
-    pairs = re.findall(r"(\w+)=([-+0-9.eE]+)", line.split(":", 1)[1])
-    return {name: float(value) for name, value in pairs}
-
-
 def all_cells_op(folder):
     """(all cells - no cell) / 16 from two operating points with every SEL tied together."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    kit = KIT
     corner = tt_corner()
     params = corner["params"]
     with open(CONFIG, "rb") as handle:
@@ -187,13 +177,8 @@ def all_cells_op(folder):
         ".end",
     ]
     (folder / "all.cir").write_text("\n".join(deck) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(
-        f"osdi {kit}/osdi/{name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
-    result = subprocess.run(["ngspice", "-b", "all.cir"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, HOME=str(folder)), timeout=300)
-    if result.returncode != 0:
-        pytest.fail(f"ngspice exited with {result.returncode}\n{result.stdout}\n{result.stderr}")
-    return (read_value(result.stdout, "every") - read_value(result.stdout, "none")) / 16
+    output = ngspice(folder, "all.cir", timeout=300, kit_models=True)
+    return (read_value(output, "every") - read_value(output, "none")) / 16
 
 
 def test_unit_current_matches_all_cells_at_once(tmp_path):
@@ -203,7 +188,7 @@ def test_unit_current_matches_all_cells_at_once(tmp_path):
                              "--schematic", "--samples", "0"], cwd=ROOT, capture_output=True,
                             text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
-    found = bench_figures(result.stdout)
+    found = bench_figures(result.stdout, "dnl tt")
     unit_ma = 1000 * all_cells_op(tmp_path)
 
     # without mismatch every cell alone carries a sixteenth of all of them
@@ -216,6 +201,6 @@ def test_unit_current_matches_all_cells_at_once(tmp_path):
 
 def test_bench_figures_reader():
     text = "dnl tt: i_bias_ma=45.9, dnl_max_lsb=2.1e-09\nNot a sign-off."
-    assert bench_figures(text) == {"i_bias_ma": 45.9, "dnl_max_lsb": 2.1e-09}
+    assert bench_figures(text, "dnl tt") == {"i_bias_ma": 45.9, "dnl_max_lsb": 2.1e-09}
     with pytest.raises(ValueError):
-        bench_figures("dnl tt mismatch: i_bias_ma=45.6..45.7(sigma 0.08)")
+        bench_figures("dnl tt mismatch: i_bias_ma=45.6..45.7(sigma 0.08)", "dnl tt")

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from spice_output import read_value
+from spice_output import ngspice, read_value
 from taivo.sim import measure, pulse_post
 
 CASES  = Path(__file__).resolve().parent / "cases"
@@ -312,9 +312,6 @@ def test_post_fails_on_missing_or_garbled_column(folder):
 # Against ngspice meas
 # ------------------------------------------------------------------
 def test_rise_matches_ngspice_meas(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-
     wave   = measure.read_waveform(CASES / "rise_dip.txt")
     points = " ".join(f"{t:.6e} {i:.6e}" for t, i in zip(wave["time"], wave["i(vwire)"]))
     low    = BIAS + 0.1 * (SETTLED - BIAS)
@@ -338,14 +335,7 @@ def test_rise_matches_ngspice_meas(tmp_path):
         ".end",
     ]
     (tmp_path / "rise.cir").write_text("\n".join(deck) + "\n")
-
-    # HOME in the run folder keeps a user's .spiceinit out of the run
-    environment = dict(os.environ, HOME=str(tmp_path))
-    result = subprocess.run(["ngspice", "-b", "rise.cir"], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    if result.returncode != 0:
-        pytest.fail(f"ngspice exited with {result.returncode}\n{result.stdout}\n{result.stderr}")
-    meas = read_value(result.stdout, "rise")
+    meas = read_value(ngspice(tmp_path, "rise.cir", timeout=60), "rise")
 
     simulated = measure.read_waveform(tmp_path / "wave.txt")
     rise      = measure.rise_time(simulated["time"], simulated["v(load)"], EDGE, END, BIAS, SETTLED)

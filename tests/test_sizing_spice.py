@@ -1,13 +1,9 @@
 # ------------------------------------------------------------------
 # test_sizing_spice.py   sizing model against ngspice transients
 # ------------------------------------------------------------------
-import os
-import shutil
-import subprocess
-
 import pytest
 
-from spice_output import read_value
+from spice_output import ngspice as run_ngspice, read_value
 from taivo.sizing import driver, wire
 
 # hand-over point: tt, code 8, eight cells of 2.19 pF precharged to 2.775 V
@@ -22,17 +18,8 @@ LDN      = 9.9e-12
 # Helpers
 # ------------------------------------------------------------------
 def ngspice(folder, name, lines):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     (folder / name).write_text("\n".join(lines) + "\n")
-
-    # HOME in the run folder keeps a user's .spiceinit out of the run
-    environment = dict(os.environ, HOME=str(folder))
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    if result.returncode != 0:
-        pytest.fail(f"ngspice exited with {result.returncode}\n{result.stdout}\n{result.stderr}")
-    return result.stdout
+    return run_ngspice(folder, name, timeout=60)
 
 
 # ------------------------------------------------------------------

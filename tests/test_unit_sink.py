@@ -1,8 +1,6 @@
 # ------------------------------------------------------------------
 # test_unit_sink.py   unit_sink figures against a second simulation
 # ------------------------------------------------------------------
-import os
-import re
 import shutil
 import subprocess
 import tomllib
@@ -10,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from spice_output import read_value
+from spice_output import KIT, bench_figures, ngspice, read_value
 
 ROOT    = Path(__file__).resolve().parents[1]
 BENCH   = ROOT / "benches" / "unit_sink.sp"
@@ -32,18 +30,9 @@ def tt_corner():
     return corner["vdd"], corner["temp"], corner["params"]["i_unit"]
 
 
-def bench_figures(text):
-    """Figures of a 'unit_sink tt: a=1, b=2' line of signoff sim."""
-    line = next((line for line in text.splitlines() if line.startswith("unit_sink tt:")), None)
-    if line is None:
-        raise ValueError("signoff sim printed no unit_sink figures")
-    pairs = re.findall(r"(\w+)=([-+0-9.eE]+)", line.split(":", 1)[1])
-    return {name: float(value) for name, value in pairs}
-
-
 def operating_point(folder, ldn):
     """-i(vldn) from an op of the bench circuit at one LDN level."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    kit = KIT
     vdd, temp, i_unit = tt_corner()
     circuit = BENCH.read_text().split(".control")[0].splitlines()[1:]
     deck = [
@@ -67,13 +56,8 @@ def operating_point(folder, ldn):
         ".end",
     ]
     (folder / "op.cir").write_text("\n".join(deck) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(
-        f"osdi {kit}/osdi/{name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
-    result = subprocess.run(["ngspice", "-b", "op.cir"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, HOME=str(folder)), timeout=120)
-    if result.returncode != 0:
-        pytest.fail(f"ngspice exited with {result.returncode}\n{result.stdout}\n{result.stderr}")
-    return read_value(result.stdout, "sink")
+    output = ngspice(folder, "op.cir", timeout=120, kit_models=True)
+    return read_value(output, "sink")
 
 
 @pytest.fixture(scope="module")
@@ -84,7 +68,7 @@ def figures():
                             cwd=ROOT, capture_output=True, text=True, timeout=300)
     if result.returncode != 0:
         pytest.fail(f"signoff sim exited with {result.returncode}\n{result.stdout}\n{result.stderr}")
-    return bench_figures(result.stdout)
+    return bench_figures(result.stdout, "unit_sink tt")
 
 
 # ------------------------------------------------------------------
@@ -106,6 +90,6 @@ def test_saturated_sink_matches_mirror_ratio(figures):
 
 def test_bench_figures_reader():
     text = "unit_sink tt: i_sink_ma_0v4=24.7, v_m1_mv_1v0=115\nNot a sign-off."
-    assert bench_figures(text) == {"i_sink_ma_0v4": 24.7, "v_m1_mv_1v0": 115.0}
+    assert bench_figures(text, "unit_sink tt") == {"i_sink_ma_0v4": 24.7, "v_m1_mv_1v0": 115.0}
     with pytest.raises(ValueError):
-        bench_figures("unit_sink ss_hot: i_sink_ma_0v4=22.0")
+        bench_figures("unit_sink ss_hot: i_sink_ma_0v4=22.0", "unit_sink tt")
