@@ -113,6 +113,8 @@ XIHO1P HB1 HB0 VDD VDD sg13_hv_pmos w=19.2u l=0.5u ng=1 m=10
 XIHO1N HB1 HB0 VSS VSS sg13_hv_nmos w=19.2u l=0.6u ng=1 m=5
 XIHO2P H HB1 VDD VDD sg13_hv_pmos w=19.692u l=0.5u ng=1 m=39
 XIHO2N H HB1 VSS VSS sg13_hv_nmos w=19.2u l=0.6u ng=1 m=20
+XCLAMP0 VDD LDN VSS diodevdd_4kv
+XCLAMP1 VDD LDN VSS diodevdd_4kv
 XBIAS LDN VDD VSS EN BST[0] H IBIAS vcsel_bias
 XU0 LDN VDD VDDB VSS EN SEL[0] BST[0] H IREF vcsel_slice
 XU1 LDN VDD VDDB VSS EN SEL[1] BST[1] H IREF vcsel_slice

@@ -41,8 +41,8 @@ coverage.
        (test_map_with_ldn_holds_codes_8_12_16_at_every_corner). The map is
        n_b = 8, 11 and 16 (Sizing model of the boost). The pulse bench runs
        code 8 under the map at every corner (``signoff sim
-       signoff/vcsel_driver.toml pulse --corner CORNER --schematic``): 19.3%,
-       11.9% and 23.5% overshoot at tt, ss_hot and ff_cold, from the ring
+       signoff/vcsel_driver.toml pulse --corner CORNER --schematic``): 19.4%,
+       12.0% and 23.3% overshoot at tt, ss_hot and ff_cold, from the ring
        after the hand-over and not from the map (VCSEL driver, section 5).
    * - DR2
      - Unfired cells and the bias cell conduct while LDN is below VSS; 10 to
@@ -60,8 +60,8 @@ coverage.
        isolated, body-switched and turned off from EN's rise to H (VCSEL
        driver, section 2). The leakage bench (``signoff sim
        signoff/vcsel_driver.toml leakage --corner CORNER --schematic``) finds
-       265%, 295% and 269% of the boost charge lost at tt, ss_hot and ff_cold
-       with LDN held at -VDD at code 8, and 66.7%, 34.8% and 81.5% at the
+       266%, 295% and 270% of the boost charge lost at tt, ss_hot and ff_cold
+       with LDN held at -VDD at code 8, and 66.6%, 34.7% and 81.4% at the
        pulse bench's own lowest level. The bias cell conducts from H on, and
        M1 of the unit cells conducts with LDN below its gate (VCSEL driver,
        section 8); the row is missed.
@@ -110,11 +110,16 @@ coverage.
      - high
      - A supply-loss case (VDD to 0 V in 100 ps during a code-16 pulse) in the
        stress bench, and the clamp device chosen before the driver layout.
-     - The stress bench's supply-loss case runs at three corners: without a
-       clamp M3 sees 5.43 V at tt, 4.79 V at ss_hot and 5.42 V at ff_cold,
-       and LDN reaches 5.06 V at tt. Clamps of the kit's devices were tried
-       in copies of the deck; they hold LDN but leave MK1 above the rating
-       through KO's coupling, so no clamp is drawn yet
+     - The stress bench's supply-loss case runs at three corners. Without a
+       clamp M3 saw 5.43 V at tt, 4.79 V at ss_hot and 5.42 V at ff_cold,
+       and LDN reached 5.06 V at tt. The driver now has two of the kit's
+       diodevdd_4kv from LDN to VDD (0.08 pF at the idle level, in the
+       sizing model's LDN load), chosen over the nBuLay Schottky, whose
+       model puts 1.56 pF on LDN for a comparable hold (VCSEL driver,
+       section 2). With them LDN stays at 1.89 V, 1.66 V and 1.96 V and M3
+       at 2.56 V at ff_cold, but the case still misses the row at 3.95 V,
+       3.55 V and 3.82 V through the bias cell's MK1, whose gate KO is
+       pulled below VSS as the falling rail drags D1N down
        (miss:clamp_supply_loss, VCSEL driver, section 7).
    * - DR7
      - The wire and at least 5 pF on LDN ring after release, with about 47% of
@@ -127,9 +132,9 @@ coverage.
        extracted netlist. The sizing model carries the LDN capacitance and the
        hand-over to an ideal sink (test_pulse_reports_the_overshoot_of_codes_8_12_16,
        and test_handover_matches_ngspice against an ngspice run of the same
-       circuit), and it confirms the finding: +57.9%, +35.0% and +23.6% at
+       circuit), and it confirms the finding: +58.1%, +35.2% and +23.7% at
        codes 8, 12 and 16 at tt, listed as miss:handover_overshoot. The
-       driver's pulse bench gives 19.3%, 12.8% and 8.4% at codes 8, 12 and 16
+       driver's pulse bench gives 19.4%, 12.8% and 8.4% at codes 8, 12 and 16
        at tt (``signoff sim signoff/vcsel_driver.toml pulse --corner tt
        --schematic``). The damping path is not built.
    * - DR8
@@ -140,10 +145,11 @@ coverage.
        segmented cmim, with the window shown by the sizing model.
      - ``tests/test_sizing_driver.py`` shows both windows
        (test_windows_of_both_schemes, test_fixed_precharge_leaves_no_window,
-       test_window_edges_meet_their_corners). With 9.9 pF on LDN a precharge
-       to VDDB leaves no window (32.75 pF needed at ss_hot against 29.20 pF
-       allowed at ff_cold), and a precharge level of 3.0 V at a 3.0 V supply
-       that falls by 0.75 V per volt opens 32.75 to 37.50 pF (Sizing model of
+       test_window_edges_meet_their_corners). With 9.98 pF on LDN (the clamp
+       included) a precharge to VDDB leaves no window (32.85 pF needed at
+       ss_hot against 29.28 pF allowed at ff_cold), and a precharge level of
+       3.0 V at a 3.0 V supply that falls by 0.75 V per volt opens 32.85 to
+       37.60 pF (Sizing model of
        the boost). The driver still precharges A to VDDB with 2.91 pF per
        cell, and its pulse bench shows the missing window: a rise ratio of
        1.09 at ss_hot against a boost energy of 16.9% and 17.8% at tt and

@@ -47,9 +47,10 @@ load and the corners are read from the driver's specification at run time.
      - 0.9x, 1.1x
      - area capacitance of the kit's cap_bcs and cap_wcs corners
    * - LDN capacitance
-     - 9.9 pF
-     - extracted unit cells with M1 off and the pad ("TAIVO architecture",
-       section 2), never less than 5 pF (DR7 of the design review of the
+     - 9.98 pF
+     - 9.9 pF of extracted unit cells with M1 off and the pad ("TAIVO
+       architecture", section 2) plus 0.083 pF of the output clamp at the
+       idle level, never less than 5 pF (DR7 of the design review of the
        driver plan)
    * - LDN idle level
      - VDD - 1.505 V
@@ -65,9 +66,22 @@ load and the corners are read from the driver's specification at run time.
      - 16
      - "TAIVO architecture", section 1
 
-The LDN capacitance is a parameter (``driver.ldn_capacitance``). The 9.9 pF are
-the figure of the plan. The bench benches/ldn_cap.sp measures the capacitance
-of LDN on 16 idle extracted unit cells with the pad at 10 MHz and again from a
+The LDN capacitance is a parameter (``c_ldn``, by default
+``driver.LDN_CAPACITANCE``). It is the 9.9 pF that the plan gives for the
+extracted unit cells and the pad, plus 0.083 pF of the output clamp. The clamp
+is two of the kit's diodevdd_4kv ESD diodes from LDN to VDD. Their junction is
+the kit's diodevdd_mod (area 70, cj0 0.8716 fF per unit area, m 0.3294,
+vj 0.6621 V), and at LDN's idle reverse bias of 1.505 V the two devices give
+2 x 70 x 0.8716 fF / (1 + 1.505 / 0.6621)^0.3294 = 82.6 fF. The reverse bias
+is the same at every supply, so the clamp adds the same figure at every corner.
+The model takes the clamp at the idle level, where M3 connects, and leaves out
+its fall as LDN is pulled down. An ngspice AC analysis of the kit's two diodes
+at 1 MHz and 27 C reads 82.57 fF, equal to the formula
+(``test_clamp_capacitance_against_ngspice``, run with ``python -m pytest
+tests/test_sizing_driver.py``). No other temperature was run.
+
+The bench benches/ldn_cap.sp measures the capacitance of LDN on 16 idle
+extracted unit cells with the pad, without the clamp, at 10 MHz and again from a
 100 mV ramp. It reads 9.54 pF at tt, 9.87 pF at ss_hot and 9.43 pF at ff_cold
 on the extracted netlist (``signoff sim signoff/vcsel_driver.toml ldn_cap
 --corner CORNER``), and 11.6 pF on the schematic at tt (the same with
@@ -430,33 +444,33 @@ the LDN load and a precharge to VDDB.
      - -3.20 V
      - 16.69 pF
      - 15.90 pF
-     - 28.47 pF
-     - 28.47 pF
-     - 36.41 pF
-     - 36.41 pF
-     - 74.7%
+     - 28.56 pF
+     - 28.56 pF
+     - 36.52 pF
+     - 36.52 pF
+     - 74.4%
    * - ss_hot
      - -2.90 V
      - 21.99 pF
      - 20.79 pF
-     - 33.76 pF
-     - 37.51 pF
-     - 33.76 pF
-     - 37.51 pF
-     - 60.1%
+     - 33.85 pF
+     - 37.62 pF
+     - 33.85 pF
+     - 37.62 pF
+     - 59.9%
    * - ff_cold
      - -3.20 V
      - 16.69 pF
      - 15.90 pF
-     - 28.47 pF
-     - 25.88 pF
-     - 36.41 pF
-     - 33.10 pF
-     - 81.3%
+     - 28.56 pF
+     - 25.97 pF
+     - 36.52 pF
+     - 33.20 pF
+     - 81.1%
 
 The lumped column gives the plan's 17 pF at 3.3 V and 22 pF at 3.0 V (16.7 pF
-and 22.0 pF in the design review, DR8). The 9.9 pF of LDN add 12.6 pF at tt and
-13.0 pF at ss_hot, because LDN must be pulled from its idle level (1.79 V at
+and 22.0 pF in the design review, DR8). The 9.98 pF of LDN add 12.7 pF at tt and
+13.1 pF at ss_hot, because LDN must be pulled from its idle level (1.79 V at
 3.3 V) to the release level before the wire sees any boost. The falling
 precharge is defined in section 9.
 
@@ -495,102 +509,102 @@ connects. The column ODE repeats the peak from the phase-by-phase integration.
    * - 8
      - 8
      - tt
-     - -1.061 V
-     - 86.3 ps
-     - 266.0 mA
+     - -1.056 V
+     - 86.0 ps
+     - 265.1 mA
      - 105.4 ps
-     - 248.0 ps
-     - 427.0 mA
-     - 427.0 mA
-     - +57.9%
+     - 248.9 ps
+     - 427.5 mA
+     - 427.5 mA
+     - +58.1%
    * - 8
      - 8
      - ss_hot
-     - -1.205 V
-     - 99.0 ps
-     - 276.3 mA
-     - 117.7 ps
-     - 255.2 ps
-     - 400.2 mA
-     - 400.2 mA
-     - +46.8%
+     - -1.199 V
+     - 98.9 ps
+     - 275.7 mA
+     - 117.8 ps
+     - 256.1 ps
+     - 400.6 mA
+     - 400.6 mA
+     - +46.9%
    * - 8
      - 8
      - ff_cold
-     - -1.158 V
-     - 98.0 ps
-     - 299.4 mA
+     - -1.153 V
+     - 97.8 ps
+     - 298.7 mA
      - 115.2 ps
-     - 238.7 ps
-     - 431.9 mA
-     - 431.9 mA
-     - +60.0%
+     - 239.6 ps
+     - 432.3 mA
+     - 432.3 mA
+     - +60.1%
    * - 12
      - 11
      - tt
-     - -1.373 V
-     - 124.2 ps
-     - 377.5 mA
-     - 138.1 ps
-     - 294.1 ps
-     - 534.1 mA
-     - 534.1 mA
-     - +35.0%
-   * - 12
-     - 11
-     - ss_hot
-     - -1.522 V
-     - 134.8 ps
+     - -1.368 V
+     - 124.1 ps
      - 377.1 mA
-     - 148.8 ps
-     - 310.2 ps
-     - 507.2 mA
-     - 507.2 mA
-     - +27.5%
+     - 138.2 ps
+     - 294.9 ps
+     - 534.6 mA
+     - 534.6 mA
+     - +35.2%
+   * - 12
+     - 11
+     - ss_hot
+     - -1.517 V
+     - 134.8 ps
+     - 376.8 mA
+     - 149.0 ps
+     - 311.1 ps
+     - 507.5 mA
+     - 507.5 mA
+     - +27.7%
    * - 12
      - 11
      - ff_cold
-     - -1.459 V
+     - -1.455 V
      - 135.2 ps
-     - 411.3 mA
-     - 148.1 ps
-     - 281.3 ps
-     - 536.0 mA
-     - 536.0 mA
-     - +35.6%
+     - 411.0 mA
+     - 148.2 ps
+     - 282.1 ps
+     - 536.4 mA
+     - 536.4 mA
+     - +35.7%
    * - 16
      - 16
      - tt
-     - -1.690 V
-     - 168.3 ps
-     - 513.5 mA
-     - 178.7 ps
-     - 328.4 ps
-     - 641.4 mA
-     - 641.4 mA
-     - +23.6%
+     - -1.686 V
+     - 168.4 ps
+     - 513.4 mA
+     - 178.9 ps
+     - 329.2 ps
+     - 641.8 mA
+     - 641.8 mA
+     - +23.7%
    * - 16
      - 16
      - ss_hot
-     - -1.850 V
-     - 177.6 ps
+     - -1.846 V
+     - 177.8 ps
      - 503.7 mA
-     - 188.3 ps
-     - 350.7 ps
-     - 614.6 mA
-     - 614.6 mA
-     - +18.0%
+     - 188.5 ps
+     - 351.5 ps
+     - 614.9 mA
+     - 614.9 mA
+     - +18.1%
    * - 16
      - 16
      - ff_cold
-     - -1.762 V
-     - 180.0 ps
+     - -1.758 V
+     - 180.2 ps
      - 549.8 mA
-     - 189.8 ps
-     - 311.8 ps
-     - 646.3 mA
-     - 646.3 mA
-     - +24.6%
+     - 190.0 ps
+     - 312.5 ps
+     - 646.7 mA
+     - 646.7 mA
+     - +24.7%
 
 With an ideal sink switched on at the crossing, the ring of LDN alone exceeds
 the 10% overshoot rows at every code and corner, by the most at code 8. The
@@ -598,8 +612,10 @@ release current is within 10% of the target in every row. The overshoot must
 therefore be taken by the damping path of DR7 or by a sink that follows LDN, and
 neither is part of this model.
 
-An ngspice transient of the same idealised circuit checks one point (tt,
-code 8, eight cells of 2.19 pF starting at -2.675 V, 9.9 pF on LDN). M3 is a
+An ngspice transient of the same idealised circuit checks one point with its own
+element values (tt, code 8, eight cells of 2.19 pF starting at -2.675 V, 9.9 pF
+on LDN without the clamp), which lie close to the first row of the table above
+but not on it. M3 is a
 voltage-controlled switch that opens as B rises through -0.55 V, and the sink
 is a behavioural current source that turns on as LDN rises through VSS. The
 following table compares the two (``python -m pytest -s -q
@@ -632,11 +648,11 @@ The firing map n_b(k) gives the number of cells that fire their boost at code k.
 For each code the model tries 0 to 16 cells at tt, ss_hot and ff_cold with the
 nominal C_boost and the precharge of section 9, and keeps the count whose worst
 release current is nearest to the target, the fewer cells on a tie. The LDN
-charge (9.9 pF from 1.79 V down to -0.55 V at tt, 23.2 pC) is the same at every
+charge (9.98 pF from 1.79 V down to -0.55 V at tt, 23.4 pC) is the same at every
 code and takes a large share of a few cells' charge, so the map stays close to
 linear from code 8 up (DR14).
 
-The following table gives the map for C_boost = 35.04 pF (2.19 pF per cell),
+The following table gives the map for C_boost = 35.14 pF (2.20 pF per cell),
 with the release current in % of the step off target and the peak of section 7
 (``python -m taivo.sizing map``).
 
@@ -654,82 +670,84 @@ with the release current in % of the step off target and the peak of section 7
      - Peak ff_cold
    * - 8
      - 8
-     - -9.2%
-     - -4.9%
-     - +4.8%
-     - +57.9%
-     - +46.8%
-     - +60.0%
+     - -9.6%
+     - -5.1%
+     - +4.5%
+     - +58.1%
+     - +46.9%
+     - +60.1%
    * - 9
      - 9
-     - -4.0%
-     - -1.8%
-     - +8.4%
-     - +50.6%
-     - +40.6%
-     - +52.9%
+     - -4.2%
+     - -2.0%
+     - +8.1%
+     - +50.7%
+     - +40.7%
+     - +53.1%
    * - 10
      - 10
-     - -1.3%
-     - -0.5%
-     - +9.8%
-     - +44.6%
-     - +35.5%
-     - +47.0%
+     - -1.5%
+     - -0.6%
+     - +9.7%
+     - +44.8%
+     - +35.6%
+     - +47.2%
    * - 11
      - 11
-     - -0.1%
      - -0.3%
-     - +10.1%
-     - +39.7%
-     - +31.3%
-     - +42.0%
+     - -0.4%
+     - +10.0%
+     - +39.8%
+     - +31.4%
+     - +42.2%
    * - 12
      - 11
-     - -8.5%
      - -8.6%
-     - +0.9%
-     - +35.0%
-     - +27.5%
-     - +35.6%
+     - -8.7%
+     - +0.8%
+     - +35.2%
+     - +27.7%
+     - +35.7%
    * - 13
      - 12
-     - -7.6%
-     - -8.3%
-     - +1.2%
-     - +31.6%
-     - +24.7%
-     - +32.0%
+     - -7.7%
+     - -8.4%
+     - +1.1%
+     - +31.7%
+     - +24.8%
+     - +32.1%
    * - 14
      - 14
      - -1.0%
-     - -2.5%
+     - -2.6%
      - +7.4%
-     - +28.7%
-     - +22.0%
-     - +30.4%
+     - +28.8%
+     - +22.1%
+     - +30.5%
    * - 15
      - 15
      - -1.9%
      - -3.8%
      - +6.0%
-     - +26.0%
-     - +19.8%
-     - +27.3%
+     - +26.1%
+     - +19.9%
+     - +27.4%
    * - 16
      - 16
      - -3.0%
      - -5.1%
      - +4.5%
-     - +23.6%
-     - +18.0%
-     - +24.6%
+     - +23.7%
+     - +18.1%
+     - +24.7%
 
-At codes 8, 12 and 16 the release current stays within 9.2% of the step at all
+At codes 8, 12 and 16 the release current stays within 9.6% of the step at all
 three corners. Below code 8 whole cells are too coarse against the fixed LDN
 charge, and the release misses by more than 10% of the step at one corner or more.
-At codes 2 and 3 the ring reverses the loop current at some corners, which the
-linear VCSEL cannot follow, and the command marks those peaks as off.
+At codes 1 and 2 no number of fired cells brings the worst release nearer to the
+target than firing none, so the map fires none there. At code 3 the ring reverses the loop current at tt and
+ff_cold, which the linear VCSEL cannot follow, and the command marks those peaks
+as off.
 
 9. Corner window
 ----------------
@@ -743,7 +761,7 @@ compared. The first charges A to VDDB. The second holds A at VDDB at 3.0 V and
 lowers the level by 0.75 V for every volt that the supply rises above 3.0 V
 (2.775 V at 3.3 V).
 
-The following table gives both windows for 9.9 pF of LDN, for the 5 pF floor,
+The following table gives both windows for 9.98 pF of LDN, for the 5 pF floor,
 and without the LDN load (``python -m taivo.sizing window``).
 
 .. list-table::
@@ -757,17 +775,17 @@ and without the LDN load (``python -m taivo.sizing window``).
      - Ratio
      - Window
      - Chosen
-   * - 9.9 pF
+   * - 9.98 pF
      - VDDB
-     - 32.75 pF
-     - 29.20 pF
-     - 0.892
+     - 32.85 pF
+     - 29.28 pF
+     - 0.891
      - empty
      - no
-   * - 9.9 pF
+   * - 9.98 pF
      - falling
-     - 32.75 pF
-     - 37.50 pF
+     - 32.85 pF
+     - 37.60 pF
      - 1.145
      - open
      - yes
@@ -802,11 +820,11 @@ and without the LDN load (``python -m taivo.sizing window``).
 
 A precharge to VDDB leaves no window, with or without the LDN load, because the
 fast pairing holds 1.1 / 0.9 times the capacitance at a higher supply. The
-falling level opens a window of 32.75 pF to 37.50 pF, and the model takes its
-geometric middle, 35.04 pF or 2.19 pF per cell.
+falling level opens a window of 32.85 pF to 37.60 pF, and the model takes its
+geometric middle, 35.14 pF or 2.20 pF per cell.
 
 The slope of 0.75 V per volt was chosen from the following table, which gives
-the window and the firing map at its middle for a range of slopes at 9.9 pF of
+the window and the firing map at its middle for a range of slopes at 9.98 pF of
 LDN (``python -m taivo.sizing window``). The worst figure is the largest
 release error at codes 8, 12 and 16 over tt, ss_hot and ff_cold.
 
@@ -823,67 +841,67 @@ release error at codes 8, 12 and 16 over tt, ss_hot and ff_cold.
      - Worst
    * - +1.00 (VDDB)
      - 3.300 V
-     - 32.75 pF
-     - 29.20 pF
+     - 32.85 pF
+     - 29.28 pF
      - empty
      -
      -
    * - +0.50
      - 3.150 V
-     - 32.75 pF
-     - 31.19 pF
+     - 32.85 pF
+     - 31.28 pF
      - empty
      -
      -
    * - 0
      - 3.000 V
-     - 32.75 pF
-     - 33.46 pF
-     - 33.10 pF
+     - 32.85 pF
+     - 33.56 pF
+     - 33.20 pF
      - 8, 11, 16
-     - 13.7%
+     - 13.8%
    * - -0.25
      - 2.925 V
-     - 32.75 pF
-     - 34.71 pF
-     - 33.72 pF
+     - 32.85 pF
+     - 34.81 pF
+     - 33.82 pF
      - 8, 11, 16
-     - 12.0%
+     - 12.1%
    * - -0.50
      - 2.850 V
-     - 32.75 pF
-     - 36.05 pF
-     - 34.36 pF
+     - 32.85 pF
+     - 36.15 pF
+     - 34.46 pF
      - 8, 11, 16
-     - 10.3%
+     - 10.4%
    * - -0.75
      - 2.775 V
-     - 32.75 pF
-     - 37.50 pF
-     - 35.04 pF
+     - 32.85 pF
+     - 37.60 pF
+     - 35.14 pF
      - 8, 11, 16
-     - 9.2%
+     - 9.6%
    * - -1.00
      - 2.700 V
-     - 32.75 pF
-     - 39.05 pF
-     - 35.76 pF
+     - 32.85 pF
+     - 39.16 pF
+     - 35.87 pF
      - 8, 12, 16
-     - 11.6%
+     - 12.0%
    * - -1.25
      - 2.625 V
-     - 32.75 pF
-     - 40.73 pF
-     - 36.52 pF
+     - 32.85 pF
+     - 40.84 pF
+     - 36.63 pF
      - 8, 12, 16
-     - 14.1%
+     - 14.5%
    * - -1.50
      - 2.550 V
-     - 32.75 pF
-     - 42.54 pF
-     - 37.33 pF
+     - 32.85 pF
+     - 42.66 pF
+     - 37.43 pF
      - 8, 12, 16
-     - 16.7%
+     - 17.1%
 
 A steeper slope widens the window at code 16, but at code 8 the fixed LDN charge
 then leaves tt, with its lower precharge and nominal cmim, short of the target.

@@ -143,6 +143,56 @@ M1, in series with a bias M2 of 26 x 20 um on its own mirror line. Its D1 is
 low from EN's rise to H while BST[0] is set, so that it does not conduct while
 LDN is below VSS, and high otherwise.
 
+Two of the kit's diodevdd_4kv ESD diodes, each drawn from the SG13_dev esd
+PCell, clamp LDN to VDD. LDN is on the p+ side (the device's PAD terminal) and
+VDD on its n-well. The diodes are reverse biased in every paced phase, by
+1.5 V at the idle level and by up to VDD plus 1.4 V while LDN is below VSS,
+far from the 11.8 V breakdown of the kit's model. They conduct only when LDN
+rises about 0.6 V above VDD, as after a loss of the supply during a pulse,
+when they carry the wire's current into the falling rail (section 7). The
+two add 83 fF to LDN at its idle level, which the sizing model adds to the
+9.9 pF of the extracted unit cells and the pad (Sizing model of the boost,
+section 1). The substrate diode of the kit's subcircuit lies between VSS and
+VDD and does not load LDN.
+
+The following table compares the candidates of the plan ("TAIVO
+architecture", section 3) in the supply-loss case at ff_cold. The trials ran
+each candidate in a copy of that case's deck on the driver without a clamp,
+and the chosen pair's figures are those of the stress bench on the present
+schematic (section 7). The capacitances are ngspice's AC readings at LDN's
+idle level at 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 56
+
+   * - Clamp
+     - Capacitance on LDN
+     - Result
+   * - 2 x diodevdd_4kv
+     - 0.08 pF
+     - LDN held at 1.96 V and M3 at 2.56 V. The trial's peak clamp current
+       was 0.45 A. Chosen.
+   * - 1 x diodevdd_4kv
+     - 0.04 pF
+     - LDN held at 2.55 V and the devices on LDN at 3.11 V, with little
+       margin.
+   * - schottky_nbl1, 40 x 40 units
+     - 1.56 pF
+     - LDN held at 1.20 V, but the model's stray capacitance (0.87 fF a
+       unit) loads LDN 19 times as much, and the device needs nBuLay of its
+       own.
+   * - dpantenna
+     - tens of pF
+     - Not tried. Its model is fitted for reverse bias, and 0.5 A needs
+       tens of thousands of um2 ("TAIVO architecture", section 3).
+
+Magic's IHP extraction has no ESD device, so the driver's layout will need an
+extracted netlist of the project's own in which the kit's KLayout LVS deck,
+which has an extraction for diodevdd_4kv, supplies the two clamps. The driver
+has no layout yet, and this route is listed on the pending list
+(extraction:clamp_diode).
+
 3. Phases and sequencing
 ------------------------
 
@@ -182,11 +232,12 @@ bias device would conduct backwards while LDN is below VSS.
 4. Boost capacitor, firing map and energy
 -----------------------------------------
 
-The sizing model (Sizing model of the boost) chose 2.19 pF per cell with a
+The sizing model (Sizing model of the boost) chooses 2.20 pF per cell with a
 precharge level that falls as the supply rises, and the firing map n_b = 8,
 11 and 16 at codes 8, 12 and 16. The schematic precharges A to VDDB, because
-the falling precharge level is not built, and 2.19 pF per cell left the
-code-16 release well short of the step at tt. The cmim was raised to
+the falling precharge level is not built, and 2.19 pF per cell (the model's
+choice before the clamp's capacitance was added to LDN) left the code-16
+release well short of the step at tt. The cmim was raised to
 44 x 44 um (2.91 pF), which brings the release close to the step at tt. The
 firing map is still the model's, and the bench takes it from there
 (benches/pulse.sp, held to the model by ``tests/test_pulse_train.py``).
@@ -224,7 +275,7 @@ signoff/vcsel_driver.toml pulse --corner CORNER --schematic``).
    * - boosted rise, code 16 (ps)
      - 268
      - 612
-     - 195
+     - 196
      - 300 (stretch)
    * - reference rise, first 90%, least and worst (ps)
      - 389, 412
@@ -232,14 +283,14 @@ signoff/vcsel_driver.toml pulse --corner CORNER --schematic``).
      - 378, 398
      -
    * - overshoot, code 8 (%)
-     - 19.3
-     - 11.9
-     - 23.5
+     - 19.4
+     - 12.0
+     - 23.3
      - 10
    * - overshoot, code 12 (%)
      - 12.8
      - 6.1
-     - 10.9
+     - 11.0
      - 10
    * - overshoot, code 16 (%)
      - 8.4
@@ -283,7 +334,8 @@ of 3.0 V on the bcs cmim releases well short of the step, and the rest of the
 rise follows the wire without boost. Codes 8 and 12 overshoot at tt and
 ff_cold. Firing fewer cells does not lower it at tt (``signoff sim
 signoff/vcsel_driver.toml pulse --corner tt --schematic --at nb_8=5,6,7``, and
-the same with ``--at nb_12=8,9,10``). Code 8 overshoots by 22.0%, 20.9% and
+the same with ``--at nb_12=8,9,10``, both on the netlist before the clamp,
+which moves the code-8 figure by 0.1%). Code 8 overshoots by 22.0%, 20.9% and
 19.9% with five to seven fired cells against 19.3% with eight, and code 12 by
 13.8%, 13.4% and 13.0% with eight to ten against 12.8% with eleven. The cause
 is therefore the ring after the hand-over rather than the firing map. NS idles at VSS and the NS side joins LDN far below its settled
@@ -419,9 +471,9 @@ of the H generator at the top of the driver.
      - 3.66 (ID1P, cell 1, d-s)
      - 3.3
    * - boost start and drive, code 8
-     - 4.34 (MK1, cell 14, d-g)
+     - 4.33 (MK1, cell 8, d-g)
      - 3.64 (MK1, cell 15, d-g)
-     - 4.52 (MK1, cell 14, d-g)
+     - 4.51 (MK1, cell 8, d-g)
      - 3.3
    * - boost start and drive, code 12
      - 4.51 (MK1, cell 14, d-g)
@@ -431,7 +483,7 @@ of the H generator at the top of the driver.
    * - boost start and drive, code 16
      - 3.71 (MG1, bias cell, d-b)
      - 3.39 (NBNA, bias cell, d-b)
-     - 4.27 (MK1, cell 0, d-g)
+     - 4.27 (MK1, cell 14, d-g)
      - 3.3
    * - falling edge, code 4
      - 3.88 (MHR, timing, d-s)
@@ -454,24 +506,24 @@ of the H generator at the top of the driver.
      - 3.80 (MHR, timing, d-s)
      - 3.3
    * - supply loss, code 16
-     - 5.43 (M3, cell 14, d-s)
-     - 4.79 (M3, cell 15, d-s)
-     - 5.42 (M3, cell 14, d-s)
+     - 3.95 (MK1, bias cell, d-g)
+     - 3.55 (MK1, bias cell, d-g)
+     - 3.82 (MK1, bias cell, d-g)
      - 3.3
    * - highest LDN after VDD falls (V)
-     - 5.06
-     - 4.50
-     - 5.02
+     - 1.89
+     - 1.66
+     - 1.96
      -
 
 The row is missed in every case at every corner. Four causes set the figures.
 
 The two tables of this section come from the bench's runs on the present
-netlist. The node voltages in the list of causes below, the V(LDN) - V(B)
-figures and the clamp trials come from an earlier run of the same bench on a
-netlist whose MG1 guards were two fingers of 10 um, and they were not run
-again; their devices and pairs are the same, and the figures of the two runs
-differ by up to 0.1 V.
+netlist, with the clamp. The node voltages of causes 1 to 3 below and the
+V(LDN) - V(B) figures come from an earlier run of the same bench on a netlist
+with no clamp and with MG1 guards of two fingers of 10 um, and they were not
+run again. Their devices and pairs are the same, and the paced figures of the
+runs differ by up to 0.1 V.
 
 1. MK1 of a unit cell sees 4.3 to 4.7 V from drain to gate at the boost start
    at codes 8 and 12 at tt and ff_cold, and at code 16 at ff_cold. MG1 pulls
@@ -483,9 +535,13 @@ differ by up to 0.1 V.
    cell's node BW is pushed to 3.65 V above its body (NBNA).
 3. At code 4 at ff_cold, D1 of the fired cell dips to -0.36 V, and ID1P sees
    3.66 V from drain to source.
-4. After VDD falls, M1 turns off with its gate control, and the wire's current
-   charges LDN to 5.06 V at tt while B sits near -0.4 V, so M3 sees 5.43 V from
-   drain to source. The driver has no clamp from LDN to VDD yet.
+4. When VDD falls in 100 ps, the bias cell's D1N, which is low while the bias
+   device conducts, is pulled to -2.2 V through the gate capacitance of the
+   PMOS of its D1 driver (13 x 20 um), whose source and drain fall with the
+   rail. KO follows through CKO to -1.56 V at tt while G1 still sits at
+   2.38 V, so MK1 sees 3.95 V from drain to gate. The unit cells' MK1 reach
+   3.52 V at ff_cold the same way. In the same case most logic devices read
+   3.28 V to 3.36 V, because they start from a 3.3 V supply.
 
 The output path itself holds the rating in paced operation. The largest
 V(LDN) - V(B) across M3 at the boost start is 2.93 V at code 4 at tt (2.59 V
@@ -495,17 +551,20 @@ equals the rating, so any swing of a logic node beyond the rails breaks the
 row, and most logic devices read between 3.3 V and 3.7 V from edge coupling
 alone.
 
-A clamp from LDN to VDD was tried in copies of the supply-loss deck, with the
-driver unchanged. One diodevdd_4kv of the kit (70 um2 junction, about 0.06 pF
-at 0 V, LDN on its PAD terminal) holds LDN at 2.15 V at ss_hot and 2.55 V at
-ff_cold after VDD falls, with a peak clamp current of 0.29 A and 0.36 A, and
-the devices on LDN at 2.67 V and 3.11 V. Two in parallel hold LDN at 1.65 V and
-1.96 V and M3 at 2.56 V at ff_cold, and a schottky_nbl1 array of 40 x 40
-holds LDN at 0.98 V and 1.20 V. With any of these clamps the case still misses
-the row, because the fall of the rail in 100 ps couples KO below VSS, and the
-bias cell's MK1 sees 3.55 V (ss_hot) and 3.82 V (ff_cold) from drain to gate,
-the unit cells' MK1 3.33 V and 3.52 V. The dpantenna was not tried, because
-its model is fitted for reverse bias.
+The clamp holds the output path in the supply-loss case. Without it the
+wire's current charged LDN to 5.06 V at tt and M3 saw 5.43 V from drain to
+source (the bench's run on the netlist before the clamp). With the two
+diodevdd_4kv LDN stays at 1.89 V at tt and 1.96 V at ff_cold, and M3's
+largest pair is 2.56 V at ff_cold. The case still misses the row through
+cause 4, which no clamp on LDN can reach. A lower D1N swing or a clamp on D1N
+was not tried.
+
+A weaker KO restore (MRK of 1 x 1 um at L = 4 um and at L = 8 um against
+4 x 0.5 um) was tried in copies of the project with the stress bench at
+ff_cold. MK1 of the unit cells stayed at 4.66 V and 4.66 V in the code-12
+boost start, because KO carries CKO's 0.22 pF, and MFK, with 1.3 V of gate
+drive from G1, moves it by only 0.15 V in the 150 ps that LDN spends below
+VSS. That change was not kept.
 
 The following table gives the largest pair voltage of each device of the unit
 cell, its gate controls, the bias cell and the timing generator at ff_cold, the
@@ -517,18 +576,18 @@ bench's run folder).
 =============  ======  ==========  ====  ========  ===============  ====
 Group          Device  Pulses (V)  Pair  Case      Supply loss (V)  Pair
 =============  ======  ==========  ====  ========  ===============  ====
-unit cell      M1      3.15        d-s   fall 16   4.73             d-s
+unit cell      M1      3.15        d-s   fall 16   2.21             g-s
                M2      1.66        d-s   boost 4   1.51             g-s
-               M3      3.20        d-g   fall 16   5.42             d-s
+               M3      3.20        d-g   fall 16   2.56             d-s
                M4      3.56        g-b   fall 16   0.77             g-s
                M5      3.47        d-g   fall 8    3.28             d-g
                M6      3.64        d-s   boost 16  3.29             d-g
-               MB1A    3.15        d-g   fall 16   4.73             d-g
-               MB1B    3.15        d-g   fall 16   4.73             d-g
-               MB3A    2.92        d-g   boost 4   5.42             d-g
-               MB3B    2.92        d-g   boost 4   5.42             d-g
-               MB4A    1.61        d-g   boost 16  0.70             g-s
-               MB4B    1.61        d-g   boost 16  0.70             d-s
+               MB1A    3.15        d-g   fall 16   1.92             d-g
+               MB1B    3.15        d-g   fall 16   1.92             d-g
+               MB3A    2.92        d-g   boost 4   2.56             d-g
+               MB3B    2.92        d-g   boost 4   2.56             d-g
+               MB4A    1.60        d-g   boost 16  0.70             g-s
+               MB4B    1.60        d-g   boost 16  0.70             d-s
 gate controls  IBBN    3.33        d-g   boost 12  3.36             d-g
                IBBP    3.33        d-s   boost 12  3.36             d-g
                IBNN    3.30        d-g   boost 4   3.28             d-g
@@ -552,14 +611,14 @@ gate controls  IBBN    3.33        d-g   boost 12  3.36             d-g
                IG6P    3.43        d-g   boost 4   3.34             d-g
                ISNN    3.32        d-g   boost 12  3.28             d-g
                ISNP    3.32        d-g   boost 12  3.28             d-g
-               MF3     3.20        d-s   fall 16   5.42             g-s
+               MF3     3.20        d-s   fall 16   2.56             g-s
                MF4     3.56        d-b   fall 16   0.77             d-g
                MFH     3.54        d-b   boost 16  3.34             d-b
                MFK     4.66        d-s   boost 12  3.52             d-s
-               MG1     3.46        d-g   boost 4   5.05             s-b
+               MG1     3.46        d-g   boost 4   3.32             d-b
                MH3     3.54        g-b   boost 16  3.34             g-b
                MK1     4.66        d-g   boost 12  3.52             d-g
-               MK3     3.20        d-g   fall 16   5.05             g-b
+               MK3     3.20        d-g   fall 16   2.03             g-b
                MR1     3.46        d-g   boost 4   3.29             d-g
                MR4     3.41        g-s   boost 4   0.77             d-g
                MRH     3.33        d-g   boost 16  3.30             d-g
@@ -567,8 +626,8 @@ gate controls  IBBN    3.33        d-g   boost 12  3.36             d-g
                MS2D    3.42        d-g   boost 12  1.65             d-g
                MS2N    3.30        g-b   boost 4   3.27             g-b
                MS2P    3.44        s-b   boost 12  3.28             g-b
-               MWA     3.20        g-s   fall 16   5.05             d-g
-               MWB     3.20        g-s   fall 16   5.05             d-s
+               MWA     3.20        g-s   fall 16   2.03             d-g
+               MWB     3.20        g-s   fall 16   2.03             d-s
                NDNA    3.50        g-b   fall 16   3.30             d-g
                NDNB    3.55        g-s   fall 16   3.28             d-g
                NDNC    3.30        d-g   boost 4   3.28             d-g
@@ -587,17 +646,17 @@ bias cell      IBN     3.64        d-g   fall 16   3.30             d-g
                IDP     3.51        d-g   boost 4   3.31             d-g
                IHN     3.50        g-s   fall 16   3.29             d-g
                IHP     3.49        d-g   fall 16   3.29             d-g
-               M1      3.14        g-b   boost 16  4.83             d-s
+               M1      3.13        g-b   boost 16  2.33             g-b
                M2      2.22        d-g   boost 16  1.44             g-s
-               MB1A    1.30        d-g   fall 16   4.83             d-g
-               MB1B    1.30        d-g   fall 16   4.83             d-g
-               MFK     3.85        g-s   boost 8   3.82             d-s
-               MG1     3.85        d-g   boost 8   5.02             g-s
-               MK1     3.85        d-s   boost 8   3.82             d-g
-               MR1     3.85        d-g   boost 8   3.29             d-g
+               MB1A    1.30        d-g   fall 16   1.95             d-g
+               MB1B    1.30        d-g   fall 16   1.95             d-g
+               MFK     3.84        g-s   boost 8   3.82             d-s
+               MG1     3.84        d-g   boost 8   3.29             d-b
+               MK1     3.84        d-s   boost 8   3.82             d-g
+               MR1     3.84        d-g   boost 8   3.29             d-g
                MRK     1.95        g-s   boost 12  2.23             g-s
-               MWA     3.20        g-s   fall 16   5.02             g-s
-               MWB     3.20        g-s   fall 16   5.02             g-s
+               MWA     3.20        g-s   fall 16   1.96             g-s
+               MWB     3.20        g-s   fall 16   1.96             g-s
                NBNA    3.60        d-b   boost 4   3.29             d-g
                NBNB    3.52        d-g   fall 4    3.28             d-g
                NBPA    3.67        d-s   fall 16   3.29             d-g
@@ -634,9 +693,9 @@ so that its lowest point is -VDD. Both levels are run at codes 8, 12 and 16
 pulse bench).
 
 The bench writes a copy of the netlist that it is given with a 0 V source
-between LDN and every device terminal on LDN, eleven in each unit cell and
-six in the bias cell, and integrates each source's current from LDN's fall
-through VSS to its return. The driver's own netlist is not changed. The
+between LDN and every device terminal on LDN (eleven in each unit cell, six
+in the bias cell and the two clamp diodes) and integrates each source's
+current from LDN's fall through VSS to its return. The driver's own netlist is not changed. The
 charges are counted as follows.
 
 .. list-table::
@@ -650,8 +709,8 @@ charges are counted as follows.
    * - loss
      - every other terminal on LDN, from the device into LDN: M3 of the
        unfired cells, M1 of every cell, the bias cell, the body switches
-       of W1 and W3, the well ties (MWA, MWB) and the gate controls (MF3,
-       MK3, MG1)
+       of W1 and W3, the well ties (MWA, MWB), the gate controls (MF3,
+       MK3, MG1) and the two clamp diodes
 
 Every path from LDN into the driver starts at one of these terminals, so the
 loss holds the off devices, their junctions and the isolbox junctions, whose
@@ -680,24 +739,24 @@ tt, -0.67 V for 133 ps at ss_hot and -1.42 V for 167 ps at ff_cold.
      - ff_cold
      - Limit
    * - code 8, pulse bench's level (%)
-     - 66.7
-     - 34.8
-     - 81.5
+     - 66.6
+     - 34.7
+     - 81.4
      - 5
    * - code 12, pulse bench's level (%)
      - 44.7
-     - 27.0
-     - 55.4
+     - 26.9
+     - 55.3
      - 5
    * - code 16, pulse bench's level (%)
-     - 27.9
+     - 27.8
      - 19.2
-     - 35.1
+     - 35.0
      - 5
    * - code 8, -VDD (%)
-     - 265
+     - 266
      - 295
-     - 269
+     - 270
      - 5
    * - code 12, -VDD (%)
      - 182
@@ -724,6 +783,11 @@ tt, -0.67 V for 133 ps at ss_hot and -1.42 V for 167 ps at ff_cold.
      - 2.3
      - 8.6
      -
+   * - through the clamp, code 8 (fC)
+     - 1.8
+     - 0.9
+     - 1.9
+     -
 
 The bias cell carries most of the loss at the pulse bench's level, the same
 at every code, because its M1 turns on again at H while LDN is still below
@@ -734,7 +798,8 @@ unfired M3, the body switches and the gate controls together carry 1.3 pC at
 tt and 2.4 pC at ff_cold. At -VDD the M1 of the unit cells and the bias cell
 carry about equal shares, and at tt and ss_hot the fired M3 return charge
 into LDN. The bias cell's charge does not depend on the code, and the ratio is
-worst at code 8, where the fewest cells fire. A second reading at
+worst at code 8, where the fewest cells fire. The clamp diodes are reverse
+biased throughout and return at most 3.8 fC in any run. A second reading at
 tt with BST all low at code 16, where the whole LDN charge is loss, gave
 19.0 pC through the LDN source and the same through the probes, 13.5 pC of it
-through the bias cell.
+through the bias cell (a run on the netlist before the clamp).

@@ -154,6 +154,7 @@ def all_cells_op(folder):
         "driver with every cell selected",
         f".lib {kit}/models/cornerMOShv.lib mos_tt",
         f".lib {kit}/models/cornerCAP.lib cap_typ",
+        f".lib {kit}/models/cornerDIO.lib dio_tt",
         f".option {options}",
         f".temp {corner['temp']}",
         f".include {ROOT}/cells/vcsel_driver.spice",

@@ -63,6 +63,24 @@ def test_loss_by_hand(tmp_path):
     assert found["charge_loss_pct"] == pytest.approx(5.0, rel=1e-6)
 
 
+def test_top_cell_device_counts_as_its_own_path(tmp_path):
+    # the clamp on the top cell returns 0.4 mA over 300 ps: 0.12 pC of the 6 pC, or 2%
+    probes = currents() | {("", "xclamp0"): -0.4e-3}
+    forced_run(tmp_path / "forced_0.txt", probes)
+    found = leakage.figures(tmp_path, [("own", 16, 2)], INSTANCES, PROBES + [("", "xclamp0")])
+    assert found["top_own_pc_16"] == pytest.approx(0.12, rel=1e-6)
+    assert found["bias_own_pc_16"] == pytest.approx(0.0, abs=1e-9)
+    assert found["charge_loss_pct"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_top_cell_device_probe_names():
+    assert leakage.probe_vector("", "xclamp0") == "i(v.xdut.vlk_xclamp0)"
+    assert leakage.probe_vector("xu3", "xm1") == "i(v.xdut.xu3.vlk_xm1)"
+    points = [("vcsel_slice", "xm3", 0), ("vcsel_driver", "xclamp0", 1)]
+    assert leakage.probe_list(points, INSTANCES) == [("xu0", "xm3"), ("xu1", "xm3"),
+                                                      ("xu2", "xm3"), ("", "xclamp0")]
+
+
 def test_boost_at_minus_vdd_comes_from_the_own_level(tmp_path):
     # at -VDD the fired M3 return charge, so the own level's 6 pC stays the divisor
     forced_run(tmp_path / "forced_0.txt", currents(bias=0.1e-3))
@@ -208,3 +226,7 @@ def test_driver_probes_and_cells():
     assert {"xm1", "xm3", "xmb1a", "xmb3a"} <= slices
     assert {device for cell, device, _ in points if cell == "vcsel_bias"} >= {"xm1", "xmb1a"}
     assert sorted(index for _, model, index in instances if model == "vcsel_slice") == list(range(16))
+    # the clamp diodes sit on the top cell, with LDN on their second port
+    assert {(cell, device, index) for cell, device, index in points if cell == "vcsel_driver"} == {
+        ("vcsel_driver", "xclamp0", 1), ("vcsel_driver", "xclamp1", 1)}
+    assert ("", "xclamp0") in leakage.probe_list(points, instances)

@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from taivo.layout import pdk
+from spice_output import KIT, ngspice
 from taivo.sizing import driver, ode, rlc
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -423,10 +424,71 @@ def test_tables_are_deterministic():
     assert first.returncode == 0, first.stderr
     assert first.stdout == second.stdout
     assert re.search(r"^\s+0\.55\s+94\.96\s", first.stdout, re.MULTILINE)
-    assert re.search(r"^\s+9\.90\s+falling\s.*\sopen\s+yes$", first.stdout, re.MULTILINE)
+    assert re.search(r"^\s+9\.98\s+falling\s.*\sopen\s+yes$", first.stdout, re.MULTILINE)
 
 
 def test_unknown_table_fails():
     result = run_tables("paper", "nosuch")
     assert result.returncode != 0
     assert "nosuch" in result.stderr
+
+
+# ------------------------------------------------------------------
+# Clamp capacitance on LDN
+# ------------------------------------------------------------------
+ESD_LIB = KIT / "models" / "sg13g2_esd.lib"
+
+
+def test_clamp_at_zero_bias_by_hand():
+    # 2 x 70 x 0.8716 fF = 122.02 fF with no reverse bias
+    assert driver.clamp_capacitance(0.0) == pytest.approx(122.024e-15, rel=1e-4)
+    # one diode at 1.5052 V: 61.012 fF / (1 + 1.5052 / 0.6621) ** 0.3294 = 41.28 fF
+    assert driver.clamp_capacitance(1.5052, count=1) == pytest.approx(41.28e-15, rel=1e-3)
+
+
+def test_clamp_shrinks_with_reverse_bias_and_adds_to_ldn():
+    assert driver.clamp_capacitance(3.0) < driver.clamp_capacitance(1.0)
+    assert driver.LDN_CAPACITANCE == pytest.approx(driver.LDN_EXTRACTED + driver.LDN_CLAMP)
+    assert driver.LDN_CLAMP == pytest.approx(driver.clamp_capacitance(driver.IDLE_DROP))
+
+
+@pytest.mark.parametrize("bias, count", [(-0.1, 2), (float("nan"), 2), (1.0, -1), (1.0, 1.5)])
+def test_garbled_clamp_bias_or_count_raises(bias, count):
+    with pytest.raises(ValueError, match="clamp"):
+        driver.clamp_capacitance(bias, count)
+
+
+def test_idle_drop_is_the_limits_bench_load():
+    for corner in driver.load_corners().values():
+        assert corner.vdd - corner.loop().v_idle == pytest.approx(driver.IDLE_DROP)
+
+
+def test_clamp_constants_are_the_kits():
+    text  = ESD_LIB.read_text()
+    model = re.search(r"\.MODEL diodevdd_mod D \((.*?)\)", text, re.DOTALL | re.IGNORECASE)
+    assert model is not None, "no diodevdd_mod in the kit's ESD models"
+    values = dict(re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", model.group(1)))
+    assert float(values["cj0"]) == driver.CLAMP_CJ0
+    assert float(values["m"]) == driver.CLAMP_M
+    assert float(values["vj"]) == driver.CLAMP_VJ
+    sub = re.search(r"\.subckt diodevdd_4kv.*?\.param DEV_A=(\S+)", text, re.DOTALL)
+    assert sub is not None and float(sub.group(1)) == driver.CLAMP_AREA
+
+
+def test_clamp_capacitance_against_ngspice(tmp_path):
+    # the kit's two diodes on a 1 V AC source at LDN's idle reverse bias, at 27 C
+    deck = "\n".join([
+        "clamp capacitance",
+        f'.include "{ESD_LIB}"',
+        "vvdd vdd 0 3.3",
+        f"vldn ldn 0 dc {3.3 - driver.IDLE_DROP} ac 1",
+        "xc0 vdd ldn 0 diodevdd_4kv",
+        "xc1 vdd ldn 0 diodevdd_4kv",
+        ".control", "ac lin 1 1meg 1meg",
+        "let c = abs(imag(i(vldn))) / (2 * pi * 1e6)",
+        "print c", ".endc", ".end", ""])
+    (tmp_path / "clamp.sp").write_text(deck)
+    text = ngspice(tmp_path, "clamp.sp", timeout=60)
+    found = re.search(r"^c\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+    assert found is not None, text
+    assert float(found.group(1)) == pytest.approx(driver.LDN_CLAMP, rel=0.02)

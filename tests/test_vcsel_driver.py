@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from taivo.blocks import vcsel_driver
+from taivo.sizing import driver
 
 ROOT      = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "cells" / "vcsel_driver.spice"
@@ -66,7 +67,8 @@ def test_only_kit_devices_and_no_ideal_element():
         for words in lines:
             assert words[0][0] == "X", f"{name}: {' '.join(words)}"
             last = [word for word in words if "=" not in word][-1]
-            assert last in MODELS or last in ("cap_cmim", "vcsel_slice", "vcsel_bias"), words
+            assert last in MODELS or last in ("cap_cmim", "diodevdd_4kv", "vcsel_slice",
+                                              "vcsel_bias"), words
 
 
 def test_every_transistor_is_one_finger_of_a_legal_size():
@@ -95,6 +97,10 @@ def test_wide_finger_is_split():
     lambda sizing: sizing["core"]["M1"].update(l=0.3),
     lambda sizing: sizing["handover"].update(buffer=[4, 16]),
     lambda sizing: sizing["core"].pop("Cb"),
+    lambda sizing: sizing["clamp"].update(count=0),
+    lambda sizing: sizing["clamp"].update(count=1.5),
+    lambda sizing: sizing["clamp"].update(model="nokit_diode"),
+    lambda sizing: sizing.pop("clamp"),
 ])
 def test_garbled_sizing_fails(change):
     sizing = copy.deepcopy(vcsel_driver.load_sizing())
@@ -107,3 +113,17 @@ def test_boost_capacitor_is_the_sizing_files():
     text = COMMITTED.read_text()
     cb = vcsel_driver.load_sizing()["core"]["Cb"]
     assert re.search(rf"^XCB A B cap_cmim w={cb['w']:g}u l={cb['l']:g}u$", text, re.MULTILINE)
+
+
+def test_clamp_from_ldn_to_vdd():
+    _, lines = subckts(COMMITTED.read_text())["vcsel_driver"]
+    clamps = [words for words in lines if words[-1] == "diodevdd_4kv"]
+    assert len(clamps) == vcsel_driver.load_sizing()["clamp"]["count"]
+    # the kit's ports are VDD PAD VSS, with the p+ anode on PAD
+    assert all(words[1:4] == ["VDD", "LDN", "VSS"] for words in clamps)
+
+
+def test_sizing_model_counts_the_drawn_clamp():
+    clamp = vcsel_driver.load_sizing()["clamp"]
+    assert clamp["model"] == "diodevdd_4kv"
+    assert clamp["count"] == driver.CLAMP_COUNT

@@ -214,6 +214,21 @@ def bias_subckt(sizing):
 # ------------------------------------------------------------------
 # Driver: references, hold level, hand-over delay and the cells
 # ------------------------------------------------------------------
+# the kit's ESD diodes from a pad to VDD, with ports VDD PAD VSS
+CLAMP_MODELS = ("diodevdd_2kv", "diodevdd_4kv")
+
+
+def clamp_count(sizing):
+    """Number of clamp diodes, after the model and count are checked."""
+    clamp = sizing["clamp"]
+    if clamp["model"] not in CLAMP_MODELS:
+        raise ValueError(f"the clamp must be one of {', '.join(CLAMP_MODELS)}, not {clamp['model']!r}")
+    count = clamp["count"]
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ValueError(f"the clamp count must be a positive whole number, not {count!r}")
+    return count
+
+
 def driver_subckt(sizing):
     count = cells(sizing)
     ref, hand = sizing["reference"], sizing["handover"]
@@ -245,6 +260,10 @@ def driver_subckt(sizing):
         net.inv(f"IHO{number}", out, node, "VDD", "VSS", scale * wn, scale * wp,
                 ln=ln, lp=lp)
         node = out
+
+    # clamp from LDN to VDD, for a turn-off that the gate controls do not pace
+    for index in range(clamp_count(sizing)):
+        net.lines.append(f"XCLAMP{index} VDD LDN VSS {sizing['clamp']['model']}")
 
     net.lines.append("XBIAS LDN VDD VSS EN BST[0] H IBIAS vcsel_bias")
     for index in range(count):

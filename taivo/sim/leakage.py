@@ -138,7 +138,15 @@ def probed_netlist(text, points):
 
 
 def probe_vector(instance, device):
-    return f"i(v.xdut.{instance}.{PROBE}{device})"
+    """Current vector of a probe; instance "" is a device of the top cell itself."""
+    path = f"xdut.{instance}" if instance else "xdut"
+    return f"i(v.{path}.{PROBE}{device})"
+
+
+def probe_list(points, instances, top=TOP):
+    """(instance, device) of every probe: each cell instance's devices and the top cell's own."""
+    probes = [(inst, dev) for inst, model, _ in instances for cell, dev, _ in points if cell == model]
+    return probes + [("", dev) for cell, dev, _ in points if cell == top]
 
 
 def cell_instances(cells, top=TOP):
@@ -213,10 +221,16 @@ def loss_pct(loss_q, boost_q):
 
 
 def breakdown(charges, fired, kinds):
-    """Loss by path: M3 and M1 of the unit cells, body switches, the bias cell, the rest."""
-    parts = {"m3": 0.0, "m1": 0.0, "switches": 0.0, "bias": 0.0, "gates": 0.0}
+    """Loss by path: M3 and M1 of the unit cells, body switches, the bias cell, the rest.
+
+    The devices of the top cell itself (instance "", the clamp) are a path of their own.
+    """
+    parts = {"m3": 0.0, "m1": 0.0, "switches": 0.0, "bias": 0.0, "gates": 0.0, "top": 0.0}
     for (inst, dev), q in charges.items():
         if inst in fired and dev == BOOST:
+            continue
+        if inst == "":
+            parts["top"] -= q
             continue
         if kinds.get(inst) != "vcsel_slice":
             parts["bias"] -= q
@@ -401,7 +415,7 @@ def run(folder, header, netlist, vdd):
     lowest = min(v for _, v in drive)
 
     # every code at the pulse bench's lowest level and at -VDD
-    probes = [(inst, dev) for inst, model, _ in instances for cell, dev, _ in points if cell == model]
+    probes = probe_list(points, instances)
     runs   = [(level, code, fired[code]) for level in LEVELS for code in CODES]
     depths = {"own": 1.0, "vdd": vdd / -lowest}
     steps  = [(code, nfired, depths[level]) for level, code, nfired in runs]

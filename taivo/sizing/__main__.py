@@ -152,7 +152,7 @@ def section_corners(corners):
         rows.append([name, f"{corner.vdd:.1f}", f"{corner.cmim:.1f}", f"{v_start:.2f}",
                      pf(c_lumped), pf(c_exact), pf(c_vddb), pf(c_vddb / corner.cmim), pf(c_fall),
                      pf(c_fall / corner.cmim), f"{100 * today.release(16)[1] / target:.1f}"])
-    table("corners: capacitance that releases 528 mA at code 16 (all cells fired, LDN 9.9 pF)",
+    table(f"corners: capacitance that releases 528 mA at code 16 (all cells fired, LDN {driver.LDN_CAPACITANCE * 1e12:.2f} pF)",
           ["corner", "VDD", "cmim", "V_C0", "no LDN lumped", "no LDN", "VDDB", "VDDB nominal",
            "falling", "falling nominal", "today % target"], rows)
 
@@ -212,7 +212,7 @@ def section_map(corners):
                 peaks.append("off")
         rows.append([code, fired] + [pct(value) for value in deviations] + peaks)
     table(f"map: n_b(k) for {chosen.precharge.name} precharge, C_boost {pf(chosen.middle)} pF "
-          f"({pf(chosen.middle / driver.CELLS)} pF per cell), LDN 9.9 pF",
+          f"({pf(chosen.middle / driver.CELLS)} pF per cell), LDN {driver.LDN_CAPACITANCE * 1e12:.2f} pF",
           ["code", "n_b", "release tt", "release ss_hot", "release ff_cold",
            "peak tt", "peak ss_hot", "peak ff_cold"], rows)
     print("A peak marked off: the ring reverses the loop current, which the linear VCSEL "
@@ -235,7 +235,7 @@ def section_handover(corners):
                          ma(shot.i_release), ps(shot.t_cross), ma(shot.i_cross), ps(shot.t_peak),
                          ma(shot.i_peak), ma(check["i_peak"]), ma(shot.i_settled),
                          pct(shot.overshoot_pct)])
-    table("handover: boost, climb of LDN to VSS and the ideal M1 and M2 sink, LDN 9.9 pF",
+    table(f"handover: boost, climb of LDN to VSS and the ideal M1 and M2 sink, LDN {driver.LDN_CAPACITANCE * 1e12:.2f} pF",
           ["code", "n_b", "corner", "V start", "t_rel (ps)", "i_rel (mA)", "t_cross (ps)",
            "i_cross (mA)", "t_peak (ps)", "i_peak (mA)", "ODE (mA)", "settled (mA)", "overshoot %"],
           rows)

@@ -22,7 +22,33 @@ CMIM_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 # LDN with M1 off: 16 extracted cells of about 0.6 pF and the pad
 LDN_EXTRACTED   = 9.9e-12
 LDN_FLOOR       = 5e-12
-LDN_CAPACITANCE = max(LDN_EXTRACTED, LDN_FLOOR)
+
+# The clamp from LDN to VDD: two of the kit's diodevdd_4kv, LDN on the p+ side
+# (PAD). The junction of one is the kit's diodevdd_mod with area 70 (sg13g2_esd.lib
+# of the kit's ngspice models): cj0 per unit area, grading m and built-in vj.
+CLAMP_COUNT = 2
+CLAMP_AREA  = 70.0
+CLAMP_CJ0   = 8.716e-16
+CLAMP_M     = 0.3294
+CLAMP_VJ    = 0.6621
+
+# LDN idle level below VDD: the VCSEL's knee plus the wire's and the VCSEL's
+# resistance times the bias current, the bench load of the limits (Corner.loop)
+IDLE_DROP = 1.45 + (0.05 + 1.1) * 0.048
+
+
+def clamp_capacitance(v_reverse, count=CLAMP_COUNT):
+    """Depletion capacitance of the clamp diodes at a reverse bias of v_reverse."""
+    if not (math.isfinite(v_reverse) and v_reverse >= 0):
+        raise ValueError(f"the clamp's reverse bias is not a reverse bias: {v_reverse!r}")
+    if count < 0 or count != int(count):
+        raise ValueError(f"the clamp count is not a count: {count!r}")
+    return count * CLAMP_AREA * CLAMP_CJ0 / (1 + v_reverse / CLAMP_VJ) ** CLAMP_M
+
+
+# the clamp at LDN's idle level, where M3 connects at the boost start
+LDN_CLAMP       = clamp_capacitance(IDLE_DROP)
+LDN_CAPACITANCE = max(LDN_EXTRACTED + LDN_CLAMP, LDN_FLOOR)
 
 # Cb of one cell today, cmim 28.8 x 28.8 um at the typical corner
 CELL_CAPACITANCE = 1.249e-12
