@@ -120,7 +120,11 @@ coverage.
        at 2.56 V at ff_cold, but the case still misses the row at 3.95 V,
        3.55 V and 3.82 V through the bias cell's MK1, whose gate KO is
        pulled below VSS as the falling rail drags D1N down
-       (miss:clamp_supply_loss, VCSEL driver, section 7).
+       (miss:clamp_supply_loss, VCSEL driver, section 7). Since that row
+       misses either way, the project's own row clamp_hold holds the
+       highest LDN after VDD falls to 3.3 V, and the planted fault
+       clamp_removed fails it with 5.06 V at tt (``signoff run
+       signoff/vcsel_driver.toml``, faults check).
    * - DR7
      - The wire and at least 5 pF on LDN ring after release, with about 47% of
        the code-8 step before damping.

@@ -553,7 +553,17 @@ alone.
 
 The clamp holds the output path in the supply-loss case. Without it the
 wire's current charged LDN to 5.06 V at tt and M3 saw 5.43 V from drain to
-source (the bench's run on the netlist before the clamp). With the two
+source (the bench's run on the netlist before the clamp). Because the rating
+row misses with or without the clamp, the project adds a row of its own,
+clamp_hold, which holds the bench's highest LDN after VDD falls
+(``ldn_max_v_supply_loss``) to 3.3 V, the rating of the devices on LDN whose
+gates sit near VSS. The planted fault clamp_removed (the two diodes taken out
+of the schematic) fails that row with 5.06 V at tt and 4.50 V at ss_hot
+(``signoff run signoff/vcsel_driver.toml``, faults check). The trial of the
+two clamps, a copy of the supply-loss deck of the earlier netlist with the
+clamp added and read by its own script as the largest LDN of the whole run,
+gave 1.963 V at ff_cold, the same as the bench's 1.963 V in the supply-loss
+window on the present netlist. With the two
 diodevdd_4kv LDN stays at 1.89 V at tt and 1.96 V at ff_cold, and M3's
 largest pair is 2.56 V at ff_cold. The case still misses the row through
 cause 4, which no clamp on LDN can reach. A lower D1N swing or a clamp on D1N

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -158,6 +159,31 @@ def test_windows_split_at_the_enable_and_the_supply_loss():
     wave["go"] = np.array([0, 1, 1, 1, 1])
     with pytest.raises(ValueError, match="enable never falls"):
         stress.windows(stress.Case("code_8", 8, 8), wave)
+
+
+def clamp_limit():
+    with open(ROOT / "signoff" / "vcsel_driver.toml", "rb") as handle:
+        rows = [row for row in tomllib.load(handle)["spec"] if row["name"] == "clamp_hold"]
+    assert len(rows) == 1 and rows[0]["figure"] == "stress.ldn_max_v_supply_loss"
+    return rows[0]["max"]
+
+
+@pytest.mark.parametrize("peak, holds", [(3.31, False), (3.29, True)])
+def test_ldn_after_loss_either_side_of_the_limit(peak, holds):
+    # LDN at 3.5 V before VDD falls lies outside the window and does not count
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    wave = {"time": t, "go": np.array([0, 1, 1, 1, 1]), "vdd": np.array([3.3, 3.3, 3.3, 0, 0]),
+            "ldn": np.array([3.5, 1.8, 1.2, peak, 1.0])}
+    (_, start, stop), = stress.windows(stress.Case("supply_loss", 16, 16, True), wave)
+    found = stress.ldn_after_loss(wave, start, stop)
+    assert found == pytest.approx(peak)
+    assert (found <= clamp_limit()) == holds
+
+
+def test_ldn_after_loss_without_a_waveform_fails():
+    wave = {"time": np.array([0.0, 1e-9]), "vdd": np.array([3.3, 0.0])}
+    with pytest.raises(ValueError, match="ldn"):
+        stress.ldn_after_loss(wave, 0.0, 1e-9)
 
 
 def test_window_outside_the_run_fails(tmp_path):

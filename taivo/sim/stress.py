@@ -332,6 +332,13 @@ def windows(case, wave):
     return [(f"boost_{case.code}", t[0], fall), (f"fall_{case.code}", fall, t[-1])]
 
 
+def ldn_after_loss(wave, start, stop):
+    """Highest LDN in the supply-loss window, which the clamp must hold."""
+    if "ldn" not in wave:
+        raise ValueError("no waveform for ldn")
+    return measure.window_max(wave["time"], wave["ldn"], start, stop)
+
+
 # ------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------
@@ -474,8 +481,7 @@ def run(folder, netlist, header):
             if overall is None or peak.volts > overall[1].volts:
                 overall = (name, peak)
             if case.supply_loss:
-                figures["ldn_max_v_supply_loss"] = measure.window_max(wave["time"], wave["ldn"],
-                                                                      start, stop)
+                figures["ldn_max_v_supply_loss"] = ldn_after_loss(wave, start, stop)
         print(f"{case.name:12} {wave['time'].size} points, {time.monotonic() - started:.1f} s")
 
     with open(Path(folder) / "stress_devices.csv", "w", newline="") as handle:
