@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -15,6 +16,19 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # the kit's ngspice folder and the compiled models that its decks need
 KIT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+
+
+# the kit's hv MOS, cmim and diode models at the typical corner
+TT_LIBS = [f".lib {KIT}/models/cornerMOShv.lib mos_tt",
+           f".lib {KIT}/models/cornerCAP.lib cap_typ",
+           f".lib {KIT}/models/cornerDIO.lib dio_tt"]
+
+
+def tt_corner(limits):
+    """The [[corner]] named tt of a limits file."""
+    with open(limits, "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    return next(corner for corner in corners if corner["name"] == "tt")
 
 
 def read_value(text, name):

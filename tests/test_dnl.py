@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from spice_output import KIT, bench_figures, ngspice, read_value
+import spice_output
+from spice_output import TT_LIBS, bench_figures, ngspice, read_value
 from taivo.sim import dnl_post
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -136,14 +137,11 @@ def test_command_fails_without_a_figure(tmp_path, case):
 # Bench against a second reading
 # ------------------------------------------------------------------
 def tt_corner():
-    with open(LIMITS, "rb") as handle:
-        limits = tomllib.load(handle)
-    return next(corner for corner in limits["corner"] if corner["name"] == "tt")
+    return spice_output.tt_corner(LIMITS)
 
 
 def all_cells_op(folder):
     """(all cells - no cell) / 16 from two operating points with every SEL tied together."""
-    kit = KIT
     corner = tt_corner()
     params = corner["params"]
     with open(CONFIG, "rb") as handle:
@@ -152,9 +150,7 @@ def all_cells_op(folder):
         - (params["vcsel_rs"] + params["rw"]) * (params["i_bias"] + 16 * params["i_unit"])
     deck = [
         "driver with every cell selected",
-        f".lib {kit}/models/cornerMOShv.lib mos_tt",
-        f".lib {kit}/models/cornerCAP.lib cap_typ",
-        f".lib {kit}/models/cornerDIO.lib dio_tt",
+        *TT_LIBS,
         f".option {options}",
         f".temp {corner['temp']}",
         f".include {ROOT}/cells/vcsel_driver.spice",

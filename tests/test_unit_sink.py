@@ -3,12 +3,12 @@
 # ------------------------------------------------------------------
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
 
-from spice_output import KIT, bench_figures, ngspice, read_value
+import spice_output
+from spice_output import TT_LIBS, bench_figures, ngspice, read_value
 
 ROOT    = Path(__file__).resolve().parents[1]
 BENCH   = ROOT / "benches" / "unit_sink.sp"
@@ -24,22 +24,17 @@ MIRROR_RATIO = 60 * 20 / 12
 # Helpers
 # ------------------------------------------------------------------
 def tt_corner():
-    with open(LIMITS, "rb") as handle:
-        limits = tomllib.load(handle)
-    corner = next(corner for corner in limits["corner"] if corner["name"] == "tt")
+    corner = spice_output.tt_corner(LIMITS)
     return corner["vdd"], corner["temp"], corner["params"]["i_unit"]
 
 
 def operating_point(folder, ldn):
     """-i(vldn) from an op of the bench circuit at one LDN level."""
-    kit = KIT
     vdd, temp, i_unit = tt_corner()
     circuit = BENCH.read_text().split(".control")[0].splitlines()[1:]
     deck = [
         "unit sink operating point",
-        f".lib {kit}/models/cornerMOShv.lib mos_tt",
-        f".lib {kit}/models/cornerCAP.lib cap_typ",
-        f".lib {kit}/models/cornerDIO.lib dio_tt",
+        *TT_LIBS,
         f".include {ROOT}/build/models/vcsel_unit_wells.spice",
         f".temp {temp}",
         f".param vdd={vdd} i_unit={i_unit}",
