@@ -77,7 +77,26 @@ The following table lists the measured runs.
    * - DRC of vcsel_unit within that CI run
      - 260 s
      - the same; an earlier CI run of the same layout, stopped before its
-       end, took 12 s, and the cause of the difference was not traced
+       end, took 12 s
+   * - CI from a clean clone with the clamp, its row clamp_hold and the
+       planted fault clamp_removed (commit b2611a7), two cores
+     - 25 min 38 s
+     - the same
+   * - The driver's spec stage within that CI run
+     - 1055 s
+     - ``signoff run signoff/vcsel_driver.toml`` as ``make check`` calls it
+   * - The driver's faults stage within that CI run (the stress bench at
+       three corners on the copy without the clamp, and the two layout
+       faults)
+     - 411 s
+     - the same
+   * - Tests within that CI run (532 tests)
+     - 33.7 s
+     - ``python -m pytest -q`` as ``make check`` calls it
+   * - The same sign-off of vcsel_driver in a copy of the project, with no
+       other heavy run on the machine
+     - 23 min 58 s, faults 396 s
+     - ``taskset -c 6,7 signoff run signoff/vcsel_driver.toml``
    * - Tests within the 22 min 21 s CI run (512 tests)
      - 39.8 s
      - ``python -m pytest -q`` as ``make check`` calls it
@@ -119,6 +138,13 @@ The following table lists the measured runs.
      - 15.5 s
      - ``taskset -c 0,1 signoff run signoff/vcsel_driver.toml`` in a copy
        of the project
+
+The DRC of vcsel_unit reads about 220 s to 260 s in the runs with the
+driver's benches, against 10 s to 15 s without them, because it runs beside
+the spec stage's ngspice runs on the same two cores. In the sign-off of the
+copy pinned to cores 6 and 7, the whole run took 1438 s, and its spec and
+faults stages alone 1041 s and 396 s, so the DRC's 222 s and the other checks
+added nothing to the total.
 
 In the 58 s CI run, before the driver's benches, the whole sign-off took 15 s
 in DRC, 2 s in LVS and 2 s in extraction and ran no simulation. The tests run
