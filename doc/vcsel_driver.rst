@@ -553,9 +553,14 @@ alone.
 
 The clamp holds the output path in the supply-loss case. Without it the
 wire's current charged LDN to 5.06 V at tt and M3 saw 5.43 V from drain to
-source (the bench's run on the netlist before the clamp). Because the rating
-row misses with or without the clamp, the project adds a row of its own,
-clamp_hold, which holds the bench's highest LDN after VDD falls
+source (the bench's run on the netlist before the clamp). With the two
+diodevdd_4kv LDN stays at 1.89 V at tt and 1.96 V at ff_cold, and M3's
+largest pair is 2.56 V at ff_cold. The case still misses the row through
+cause 4, which no clamp on LDN can reach. A lower D1N swing or a clamp on D1N
+was not tried.
+
+Because the rating row misses with or without the clamp, the project adds a
+row of its own, clamp_hold, which holds the bench's highest LDN after VDD falls
 (``ldn_max_v_supply_loss``) to 3.3 V, the rating of the devices on LDN whose
 gates sit near VSS. The planted fault clamp_removed (the two diodes taken out
 of the schematic) fails that row with 5.06 V at tt and 4.50 V at ss_hot
@@ -563,16 +568,12 @@ of the schematic) fails that row with 5.06 V at tt and 4.50 V at ss_hot
 two clamps, a copy of the supply-loss deck of the earlier netlist with the
 clamp added and read by its own script as the largest LDN of the whole run,
 gave 1.963 V at ff_cold, the same as the bench's 1.963 V in the supply-loss
-window on the present netlist. With the two
-diodevdd_4kv LDN stays at 1.89 V at tt and 1.96 V at ff_cold, and M3's
-largest pair is 2.56 V at ff_cold. The case still misses the row through
-cause 4, which no clamp on LDN can reach. A lower D1N swing or a clamp on D1N
-was not tried.
+window on the present netlist.
 
 A weaker KO restore (MRK of 1 x 1 um at L = 4 um and at L = 8 um against
 4 x 0.5 um) was tried in copies of the project with the stress bench at
-ff_cold. MK1 of the unit cells stayed at 4.66 V and 4.66 V in the code-12
-boost start, because KO carries CKO's 0.22 pF, and MFK, with 1.3 V of gate
+ff_cold. MK1 of the unit cells stayed at 4.66 V with either length in the
+code-12 boost start, because KO carries CKO's 0.22 pF, and MFK, with 1.3 V of gate
 drive from G1, moves it by only 0.15 V in the 150 ps that LDN spends below
 VSS. That change was not kept.
 
@@ -705,8 +706,8 @@ pulse bench).
 The bench writes a copy of the netlist that it is given with a 0 V source
 between LDN and every device terminal on LDN (eleven in each unit cell, six
 in the bias cell and the two clamp diodes) and integrates each source's
-current from LDN's fall through VSS to its return. The driver's own netlist is not changed. The
-charges are counted as follows.
+current from LDN's fall through VSS to its return. The driver's own netlist is
+not changed. The charges are counted as follows.
 
 .. list-table::
    :header-rows: 1
