@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from taivo.sim import measure
+
 CELLS  = 16
 SWEEP  = "dnl_sweep.txt"
 HEADER = ["v-sweep", "i_ldn"]
@@ -28,19 +30,7 @@ def read_sweep(path):
     if len(lines) != CELLS + 3:
         raise ValueError(f"{path}: {len(lines) - 1} sweep points, the bench writes {CELLS + 2}")
 
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(HEADER):
-            raise ValueError(f"{path}:{number}: {len(words)} columns, the header has {len(HEADER)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: NaN or infinite values")
+    data = measure.numeric_rows(path, lines[1:], len(HEADER))
     if not np.allclose(data[:, 0], np.arange(CELLS + 2)):
         raise ValueError(f"{path}: sweep points are not 0 to {CELLS + 1}")
     return data[:, 1]

@@ -9,6 +9,28 @@ import numpy as np
 # ------------------------------------------------------------------
 # Waveform files
 # ------------------------------------------------------------------
+def numeric_rows(path, lines, width, what="values"):
+    """The rows after a header line as an array; each row must hold width finite numbers.
+
+    Raises ValueError for a row of the wrong length, a word that is not a number,
+    NaN or infinity. Row numbers in the messages count the header as line 1.
+    """
+    rows = []
+    for number, line in enumerate(lines, start=2):
+        words = line.split()
+        if len(words) != width:
+            raise ValueError(f"{path}:{number}: {len(words)} columns, the header has {width}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: NaN or infinite {what}")
+    return data
+
+
 def read_waveform(path):
     """Columns of an ngspice wrdata file (wr_vecnames, wr_singlescale) by vector name.
 
@@ -24,19 +46,7 @@ def read_waveform(path):
     if names[0] != "time" or len(set(names)) != len(names):
         raise ValueError(f"{path}: header is not 'time' and distinct vector names")
 
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(names):
-            raise ValueError(f"{path}:{number}: {len(words)} columns, the header has {len(names)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: NaN or infinite samples")
+    data = numeric_rows(path, lines[1:], len(names), "samples")
     if np.any(np.diff(data[:, 0]) < 0):
         raise ValueError(f"{path}: time runs backwards")
     return {name: data[:, index] for index, name in enumerate(names)}
