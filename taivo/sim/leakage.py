@@ -52,20 +52,9 @@ def joined_lines(text):
 
 
 def subcircuits(text):
-    """Ports and body lines of every .subckt, by lower-case name."""
-    found, name = {}, None
-    for line in joined_lines(text):
-        words = line.split()
-        head  = words[0].lower()
-        if head == ".subckt":
-            name = words[1].lower()
-            found[name] = {"ports": [word.lower() for word in words[2:] if "=" not in word],
-                           "body": []}
-        elif head == ".ends":
-            name = None
-        elif name is not None:
-            found[name]["body"].append(line)
-    return found
+    """Ports and body lines of every .subckt, by lower-case name, as the stress bench reads them."""
+    cells = stress.subcircuits(stress.logical_text(text))
+    return {name: {"ports": ports, "body": body} for name, (ports, body) in cells.items()}
 
 
 def instance_nodes(line):

@@ -64,8 +64,13 @@ def logical_lines(path, seen=()):
     path = Path(path).resolve()
     if path in seen:
         raise ValueError(f"{path}: includes itself")
+    return logical_text(path.read_text(errors="replace"), path, seen)
+
+
+def logical_text(text, path=Path("netlist"), seen=()):
+    """Lines of SPICE text as logical_lines reads them; includes are found beside path."""
     lines = []
-    for raw in path.read_text(errors="replace").splitlines():
+    for raw in text.splitlines():
         text = re.split(r"\s[$;]", raw, maxsplit=1)[0].strip().lower()
         if not text or text.startswith("*"):
             continue
