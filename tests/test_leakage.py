@@ -230,3 +230,16 @@ def test_driver_probes_and_cells():
     assert {(cell, device, index) for cell, device, index in points if cell == "vcsel_driver"} == {
         ("vcsel_driver", "xclamp0", 1), ("vcsel_driver", "xclamp1", 1)}
     assert ("", "xclamp0") in leakage.probe_list(points, instances)
+
+
+def test_failed_ngspice_run_fails(tmp_path):
+    deck = "\n".join(["broken", "x1 a b absent", ".tran 1p 10p", ".end", ""])
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        leakage.ngspice(tmp_path, "broken.sp", deck)
+
+
+def test_missing_vector_fails(tmp_path):
+    deck = "\n".join(["missing vector", "v1 a 0 1", "r1 a 0 1k", ".tran 1p 10p",
+                      ".control", "run", "wrdata out.txt v(nowhere)", ".endc", ".end", ""])
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        leakage.ngspice(tmp_path, "missing.sp", deck)

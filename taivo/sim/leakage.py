@@ -377,11 +377,10 @@ def ngspice(folder, name, text):
     done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE) or "aborted" in line
-           or "Timestep too small" in line]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"{name}: ngspice failed: {bad[:2] or done.returncode}")
+    found = stress.ERRORS.search(log)
+    if done.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise RuntimeError(f"{name}: ngspice failed: {reason}")
 
 
 # ------------------------------------------------------------------
