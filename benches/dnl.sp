@@ -22,7 +22,7 @@ ven     en       0        {vdd}
 * ------------------------------------------------------------------
 * Cell enables
 * ------------------------------------------------------------------
-* Sweep point 0 selects no cell, point k + 1 cell k alone and point 17 all 16.
+* Point 0 selects no cell, point k + 1 cell k alone and point 17 all 16.
 vstep   step     0        0
 
 .subckt enable sel step supply params: index=0
@@ -53,17 +53,67 @@ xdut    vdd vddb 0 ldn en
 + iref ibias vcsel_driver
 
 * ------------------------------------------------------------------
+* Well junctions
+* ------------------------------------------------------------------
+* The unit cell's drawn isolbox junctions on every slice, because the driver
+* has no layout. An operating point from scratch can leave W1 near -4.5 V, so
+* the wells start at VSS.
+xwells_xu0 xdut.xu0.w1 xdut.xu0.w3 xdut.xu0.w4 vdd 0 vcsel_unit_wells
+xwells_xu1 xdut.xu1.w1 xdut.xu1.w3 xdut.xu1.w4 vdd 0 vcsel_unit_wells
+xwells_xu2 xdut.xu2.w1 xdut.xu2.w3 xdut.xu2.w4 vdd 0 vcsel_unit_wells
+xwells_xu3 xdut.xu3.w1 xdut.xu3.w3 xdut.xu3.w4 vdd 0 vcsel_unit_wells
+xwells_xu4 xdut.xu4.w1 xdut.xu4.w3 xdut.xu4.w4 vdd 0 vcsel_unit_wells
+xwells_xu5 xdut.xu5.w1 xdut.xu5.w3 xdut.xu5.w4 vdd 0 vcsel_unit_wells
+xwells_xu6 xdut.xu6.w1 xdut.xu6.w3 xdut.xu6.w4 vdd 0 vcsel_unit_wells
+xwells_xu7 xdut.xu7.w1 xdut.xu7.w3 xdut.xu7.w4 vdd 0 vcsel_unit_wells
+xwells_xu8 xdut.xu8.w1 xdut.xu8.w3 xdut.xu8.w4 vdd 0 vcsel_unit_wells
+xwells_xu9 xdut.xu9.w1 xdut.xu9.w3 xdut.xu9.w4 vdd 0 vcsel_unit_wells
+xwells_xu10 xdut.xu10.w1 xdut.xu10.w3 xdut.xu10.w4 vdd 0 vcsel_unit_wells
+xwells_xu11 xdut.xu11.w1 xdut.xu11.w3 xdut.xu11.w4 vdd 0 vcsel_unit_wells
+xwells_xu12 xdut.xu12.w1 xdut.xu12.w3 xdut.xu12.w4 vdd 0 vcsel_unit_wells
+xwells_xu13 xdut.xu13.w1 xdut.xu13.w3 xdut.xu13.w4 vdd 0 vcsel_unit_wells
+xwells_xu14 xdut.xu14.w1 xdut.xu14.w3 xdut.xu14.w4 vdd 0 vcsel_unit_wells
+xwells_xu15 xdut.xu15.w1 xdut.xu15.w3 xdut.xu15.w4 vdd 0 vcsel_unit_wells
+.nodeset v(xdut.xu0.w1)=0 v(xdut.xu0.w3)=0 v(xdut.xu0.w4)=0
++ v(xdut.xu1.w1)=0 v(xdut.xu1.w3)=0 v(xdut.xu1.w4)=0
++ v(xdut.xu2.w1)=0 v(xdut.xu2.w3)=0 v(xdut.xu2.w4)=0
++ v(xdut.xu3.w1)=0 v(xdut.xu3.w3)=0 v(xdut.xu3.w4)=0
++ v(xdut.xu4.w1)=0 v(xdut.xu4.w3)=0 v(xdut.xu4.w4)=0
++ v(xdut.xu5.w1)=0 v(xdut.xu5.w3)=0 v(xdut.xu5.w4)=0
++ v(xdut.xu6.w1)=0 v(xdut.xu6.w3)=0 v(xdut.xu6.w4)=0
++ v(xdut.xu7.w1)=0 v(xdut.xu7.w3)=0 v(xdut.xu7.w4)=0
++ v(xdut.xu8.w1)=0 v(xdut.xu8.w3)=0 v(xdut.xu8.w4)=0
++ v(xdut.xu9.w1)=0 v(xdut.xu9.w3)=0 v(xdut.xu9.w4)=0
++ v(xdut.xu10.w1)=0 v(xdut.xu10.w3)=0 v(xdut.xu10.w4)=0
++ v(xdut.xu11.w1)=0 v(xdut.xu11.w3)=0 v(xdut.xu11.w4)=0
++ v(xdut.xu12.w1)=0 v(xdut.xu12.w3)=0 v(xdut.xu12.w4)=0
++ v(xdut.xu13.w1)=0 v(xdut.xu13.w3)=0 v(xdut.xu13.w4)=0
++ v(xdut.xu14.w1)=0 v(xdut.xu14.w3)=0 v(xdut.xu14.w4)=0
++ v(xdut.xu15.w1)=0 v(xdut.xu15.w3)=0 v(xdut.xu15.w4)=0
+
+* ------------------------------------------------------------------
 * Sweep
 * ------------------------------------------------------------------
-* Turning one cell off and the next on takes about 90 Newton steps, more than
-* the 50 that a DC sweep point is given by default.
-.option itl2=300
-
+* Each point is an operating point of its own from the nodeset. A DC sweep
+* carries one point's solution into the next, and with the well junctions
+* loaded it reached W4 near -4.8 V in the cell it had just turned on, where
+* other cells then read up to 39.5 mA (signoff sim signoff/vcsel_driver.toml
+* dnl --corner tt --schematic --samples 0 with dc vstep 0 17 1).
 .control
 set wr_vecnames
 set wr_singlescale
-dc vstep 0 17 1
-let i_ldn = -i(vldn)
+let points = vector(18)
+let sink   = vector(18)
+foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+  alter vstep dc = $point
+  op
+  let sink[$point] = -i(vldn)
+end
+
+setplot new
+let point = const.points
+let i_ldn = const.sink
+setscale point
 wrdata dnl_sweep.txt i_ldn
 
 let i_bias_ma = 1000 * i_ldn[0]

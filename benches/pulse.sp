@@ -37,7 +37,8 @@ cpad    ldn      0        {cpad}
 * ------------------------------------------------------------------
 * IREF and IBIAS feed the driver's 1:8 and 1:13 mirror references
 .param t_on   = 0.5n
-.param t_stop = {t_on + n_pulses * t_period}
+.param pulses = {n_pulses}
+.param t_stop = {t_on + pulses * t_period}
 
 vvdd    vdd      0        {vdd}
 vvddb   vddb     0        {vdd}
@@ -74,6 +75,45 @@ xdut    vdd vddb 0 ldn en
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 bst8 bst9 bst10 bst11 bst12 bst13 bst14 bst15
 + iref ibias vcsel_driver
+
+* ------------------------------------------------------------------
+* Well junctions
+* ------------------------------------------------------------------
+* The unit cell's drawn isolbox junctions on every slice, because the driver
+* has no layout. An operating point from scratch can leave W1 near -4.5 V, so
+* the wells start at VSS.
+xwells_xu0 xdut.xu0.w1 xdut.xu0.w3 xdut.xu0.w4 vdd 0 vcsel_unit_wells
+xwells_xu1 xdut.xu1.w1 xdut.xu1.w3 xdut.xu1.w4 vdd 0 vcsel_unit_wells
+xwells_xu2 xdut.xu2.w1 xdut.xu2.w3 xdut.xu2.w4 vdd 0 vcsel_unit_wells
+xwells_xu3 xdut.xu3.w1 xdut.xu3.w3 xdut.xu3.w4 vdd 0 vcsel_unit_wells
+xwells_xu4 xdut.xu4.w1 xdut.xu4.w3 xdut.xu4.w4 vdd 0 vcsel_unit_wells
+xwells_xu5 xdut.xu5.w1 xdut.xu5.w3 xdut.xu5.w4 vdd 0 vcsel_unit_wells
+xwells_xu6 xdut.xu6.w1 xdut.xu6.w3 xdut.xu6.w4 vdd 0 vcsel_unit_wells
+xwells_xu7 xdut.xu7.w1 xdut.xu7.w3 xdut.xu7.w4 vdd 0 vcsel_unit_wells
+xwells_xu8 xdut.xu8.w1 xdut.xu8.w3 xdut.xu8.w4 vdd 0 vcsel_unit_wells
+xwells_xu9 xdut.xu9.w1 xdut.xu9.w3 xdut.xu9.w4 vdd 0 vcsel_unit_wells
+xwells_xu10 xdut.xu10.w1 xdut.xu10.w3 xdut.xu10.w4 vdd 0 vcsel_unit_wells
+xwells_xu11 xdut.xu11.w1 xdut.xu11.w3 xdut.xu11.w4 vdd 0 vcsel_unit_wells
+xwells_xu12 xdut.xu12.w1 xdut.xu12.w3 xdut.xu12.w4 vdd 0 vcsel_unit_wells
+xwells_xu13 xdut.xu13.w1 xdut.xu13.w3 xdut.xu13.w4 vdd 0 vcsel_unit_wells
+xwells_xu14 xdut.xu14.w1 xdut.xu14.w3 xdut.xu14.w4 vdd 0 vcsel_unit_wells
+xwells_xu15 xdut.xu15.w1 xdut.xu15.w3 xdut.xu15.w4 vdd 0 vcsel_unit_wells
+.nodeset v(xdut.xu0.w1)=0 v(xdut.xu0.w3)=0 v(xdut.xu0.w4)=0
++ v(xdut.xu1.w1)=0 v(xdut.xu1.w3)=0 v(xdut.xu1.w4)=0
++ v(xdut.xu2.w1)=0 v(xdut.xu2.w3)=0 v(xdut.xu2.w4)=0
++ v(xdut.xu3.w1)=0 v(xdut.xu3.w3)=0 v(xdut.xu3.w4)=0
++ v(xdut.xu4.w1)=0 v(xdut.xu4.w3)=0 v(xdut.xu4.w4)=0
++ v(xdut.xu5.w1)=0 v(xdut.xu5.w3)=0 v(xdut.xu5.w4)=0
++ v(xdut.xu6.w1)=0 v(xdut.xu6.w3)=0 v(xdut.xu6.w4)=0
++ v(xdut.xu7.w1)=0 v(xdut.xu7.w3)=0 v(xdut.xu7.w4)=0
++ v(xdut.xu8.w1)=0 v(xdut.xu8.w3)=0 v(xdut.xu8.w4)=0
++ v(xdut.xu9.w1)=0 v(xdut.xu9.w3)=0 v(xdut.xu9.w4)=0
++ v(xdut.xu10.w1)=0 v(xdut.xu10.w3)=0 v(xdut.xu10.w4)=0
++ v(xdut.xu11.w1)=0 v(xdut.xu11.w3)=0 v(xdut.xu11.w4)=0
++ v(xdut.xu12.w1)=0 v(xdut.xu12.w3)=0 v(xdut.xu12.w4)=0
++ v(xdut.xu13.w1)=0 v(xdut.xu13.w3)=0 v(xdut.xu13.w4)=0
++ v(xdut.xu14.w1)=0 v(xdut.xu14.w3)=0 v(xdut.xu14.w4)=0
++ v(xdut.xu15.w1)=0 v(xdut.xu15.w3)=0 v(xdut.xu15.w4)=0
 
 .tran 5p {t_stop} 0 10p
 

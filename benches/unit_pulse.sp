@@ -124,6 +124,25 @@ xslot14 ldn vdd vddb 0 gref k1 k4 k5 k6 unit_slot index=14
 xslot15 ldn vdd vddb 0 gref k1 k4 k5 k6 unit_slot index=15
 xslot16 ldn vdd vddb 0 gref k1 k4 k5 k6 unit_slot index=16
 
+* An operating point from scratch can leave W1 near -4.5 V, so the wells
+* start at VSS.
+.nodeset v(xslot1.xdut.w1)=0 v(xslot1.xdut.w3)=0 v(xslot1.xdut.w4)=0
++ v(xslot2.xdut.w1)=0 v(xslot2.xdut.w3)=0 v(xslot2.xdut.w4)=0
++ v(xslot3.xdut.w1)=0 v(xslot3.xdut.w3)=0 v(xslot3.xdut.w4)=0
++ v(xslot4.xdut.w1)=0 v(xslot4.xdut.w3)=0 v(xslot4.xdut.w4)=0
++ v(xslot5.xdut.w1)=0 v(xslot5.xdut.w3)=0 v(xslot5.xdut.w4)=0
++ v(xslot6.xdut.w1)=0 v(xslot6.xdut.w3)=0 v(xslot6.xdut.w4)=0
++ v(xslot7.xdut.w1)=0 v(xslot7.xdut.w3)=0 v(xslot7.xdut.w4)=0
++ v(xslot8.xdut.w1)=0 v(xslot8.xdut.w3)=0 v(xslot8.xdut.w4)=0
++ v(xslot9.xdut.w1)=0 v(xslot9.xdut.w3)=0 v(xslot9.xdut.w4)=0
++ v(xslot10.xdut.w1)=0 v(xslot10.xdut.w3)=0 v(xslot10.xdut.w4)=0
++ v(xslot11.xdut.w1)=0 v(xslot11.xdut.w3)=0 v(xslot11.xdut.w4)=0
++ v(xslot12.xdut.w1)=0 v(xslot12.xdut.w3)=0 v(xslot12.xdut.w4)=0
++ v(xslot13.xdut.w1)=0 v(xslot13.xdut.w3)=0 v(xslot13.xdut.w4)=0
++ v(xslot14.xdut.w1)=0 v(xslot14.xdut.w3)=0 v(xslot14.xdut.w4)=0
++ v(xslot15.xdut.w1)=0 v(xslot15.xdut.w3)=0 v(xslot15.xdut.w4)=0
++ v(xslot16.xdut.w1)=0 v(xslot16.xdut.w3)=0 v(xslot16.xdut.w4)=0
+
 .tran 5p {t_stop}
 
 * ------------------------------------------------------------------

@@ -24,6 +24,7 @@ vg5     g5       0        0
 vg6     g6       0        0
 xdut    ldn vdd vddb 0 g1 gref g3 g4 g5 g6 vcsel_unit
 xwells  xdut.w1 xdut.w3 xdut.w4 vdd 0 vcsel_unit_wells
+.nodeset v(xdut.w1)=0 v(xdut.w3)=0 v(xdut.w4)=0
 
 * ------------------------------------------------------------------
 * Sweep

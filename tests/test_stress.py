@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------
 # test_stress.py   terminal-pair voltages of the hv devices
 # ------------------------------------------------------------------
+import csv
+import itertools
 import os
 import re
 import shutil
@@ -12,9 +14,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from taivo.sim import stress
+from taivo.sim import measure, stress
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT   = Path(__file__).resolve().parents[1]
+CASES  = ROOT / "tests" / "cases" / "stress"
+DRIVER = ROOT / "cells" / "vcsel_driver.spice"
 
 # one device in a subcircuit of its own and one beside it
 NETLIST = """\
@@ -198,21 +202,168 @@ def test_node_without_a_waveform_fails(tmp_path):
         stress.pair_peaks(wave, devices_of(tmp_path))
 
 
-def test_cell_table_keeps_the_largest_of_each_device():
-    rows = [
-        {"window": "boost_4", "cell": "s", "leaf": "xm3", "volts": "2.9", "pair": "d-s"},
-        {"window": "fall_16", "cell": "s", "leaf": "xm3", "volts": "3.1", "pair": "d-b"},
-        {"window": "supply_loss", "cell": "s", "leaf": "xm3", "volts": "6.0", "pair": "d-g"},
-        {"window": "boost_8", "cell": "s", "leaf": "xm1", "volts": "2.0", "pair": "d-g"},
-    ]
+TABLE_ROWS = [
+    {"window": "boost_4", "cell": "s", "leaf": "xm3", "volts": "2.9", "pair": "d-s"},
+    {"window": "fall_16", "cell": "s", "leaf": "xm3", "volts": "3.1", "pair": "d-b"},
+    {"window": "supply_loss", "cell": "s", "leaf": "xm3", "volts": "10.2", "pair": "d-g"},
+    {"window": "supply_loss", "cell": "s", "leaf": "xm3", "volts": "9.8", "pair": "g-s"},
+    {"window": "boost_8", "cell": "s", "leaf": "xm1", "volts": "2.0", "pair": "d-g"},
+]
+
+
+@pytest.mark.parametrize("rows", [TABLE_ROWS, TABLE_ROWS[::-1]], ids=["listed", "reversed"])
+def test_cell_table_keeps_the_largest_of_each_device(rows):
+    # 10.2 against 9.8 also fails a comparison of the text
     table = stress.cell_table(rows)
     assert table[("s", "xm3")]["pulse"]["volts"] == "3.1"
-    assert table[("s", "xm3")]["loss"]["volts"] == "6.0"
+    assert table[("s", "xm3")]["loss"]["volts"] == "10.2"
+    assert table[("s", "xm1")]["pulse"]["volts"] == "2.0"
     assert "loss" not in table[("s", "xm1")]
+
+
+def test_cell_table_with_a_garbled_voltage_fails():
+    rows = TABLE_ROWS[:1] + [dict(TABLE_ROWS[1], volts="n/a")]
+    with pytest.raises(ValueError):
+        stress.cell_table(rows)
+
+
+def test_table_of_a_folder_without_runs_fails(tmp_path):
+    with pytest.raises(OSError):
+        stress.print_table([tmp_path])
+    result = subprocess.run([sys.executable, "-m", "taivo.sim.stress", "--table", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+
+
+# ------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------
+def driver_deck(case, netlist=DRIVER, header="header.spice"):
+    ports, devices, slices = stress.driver(netlist)
+    return stress.deck(case, header, netlist, ports, stress.device_nodes(devices), slices)
+
+
+def pulse_load():
+    """Element and model lines of the Load section of benches/pulse.sp, spaces collapsed."""
+    text = (ROOT / "benches" / "pulse.sp").read_text()
+    section = re.search(r"^\* Load\s*\n\* -+\s*\n(.*?)^\* -+", text, re.MULTILINE | re.DOTALL)
+    assert section, "benches/pulse.sp has no Load section"
+    return [" ".join(line.split()) for line in section.group(1).splitlines()
+            if line.strip() and not line.startswith("*")]
+
+
+def test_load_is_the_pulse_bench_load():
+    load = pulse_load()
+    assert len(load) == 7
+    assert [" ".join(line.split()) for line in stress.LOAD] == load
+
+    # the deck holds it once, and no other line reaches LDN or the load parameters
+    lines = driver_deck(stress.cases()[-1]).splitlines()
+    start = lines.index("* load") + 1
+    stop = lines.index("", start)
+    assert [" ".join(line.split()) for line in lines[start:stop]] == load
+    for line in lines[:start] + lines[stop:]:
+        assert not re.search(r"\{(cpad|lw|rw|vcsel_\w+)\}|vcsel_m", line), line
+        if not line.startswith((".", "*", stress.INSTANCE + " ")):
+            assert "ldn" not in line.split(), line
+
+
+def test_enables_follow_the_code_and_the_firing_map():
+    found = stress.cases()
+    assert any(case.code != case.fired for case in found)
+    for case in found:
+        text = driver_deck(case)
+        levels = {(kind, int(index)): int(level) for kind, index, level in re.findall(
+            r"^b(sel|bst)(\d+)\s+\1\2\s+0\s+v = (\d) \* v\(vdd\)$", text, re.MULTILINE)}
+        assert len(levels) == 32, case.name
+        for index in range(16):
+            assert levels["sel", index] == (index < case.code), (case.name, index)
+            assert levels["bst", index] == (index < case.fired), (case.name, index)
+
+
+def test_deck_puts_the_wells_on_every_slice():
+    numbers = re.findall(r"^XU(\d+)\s.*\svcsel_slice\s*$", DRIVER.read_text(),
+                         re.MULTILINE | re.IGNORECASE)
+    assert len(numbers) == 16
+    nodes = [f"xdut.xu{number}.{well}" for number in numbers for well in ("w1", "w3", "w4")]
+    _, devices, _ = stress.driver(DRIVER)
+    for case in stress.cases():
+        lines = driver_deck(case).splitlines()
+        placed = [line for line in lines if line.startswith("xwells_")]
+        assert sorted(placed) == sorted(
+            f"xwells_xu{number} xdut.xu{number}.w1 xdut.xu{number}.w3 xdut.xu{number}.w4 "
+            "vdd 0 vcsel_unit_wells" for number in numbers)
+        nodeset = [line for line in lines if line.startswith(".nodeset")]
+        assert len(nodeset) == 1
+        assert sorted(nodeset[0].split()[1:]) == sorted(f"v({node})=0" for node in nodes)
+
+        # every well is a device body, so the pair peaks save it already
+        saved = {word for line in lines if line.startswith(".save") for word in line.split()[1:]}
+        assert {f"v({node})" for node in stress.device_nodes(devices)} <= saved
+        assert {f"v({node})" for node in nodes} <= saved
+
+
+def test_deck_without_slices_fails(tmp_path):
+    netlist = tmp_path / "driver.spice"
+    netlist.write_text(re.sub(r"^XU\d+ .*\n", "", (CASES / "driver.spice").read_text(),
+                              flags=re.MULTILINE))
+    ports, devices, slices = stress.driver(netlist)
+    assert slices == [] and devices
+    with pytest.raises(ValueError, match="slice"):
+        stress.deck(stress.cases()[0], "header.spice", netlist, ports,
+                    stress.device_nodes(devices), slices)
+
+
+def test_netlist_without_the_driver_fails(tmp_path):
+    path = tmp_path / "tiny.spice"
+    path.write_text(NETLIST)
+    with pytest.raises(ValueError, match="no .subckt vcsel_driver"):
+        stress.driver(path)
+
+
+# ------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------
+def made_up_wave(devices, ldn_peaks, supply_loss=False):
+    """Waves of 0 to 6.4 ns with EN high from 0.5 to 3.5 ns and V(LDN) peaks at 2 and 5 ns.
+
+    VDD falls from 2.5 to 2.6 ns in the supply-loss case. Every other node stays at 0 V.
+    """
+    t = np.arange(65) * 1e-10
+    wave = {node: np.zeros_like(t) for node in stress.device_nodes(devices)}
+    wave["time"] = t
+    wave["go"] = ((t > 0.45e-9) & (t < 3.55e-9)).astype(float)
+    wave["vdd"] = np.where((t > 2.55e-9) & supply_loss, 0.0, 3.3)
+    for at, volts in zip((20, 50), ldn_peaks):
+        wave["ldn"][at] = volts
+    return wave
+
+
+@pytest.mark.parametrize("boost, fall, loss", list(itertools.permutations((4.0, 5.0, 6.0))))
+def test_run_reports_the_largest_window(tmp_path, monkeypatch, capsys, boost, fall, loss):
+    _, devices, _ = stress.driver(CASES / "driver.spice")
+    waves = {"code_4": made_up_wave(devices, (boost, fall)),
+             "supply_loss": made_up_wave(devices, (0.0, loss), supply_loss=True)}
+    monkeypatch.setattr(stress, "cases", lambda: [stress.Case("code_4", 4, 1),
+                                                  stress.Case("supply_loss", 16, 16, True)])
+    monkeypatch.setattr(stress, "simulate", lambda folder, case, text: Path(folder) / case.name)
+    monkeypatch.setattr(stress, "read_raw", lambda raw: waves[Path(raw).name])
+
+    figures = stress.run(tmp_path, CASES / "driver.spice", "header.spice")
+    windows = {"boost_4": boost, "fall_4": fall, "supply_loss": loss}
+    for name, volts in windows.items():
+        assert figures[f"vpair_max_v_{name}"] == pytest.approx(volts)
+    assert figures["vpair_max_v"] == pytest.approx(6.0)
+    assert figures["ldn_max_v_supply_loss"] == pytest.approx(loss)
+    largest = max(windows, key=windows.get)
+    assert re.search(rf"^largest\s+6\.0000 V .* in {largest}$", capsys.readouterr().out,
+                     re.MULTILINE)
+    assert (tmp_path / "stress_devices.csv").is_file()
 
 
 # ------------------------------------------------------------------
 # Against ngspice
+
 # ------------------------------------------------------------------
 HAND_DECK = """\
 hand reading
@@ -284,3 +435,54 @@ def test_command_fails_without_its_environment(tmp_path):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert not re.search(r"^\w+ = ", result.stdout, re.MULTILINE)
+
+
+def stand_in_header(folder):
+    """Header of the stand-in devices and wells, with the VCSEL model that make builds."""
+    osdi = ROOT / "build" / "models" / "vcsel.osdi"
+    if not osdi.is_file():
+        pytest.fail(f"{osdi} is missing, make builds it")
+    header = folder / "header.spice"
+    header.write_text(f".control\npre_osdi {osdi}\n.endc\n"
+                      f'.include "{CASES / "header.spice"}"\n')
+    return header
+
+
+def test_supply_falls_during_the_pulse_1ns_before_en(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    header = stand_in_header(tmp_path)
+    ports, devices, slices = stress.driver(CASES / "driver.spice")
+    nodes = stress.device_nodes(devices)
+    waves = {}
+    for case in (stress.Case("code_16", 16, 16), stress.Case("supply_loss", 16, 16, True)):
+        text = stress.deck(case, header, CASES / "driver.spice", ports, nodes, slices)
+        waves[case.name] = stress.read_raw(stress.simulate(tmp_path, case, text))
+
+    assert waves["code_16"]["vdd"].min() == pytest.approx(3.3, abs=1e-6)
+    wave = waves["supply_loss"]
+    t, vdd, go = wave["time"], wave["vdd"], wave["go"]
+    rise = measure.crossings(t, go, 0.5)[0]
+    fall = measure.crossings(t, go, 0.99, rising=False)[0]
+    drop = measure.crossings(t, vdd, 0.99 * 3.3, rising=False)[0]
+    gone = measure.crossings(t, vdd, 0.01 * 3.3, rising=False)[0]
+    assert rise < drop < fall
+    assert fall - drop == pytest.approx(1e-9, abs=5e-12)
+    assert gone - drop == pytest.approx(98e-12, abs=5e-12)
+    assert np.abs(vdd[t > drop + 100e-12]).max() < 1e-6
+
+    wells = {f"xdut.{name}.{well}" for name in slices for well in ("w1", "w3", "w4")}
+    assert len(wells) == 6 and wells <= set(wave)
+
+
+def test_run_on_stand_in_devices(tmp_path, capsys):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    figures = stress.run(tmp_path, CASES / "driver.spice", stand_in_header(tmp_path))
+    windows = [f"{edge}_{code}" for code in (4, 8, 12, 16) for edge in ("boost", "fall")]
+    names = [f"vpair_max_v_{name}" for name in windows + ["supply_loss"]]
+    assert sorted(figures) == sorted(["vpair_max_v", "ldn_max_v_supply_loss"] + names)
+    assert figures["vpair_max_v"] == max(figures[name] for name in names)
+    with open(tmp_path / "stress_devices.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    assert len(rows) == 9 * 12

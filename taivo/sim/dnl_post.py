@@ -11,7 +11,7 @@ from taivo.sim import measure
 
 CELLS  = 16
 SWEEP  = "dnl_sweep.txt"
-HEADER = ["v-sweep", "i_ldn"]
+HEADER = ["point", "i_ldn"]
 
 
 # ------------------------------------------------------------------

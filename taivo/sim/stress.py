@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from taivo.sim import measure
+from taivo.sim import measure, wells
 
 ROOT        = Path(__file__).resolve().parents[2]
 PULSE_BENCH = ROOT / "benches" / "pulse.sp"
@@ -365,7 +365,17 @@ def bench_nets(ports):
     return nets
 
 
-def deck(case, header, netlist, ports, nodes):
+def driver(netlist):
+    """Ports, hv devices and slice instances of the driver in a netlist."""
+    lines = logical_lines(netlist)
+    cells = subcircuits(lines)
+    if TOP not in cells:
+        raise ValueError(f"{netlist}: no .subckt {TOP}")
+    ports, body = cells[TOP]
+    return ports, hv_devices(lines, bench_nets(ports)), wells.slices(body)
+
+
+def deck(case, header, netlist, ports, nodes, slices):
     """ngspice deck of one case, one pulse of the locked load at 5 ps steps."""
     nets  = bench_nets(ports)
     cells = sum(1 for port in ports if port.startswith("sel["))
@@ -394,6 +404,9 @@ def deck(case, header, netlist, ports, nodes):
             lines.append(f"{'b' + kind + str(index):<8}{kind + str(index):<9}0        "
                          f"v = {int(enabled)} * v(vdd)")
     lines += ["", f"{INSTANCE} " + " ".join(nets[port] for port in ports) + f" {TOP}", ""]
+
+    # isolbox junctions of the slice wells
+    lines += ["* well junctions", *wells.lines(slices, INSTANCE, RAIL, "0"), ""]
 
     saved = [f"v({ENABLE})", f"v({RAIL})", "v(ldn)", "i(vwire)"] + [f"v({node})" for node in nodes]
     saved = list(dict.fromkeys(saved))
@@ -463,18 +476,14 @@ def print_table(folders):
 # ------------------------------------------------------------------
 def run(folder, netlist, header):
     """Every case of the bench; returns the figures and prints where each peak sits."""
-    lines   = logical_lines(netlist)
-    ports   = subcircuits(lines).get(TOP, (None,))[0]
-    if ports is None:
-        raise ValueError(f"{netlist}: no .subckt {TOP}")
-    devices = hv_devices(lines, bench_nets(ports))
-    nodes   = device_nodes(devices)
+    ports, devices, slices = driver(netlist)
+    nodes = device_nodes(devices)
     print(f"{len(devices)} hv devices on {len(nodes)} nodes")
 
     figures, rows, overall = {}, [], None
     for case in cases():
         started = time.monotonic()
-        raw     = simulate(folder, case, deck(case, header, netlist, ports, nodes))
+        raw     = simulate(folder, case, deck(case, header, netlist, ports, nodes, slices))
         wave    = read_raw(raw)
         for name, start, stop in windows(case, wave):
             peaks, when = pair_peaks(wave, devices, start, stop)

@@ -1,0 +1,39 @@
+# ------------------------------------------------------------------
+# wells.py   isolbox junctions on the driver's isolated wells
+# ------------------------------------------------------------------
+import re
+
+CELL   = "vcsel_unit_wells"
+SLICE  = "vcsel_slice"
+WELLS  = ("w1", "w3", "w4")
+
+
+def slices(body):
+    """Instance names of the unit-cell slices among the lines of a cell body."""
+    found = []
+    for line in body:
+        words = line.lower().split()
+        if not words or not words[0].startswith("x"):
+            continue
+        nets = [word for word in words[1:] if "=" not in word and word != "params:"]
+        if nets and nets[-1] == SLICE:
+            found.append(words[0])
+    return found
+
+
+def lines(instances, prefix="xdut", supply="vdd", ground="0"):
+    """The unit cell's well junctions on every slice, and a nodeset that starts them at VSS.
+
+    The driver has no layout, so every slice carries the wells drawn in the unit
+    cell. An operating point from scratch can leave W1 near -4.5 V.
+    """
+    if not instances:
+        raise ValueError("no slice instances to put the well junctions on")
+    found = []
+    for name in instances:
+        if not re.fullmatch(r"x\w+", name):
+            raise ValueError(f"'{name}' is not an instance name")
+        nodes = " ".join(f"{prefix}.{name}.{well}" for well in WELLS)
+        found.append(f"xwells_{name} {nodes} {supply} {ground} {CELL}")
+    nodeset = " ".join(f"v({prefix}.{name}.{well})=0" for name in instances for well in WELLS)
+    return found + [f".nodeset {nodeset}"]
