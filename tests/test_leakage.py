@@ -1,17 +1,21 @@
 # ------------------------------------------------------------------
 # test_leakage.py   charge lost through off devices during the boost
 # ------------------------------------------------------------------
+import csv
+import re
+import shutil
 import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from taivo.sim import leakage
+from taivo.sim import leakage, measure, wells
 
 ROOT   = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "vcsel_driver.limits.toml"
 DRIVER = ROOT / "cells" / "vcsel_driver.spice"
+CASES  = ROOT / "tests" / "cases" / "leakage"
 
 INSTANCES = [("xbias", "vcsel_bias", 0), ("xu0", "vcsel_slice", 0),
              ("xu1", "vcsel_slice", 1), ("xu2", "vcsel_slice", 2)]
@@ -41,6 +45,15 @@ def currents(boost=10e-3, bias=0.0, m1=0.0, m3=0.0):
             ("xu1", "xm1"): 0.0, ("xu1", "xm3"): boost, ("xu2", "xm1"): 0.0, ("xu2", "xm3"): -m3}
 
 
+def rewrite_column(path, column, change):
+    """A run file with one column passed through change, row by row."""
+    lines = path.read_text().splitlines()
+    rows  = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = f"{change(float(row[column])):.10e}"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+
+
 def limit():
     with open(LIMITS, "rb") as handle:
         rows = [row for row in tomllib.load(handle)["spec"] if row["name"] == "charge_loss"]
@@ -53,8 +66,8 @@ def limit():
 # ------------------------------------------------------------------
 def test_loss_by_hand(tmp_path):
     # boost 2 x 10 mA x 300 ps = 6 pC; loss (0.5 + 0.3 + 0.2) mA x 300 ps = 0.3 pC, or 5%
-    forced_run(tmp_path / "forced_0.txt", currents(bias=0.5e-3, m1=0.3e-3, m3=0.2e-3))
-    found = leakage.figures(tmp_path, [("own", 16, 2)], INSTANCES, PROBES)
+    forced_run(tmp_path / "forced_own_16.txt", currents(bias=0.5e-3, m1=0.3e-3, m3=0.2e-3))
+    found, _ = leakage.figures(tmp_path, [("own", 16, 2)], INSTANCES, PROBES)
     assert found["boost_own_pc_16"] == pytest.approx(6.0, rel=1e-6)
     assert found["loss_own_pc_16"] == pytest.approx(0.3, rel=1e-6)
     assert found["bias_own_pc_16"] == pytest.approx(0.15, rel=1e-6)
@@ -66,8 +79,8 @@ def test_loss_by_hand(tmp_path):
 def test_top_cell_device_counts_as_its_own_path(tmp_path):
     # the clamp on the top cell returns 0.4 mA over 300 ps: 0.12 pC of the 6 pC, or 2%
     probes = currents() | {("", "xclamp0"): -0.4e-3}
-    forced_run(tmp_path / "forced_0.txt", probes)
-    found = leakage.figures(tmp_path, [("own", 16, 2)], INSTANCES, PROBES + [("", "xclamp0")])
+    forced_run(tmp_path / "forced_own_16.txt", probes)
+    found, _ = leakage.figures(tmp_path, [("own", 16, 2)], INSTANCES, PROBES + [("", "xclamp0")])
     assert found["top_own_pc_16"] == pytest.approx(0.12, rel=1e-6)
     assert found["bias_own_pc_16"] == pytest.approx(0.0, abs=1e-9)
     assert found["charge_loss_pct"] == pytest.approx(2.0, rel=1e-6)
@@ -81,12 +94,15 @@ def test_top_cell_device_probe_names():
                                                       ("xu2", "xm3"), ("", "xclamp0")]
 
 
-def test_boost_at_minus_vdd_comes_from_the_own_level(tmp_path):
-    # at -VDD the fired M3 return charge, so the own level's 6 pC stays the divisor
-    forced_run(tmp_path / "forced_0.txt", currents(bias=0.1e-3))
-    forced_run(tmp_path / "forced_1.txt", currents(boost=-1e-3, bias=1e-3))
-    found = leakage.figures(tmp_path, [("own", 16, 2), ("vdd", 16, 2)], INSTANCES, PROBES)
-    assert found["boost_vdd_pc_16"] == pytest.approx(-0.6, rel=1e-6)
+def test_fired_m3_at_minus_vdd_printed_apart(tmp_path):
+    # at -VDD the two fired M3 return 2 x 1 mA x 300 ps = 0.6 pC, neither boost nor loss
+    forced_run(tmp_path / "forced_own_16.txt", currents(bias=0.1e-3))
+    forced_run(tmp_path / "forced_vdd_16.txt", currents(boost=-1e-3, bias=1e-3))
+    found, _ = leakage.figures(tmp_path, [("own", 16, 2), ("vdd", 16, 2)], INSTANCES, PROBES)
+    assert found["m3_fired_vdd_pc_16"] == pytest.approx(0.6, rel=1e-6)
+    assert found["loss_vdd_pc_16"] == pytest.approx(0.3, rel=1e-6)
+    assert found["boost_own_pc_16"] == pytest.approx(6.0, rel=1e-6)
+    assert "boost_vdd_pc_16" not in found
     assert found["charge_loss_vdd_pct_16"] == pytest.approx(5.0, rel=1e-6)
     assert found["charge_loss_pct"] == pytest.approx(5.0, rel=1e-6)
 
@@ -95,10 +111,10 @@ def test_boost_at_minus_vdd_comes_from_the_own_level(tmp_path):
 def test_worst_code_in_either_order(tmp_path, order):
     # code 8 loses 3%, code 16 1%
     loss = {8: 0.6e-3, 16: 0.2e-3}
-    for number, code in enumerate(order):
-        forced_run(tmp_path / f"forced_{number}.txt", currents(bias=loss[code]))
-    runs  = [("own", code, 2) for code in order]
-    found = leakage.figures(tmp_path, runs, INSTANCES, PROBES)
+    for code in order:
+        forced_run(tmp_path / f"forced_own_{code}.txt", currents(bias=loss[code]))
+    runs     = [("own", code, 2) for code in order]
+    found, _ = leakage.figures(tmp_path, runs, INSTANCES, PROBES)
     assert found["charge_loss_own_pct_8"] == pytest.approx(3.0, rel=1e-6)
     assert found["charge_loss_own_pct_16"] == pytest.approx(1.0, rel=1e-6)
     assert found["charge_loss_pct"] == pytest.approx(3.0, rel=1e-6)
@@ -107,16 +123,32 @@ def test_worst_code_in_either_order(tmp_path, order):
 @pytest.mark.parametrize("bias, passes", [(1.002e-3, False), (0.998e-3, True)])
 def test_just_past_and_just_under_the_limit(tmp_path, bias, passes):
     # 1 mA of 20 mA is exactly 5%
-    forced_run(tmp_path / "forced_0.txt", currents(bias=bias))
-    found = leakage.figures(tmp_path, [("own", 12, 2)], INSTANCES, PROBES)
+    forced_run(tmp_path / "forced_own_12.txt", currents(bias=bias))
+    found, _ = leakage.figures(tmp_path, [("own", 12, 2)], INSTANCES, PROBES)
     assert (found["charge_loss_pct"] <= limit()) == passes
     assert abs(found["charge_loss_pct"] - 5.0) == pytest.approx(0.01, rel=1e-3)
+
+
+@pytest.mark.parametrize("bias, passes", [(1.002e-3, False), (0.998e-3, True)])
+def test_just_past_and_just_under_the_limit_at_minus_vdd(tmp_path, bias, passes):
+    # the -VDD run's loss over the own level's 6 pC decides, the own level loses nothing
+    forced_run(tmp_path / "forced_own_12.txt", currents())
+    forced_run(tmp_path / "forced_vdd_12.txt", currents(boost=-1e-3, bias=bias))
+    found, _ = leakage.figures(tmp_path, [("own", 12, 2), ("vdd", 12, 2)], INSTANCES, PROBES)
+    assert (found["charge_loss_pct"] <= limit()) == passes
+    assert found["charge_loss_pct"] == found["charge_loss_vdd_pct_12"]
 
 
 def test_worst_keeps_the_first_of_a_tie():
     assert leakage.worst({("own", 8): 2.0, ("vdd", 8): 2.0}) == (("own", 8), 2.0)
     with pytest.raises(ValueError):
         leakage.worst({})
+
+
+@pytest.mark.parametrize("figures", [{("own", 8): 4.99, ("vdd", 12): 5.01},
+                                     {("vdd", 12): 5.01, ("own", 8): 4.99}])
+def test_worst_of_unequal_values_in_either_order(figures):
+    assert leakage.worst(figures) == (("vdd", 12), 5.01)
 
 
 def test_resampled_drive_keeps_the_lowest_level():
@@ -127,18 +159,154 @@ def test_resampled_drive_keeps_the_lowest_level():
     assert min(np.diff([time for time, _ in drive])) >= 2.5e-12
 
 
+@pytest.mark.parametrize("dips", [(-1.234, -0.9), (-0.9, -1.234)])
+def test_resampled_drive_keeps_the_deeper_of_two_dips(dips):
+    t = np.array([0.0, 13e-12, 30e-12, 47e-12, 60e-12])
+    v = np.array([1.0, dips[0], 0.5, dips[1], 1.0])
+    drive = dict(leakage.resampled(t, v, 60e-12))
+    deep  = 13e-12 if dips[0] < dips[1] else 47e-12
+    assert drive[deep] == pytest.approx(-1.234)
+
+
+def test_breakdown_groups():
+    # unequal charges on every path, so that a path counted in another group shows
+    charges = {("xu0", "xm3"): 9.0, ("xu2", "xm3"): -0.4, ("xu1", "xm1"): -0.5,
+               ("xu0", "xmb1a"): -0.1, ("xu0", "xmwa"): -0.05, ("xu1", "xmb3b"): -0.01,
+               ("xu1", "xmk3"): -0.2, ("xu1", "xmf3"): -0.03, ("xu2", "xmg1"): -0.002,
+               ("xbias", "xmb1a"): -0.7, ("", "xclamp0"): -0.9}
+    parts = leakage.breakdown(charges, {"xu0", "xu1"}, {inst: model for inst, model, _ in INSTANCES})
+    assert parts == pytest.approx({"m3": 0.4, "m1": 0.5, "switches": 0.16, "bias": 0.7,
+                                   "gates": 0.232, "top": 0.9})
+
+
+# ------------------------------------------------------------------
+# Split of the probe charges
+# ------------------------------------------------------------------
+# made-up charges (C): two fired M3 at 3 pC, the bias M1 and an unfired M3 return
+SPLIT = {("xu0", "xm3"): 3e-12, ("xu1", "xm3"): 3e-12, ("xbias", "xm1"): -0.2e-12,
+         ("xu2", "xm3"): -0.1e-12}
+
+
+def test_split_that_adds_up():
+    split = leakage.split_charges(SPLIT, {"xu0", "xu1"}, "own", 5.7e-12)
+    assert (split.boost, split.returned, split.loss) == pytest.approx((6e-12, 0.0, 0.3e-12))
+    assert split.boost - split.returned - split.loss == pytest.approx(split.source)
+
+
+def test_split_at_minus_vdd_sets_the_fired_m3_apart():
+    charges = SPLIT | {("xu0", "xm3"): -1e-12, ("xu1", "xm3"): -1.5e-12}
+    split   = leakage.split_charges(charges, {"xu0", "xu1"}, "vdd", -2.8e-12)
+    assert (split.boost, split.returned, split.loss) == pytest.approx((0.0, 2.5e-12, 0.3e-12))
+
+
+@pytest.mark.parametrize("level", ["own", "vdd"])
+def test_split_that_does_not_add_up_fails(level):
+    # the source delivered 0.1 pC more than the probes hold
+    total = sum(SPLIT.values())
+    with pytest.raises(ValueError, match="leave"):
+        leakage.split_charges(SPLIT, {"xu0", "xu1"}, level, total + 0.1e-12)
+
+
+def test_split_of_an_unknown_level_fails():
+    with pytest.raises(ValueError, match="level"):
+        leakage.split_charges(SPLIT, {"xu0", "xu1"}, "half", 5.7e-12)
+
+
+def test_probe_table_holds_every_probe_and_the_source(tmp_path):
+    forced_run(tmp_path / "forced_own_16.txt", currents(bias=0.5e-3))
+    forced_run(tmp_path / "forced_vdd_16.txt", currents(boost=-1e-3, bias=1e-3))
+    _, table = leakage.figures(tmp_path, [("own", 16, 2), ("vdd", 16, 2)], INSTANCES, PROBES)
+    leakage.write_table(tmp_path / "table.csv", table, PROBES)
+    with open(tmp_path / "table.csv", newline="") as handle:
+        rows = list(csv.reader(handle))
+    assert rows[0] == ["instance", "device", "own_16_pc", "vdd_16_pc"]
+    assert len(rows) == 1 + len(PROBES) + 1
+    assert rows[1][:2] == ["xdut.xbias", "xm1"] and float(rows[1][2]) == pytest.approx(-0.15)
+    assert rows[-1][:2] == ["", "vldn"] and float(rows[-1][3]) == pytest.approx(-0.9)
+    lines = leakage.table_lines(table, PROBES)
+    assert len(lines) == 1 + len(rows) and not any("=" in line for line in lines)
+
+
+# ------------------------------------------------------------------
+# LDN window and edge runs
+# ------------------------------------------------------------------
+def test_ldn_that_does_not_come_back_fails():
+    t   = np.linspace(0, 1e-9, 101)
+    ldn = np.interp(t, [0, 0.6e-9, 0.7e-9, 1e-9], [1, 1, -1, -0.5])
+    with pytest.raises(ValueError, match="does not come back"):
+        leakage.below_window(t, ldn, 0.5e-9)
+
+
+def test_dip_before_the_start_is_passed_over():
+    t   = np.linspace(0, 1e-9, 101)
+    ldn = np.interp(t, [0, 0.1e-9, 0.2e-9, 0.3e-9, 0.6e-9, 0.7e-9, 0.8e-9, 1e-9],
+                    [1, 1, -0.5, 1, 1, -1, 1, 1])
+    down, up = leakage.below_window(t, ldn, 0.5e-9)
+    assert down == pytest.approx(0.65e-9) and up == pytest.approx(0.75e-9)
+
+
+@pytest.mark.parametrize("code, lowest, width", [(8, -0.41, 80e-12), (12, -0.86, 120e-12),
+                                                 (16, -1.25, 160e-12)])
+def test_edge_level_of_each_code(code, lowest, width):
+    edge = leakage.edge_level(CASES / f"edge_{code}.txt")
+    assert edge.lowest == pytest.approx(lowest) and edge.reason is None
+    assert edge.window[1] - edge.window[0] == pytest.approx(width)
+    assert min(v for _, v in edge.drive) == pytest.approx(lowest)
+    assert edge.drive[-1][0] == pytest.approx(edge.window[1] + leakage.T_TAIL, abs=leakage.T_STEP)
+
+
+def test_edge_that_never_goes_below_vss_gives_its_lowest_level():
+    edge = leakage.edge_level(CASES / "edge_never_below.txt")
+    assert edge.lowest == pytest.approx(0.05)
+    assert edge.drive is None and "never goes below" in edge.reason
+
+
+def test_edge_that_does_not_come_back_gives_no_drive():
+    edge = leakage.edge_level(CASES / "edge_no_return.txt")
+    assert edge.lowest == pytest.approx(-1.25)
+    assert edge.drive is None and "does not come back" in edge.reason
+
+
+def test_garbled_edge_fails():
+    with pytest.raises(ValueError, match="not a number"):
+        leakage.edge_level(CASES / "edge_garbled.txt")
+
+
+def test_missing_edge_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        leakage.edge_level(tmp_path / "edge_8.txt")
+
+
+def test_edge_without_ldn_fails():
+    with pytest.raises(ValueError, match="no column for v\\(ldn\\)"):
+        leakage.edge_level(CASES / "edge_no_ldn.txt")
+
+
+@pytest.mark.parametrize("lowest, vdd", [(-0.41, 3.3), (-0.86, 3.3), (-1.25, 3.0)])
+def test_depth_takes_the_lowest_level_to_minus_vdd(lowest, vdd):
+    scale = leakage.depths(lowest, vdd)
+    assert scale["own"] == 1.0
+    assert lowest * scale["vdd"] == pytest.approx(-vdd)
+
+
+@pytest.mark.parametrize("lowest, vdd", [(0.05, 3.3), (0.0, 3.3), (-0.5, 0.0)])
+def test_depth_without_a_level_below_vss_fails(lowest, vdd):
+    with pytest.raises(ValueError):
+        leakage.depths(lowest, vdd)
+
+
 # ------------------------------------------------------------------
 # Bad inputs
 # ------------------------------------------------------------------
 def test_missing_run_fails(tmp_path):
-    forced_run(tmp_path / "forced_0.txt", currents())
+    forced_run(tmp_path / "forced_own_16.txt", currents())
     with pytest.raises(FileNotFoundError):
         leakage.figures(tmp_path, [("own", 16, 2), ("own", 8, 2)], INSTANCES, PROBES)
 
 
 def test_garbled_run_fails(tmp_path):
-    forced_run(tmp_path / "forced_0.txt", currents())
-    path  = tmp_path / "forced_0.txt"
+    forced_run(tmp_path / "forced_own_16.txt", currents())
+    path  = tmp_path / "forced_own_16.txt"
     lines = path.read_text().splitlines()
     lines[5] = lines[5].rsplit(" ", 1)[0] + " 2.0e-O3"
     path.write_text("\n".join(lines) + "\n")
@@ -149,38 +317,34 @@ def test_garbled_run_fails(tmp_path):
 def test_missing_probe_column_fails(tmp_path):
     probes = currents()
     del probes[("xu2", "xm3")]
-    forced_run(tmp_path / "forced_0.txt", probes)
+    forced_run(tmp_path / "forced_own_16.txt", probes)
     with pytest.raises(ValueError, match="no column"):
         leakage.figures(tmp_path, [("own", 16, 2)], INSTANCES, PROBES)
 
 
 def test_probes_short_of_the_source_fail(tmp_path):
     # a terminal on LDN without a probe: the source carries 1 mA more than the probes
-    forced_run(tmp_path / "forced_0.txt", currents())
-    path  = tmp_path / "forced_0.txt"
-    lines = path.read_text().splitlines()
-    rows  = [line.split() for line in lines[1:]]
-    for row in rows:
-        row[2] = f"{float(row[2]) + 1e-3:.10e}"
-    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    forced_run(tmp_path / "forced_own_16.txt", currents())
+    rewrite_column(tmp_path / "forced_own_16.txt", 2, lambda value: value + 1e-3)
     with pytest.raises(ValueError, match="probes hold"):
         leakage.figures(tmp_path, [("own", 16, 2)], INSTANCES, PROBES)
 
 
 def test_no_boost_charge_fails(tmp_path):
-    forced_run(tmp_path / "forced_0.txt", currents(boost=0.0, bias=1e-3))
+    forced_run(tmp_path / "forced_own_16.txt", currents(boost=0.0, bias=1e-3))
     with pytest.raises(ValueError, match="no boost charge"):
         leakage.figures(tmp_path, [("own", 16, 2)], INSTANCES, PROBES)
 
 
+def test_minus_vdd_run_without_its_own_level_fails(tmp_path):
+    forced_run(tmp_path / "forced_vdd_16.txt", currents(boost=-1e-3))
+    with pytest.raises(ValueError, match="no run at the pulse bench's level"):
+        leakage.figures(tmp_path, [("vdd", 16, 2)], INSTANCES, PROBES)
+
+
 def test_ldn_that_stays_above_vss_fails(tmp_path):
-    forced_run(tmp_path / "forced_0.txt", currents())
-    path  = tmp_path / "forced_0.txt"
-    lines = path.read_text().splitlines()
-    rows  = [line.split() for line in lines[1:]]
-    for row in rows:
-        row[1] = f"{abs(float(row[1])):.10e}"
-    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    forced_run(tmp_path / "forced_own_16.txt", currents())
+    rewrite_column(tmp_path / "forced_own_16.txt", 1, abs)
     with pytest.raises(ValueError, match="never goes below"):
         leakage.figures(tmp_path, [("own", 16, 2)], INSTANCES, PROBES)
 
@@ -243,3 +407,246 @@ def test_missing_vector_fails(tmp_path):
                       ".control", "run", "wrdata out.txt v(nowhere)", ".endc", ".end", ""])
     with pytest.raises(RuntimeError, match="ngspice failed"):
         leakage.ngspice(tmp_path, "missing.sp", deck)
+
+
+# ------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------
+FIRED  = {8: 8, 12: 11, 16: 16}
+SLICES = [f"xu{index}" for index in range(16)]
+
+
+def driver_probes():
+    cells     = leakage.subcircuits(DRIVER.read_text())
+    instances = leakage.cell_instances(cells)
+    return leakage.probe_list(leakage.probe_points(cells), instances)
+
+
+def test_firing_map_is_the_pulse_bench_n_b():
+    assert leakage.firing_map(leakage.PULSE.read_text()) == FIRED
+
+
+def test_driver_slices_for_the_wells():
+    cells = leakage.subcircuits(DRIVER.read_text())
+    assert wells.slices(cells[leakage.TOP]["body"]) == SLICES
+
+
+def test_edge_deck_text():
+    text  = leakage.edge_deck("header.spice", "driver.spice", FIRED, SLICES)
+    lines = text.splitlines()
+    assert lines[0] == "leakage edge"
+    assert '.include "header.spice"' in lines and '.include "driver.spice"' in lines
+    for line in leakage.stress.LOAD + wells.lines(SLICES):
+        assert line in lines
+    assert "vbst11 bst11 0 {vdd * (nfired > 11)}" in lines
+    assert "vsel11 sel11 0 {vdd * (code > 11)}" in lines
+    assert sum(line.startswith("vbst") for line in lines) == 16
+    assert sum(line.startswith("vsel") for line in lines) == 16
+    # each code with its own n_b, then its own waveform file
+    for code in leakage.CODES:
+        start = lines.index(f"alterparam code = {code}")
+        assert lines[start:start + 6] == [f"alterparam code = {code}",
+                                          f"alterparam nfired = {FIRED[code]}", "reset", "run",
+                                          f"wrdata edge_{code}.txt v(ldn)", "destroy all"]
+    assert "vldn" not in text and "bldn" not in text
+
+
+def test_forced_deck_text():
+    edge   = leakage.edge_level(CASES / "edge_12.txt")
+    scale  = leakage.depths(edge.lowest, 3.3)
+    probes = driver_probes()
+    stop   = edge.window[1] + leakage.T_TAIL
+    text   = leakage.forced_deck("header.spice", "probed.spice", 12, 11, scale, edge.drive,
+                                 stop, SLICES, probes)
+    lines  = text.splitlines()
+    assert lines[0] == "leakage forced"
+    assert '.include "probed.spice"' in lines
+    assert ".param code = 12" in lines and ".param nfired = 11" in lines
+    assert "vbst10 bst10 0 {vdd * (nfired > 10)}" in lines
+    assert "vsel11 sel11 0 {vdd * (code > 11)}" in lines
+    for line in wells.lines(SLICES):
+        assert line in lines
+
+    # the forced source alone on LDN, without the pulse bench's load
+    assert "bldn drive 0 v = max(v(ref), 0) + depth * min(v(ref), 0)" in lines
+    assert "vldn drive ldn 0" in lines
+    assert not any(line in lines for line in leakage.stress.LOAD)
+    points = next(line for line in lines if line.startswith("vref ref 0 pwl("))
+    levels = [float(word) for word in points[len("vref ref 0 pwl("):-1].split()[1::2]]
+    assert min(levels) == pytest.approx(-0.86)
+
+    # the own level, then the level at -VDD, each with every probe written
+    depths = [float(line.split("=")[1]) for line in lines if line.startswith("alterparam depth")]
+    assert depths == pytest.approx([1.0, 3.3 / 0.86], rel=1e-5)
+    writes = [line.split() for line in lines if line.startswith("wrdata")]
+    assert [words[1] for words in writes] == ["forced_own_12.txt", "forced_vdd_12.txt"]
+    vectors = ["v(ldn)", "i(vldn)"] + [leakage.probe_vector(*probe) for probe in probes]
+    assert all(words[2:] == vectors for words in writes)
+    assert f".tran 5p {stop:.6e} 0 10p" in lines
+
+
+def ngspice_values(tmp_path, name, lines, vectors):
+    """Values of the vectors that a small ngspice deck prints at its operating point."""
+    deck = [name, *lines, ".control", "op", "print " + " ".join(vectors), ".endc", ".end", ""]
+    leakage.ngspice(tmp_path, f"{name}.sp", "\n".join(deck))
+    log = (tmp_path / f"{name}.sp.log").read_text()
+    return {vector: read_value(log, vector) for vector in vectors}
+
+
+def read_value(text, name):
+    match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    assert match, f"no value of {name}"
+    return float(match.group(1))
+
+
+def test_enables_follow_code_and_fired_cells(tmp_path):
+    # code 12 with 11 fired: SEL on cells 0 to 11, BST on cells 0 to 10
+    lines   = [".param vdd = 3.3", ".param code = 12", ".param nfired = 11", *leakage.enables()]
+    vectors = [f"v(sel{index})" for index in range(16)] + [f"v(bst{index})" for index in range(16)]
+    values  = ngspice_values(tmp_path, "enables", lines, vectors)
+    assert [values[f"v(sel{index})"] for index in range(16)] == [3.3] * 12 + [0.0] * 4
+    assert [values[f"v(bst{index})"] for index in range(16)] == [3.3] * 11 + [0.0] * 5
+
+
+@pytest.mark.parametrize("level", ["own", "vdd"])
+def test_forced_source_reaches_its_level(tmp_path, level):
+    edge  = leakage.edge_level(CASES / "edge_12.txt")
+    depth = leakage.depths(edge.lowest, 3.3)[level]
+    stop  = edge.window[1] + leakage.T_TAIL
+    deck  = ["forced source", f".param depth = {depth:.6g}", *leakage.forced_source(edge.drive),
+             "rload ldn 0 1k", f".tran 5p {stop:.6e} 0 5p",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata ldn.txt v(ldn)", ".endc", ".end", ""]
+    leakage.ngspice(tmp_path, "forced.sp", "\n".join(deck))
+    wave = measure.read_waveform(tmp_path / "ldn.txt")
+    assert wave["v(ldn)"].min() == pytest.approx(-3.3 if level == "vdd" else -0.86, rel=1e-3)
+    assert wave["v(ldn)"][0] == pytest.approx(1.85, rel=1e-3)
+
+
+# ------------------------------------------------------------------
+# Bench with ngspice stood in for
+# ------------------------------------------------------------------
+def driver_currents(probes, nfired, level):
+    """Fired M3 draw 1 mA at the own level and return 0.5 mA at -VDD; bias M1 loses 1% and 3%."""
+    boost  = 1e-3 if level == "own" else -0.5e-3
+    bias   = (0.01 if level == "own" else 0.03) * nfired * 1e-3
+    values = {}
+    for inst, dev in probes:
+        index = int(inst[2:]) if inst.startswith("xu") else None
+        if dev == "xm3" and index is not None and index < nfired:
+            values[(inst, dev)] = boost
+        elif (inst, dev) == ("xbias", "xm1"):
+            values[(inst, dev)] = -bias
+        else:
+            values[(inst, dev)] = 0.0
+    return values
+
+
+def fake_ngspice(edges, decks):
+    """An ngspice stand-in: edge runs copied from the cases, forced runs of fixed currents."""
+    probes = driver_probes()
+
+    def simulate(folder, name, text):
+        decks[name] = text
+        if name == "edge.sp":
+            for code, case in edges.items():
+                shutil.copy(CASES / case, Path(folder) / f"edge_{code}.txt")
+            return
+        code   = int(re.fullmatch(r"forced_(\d+)\.sp", name).group(1))
+        nfired = int(re.search(r"^\.param nfired = (\d+)$", text, re.MULTILINE).group(1))
+        for level in leakage.LEVELS:
+            forced_run(Path(folder) / f"forced_{level}_{code}.txt",
+                       driver_currents(probes, nfired, level))
+    return simulate
+
+
+def bench(tmp_path, monkeypatch, edges):
+    decks = {}
+    monkeypatch.setattr(leakage, "ngspice", fake_ngspice(edges, decks))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(DRIVER))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    return decks
+
+
+def printed(text):
+    return {match.group(1): float(match.group(2))
+            for match in re.finditer(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+
+
+def test_bench_drives_each_code_with_its_own_waveform(tmp_path, monkeypatch, capsys):
+    decks = bench(tmp_path, monkeypatch, {code: f"edge_{code}.txt" for code in leakage.CODES})
+    leakage.main()
+    found = printed(capsys.readouterr().out)
+    for code, lowest, width in [(8, -0.41, 80), (12, -0.86, 120), (16, -1.25, 160)]:
+        assert found[f"ldn_low_v_{code}"] == pytest.approx(lowest)
+        assert found[f"below_ps_{code}"] == pytest.approx(width)
+        text = decks[f"forced_{code}.sp"]
+        assert f".param nfired = {FIRED[code]}" in text
+        assert f"alterparam depth = {3.3 / -lowest:.6g}" in text
+        assert found[f"boost_own_pc_{code}"] == pytest.approx(0.3 * FIRED[code])
+        assert found[f"m3_fired_vdd_pc_{code}"] == pytest.approx(0.15 * FIRED[code])
+        assert found[f"charge_loss_own_pct_{code}"] == pytest.approx(1.0)
+        assert found[f"charge_loss_vdd_pct_{code}"] == pytest.approx(3.0)
+    assert found["charge_loss_pct"] == pytest.approx(3.0)
+    assert "alterparam nfired = 11" in decks["edge.sp"]
+
+
+def test_bench_table_and_csv(tmp_path, monkeypatch, capsys):
+    bench(tmp_path, monkeypatch, {code: f"edge_{code}.txt" for code in leakage.CODES})
+    leakage.main()
+    out    = capsys.readouterr().out
+    probes = driver_probes()
+    with open(tmp_path / leakage.TABLE, newline="") as handle:
+        rows = list(csv.reader(handle))
+    assert rows[0] == ["instance", "device", "own_8_pc", "own_12_pc", "own_16_pc",
+                       "vdd_8_pc", "vdd_12_pc", "vdd_16_pc"]
+    assert len(rows) == 1 + len(probes) + 1 and rows[-1][1] == "vldn"
+    assert ["xdut.xu10", "xm3"] == rows[1 + probes.index(("xu10", "xm3"))][:2]
+    assert float(rows[1 + probes.index(("xu10", "xm3"))][3]) == pytest.approx(0.3)
+    assert float(rows[1 + probes.index(("xu11", "xm3"))][3]) == pytest.approx(0.0)
+    table = [line for line in out.splitlines() if line.startswith("xdut")]
+    assert len(table) == len(probes) and not any("=" in line for line in table)
+
+
+def test_bench_with_a_code_that_never_goes_below_vss(tmp_path, monkeypatch, capsys):
+    edges = {8: "edge_never_below.txt", 12: "edge_12.txt", 16: "edge_16.txt"}
+    decks = bench(tmp_path, monkeypatch, edges)
+    with pytest.raises(SystemExit) as stop:
+        leakage.main()
+    assert isinstance(stop.value.code, str)
+    assert "code 8" in stop.value.code and "never goes below VSS" in stop.value.code
+    found = printed(capsys.readouterr().out)
+    assert found["ldn_low_v_8"] == pytest.approx(0.05)
+    assert "below_ps_8" not in found and "forced_8.sp" not in decks
+    assert found["charge_loss_own_pct_12"] == pytest.approx(1.0)
+    assert found["charge_loss_vdd_pct_16"] == pytest.approx(3.0)
+    assert "charge_loss_pct" not in found
+
+
+def test_bench_with_no_code_below_vss_fails(tmp_path, monkeypatch, capsys):
+    edges = {code: "edge_never_below.txt" for code in leakage.CODES}
+    decks = bench(tmp_path, monkeypatch, edges)
+    with pytest.raises(SystemExit) as stop:
+        leakage.main()
+    assert isinstance(stop.value.code, str)
+    assert all(f"code {code}" in stop.value.code for code in leakage.CODES)
+    found = printed(capsys.readouterr().out)
+    assert sorted(found) == ["ldn_low_v_12", "ldn_low_v_16", "ldn_low_v_8"]
+    assert list(decks) == ["edge.sp"]
+
+
+def test_bench_with_a_garbled_edge_fails(tmp_path, monkeypatch):
+    edges = {8: "edge_8.txt", 12: "edge_garbled.txt", 16: "edge_16.txt"}
+    bench(tmp_path, monkeypatch, edges)
+    with pytest.raises(SystemExit) as stop:
+        leakage.main()
+    assert isinstance(stop.value.code, str) and "not a number" in stop.value.code
+
+
+def test_bench_without_its_settings_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        leakage.main()
+    assert isinstance(stop.value.code, str) and "SIGNOFF_VDD" in stop.value.code

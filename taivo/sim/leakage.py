@@ -1,15 +1,17 @@
 # ------------------------------------------------------------------
 # leakage.py   charge lost through off devices during the boost
 # ------------------------------------------------------------------
+import csv
 import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from taivo.sim import measure, stress
+from taivo.sim import measure, stress, wells
 
 ROOT   = Path(__file__).resolve().parents[2]
 PULSE  = ROOT / "benches" / "pulse.sp"
@@ -20,6 +22,7 @@ BOOST  = "xm3"
 PROBE  = "vlk_"
 CODES  = (8, 12, 16)
 LEVELS = ("own", "vdd")
+TABLE  = "leakage_probes.csv"
 
 T_ON   = 0.5e-9
 T_RUN  = 2.5e-9
@@ -189,18 +192,39 @@ def charge(t, i, start, stop):
     return measure.window_mean(t, i, start, stop) * (stop - start)
 
 
-def split_charges(charges, fired, boost=BOOST):
-    """Boost charge and loss from the charge that each probe drew from LDN.
+@dataclass(frozen=True)
+class Split:
+    boost:    float
+    returned: float
+    loss:     float
+    source:   float
 
-    charges maps (instance, device) to the charge from LDN into that device
-    terminal. The boost is the sum over the fired cells' M3, and the loss is the
-    charge that every other terminal returned into LDN.
+
+def split_charges(charges, fired, level, source, boost=BOOST):
+    """The probe charges of one run split into boost charge, fired M3 returned, and loss.
+
+    charges maps (instance, device) to the charge from LDN into that terminal, and
+    source is the charge that the LDN source delivered. The fired cells' M3 give the
+    boost charge at the pulse bench's level and the returned charge at -VDD; every
+    other terminal gives the loss, counted from the device into LDN. Raises
+    ValueError when boost - returned - loss is not the source's charge.
     """
     if not charges:
         raise ValueError("no probe charges")
-    boost_q = sum(q for (inst, dev), q in charges.items() if inst in fired and dev == boost)
-    loss_q  = -sum(q for (inst, dev), q in charges.items() if not (inst in fired and dev == boost))
-    return boost_q, loss_q
+    if level not in LEVELS:
+        raise ValueError(f"level is one of {', '.join(LEVELS)}, not {level!r}")
+    fired_q = sum(q for (inst, dev), q in charges.items() if inst in fired and dev == boost)
+    other_q = sum(q for (inst, dev), q in charges.items() if not (inst in fired and dev == boost))
+    if level == "own":
+        split = Split(boost=fired_q, returned=0.0, loss=-other_q, source=source)
+    else:
+        split = Split(boost=0.0, returned=-fired_q, loss=-other_q, source=source)
+
+    held = split.boost - split.returned - split.loss
+    if abs(held - source) > 1e-3 * max(abs(held), abs(source)):
+        raise ValueError(f"boost {split.boost:.4g} C, returned {split.returned:.4g} C and loss "
+                         f"{split.loss:.4g} C leave {held:.4g} C, the source {source:.4g} C")
+    return split
 
 
 def loss_pct(loss_q, boost_q):
@@ -238,13 +262,15 @@ def worst(figures):
 
 
 def run_charges(path, probes):
-    """LDN window and the charge drawn through every probe and through the LDN source.
+    """LDN window, the charge drawn through every probe, and that of the LDN source.
 
     Raises ValueError when the probes do not add up to the source's charge, which
     means a terminal on LDN has no probe.
     """
     wave = measure.read_waveform(path)
     t    = wave["time"]
+    if "v(ldn)" not in wave:
+        raise ValueError(f"{path}: no column for v(ldn)")
     start, stop = below_window(t, wave["v(ldn)"], T_ON)
     missing = [name for name in (probe_vector(*probe) for probe in probes) if name not in wave]
     if missing or "i(vldn)" not in wave:
@@ -254,28 +280,31 @@ def run_charges(path, probes):
     listed  = sum(charges.values())
     if abs(total - listed) > 1e-3 * max(abs(total), abs(listed)):
         raise ValueError(f"{path}: the probes hold {listed:.4g} C of the source's {total:.4g} C")
-    return (start, stop), charges
+    return (start, stop), charges, total
 
 
 def figures(folder, runs, instances, probes):
-    """Boost charge, loss and their ratio of every forced run, and the worst ratio.
+    """Figures of the forced runs, and every probe's charge and the source's by run.
 
-    runs lists (level, code, fired cells) in the order of the files forced_N.txt.
-    The boost charge of a code is the one at the pulse bench's own level, because
-    with LDN held at -VDD the fired cells' B does not fall below LDN.
+    runs lists (level, code, fired cells), each read from forced_LEVEL_CODE.txt.
+    The boost charge of a code is the one at the pulse bench's own level. At -VDD
+    the fired M3 return charge into LDN, which is printed apart as m3_fired_vdd_pc.
     """
     folder = Path(folder)
     kinds  = {inst: model for inst, model, _ in instances}
-    found, boosts, losses = {}, {}, {}
-    for number, (level, code, nfired) in enumerate(runs):
-        _, charges = run_charges(folder / f"forced_{number}.txt", probes)
-        on = {inst for inst, _, index in instances if index < nfired}
-        boost_q, loss_q = split_charges(charges, on)
+    found, table, boosts, losses = {}, {}, {}, {}
+    for level, code, nfired in runs:
+        _, charges, source = run_charges(folder / f"forced_{level}_{code}.txt", probes)
+        table[(level, code)] = (charges, source)
+        on    = {inst for inst, _, index in instances if index < nfired}
+        split = split_charges(charges, on, level, source)
         if level == "own":
-            boosts[code] = boost_q
-        losses[(level, code)] = loss_q
-        found[f"boost_{level}_pc_{code}"] = 1e12 * boost_q
-        found[f"loss_{level}_pc_{code}"]  = 1e12 * loss_q
+            boosts[code] = split.boost
+            found[f"boost_own_pc_{code}"] = 1e12 * split.boost
+        else:
+            found[f"m3_fired_vdd_pc_{code}"] = 1e12 * split.returned
+        losses[(level, code)] = split.loss
+        found[f"loss_{level}_pc_{code}"] = 1e12 * split.loss
         for group, q in breakdown(charges, on, kinds).items():
             found[f"{group}_{level}_pc_{code}"] = 1e12 * q
 
@@ -286,25 +315,89 @@ def figures(folder, runs, instances, probes):
     for (level, code), value in ratios.items():
         found[f"charge_loss_{level}_pct_{code}"] = value
     found["charge_loss_pct"] = worst(ratios)[1]
-    return found
+    return found, table
 
 
 # ------------------------------------------------------------------
-# Firing map of the pulse bench
+# Probe table
 # ------------------------------------------------------------------
-def firing_map(text):
-    return stress.fired_cells(text, CODES)
+def charge_rows(table, probes):
+    """Header and rows of every probe's charge (pC) in every run, the LDN source last."""
+    runs = list(table)
+    rows = [["instance", "device"] + [f"{level}_{code}_pc" for level, code in runs]]
+    for inst, dev in probes:
+        path = f"xdut.{inst}" if inst else "xdut"
+        rows.append([path, dev] + [f"{1e12 * table[key][0][(inst, dev)]:.6g}" for key in runs])
+    rows.append(["", "vldn"] + [f"{1e12 * table[key][1]:.6g}" for key in runs])
+    return rows
+
+
+def table_lines(table, probes):
+    """The charge rows as aligned text, without the 'name = value' form of a figure."""
+    rows   = charge_rows(table, probes)
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    lines  = ["charge from LDN into each terminal, and from the LDN source (vldn), in pC"]
+    for row in rows:
+        cells = [row[0].ljust(widths[0]), row[1].ljust(widths[1])]
+        cells += [word.rjust(width) for word, width in zip(row[2:], widths[2:])]
+        lines.append("  ".join(cells).rstrip())
+    return lines
+
+
+def write_table(path, table, probes):
+    with open(path, "w", newline="") as handle:
+        csv.writer(handle).writerows(charge_rows(table, probes))
+
+
+# ------------------------------------------------------------------
+# Edge runs
+# ------------------------------------------------------------------
+@dataclass(frozen=True)
+class Edge:
+    lowest: float
+    window: tuple | None = None
+    drive:  list | None = None
+    reason: str | None  = None
+
+
+def edge_level(path):
+    """LDN of an edge run: its lowest level, and its span below VSS or why it has none.
+
+    A garbled or missing file raises; an LDN that never goes below VSS, or does
+    not come back, gives an Edge with a reason and no drive.
+    """
+    wave = measure.read_waveform(path)
+    if "v(ldn)" not in wave:
+        raise ValueError(f"{path}: no column for v(ldn)")
+    t, ldn = wave["time"], wave["v(ldn)"]
+    if not t[-1] > T_ON:
+        raise ValueError(f"{path}: the run ends before EN rises at {T_ON:.3g} s")
+    try:
+        down, up = below_window(t, ldn, T_ON)
+    except ValueError as error:
+        return Edge(float(np.min(ldn[t >= T_ON])), reason=str(error))
+    drive = resampled(t, ldn, up + T_TAIL)
+    return Edge(min(v for _, v in drive), (down, up), drive)
+
+
+def depths(lowest, vdd):
+    """Scale of the part below VSS: as the pulse bench gives it, and down to -VDD."""
+    if not lowest < 0:
+        raise ValueError(f"LDN's lowest level {lowest:.4g} V is not below VSS")
+    if not vdd > 0:
+        raise ValueError(f"VDD of {vdd:.4g} V")
+    return {"own": 1.0, "vdd": vdd / -lowest}
 
 
 # ------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------
-def enables(code):
-    """Thermometer SEL to the code and BST to the parameter nfired."""
+def enables(code="code", fired="nfired"):
+    """Thermometer SEL to the code and BST to the fired cells."""
     lines = []
     for index in range(16):
         lines.append(f"vsel{index} sel{index} 0 {{vdd * ({code} > {index})}}")
-        lines.append(f"vbst{index} bst{index} 0 {{vdd * (nfired > {index})}}")
+        lines.append(f"vbst{index} bst{index} 0 {{vdd * ({fired} > {index})}}")
     return lines
 
 
@@ -324,50 +417,49 @@ def supplies():
     ]
 
 
-def edge_deck(header, netlist, fired):
-    """Code 16 with the pulse bench's load, for the LDN waveform of the boost."""
+def forced_source(drive):
+    """LDN along the drive, its part below VSS scaled by the parameter depth."""
+    points = " ".join(f"{t:.6e} {v:.6e}" for t, v in drive)
+    return [
+        f"vref ref 0 pwl({points})",
+        "bldn drive 0 v = max(v(ref), 0) + depth * min(v(ref), 0)",
+        "vldn drive ldn 0",
+    ]
+
+
+def edge_deck(header, netlist, fired, slices):
+    """One edge of each code with the pulse bench's load and wells, for LDN's waveform."""
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for code in CODES:
+        control += [f"alterparam code = {code}", f"alterparam nfired = {fired[code]}",
+                    "reset", "run", f"wrdata edge_{code}.txt v(ldn)", "destroy all"]
     return "\n".join([
         "leakage edge",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f".param nfired = {fired[16]}",
+        f".param code = {CODES[-1]}", f".param nfired = {fired[CODES[-1]]}",
         *stress.LOAD,
-        *supplies(), *enables(16), driver_line(),
+        *supplies(), *enables(), driver_line(),
+        *wells.lines(slices),
         f".tran 5p {T_ON + T_RUN} 0 10p",
-        ".control", "set wr_singlescale", "set wr_vecnames", "run",
-        "wrdata edge.txt v(ldn)", ".endc", ".end", ""])
+        *control, ".endc", ".end", ""])
 
 
-def forced_deck(header, netlist, runs, drive, stop, instances, probes):
-    """LDN forced along the edge's waveform, its part below VSS scaled by depth."""
-    points = " ".join(f"{t:.6e} {v:.6e}" for t, v in drive)
-
-    # The unit cell's drawn isolbox junctions on every slice, because the driver
-    # has no layout. An operating point from scratch can leave W1 near -4.5 V, so
-    # the wells start at VSS.
-    wells  = [f"xwells{k} xdut.{inst}.w1 xdut.{inst}.w3 xdut.{inst}.w4 vdd 0 vcsel_unit_wells"
-              for k, (inst, model, _) in enumerate(instances) if model == "vcsel_slice"]
-    nodeset = " ".join(f"v(xdut.{inst}.{well})=0" for inst, model, _ in instances
-                       if model == "vcsel_slice" for well in ("w1", "w3", "w4"))
-
+def forced_deck(header, netlist, code, nfired, scale, drive, stop, slices, probes):
+    """LDN of one code forced along its edge's waveform, at each level of scale."""
     vectors = ["v(ldn)", "i(vldn)"] + [probe_vector(inst, dev) for inst, dev in probes]
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for number, (code, nfired, depth) in enumerate(runs):
-        control += [f"alterparam nfired = {nfired}", f"alterparam depth = {depth:.6g}"]
-        control += [f"alterparam code = {code}", "reset", "run",
-                    f"wrdata forced_{number}.txt " + " ".join(vectors), "destroy all"]
+    for level in LEVELS:
+        control += [f"alterparam depth = {scale[level]:.6g}", "reset", "run",
+                    f"wrdata forced_{level}_{code}.txt " + " ".join(vectors), "destroy all"]
     return "\n".join([
         "leakage forced",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        ".param nfired = 16", ".param depth = 1", ".param code = 16",
-        f"vref ref 0 pwl({points})",
-        "bldn drive 0 v = max(v(ref), 0) + depth * min(v(ref), 0)",
-        "vldn drive ldn 0",
-        *supplies(),
-        *enables("code"),
-        driver_line(), *wells,
-        f".nodeset {nodeset}",
+        f".param code = {code}", f".param nfired = {nfired}", ".param depth = 1",
+        *forced_source(drive),
+        *supplies(), *enables(), driver_line(),
+        *wells.lines(slices),
         f".tran 5p {stop:.6e} 0 10p",
         *control, ".endc", ".end", ""])
 
@@ -386,32 +478,49 @@ def ngspice(folder, name, text):
 # ------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------
+def firing_map(text):
+    return stress.fired_cells(text, CODES)
+
+
 def run(folder, header, netlist, vdd):
+    """Figures, probe table, probes, and the codes that could not be measured and why."""
     folder    = Path(folder)
     text      = Path(netlist).read_text()
     cells     = subcircuits(text)
     points    = probe_points(cells)
     instances = cell_instances(cells)
+    slices    = wells.slices(cells[TOP]["body"])
+    probes    = probe_list(points, instances)
     fired     = firing_map(PULSE.read_text())
     (folder / "probed.spice").write_text(probed_netlist(text, points))
 
-    # LDN of a code-16 edge under the pulse bench's load, without the wells as there
-    ngspice(folder, "edge.sp", edge_deck(header, netlist, fired))
-    edge = measure.read_waveform(folder / "edge.txt")
-    down, up = below_window(edge["time"], edge["v(ldn)"], T_ON)
-    drive  = resampled(edge["time"], edge["v(ldn)"], up + T_TAIL)
-    lowest = min(v for _, v in drive)
+    # LDN of each code's edge under the pulse bench's load
+    ngspice(folder, "edge.sp", edge_deck(header, netlist, fired, slices))
+    found, runs, unmeasured = {}, [], []
+    for code in CODES:
+        edge = edge_level(folder / f"edge_{code}.txt")
+        found[f"ldn_low_v_{code}"] = edge.lowest
+        if edge.drive is None:
+            unmeasured.append(f"code {code}: {edge.reason} in the edge run "
+                              f"(lowest {edge.lowest:.3f} V)")
+            continue
+        down, up = edge.window
+        found[f"below_ps_{code}"] = 1e12 * (up - down)
 
-    # every code at the pulse bench's lowest level and at -VDD
-    probes = probe_list(points, instances)
-    runs   = [(level, code, fired[code]) for level in LEVELS for code in CODES]
-    depths = {"own": 1.0, "vdd": vdd / -lowest}
-    steps  = [(code, nfired, depths[level]) for level, code, nfired in runs]
-    ngspice(folder, "forced.sp",
-            forced_deck(header, folder / "probed.spice", steps, drive, up + T_TAIL, instances, probes))
+        # the code's own waveform, as it is and deepened to -VDD
+        deck = forced_deck(header, folder / "probed.spice", code, fired[code],
+                           depths(edge.lowest, vdd), edge.drive, up + T_TAIL, slices, probes)
+        ngspice(folder, f"forced_{code}.sp", deck)
+        runs += [(level, code, fired[code]) for level in LEVELS]
 
-    found = {"ldn_low_v": lowest, "below_ps": 1e12 * (up - down)}
-    return found | figures(folder, runs, instances, probes)
+    runs.sort(key=lambda item: (LEVELS.index(item[0]), item[1]))
+    if not runs:
+        return found, {}, probes, unmeasured
+    more, table = figures(folder, runs, instances, probes)
+    if unmeasured:
+        more.pop("charge_loss_pct")
+    write_table(folder / TABLE, table, probes)
+    return found | more, table, probes, unmeasured
 
 
 def main():
@@ -421,8 +530,19 @@ def main():
     vdd     = os.environ.get("SIGNOFF_VDD")
     if not (folder and header and netlist and vdd):
         sys.exit("leakage: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
-    for name, value in run(folder, header, netlist, float(vdd)).items():
+    try:
+        found, table, probes, unmeasured = run(folder, header, netlist, float(vdd))
+    except (ValueError, RuntimeError, OSError) as error:
+        sys.exit(f"leakage: {error}")
+
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    if table:
+        print()
+        print("\n".join(table_lines(table, probes)))
+    if unmeasured:
+        sys.exit("leakage: no charge_loss_pct, because LDN gives no boost to measure at "
+                 + "; ".join(unmeasured))
 
 
 if __name__ == "__main__":
