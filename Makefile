@@ -15,7 +15,7 @@ PRIMITIVES := demo_mirror demo_unit_array demo_cmim_array demo_ptap_ring \
 
 APT_PACKAGES := python3-venv patch
 
-.PHONY: all setup models cells driver primitives wells check layout-check test signoff sweep-t-m1 clean
+.PHONY: all setup models cells driver primitives wells check layout-check test signoff sweep-t-m1 train-20 clean
 
 all: models cells wells primitives driver
 
@@ -94,6 +94,10 @@ check: layout-check test signoff
 sweep-t-m1: all
 	$(SIGNOFF) sim signoff/vcsel_driver.toml unit_pulse --corner tt \
 	  --at t_m1=150p,200p,250p,300p,350p,400p
+
+# steady state of the pulse train, 20 pulses at tt on the schematic
+train-20: all
+	$(SIGNOFF) sim signoff/vcsel_driver.toml pulse --corner tt --schematic --at n_pulses=20
 
 clean:
 	rm -rf build

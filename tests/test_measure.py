@@ -35,6 +35,12 @@ def rise_of(name, end="last", stop=END):
     return measure.rise_time(wave["time"], wave["i(vwire)"], EDGE, stop, BIAS, SETTLED, end=end)
 
 
+def rise_of_unit_step(name, end="last"):
+    # levels of 0.1 A and 0.9 A, which the case files hold exactly
+    wave = measure.read_waveform(CASES / name)
+    return measure.rise_time(wave["time"], wave["i(vwire)"], EDGE, END, 0.0, 1.0, end=end)
+
+
 def rise_limit():
     with open(LIMITS, "rb") as handle:
         rows = [row for row in tomllib.load(handle).get("spec", []) if row.get("name") == "rise_abs"]
@@ -119,6 +125,18 @@ def test_sag_at_end_passes_with_end_first(name):
     assert rise_of(name, end="first") == pytest.approx(400e-12, abs=1e-15)
 
 
+@pytest.mark.parametrize("end", ["first", "last"])
+def test_pulse_starting_above_low_level_raises(end):
+    # 0.35 A at the edge, above 0.2 A
+    with pytest.raises(ValueError, match="starts above"):
+        rise_of("rise_starts_high.txt", end=end)
+
+
+def test_pulse_starting_above_low_level_times_from_its_dip():
+    # 0.35 A at the edge, down to 0.15 A at 1.0 ns, 1.9 A/ns to 1.1 A
+    assert rise_of("rise_starts_high_dips.txt") == pytest.approx(0.8 / 0.95 * 0.5e-9, abs=1e-15)
+
+
 def test_rise_on_falling_step_raises():
     wave = measure.read_waveform(CASES / "rise_ramp.txt")
     with pytest.raises(ValueError):
@@ -133,6 +151,48 @@ def test_window_just_past_waveform_raises():
 def test_window_at_waveform_end_passes():
     assert measure.read_waveform(CASES / "rise_ramp.txt")["time"][-1] == END
     assert rise_of("rise_ramp.txt", stop=END) == pytest.approx(400e-12, abs=1e-15)
+
+
+# ------------------------------------------------------------------
+# Samples exactly at a level
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("values, rises, falls", [
+    pytest.param([0.0, 0.5, 0.5, 1.0], [1.0], [], id="held_rising"),
+    pytest.param([1.0, 0.5, 0.5, 0.0], [], [2.0], id="held_falling"),
+    pytest.param([0.0, 0.5, 0.0, 0.0], [1.0], [1.0], id="touch_from_below"),
+    pytest.param([1.0, 0.5, 1.0, 1.0], [], [], id="touch_from_above"),
+    pytest.param([0.0, 0.5 + 1e-9, 0.0, 0.0], [1.0], [1.0], id="just_above"),
+    pytest.param([0.0, 0.5 - 1e-9, 0.0, 0.0], [], [], id="just_below"),
+])
+def test_sample_at_level_counts_as_above(values, rises, falls):
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    y = np.array(values)
+    assert measure.crossings(t, y, 0.5) == pytest.approx(rises, abs=1e-6)
+    assert measure.crossings(t, y, 0.5, rising=False) == pytest.approx(falls, abs=1e-6)
+
+
+def test_rise_ends_on_reaching_high_level():
+    # 0.1 A at 1.05 ns, 0.9 A held from 1.45 ns to 1.8 ns
+    for end in ("first", "last"):
+        assert rise_of_unit_step("rise_level_plateau.txt", end=end) \
+            == pytest.approx(400e-12, abs=1e-15)
+
+
+def test_current_at_high_level_at_end_passes():
+    # back to exactly 0.9 A at 3.0 ns
+    assert rise_of_unit_step("rise_level_end.txt") == pytest.approx(400e-12, abs=1e-15)
+
+
+def test_pulse_starting_at_low_level_raises():
+    # exactly 0.1 A at the edge has passed the low level already
+    with pytest.raises(ValueError, match="starts above"):
+        rise_of_unit_step("rise_level_start.txt")
+
+
+def test_pulse_starting_just_below_low_level_passes():
+    # 0.099 A at the edge, 0.901 A in 450 ps from 1.0 ns
+    assert rise_of_unit_step("rise_level_start_below.txt") \
+        == pytest.approx(0.8 / 0.901 * 0.45e-9, abs=1e-15)
 
 
 # ------------------------------------------------------------------

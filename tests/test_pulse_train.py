@@ -5,21 +5,29 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from spice_output import read_value
 from taivo.sim import train_post
 from taivo.sizing import driver
 
 ROOT   = Path(__file__).resolve().parents[1]
 BENCH  = ROOT / "benches" / "pulse.sp"
+LIMITS = ROOT / "signoff" / "vcsel_driver.limits.toml"
 PERIOD = 6e-9
 STEP   = 5e-12
 VDD    = 3.3
 
 NAMES = ["time", "v(en)", "i(vwire)", "v(ldn)", "v(anode)", "v(cathode)", "i(vvddb)"]
+RUNS  = ["on_16", "off_16", "on_12", "on_8"]
+STEPS = {"on_16": 0.45, "off_16": 0.45, "on_12": 0.35, "on_8": 0.25}
+
+OVERSHOOT = {"on_16": "overshoot_pct_16", "off_16": "overshoot_off_pct_16",
+             "on_12": "overshoot_pct_12", "on_8": "overshoot_pct_8"}
 
 
 # ------------------------------------------------------------------
@@ -32,26 +40,46 @@ def ramp(t, start, duration, low, high):
 def train(rises, settled=0.5, bias=0.05, ring=None, i_boost=0.0):
     """Pulses starting at 0.5 ns + k x 6 ns, each a linear rise of the given length.
 
+    settled and bias are one level for every pulse or a list with one per pulse;
+    the idle current steps to the bias of pulse k 2 ns before the pulse.
     ring = (k, depth): pulse k dips to depth of the step 200 ps after reaching it.
     """
+    settled = np.broadcast_to(np.asarray(settled, float), (len(rises),))
+    bias    = np.broadcast_to(np.asarray(bias, float), (len(rises),))
     t = np.arange(0.0, 0.5e-9 + len(rises) * PERIOD + 1e-12, STEP)
     en = np.zeros_like(t)
-    i = np.full_like(t, bias)
+    i = np.full_like(t, bias[0])
     for k, rise in enumerate(rises):
         on = 0.5e-9 + k * PERIOD
+        step = settled[k] - bias[k]
+        if k:
+            i += ramp(t, on - 2e-9, 100e-12, 0, bias[k] - bias[k - 1])
         en += ramp(t, on, 50e-12, 0, 1) - ramp(t, on + 3e-9, 50e-12, 0, 1)
         start = on + 50e-12
         # 0 to 100% of the step over rise / 0.8, so that 10-90% takes rise
-        i += ramp(t, start, rise / 0.8, 0, settled - bias) - ramp(t, on + 3.1e-9, 50e-12, 0,
-                                                                   settled - bias)
+        i += ramp(t, start, rise / 0.8, 0, step) - ramp(t, on + 3.1e-9, 50e-12, 0, step)
         if ring and ring[0] == k:
             top = start + rise / 0.8
-            dip = (1 - ring[1]) * (settled - bias)
+            dip = (1 - ring[1]) * step
             i -= ramp(t, top, 100e-12, 0, dip) - ramp(t, top + 100e-12, 100e-12, 0, dip)
     cathode = np.full_like(t, VDD - 2.0)
     boost = np.full_like(t, -i_boost)
     return t, {"v(en)": VDD * en, "i(vwire)": i, "v(ldn)": cathode, "v(anode)": np.full_like(t, VDD),
                "v(cathode)": cathode, "i(vvddb)": boost}
+
+
+def bump(t, at, height):
+    """A triangle of the given height at time at, 20 ps to each side."""
+    return height * np.clip(1 - abs(t - at) / 20e-12, 0, None)
+
+
+def with_bumps(wave, column, bumps):
+    """wave with (time, height) bumps added to one column."""
+    t, columns = wave
+    columns = dict(columns)
+    for at, height in bumps:
+        columns[column] = columns[column] + bump(t, at, height)
+    return t, columns
 
 
 def write(folder, name, wave):
@@ -69,27 +97,61 @@ def folder_with(tmp_path, on_16=None, off_16=None, on_12=None, on_8=None):
     return tmp_path
 
 
+def default(run, count=2, **changes):
+    """The default train of a run, of count pulses, with some of its arguments changed."""
+    arguments = {"rises":   [400e-12 if run == "off_16" else 200e-12] * count,
+                 "settled": 0.05 + STEPS[run],
+                 "i_boost": 0.01 if run == "on_16" else 0.0}
+    arguments.update(changes)
+    return train(**arguments)
+
+
+def limit(figure):
+    """The max of the limits-file row that judges pulse.figure."""
+    with open(LIMITS, "rb") as handle:
+        rows = [row for row in tomllib.load(handle).get("spec", [])
+                if row.get("figure") == f"pulse.{figure}"]
+    assert len(rows) == 1, f"{LIMITS.name} holds {len(rows)} rows of pulse.{figure}"
+    assert "max" in rows[0], f"the pulse.{figure} row of {LIMITS.name} has no max"
+    return rows[0]["max"]
+
+
 # ------------------------------------------------------------------
 # Rise and ratio
 # ------------------------------------------------------------------
 def test_ratio_of_two_linear_rises(tmp_path):
-    found = train_post.figures(folder_with(tmp_path), PERIOD)
+    boosted = train([180e-12, 180e-12], i_boost=0.01)
+    found = train_post.figures(folder_with(tmp_path, on_16=boosted), PERIOD)
     assert found["i_idle_max_a"] == pytest.approx(0.05, abs=1e-6)
-    assert found["rise_ps_16"] == pytest.approx(200, abs=0.5)
-    assert found["rise_off_ps_16"] == pytest.approx(400, abs=0.5)
-    assert found["rise_ratio_16"] == pytest.approx(0.5, abs=0.002)
+    assert found["rise_ps_16"] == pytest.approx(180, abs=1e-3)
+    assert found["rise_off_ps_16"] == pytest.approx(400, abs=1e-3)
+    assert found["rise_ratio_16"] == pytest.approx(0.45, abs=1e-6)
+
+
+@pytest.mark.parametrize("above", [False, True])
+def test_rise_ratio_either_side_of_limit(tmp_path, above):
+    # 0.4% of the limit to either side, over the 400 ps reference (200.8 ps or 199.2 ps at 0.5)
+    bar = limit("rise_ratio_16")
+    ratio = bar * (1.004 if above else 0.996)
+    boosted = train([ratio * 400e-12] * 2, i_boost=0.01)
+    found = train_post.figures(folder_with(tmp_path, on_16=boosted), PERIOD)
+    assert found["rise_ratio_16"] == pytest.approx(ratio, abs=1e-6)
+    assert (found["rise_ratio_16"] > bar) is above
 
 
 @pytest.mark.parametrize("rises", [[200e-12, 260e-12], [260e-12, 200e-12]])
 def test_slowest_boosted_pulse_sets_the_rise(tmp_path, rises):
     found = train_post.figures(folder_with(tmp_path, on_16=train(rises)), PERIOD)
     assert found["rise_ps_16"] == pytest.approx(260, abs=0.5)
+    assert found["rise_first_ps_16"] == pytest.approx(260, abs=0.5)
 
 
 @pytest.mark.parametrize("rises", [[400e-12, 300e-12], [300e-12, 400e-12]])
 def test_quickest_reference_pulse_sets_the_ratio(tmp_path, rises):
     found = train_post.figures(folder_with(tmp_path, off_16=train(rises)), PERIOD)
     assert found["rise_off_least_ps_16"] == pytest.approx(300, abs=0.5)
+    assert found["rise_off_ps_16"] == pytest.approx(400, abs=0.5)
+    assert found["rise_off_last_ps_16"] == pytest.approx(400, abs=0.5)
     assert found["rise_ratio_16"] == pytest.approx(200 / 300, abs=0.003)
 
 
@@ -102,13 +164,15 @@ def test_dip_after_the_boost_counts_against_it(tmp_path):
     assert found["rise_ratio_16"] > 1.0
 
 
-def test_reference_ring_does_not_set_the_bar(tmp_path):
-    plain = train([400e-12, 400e-12], ring=(0, 0.8))
-    found = train_post.figures(folder_with(tmp_path, off_16=plain), PERIOD)
+@pytest.mark.parametrize("pulse", [0, 1])
+def test_reference_ring_does_not_set_the_bar(tmp_path, pulse):
+    plain = train([400e-12, 400e-12], ring=(pulse, 0.8))
+    boosted = train([180e-12, 180e-12], i_boost=0.01)
+    found = train_post.figures(folder_with(tmp_path, on_16=boosted, off_16=plain), PERIOD)
     assert found["rise_off_ps_16"] == pytest.approx(400, abs=0.5)
     # back through 90% halfway up from the dip: 500 + 150 ps after the start, less 50 ps
     assert found["rise_off_last_ps_16"] == pytest.approx(600, abs=0.5)
-    assert found["rise_ratio_16"] == pytest.approx(0.5, abs=0.002)
+    assert found["rise_ratio_16"] == pytest.approx(0.45, abs=1e-6)
 
 
 # ------------------------------------------------------------------
@@ -124,6 +188,29 @@ def test_overshoot_of_the_worst_pulse(tmp_path):
     assert found["overshoot_pct_12"] == pytest.approx(0.0, abs=0.05)
 
 
+@pytest.mark.parametrize("run", RUNS)
+@pytest.mark.parametrize("order", [1, -1])
+def test_overshoot_of_the_larger_bump(tmp_path, run, order):
+    # 6% and 3% of the step, 1 ns after each enable edge
+    heights = [0.06 * STEPS[run], 0.03 * STEPS[run]][::order]
+    bumped = with_bumps(default(run), "i(vwire)", [(1.5e-9, heights[0]), (7.5e-9, heights[1])])
+    found = train_post.figures(folder_with(tmp_path, **{run: bumped}), PERIOD)
+    for other, name in OVERSHOOT.items():
+        assert found[name] == pytest.approx(6.0 if other == run else 0.0, abs=1e-4), name
+
+
+@pytest.mark.parametrize("run", ["on_16", "on_12", "on_8"])
+@pytest.mark.parametrize("above", [False, True])
+def test_overshoot_either_side_of_limit(tmp_path, run, above):
+    # 0.1% of the step to either side of the limit, on the first pulse
+    bar = limit(OVERSHOOT[run])
+    pct = bar + (0.1 if above else -0.1)
+    bumped = with_bumps(default(run), "i(vwire)", [(1.5e-9, pct / 100 * STEPS[run])])
+    found = train_post.figures(folder_with(tmp_path, **{run: bumped}), PERIOD)
+    assert found[OVERSHOOT[run]] == pytest.approx(pct, abs=1e-4)
+    assert (found[OVERSHOOT[run]] > bar) is above
+
+
 def test_boost_energy_by_hand(tmp_path):
     # 10 mA from VDDB at 3.3 V against 2 V x the current over one 6 ns period
     wave = train([200e-12, 200e-12], i_boost=0.01)
@@ -135,6 +222,96 @@ def test_boost_energy_by_hand(tmp_path):
     found = train_post.figures(folder_with(tmp_path, on_16=wave), PERIOD)
     assert found["boost_energy_pct"] == pytest.approx(hand, rel=0.01)
     assert 5 < found["boost_energy_pct"] < 7
+
+
+@pytest.mark.parametrize("above", [False, True])
+def test_boost_energy_either_side_of_limit(tmp_path, above):
+    # 2 V x (0.05 A x 6 ns + 0.45 A x (125 + 2800 + 25) ps) = 3.255 nJ of the VCSEL in
+    # the period of the second pulse, against 3.3 V x i_boost x 6 ns
+    bar = limit("boost_energy_pct")
+    pct = bar + (0.1 if above else -0.1)
+    i_boost = pct / 100 * 3.255e-9 / (VDD * PERIOD)
+    wave = train([200e-12, 200e-12], i_boost=i_boost)
+    found = train_post.figures(folder_with(tmp_path, on_16=wave), PERIOD)
+    assert found["boost_energy_pct"] == pytest.approx(pct, abs=1e-3)
+    assert (found["boost_energy_pct"] > bar) is above
+
+
+# ------------------------------------------------------------------
+# Drift over the train
+# ------------------------------------------------------------------
+def drifts(found):
+    return {name: value for name, value in found.items() if "_drift_" in name}
+
+
+def test_drift_by_hand(tmp_path):
+    # code 16 at tt: settled 563.6, 549.2, 542.4 and 539.0 mA, idle 47.5 mA before the
+    # first pulse and 59.2 mA before the last
+    settled = [0.5636, 0.5492, 0.5424, 0.5390]
+    bias    = [0.0475, 0.0475, 0.0475, 0.0592]
+    wave = train([200e-12] * 4, settled=settled, bias=bias, i_boost=0.01)
+    found = train_post.figures(folder_with(tmp_path, on_16=wave), PERIOD)
+    # (539.0 - 563.6) / (563.6 - 47.5) = -24.6 / 516.1
+    assert found["settled_drift_pct_on_16"] == pytest.approx(-4.76652, abs=1e-5)
+    assert found["idle_drift_ma_on_16"] == pytest.approx(11.7, abs=1e-6)
+    assert found["i_settled_a_16"] == pytest.approx(0.5390, abs=1e-9)
+    assert found["i_idle_max_a"] == pytest.approx(0.0592, abs=1e-9)
+
+
+@pytest.mark.parametrize("run", RUNS)
+@pytest.mark.parametrize("settled, drift", [([0.50, 0.45], -100 * 0.05 / 0.45),
+                                            ([0.45, 0.50], 100 * 0.05 / 0.40)])
+def test_settled_drift_of_either_sign(tmp_path, run, settled, drift):
+    found = train_post.figures(folder_with(tmp_path, **{run: default(run, settled=settled)}),
+                               PERIOD)
+    for name, value in drifts(found).items():
+        expected = drift if name == f"settled_drift_pct_{run}" else 0.0
+        assert value == pytest.approx(expected, abs=1e-6), name
+    if run != "off_16":
+        assert found[f"i_settled_a_{run[3:]}"] == pytest.approx(0.45, abs=1e-9)
+
+
+@pytest.mark.parametrize("run", RUNS)
+@pytest.mark.parametrize("bias, drift", [([0.05, 0.07], 20.0), ([0.07, 0.05], -20.0)])
+def test_idle_drift_of_either_sign(tmp_path, run, bias, drift):
+    # the settled level moves with the idle one, so the settled drift is 20 mA of the step
+    settled = [level + STEPS[run] for level in bias]
+    wave = default(run, settled=settled, bias=bias)
+    found = train_post.figures(folder_with(tmp_path, **{run: wave}), PERIOD)
+    assert found[f"idle_drift_ma_{run}"] == pytest.approx(drift, abs=1e-6)
+    assert found[f"settled_drift_pct_{run}"] == pytest.approx(100 * drift / 1e3 / STEPS[run],
+                                                              abs=1e-6)
+    assert found["i_idle_max_a"] == pytest.approx(0.07, abs=1e-9)
+
+
+def test_one_pulse_train_has_no_drift(tmp_path):
+    # the first pulse is also the last, so every drift is exactly 0
+    waves = {run: default(run, count=1, settled=0.45 + 0.01 * k, bias=0.04 + 0.01 * k)
+             for k, run in enumerate(RUNS)}
+    found = train_post.figures(folder_with(tmp_path, **waves), PERIOD)
+    assert len(drifts(found)) == 8
+    assert all(value == 0.0 for value in drifts(found).values())
+
+
+def test_figure_names(tmp_path):
+    found = train_post.figures(folder_with(tmp_path), PERIOD)
+    kept = {"rise_ps_16", "rise_first_ps_16", "rise_off_ps_16", "rise_off_last_ps_16",
+            "rise_off_least_ps_16", "rise_ratio_16", "overshoot_pct_8", "overshoot_pct_12",
+            "overshoot_pct_16", "overshoot_off_pct_16", "i_settled_a_8", "i_settled_a_12",
+            "i_settled_a_16", "i_idle_max_a", "ldn_on_max_v", "ldn_off_max_v", "boost_energy_pct"}
+    drift = {f"{kind}_{run}" for kind in ("settled_drift_pct", "idle_drift_ma") for run in RUNS}
+    assert set(found) == kept | drift
+
+
+def test_command_prints_drift(tmp_path):
+    wave = train([200e-12, 200e-12], settled=[0.50, 0.45], i_boost=0.01)
+    folder_with(tmp_path, on_16=wave)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_T_PERIOD=str(PERIOD))
+    result = subprocess.run([sys.executable, "-m", "taivo.sim.train_post"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert read_value(result.stdout, "settled_drift_pct_on_16") == pytest.approx(-100 / 9, abs=1e-4)
+    assert read_value(result.stdout, "idle_drift_ma_on_8") == pytest.approx(0.0, abs=1e-6)
 
 
 # ------------------------------------------------------------------
@@ -152,6 +329,20 @@ def test_enable_that_never_falls_fails(tmp_path):
     columns["v(en)"] = np.where(t > 0.5e-9, VDD, 0.0)
     with pytest.raises(ValueError):
         train_post.figures(folder_with(tmp_path, on_16=(t, columns)), PERIOD)
+
+
+@pytest.mark.parametrize("fault", ["word", "column"])
+def test_garbled_or_missing_current_fails(tmp_path, fault):
+    folder_with(tmp_path)
+    path = tmp_path / "train_on_8.txt"
+    lines = path.read_text().splitlines()
+    if fault == "word":
+        lines[200] = lines[200].replace("e-", "x-", 1)
+    else:
+        lines = [" ".join(line.split()[:2] + line.split()[3:]) for line in lines]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError if fault == "word" else KeyError):
+        train_post.figures(tmp_path, PERIOD)
 
 
 def test_run_shorter_than_a_period_fails(tmp_path):
@@ -194,9 +385,31 @@ def test_idle_level_reports_a_current_left_on(tmp_path):
 
 def test_ldn_peaks_while_on_and_after_the_pulse(tmp_path):
     # code 16: 2.6 V at 1.0 ns while EN is high and 3.1 V at 4.0 ns after it falls
-    t, columns = train([200e-12, 200e-12])
-    bump = lambda at, height: height * np.clip(1 - abs(t - at) / 50e-12, 0, None)  # noqa: E731
-    columns["v(ldn)"] = columns["v(ldn)"] + bump(1.0e-9, 1.3) + bump(4.0e-9, 1.8)
-    found = train_post.figures(folder_with(tmp_path, on_16=(t, columns)), PERIOD)
+    wave = with_bumps(train([200e-12, 200e-12]), "v(ldn)", [(1.0e-9, 1.3), (4.0e-9, 1.8)])
+    found = train_post.figures(folder_with(tmp_path, on_16=wave), PERIOD)
     assert found["ldn_on_max_v"] == pytest.approx(2.6, abs=1e-6)
     assert found["ldn_off_max_v"] == pytest.approx(3.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ldn_peaks_of_either_pulse(tmp_path, order):
+    # 2.6 V and 2.9 V while EN is high, 3.1 V and 3.4 V after it falls, over 1.3 V
+    on  = [1.3, 1.6][::order]
+    off = [1.8, 2.1][::order]
+    bumps = [(1.0e-9, on[0]), (7.0e-9, on[1]), (4.0e-9, off[0]), (10.0e-9, off[1])]
+    wave = with_bumps(train([200e-12, 200e-12], i_boost=0.01), "v(ldn)", bumps)
+    found = train_post.figures(folder_with(tmp_path, on_16=wave), PERIOD)
+    assert found["ldn_on_max_v"] == pytest.approx(2.9, abs=1e-6)
+    assert found["ldn_off_max_v"] == pytest.approx(3.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("run", RUNS)
+def test_ldn_peaks_of_any_run(tmp_path, run):
+    # 2.9 V and 3.4 V in the run, 2.6 V and 3.1 V in every other one
+    waves = {other: with_bumps(default(other), "v(ldn)",
+                               [(7.0e-9, 1.6 if other == run else 1.3),
+                                (4.0e-9, 2.1 if other == run else 1.8)])
+             for other in RUNS}
+    found = train_post.figures(folder_with(tmp_path, **waves), PERIOD)
+    assert found["ldn_on_max_v"] == pytest.approx(2.9, abs=1e-6)
+    assert found["ldn_off_max_v"] == pytest.approx(3.4, abs=1e-6)

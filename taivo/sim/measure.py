@@ -87,7 +87,10 @@ def window_max(t, y, start, stop):
 def crossings(t, y, level, rising=True):
     """Times at which y passes level upward (or downward), interpolated linearly.
 
-    A sample exactly at the level counts as past it.
+    A sample exactly at the level counts as above it, so an upward pass reaches the
+    level on that sample and a downward pass needs a sample below the level. A
+    waveform that touches the level from below thus gives a rise and a fall at the
+    same time, and one that touches it from above gives neither.
     """
     t, y  = np.asarray(t, float), np.asarray(y, float)
     below = y < level
@@ -111,7 +114,9 @@ def rise_time(t, i, t_edge, t_end, low_level, high_level, low=0.1, high=0.9, end
     end="first" it ends at the first upward crossing. Either way the rise starts at
     the last upward crossing of the low threshold before the first crossing of the
     high one, so a glitch through 10% that falls back does not start it. Raises
-    ValueError when the current never reaches the high threshold.
+    ValueError when the current never reaches the high threshold, and when it is at
+    or above the low threshold at t_edge and does not pass it upward before the high
+    one.
     """
     if end not in ("first", "last"):
         raise ValueError(f"end is 'first' or 'last', not {end!r}")

@@ -106,6 +106,13 @@ def figures(folder, period):
     found["ldn_off_max_v"] = max(p["ldn_off"] for run in runs.values() for p in run)
     found["boost_energy_pct"] = energy_pct(measure.read_waveform(folder / "train_on_16.txt"),
                                            period)
+
+    # drift from the first pulse to the last
+    for name, run in runs.items():
+        first, last = run[0], run[-1]
+        step = first["settled"] - first["idle"]
+        found[f"settled_drift_pct_{name}"] = 100 * (last["settled"] - first["settled"]) / step
+        found[f"idle_drift_ma_{name}"]     = 1e3 * (last["idle"] - first["idle"])
     return found
 
 
