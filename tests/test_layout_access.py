@@ -106,7 +106,7 @@ def test_unknown_pcell_fails(layout):
 # ------------------------------------------------------------------
 # cmim capacitance
 # ------------------------------------------------------------------
-def test_cmim_capacitance_by_hand():
+def test_cmim_capacitance_of_a_square():
     # 28.8 x 28.8 um: 829.44 um2 x 1.5 fF plus 115.2 um x 40 aF
     assert pdk.cmim_capacitance(28.8, 28.8) == pytest.approx(1244.16e-15 + 4.608e-15, rel=1e-9)
 

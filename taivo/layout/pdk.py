@@ -1,8 +1,11 @@
 # ------------------------------------------------------------------
 # pdk.py   SG13_dev PCell access through klayout.db
 # ------------------------------------------------------------------
+import contextlib
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = "ihp-sg13g2"
 
@@ -26,6 +29,34 @@ def kit_root(kit=KIT):
     return path
 
 
+# ------------------------------------------------------------------
+# Private temporary folder
+# ------------------------------------------------------------------
+@contextlib.contextmanager
+def private_tempdir():
+    """A fresh folder as tempfile.tempdir and TMPDIR, removed after the block."""
+    # The kit's PCell code writes <module>_pre.py under fixed names into the
+    # temporary folder and deletes them again, so processes sharing one folder
+    # delete each other's files and crash.
+    try:
+        path = tempfile.mkdtemp(prefix="taivo-pcell-")
+    except OSError as error:
+        raise KitError(f"no temporary folder for the SG13_dev PCells: {error}") from error
+    saved_tempdir = tempfile.tempdir
+    saved_environ = os.environ.get("TMPDIR")
+    tempfile.tempdir = path
+    os.environ["TMPDIR"] = path
+    try:
+        yield path
+    finally:
+        tempfile.tempdir = saved_tempdir
+        if saved_environ is None:
+            os.environ.pop("TMPDIR", None)
+        else:
+            os.environ["TMPDIR"] = saved_environ
+        shutil.rmtree(path, ignore_errors=True)
+
+
 _library = None
 
 
@@ -41,11 +72,12 @@ def library(kit=KIT):
         if entry not in sys.path:
             sys.path.insert(0, entry)
     os.environ.setdefault("KLAYOUT_PATH", klayout_tech)
-    try:
-        import pya                 # noqa: F401  the kit's PCell code imports pya
-        import sg13g2_pycell_lib   # noqa: F401  registers SG13_dev
-    except ImportError as error:
-        raise KitError(f"the SG13_dev PCells under {klayout_tech} do not load: {error}") from error
+    with private_tempdir():
+        try:
+            import pya                 # noqa: F401  the kit's PCell code imports pya
+            import sg13g2_pycell_lib   # noqa: F401  registers SG13_dev
+        except ImportError as error:
+            raise KitError(f"the SG13_dev PCells under {klayout_tech} do not load: {error}") from error
     lib = pya.Library.library_by_name("SG13_dev")
     if lib is None:
         raise KitError("the SG13_dev PCell library did not register")
