@@ -31,6 +31,19 @@ The following tools must be on the machine.
 | KLayout, Magic, Netgen | DRC, extraction and LVS, called by signoff |
 | signoff | the project's sign-off command |
 
+The benches, the sizing model and the layout check run in the project's venv,
+because signoff starts a bench's post script with the `python3` it finds on
+PATH. After the two commands above, a shell in the project's root is prepared
+once, and every command that the notes and signoff/pending cite then runs as
+written there:
+
+```
+. .venv/bin/activate
+make            # VCSEL model, schematics, layouts and the well junctions
+signoff sim signoff/vcsel_driver.toml stress --corner tt --schematic
+python -m taivo.sizing map
+```
+
 `signoff` is the sign-off of this project. A design is signed off only when
 the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that
 every failing item stands in signoff/pending, the list of open items with
