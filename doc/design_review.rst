@@ -6,11 +6,11 @@ Design review table of the VCSEL driver
 
 The design review of the driver plan found ten faults before any design work
 (DR1 to DR10). They are kept here with the test or run that covers each of
-them. The unit cell ``vcsel_unit`` exists as a schematic
-and a DRC- and LVS-clean layout, with all six gates as pins. The gate
-controls, the bias cell, the clamp, the damping path, the sizing model and the
-benches of the specification rows are not built yet, so most rows still name a
-test that belongs to a later part.
+them. The unit cell ``vcsel_unit`` exists as a schematic and a DRC- and
+LVS-clean layout. The driver exists as a schematic with its gate controls, bias
+cell and clamp, and the pulse, stress, leakage and dnl benches hold it to the
+rows of the specification. The damping path and the driver's layout are not
+built yet.
 
 The following table lists each finding with its failing case, severity, fix and
 coverage.
@@ -41,8 +41,8 @@ coverage.
        (test_map_with_ldn_holds_codes_8_12_16_at_every_corner). The map is
        n_b = 8, 11 and 16 (Sizing model of the boost). The pulse bench runs
        code 8 under the map at every corner (``signoff sim
-       signoff/vcsel_driver.toml pulse --corner CORNER --schematic``): 19.4%,
-       12.0% and 23.3% overshoot at tt, ss_hot and ff_cold, from the ring
+       signoff/vcsel_driver.toml pulse --corner CORNER --schematic``): 20.3%,
+       12.8% and 24.2% overshoot at tt, ss_hot and ff_cold, from the ring
        after the hand-over and not from the map (VCSEL driver, section 5).
    * - DR2
      - Unfired cells and the bias cell conduct while LDN is below VSS; 10 to
@@ -59,10 +59,13 @@ coverage.
        pulled to LDN by an NMOS whose gate is B, and the bias cell is
        isolated, body-switched and turned off from EN's rise to H (VCSEL
        driver, section 2). The leakage bench (``signoff sim
-       signoff/vcsel_driver.toml leakage --corner CORNER --schematic``) finds
-       266%, 295% and 270% of the boost charge lost at tt, ss_hot and ff_cold
-       with LDN held at -VDD at code 8, and 66.6%, 34.7% and 81.4% at the
-       pulse bench's own lowest level. The bias cell conducts from H on, and
+       signoff/vcsel_driver.toml leakage --corner CORNER --schematic``)
+       drives LDN at each code with that code's waveform from the pulse bench
+       and with the same deepened to -VDD. It finds 318% of the boost charge
+       lost at tt and 249% at ff_cold (code 8 at -VDD), and 27.9% and 34.0%
+       at the pulse bench's own level (code 16). At ss_hot LDN stays above
+       VSS at code 8, so the bench has no boost to measure and fails
+       (miss:leakage_no_boost_ss_hot). The bias cell conducts from H on, and
        M1 of the unit cells conducts with LDN below its gate (VCSEL driver,
        section 8); the row is missed.
    * - DR3
@@ -77,8 +80,8 @@ coverage.
        their gates at VSS, so that no device of the schematic spans the swing
        of its gate (VCSEL driver, section 2). The stress bench (``signoff
        sim signoff/vcsel_driver.toml stress --corner CORNER --schematic``)
-       visits every hv device: in paced pulses MK1 of a unit cell sees 4.51 V
-       at tt and 4.66 V at ff_cold from drain to gate, because its gate does
+       visits every hv device: in paced pulses MK1 of a unit cell sees 4.14 V
+       at tt and 4.41 V at ff_cold from drain to gate, because its gate does
        not ride on the negative node. The cell voltage table at ff_cold is in
        VCSEL driver, section 7; the row is missed.
    * - DR4
@@ -90,9 +93,9 @@ coverage.
      - The unit_pulse bench prints the largest V(LDN) - V(B) over the rising
        edge at codes 4, 8 and 16 (Unit cell of the VCSEL driver, section 5).
        The stress bench runs the boost start at codes 4, 8, 12 and 16 on the
-       driver's schematic at three corners; M3's largest V(LDN) - V(B) there
-       is 2.93 V at code 4 at tt, from a run on a netlist whose MG1 guards
-       were two fingers of 10 um (VCSEL driver, section 7).
+       driver's schematic at three corners. M3's largest V(LDN) - V(B) there
+       is 2.87 V at code 4 at tt and 2.85 V at ff_cold (VCSEL driver,
+       section 7).
    * - DR5
      - On the falling edge B is still at the release level, so a 300 ps
        turn-off puts 3.65 to 3.8 V across M3.
@@ -101,7 +104,7 @@ coverage.
        when B is within 0.1 V of VSS.
      - The unit_pulse bench follows that order with bench sources and prints
        the peak of LDN after the falling edge. The stress bench's falling-edge
-       window gives M3 at most 3.20 V (drain to gate, code 16, ff_cold), and
+       window gives M3 at most 2.98 V (drain to gate, code 16, ff_cold), and
        the timing device MHR 3.88 V at tt from EN's edge coupling (VCSEL
        driver, section 7).
    * - DR6
@@ -116,11 +119,13 @@ coverage.
        diodevdd_4kv from LDN to VDD (0.08 pF at the idle level, in the
        sizing model's LDN load), chosen over the nBuLay Schottky, whose
        model puts 1.56 pF on LDN for a comparable hold (VCSEL driver,
-       section 2). With them LDN stays at 1.89 V, 1.66 V and 1.96 V and M3
-       at 2.56 V at ff_cold, but the case still misses the row at 3.95 V,
-       3.55 V and 3.82 V through the bias cell's MK1, whose gate KO is
-       pulled below VSS as the falling rail drags D1N down
-       (miss:clamp_supply_loss, VCSEL driver, section 7). Since that row
+       section 2). With them LDN stays at 1.99 V, 1.75 V and 2.05 V at tt,
+       ss_hot and ff_cold, but the case still misses the row at 3.97 V,
+       3.73 V and 4.00 V. The falling VDD ring couples the wells down
+       through their junctions (W3 from -0.35 V to -2.36 V at tt), so M3
+       sees 3.97 V from drain to body, and the bias cell's MK1 reads up to
+       3.88 V as the falling rail drags D1N down (miss:clamp_supply_loss,
+       VCSEL driver, section 7). Since that row
        misses either way, the project's own row clamp_hold holds the
        highest LDN after VDD falls to 3.3 V, and the planted fault
        clamp_removed fails it with 5.06 V at tt (``signoff run
@@ -138,7 +143,7 @@ coverage.
        and test_handover_matches_ngspice against an ngspice run of the same
        circuit), and it confirms the finding: +58.1%, +35.2% and +23.7% at
        codes 8, 12 and 16 at tt, listed as miss:handover_overshoot. The
-       driver's pulse bench gives 19.4%, 12.8% and 8.4% at codes 8, 12 and 16
+       driver's pulse bench gives 20.3%, 13.6% and 8.9% at codes 8, 12 and 16
        at tt (``signoff sim signoff/vcsel_driver.toml pulse --corner tt
        --schematic``). The damping path is not built.
    * - DR8
@@ -156,7 +161,7 @@ coverage.
        37.60 pF (Sizing model of
        the boost). The driver still precharges A to VDDB with 2.91 pF per
        cell, and its pulse bench shows the missing window: a rise ratio of
-       1.09 at ss_hot against a boost energy of 16.9% and 17.8% at tt and
+       1.11 at ss_hot against a boost energy of 17.2% and 18.1% at tt and
        ff_cold (miss:falling_precharge).
    * - DR9
      - Magic's extraction has no isolbox junctions, about 0.25 pF per boost
@@ -169,10 +174,18 @@ coverage.
        isolbox or diode device, which shows the gap. The layout check writes
        the include (Unit cell of the VCSEL driver, section 6), and
        ``tests/test_isolation_check.py`` holds its l and w to the drawn nBuLay
-       and p-well. unit_pulse at tt on the extracted netlist reads a lowest B
-       of -1.37 V and a rise ratio of 1.76 without the include, and -1.25 V
-       and 1.61 with it. A 'tool:' row stands until signoff extracts the
-       junctions.
+       and p-well. Every driver bench loads it on the 16 slices, with a
+       nodeset at VSS on the wells. benches/pulse.sp and benches/dnl.sp carry
+       the lines, which ``tests/test_wells.py`` holds to the slices of the
+       driver netlist, and the stress and leakage benches write them through
+       ``taivo.sim.wells`` (test_deck_puts_the_wells_on_every_slice,
+       test_edge_deck_text). With the wells the pulse bench at tt reads a rise
+       ratio of 0.703 and overshoots of 20.3%, 13.6% and 8.9% at codes 8, 12
+       and 16, against 0.689 and 19.4%, 12.8% and 8.4% without them
+       (``signoff sim signoff/vcsel_driver.toml pulse --corner tt
+       --schematic``). The bias cell's W1 and the gate controls' WG have no
+       drawn well yet, so they carry no junction (miss:wells_not_drawn). A
+       'tool:' row stands until signoff extracts the junctions.
    * - DR10
      - About 30 to 36 extracted pulse trains, DRC, LVS and five extractions do
        not fit the CI budget on two cores.
@@ -249,9 +262,9 @@ the step that will.
      - medium
      - The budget is recounted from measured times, each row with a deck of
        its own.
-     - The budget (Budget of CI runs) holds the measured time of the pulse
-       bench per corner on the driver's schematic. The stress, leakage and
-       mismatch benches and the faults are not built yet.
+     - The budget (Budget of CI runs) holds the measured times of the pulse,
+       stress, leakage and dnl benches on the driver's schematic and of the
+       faults stage of CI.
 
 3. Cases of the second reading
 ------------------------------
@@ -280,9 +293,10 @@ The following table lists each case, whether it held and what was done.
        2.98, 2.85 and 2.70 V on the extracted netlist with the same bench
        timing. The schematic in the ng form of the first cut read 3.39 V at
        code 4, above the 3.3 V rating. The margin rests on G6 rising over
-       200 ps, and the rule that the stress bench and the Optuna study include
-       the lowest boosted code stands in the pending rows of the rating and of
-       the stress bench, which is not built yet.
+       200 ps. The stress bench runs code 4 with one fired cell at three
+       corners, where M3 sees at most 2.87 V from drain to source at the boost
+       start (tt), and the rule that the Optuna study includes the lowest
+       boosted code stands in the pending row optimize:boost_sizing.
    * - R2
      - A 10-90% rise that stops at the first crossing of 90% passes when the
        current dips below 90% after the boost and comes back later.
@@ -295,3 +309,71 @@ The following table lists each case, whether it held and what was done.
        waveform. The unit_pulse ratio takes the reference to its first 90%
        crossing (DR13), and the test's ringing reference shows that the
        reading of its last crossing would give another ratio.
+
+4. Findings of the review of the driver revision plan
+-----------------------------------------------------
+
+A third review, of the plan after the first driver schematic, found five more
+faults (DR16 to DR20). The following table lists each of them with the test
+or run that covers it, or the step of the plan that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR16
+     - The fired M3 return charge into LDN when it is forced to -VDD, and
+       counted as loss they fail the row by construction.
+     - high
+     - The fired M3 are the boost path. Their charge at -VDD is printed apart
+       and counted neither as boost charge nor as loss, and every probe's
+       charge is held to the charge of the LDN source.
+     - ``taivo.sim.leakage`` prints it as m3_fired_vdd_pc_CODE and the charge
+       of every probe in every run, and ``tests/test_leakage.py`` covers the
+       split (test_split_that_adds_up, test_split_at_minus_vdd_sets_the_fired_m3_apart,
+       test_split_that_does_not_add_up_fails,
+       test_fired_m3_at_minus_vdd_printed_apart). At tt the fired M3 return
+       24.8 pC at code 8 with LDN at -VDD (``signoff sim
+       signoff/vcsel_driver.toml leakage --corner tt --schematic``).
+   * - DR17
+     - The boost-energy row has no room once the NS hold is counted.
+     - high
+     - NS is not emptied, and the VDDB energy is split into its terms at
+       every corner.
+     - The pulse bench reads 17.2% at tt, 14.7% at ss_hot and 18.1% at
+       ff_cold without an NS hold. The split of the energy into its terms is
+       step 6 of the plan, with the hand-over revision.
+   * - DR18
+     - A short form ranked by the intact design drops the supply-loss case,
+       so the clamp fault is never caught.
+     - medium
+     - The short form keeps every case that a row names and the case that
+       catches each fault, held by a test against the full form's record.
+     - CI runs the full stress bench, supply-loss case included, and the
+       clamp fault is caught there through the project's row clamp_hold. The
+       short form belongs to the driver's extraction and sign-off, step 9 of
+       the plan.
+   * - DR19
+     - A study that runs only the pulse deck can trade the rating for the
+       rise.
+     - medium
+     - Each trial also runs the boost-start stress cases at codes 4 and 16
+       and the leakage deck at code 8, and the objective takes the least
+       margin over those rows too.
+     - The Optuna study, step 7 of the plan, is not built.
+   * - DR20
+     - A weak one-way NS hold cannot restore NS over the train.
+     - medium
+     - M2's gate follows M1's on the falling edge, and the hold sources and
+       sinks towards the settled NS.
+     - The pulse bench prints the drift of the settled and idle currents over
+       each train (settled_drift_pct_RUN, idle_drift_ma_RUN). At tt the
+       settled current of code 16 falls by 4.6% of the step over four pulses
+       and by 5.2% over 20 (``make train-20``), listed as miss:train_drift.
+       The sink revision, step 6 of the plan, builds the hold and prints V(NS)
+       at every hand-over.
