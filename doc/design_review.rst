@@ -122,7 +122,7 @@ coverage.
        section 2). With them LDN stays at 1.99 V, 1.75 V and 2.05 V at tt,
        ss_hot and ff_cold, but the case still misses the row at 3.97 V,
        3.73 V and 4.00 V. The falling VDD ring couples the wells down
-       through their junctions (W3 from -0.35 V to -2.36 V at tt), so M3
+       through their junctions (W3 from -0.37 V to -2.36 V at tt), so M3
        sees 3.97 V from drain to body, and the bias cell's MK1 reads up to
        3.88 V as the falling rail drags D1N down (miss:clamp_supply_loss,
        VCSEL driver, section 7). Since that row
@@ -255,8 +255,11 @@ the step that will.
      - The sizing model's map counts it (n_b = 8, 11 and 16;
        test_map_with_ldn_holds_codes_8_12_16_at_every_corner), and the pulse
        bench takes it, held there by test_bench_map_is_the_sizing_models.
-       Code 8 is boosted at every corner on the schematic, and overshoots
-       (VCSEL driver, section 5).
+       Code 8 is boosted at tt and ff_cold on the schematic, and overshoots
+       (VCSEL driver, section 5). At ss_hot LDN stays above VSS at code 8
+       (lowest +0.33 V in the leakage bench's edge run, which matches the
+       pulse bench's first pulse), because the precharge to VDDB gives too
+       little charge there (miss:falling_precharge).
    * - DR15
      - The CI count is short by about 20 pulse trains.
      - medium
