@@ -114,8 +114,8 @@ coverage.
      - A supply-loss case (VDD to 0 V in 100 ps during a code-16 pulse) in the
        stress bench, and the clamp device chosen before the driver layout.
      - The stress bench's supply-loss case runs at three corners. Without a
-       clamp M3 saw 5.43 V at tt, 4.79 V at ss_hot and 5.42 V at ff_cold,
-       and LDN reached 5.06 V at tt. The driver now has two of the kit's
+       clamp LDN reaches 5.39 V at tt, 4.91 V at ss_hot and 5.30 V at
+       ff_cold (the fault clamp_removed below). The driver has two of the kit's
        diodevdd_4kv from LDN to VDD (0.08 pF at the idle level, in the
        sizing model's LDN load), chosen over the nBuLay Schottky, whose
        model puts 1.56 pF on LDN for a comparable hold (VCSEL driver,
@@ -128,7 +128,7 @@ coverage.
        VCSEL driver, section 7). Since that row
        misses either way, the project's own row clamp_hold holds the
        highest LDN after VDD falls to 3.3 V, and the planted fault
-       clamp_removed fails it with 5.06 V at tt (``signoff run
+       clamp_removed fails it with 5.39 V at tt (``signoff run
        signoff/vcsel_driver.toml``, faults check).
    * - DR7
      - The wire and at least 5 pF on LDN ring after release, with about 47% of

@@ -357,11 +357,11 @@ same bench timing at every corner.
      - ff_cold ext.
    * - rise with the boost, code 16 (ps)
      - 532
-     - 497
+     - 496
      - 510
      - 487
      - 579
-     - 542
+     - 541
    * - rise with BST all low, first 90% (ps)
      - 319
      - 312
@@ -392,11 +392,11 @@ same bench timing at every corner.
      - 0.55
    * - overshoot, boost on (%)
      - 12.2
-     - 11.6
+     - 11.5
      - 10.0
      - 10.3
      - 9.8
-     - 8.5
+     - 8.4
    * - overshoot, BST all low (%)
      - 24.4
      - 26.1
@@ -413,7 +413,7 @@ same bench timing at every corner.
      - -1.12
    * - lowest B (V)
      - -1.38
-     - -1.24
+     - -1.25
      - -1.29
      - -1.16
      - -1.38
@@ -434,14 +434,14 @@ same bench timing at every corner.
      - 2.66
    * - largest V(LDN) - V(B), code 8, four fired (V)
      - 2.9
-     - 2.79
+     - 2.8
      - 2.59
      - 2.48
      - 2.85
      - 2.74
    * - largest V(LDN) - V(B), code 4, one fired (V)
      - 3.01
-     - 2.9
+     - 2.91
      - 2.67
      - 2.56
      - 2.97
@@ -452,10 +452,10 @@ same bench timing at every corner.
      - 2.24
      - 2.1
      - 3.25
-     - 3.63
+     - 3.64
    * - peak Cb current of one cell, code 4 (mA)
      - 44.8
-     - 45.7
+     - 45.6
      - 32.3
      - 33.7
      - 51.3

@@ -470,9 +470,9 @@ The two clamps hold LDN in the supply-loss case, but the case still misses the
 row through causes 4 and 5, which no clamp on LDN can reach
 (miss:clamp_supply_loss). Because the rating row misses with or without the
 clamp, clamp_hold carries the clamp's figure. The planted fault clamp_removed
-(the two diodes taken out of the schematic) failed that row with 5.06 V at tt
-and 4.50 V at ss_hot in a sign-off before the well junctions were loaded
-(``signoff run signoff/vcsel_driver.toml``, faults check).
+(the two diodes taken out of the schematic) fails that row with 5.39 V at tt,
+4.91 V at ss_hot and 5.30 V at ff_cold (``signoff run
+signoff/vcsel_driver.toml``, faults check, in a clone of the project).
 
 The following table gives the largest pair voltage of each device of the unit
 cell, its gate controls, the bias cell and the timing generator at ff_cold,
