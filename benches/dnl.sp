@@ -22,7 +22,7 @@ ven     en       0        {vdd}
 * ------------------------------------------------------------------
 * Cell enables
 * ------------------------------------------------------------------
-* Point 0 selects no cell, point k + 1 cell k alone and point 17 all 16.
+* Sweep point 0 selects no cell, point k + 1 cell k alone and point 17 all 16.
 vstep   step     0        0
 
 .subckt enable sel step supply params: index=0
@@ -56,8 +56,8 @@ xdut    vdd vddb 0 ldn en
 * Well junctions
 * ------------------------------------------------------------------
 * The unit cell's drawn isolbox junctions on every slice, because the driver
-* has no layout. An operating point from scratch can leave W1 near -4.5 V, so
-* the wells start at VSS.
+* has no layout. An operating point from scratch can end with W1 near -4.5 V,
+* past the breakdown of the isolbox edge junction, so the wells start at VSS.
 xwells_xu0 xdut.xu0.w1 xdut.xu0.w3 xdut.xu0.w4 vdd 0 vcsel_unit_wells
 xwells_xu1 xdut.xu1.w1 xdut.xu1.w3 xdut.xu1.w4 vdd 0 vcsel_unit_wells
 xwells_xu2 xdut.xu2.w1 xdut.xu2.w3 xdut.xu2.w4 vdd 0 vcsel_unit_wells
@@ -94,26 +94,18 @@ xwells_xu15 xdut.xu15.w1 xdut.xu15.w3 xdut.xu15.w4 vdd 0 vcsel_unit_wells
 * ------------------------------------------------------------------
 * Sweep
 * ------------------------------------------------------------------
-* Each point is an operating point of its own from the nodeset. A DC sweep
-* carries one point's solution into the next, and with the well junctions
-* loaded it reached W4 near -4.8 V in the cell it had just turned on, where
-* other cells then read up to 39.5 mA (signoff sim signoff/vcsel_driver.toml
-* dnl --corner tt --schematic --samples 0 with dc vstep 0 17 1).
+* Turning one cell off and the next on takes about 90 Newton steps, more than
+* the 50 that a DC sweep point is given by default. At the default reltol of
+* 1e-3 ngspice accepts points at which an unselected cell's isolbox edge
+* junction sits past its 9.7 V breakdown, with W1 near -4.6 V and the cell
+* sinking about 3 mA; 1e-4 rejects them (samples 9, 19 and 37 at tt).
+.option itl2=300 reltol=1e-4
+
 .control
 set wr_vecnames
 set wr_singlescale
-let points = vector(18)
-let sink   = vector(18)
-foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
-  alter vstep dc = $point
-  op
-  let sink[$point] = -i(vldn)
-end
-
-setplot new
-let point = const.points
-let i_ldn = const.sink
-setscale point
+dc vstep 0 17 1
+let i_ldn = -i(vldn)
 wrdata dnl_sweep.txt i_ldn
 
 let i_bias_ma = 1000 * i_ldn[0]

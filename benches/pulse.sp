@@ -80,8 +80,8 @@ xdut    vdd vddb 0 ldn en
 * Well junctions
 * ------------------------------------------------------------------
 * The unit cell's drawn isolbox junctions on every slice, because the driver
-* has no layout. An operating point from scratch can leave W1 near -4.5 V, so
-* the wells start at VSS.
+* has no layout. An operating point from scratch can end with W1 near -4.5 V,
+* past the breakdown of the isolbox edge junction, so the wells start at VSS.
 xwells_xu0 xdut.xu0.w1 xdut.xu0.w3 xdut.xu0.w4 vdd 0 vcsel_unit_wells
 xwells_xu1 xdut.xu1.w1 xdut.xu1.w3 xdut.xu1.w4 vdd 0 vcsel_unit_wells
 xwells_xu2 xdut.xu2.w1 xdut.xu2.w3 xdut.xu2.w4 vdd 0 vcsel_unit_wells

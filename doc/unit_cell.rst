@@ -637,21 +637,21 @@ has no [spice] include.
      - Without
      - With
    * - rise with the boost, code 16 (ps)
-     - 543
-     - 499
+     - 541
+     - 496
    * - rise with BST all low, first 90% (ps)
-     - 308
-     - 311
+     - 309
+     - 312
    * - rise ratio
-     - 1.76
-     - 1.61
+     - 1.75
+     - 1.59
    * - lowest B (V)
      - -1.37
      - -1.25
    * - lowest LDN (V)
-     - -1.19
-     - -1.02
+     - -1.18
+     - -1.01
 
 W3 and W4 follow B through their body switches, so their junctions to the
-VDD ring load B at the boost start, and B falls 0.13 V less. The figures of
-section 5 were taken without the include.
+VDD ring load B at the boost start, and B falls 0.12 V less. Section 5 gives
+the figures with the include.

@@ -313,6 +313,14 @@ SEL[k] alone less the current of the bias cell alone.
 ``taivo.sim.dnl_post`` takes the LSB as the mean of the 16 unit currents and
 prints the largest of abs(I_k / LSB - 1) as ``dnl_max_lsb``.
 
+The bench loads the well junctions of every slice with a nodeset at VSS, like
+the other driver benches, and runs at a reltol of 1e-4. At the default 1e-3
+ngspice accepted sweep points at which an unselected cell's isolbox edge
+junction sat past its 9.7 V breakdown, with W1 near -4.6 V and the cell
+sinking about 3 mA (miss:isolbox_dc_solution). Such points gave a unit
+current of 39.5 mA without mismatch and up to 0.35 LSB over the 40 samples.
+At 1e-4 every sample reads as it did before the junctions were loaded.
+
 This is the DNL of a thermometer code. Code k enables k cells, so each code
 step adds exactly one unit current and the DNL of a step is that of the cell
 it enables. The largest abs(DNL) over codes 1 to 16 is therefore the largest
@@ -356,9 +364,9 @@ following table gives the result on the schematic.
      - 28.87, 0.19
      -
 
-The row holds on the schematic by more than a factor of ten. Each
-sample takes about 18 s of one core, and the 40 samples took 6.1 minutes
-pinned to two cores while other runs used the remaining cores.
+The row holds on the schematic by more than a factor of ten. Each sample
+takes 20 s to 26 s of one core, and the 40 samples took 193 s on the eight
+cores of the machine.
 
 7. Voltage stress
 -----------------

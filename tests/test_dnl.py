@@ -105,7 +105,7 @@ def test_garbled_sweep_fails(tmp_path, damage):
     elif damage == "short":
         lines = lines[:-1]
     elif damage == "header":
-        lines[0] = "point i(vldn)"
+        lines[0] = "v-sweep i(vldn)"
     else:
         lines[2], lines[3] = lines[3], lines[2]
     path.write_text("\n".join(lines) + "\n")

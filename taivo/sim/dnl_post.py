@@ -11,7 +11,7 @@ from taivo.sim import measure
 
 CELLS  = 16
 SWEEP  = "dnl_sweep.txt"
-HEADER = ["point", "i_ldn"]
+HEADER = ["v-sweep", "i_ldn"]
 
 
 # ------------------------------------------------------------------

@@ -25,7 +25,8 @@ def lines(instances, prefix="xdut", supply="vdd", ground="0"):
     """The unit cell's well junctions on every slice, and a nodeset that starts them at VSS.
 
     The driver has no layout, so every slice carries the wells drawn in the unit
-    cell. An operating point from scratch can leave W1 near -4.5 V.
+    cell. An operating point from scratch can end with W1 near -4.5 V, past the
+    breakdown of the isolbox edge junction.
     """
     if not instances:
         raise ValueError("no slice instances to put the well junctions on")
