@@ -137,7 +137,7 @@ coverage.
      - A damping path near 15 ohm switched onto LDN after release, sized in the
        Optuna study, and the LDN capacitance in the sizing model.
      - The unit_pulse bench prints the overshoot with the boost on and off
-       (Unit cell of the VCSEL driver, section 5): 11.6% and 26.1% at tt on the
+       (Unit cell of the VCSEL driver, section 5): 11.5% and 26.1% at tt on the
        extracted netlist. The sizing model carries the LDN capacitance and the
        hand-over to an ideal sink (test_pulse_reports_the_overshoot_of_codes_8_12_16,
        and test_handover_matches_ngspice against an ngspice run of the same

@@ -8,33 +8,22 @@ The unit cell ``vcsel_unit`` switches 30 mA of the driver's output current and
 carries its own boost capacitor. Sixteen cells in parallel on LDN make the
 switched current of the driver. The cell follows figure 4 of "Power Efficient
 Current Driver Based on Negative Boosting for High-Speed Lasers" (sections 3
-and 4), with M1 to M6 named as there. The gate controls are not designed yet,
-so all six gates are pins of the cell, and the benches drive them.
+and 4), with M1 to M6 named as there. The cell holds no gate controls, so all
+six gates are pins and the benches of this note drive them. The driver's
+slices keep the same devices at their own sizes and add the gate controls
+(VCSEL driver, section 2).
 
 The following table lists the ports.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 12 14 74
-
-   * - Port
-     - Direction
-     - Description
-   * - LDN
-     - analog
-     - laser cathode through the bond wire, drains of M1 and M3
-   * - VDD
-     - supply
-     - isolbox rings of the isolated wells
-   * - VDDB
-     - supply
-     - source and well of M5, the boost precharge
-   * - VSS
-     - ground
-     - sources of M2, M4 and M6, and the substrate ring
-   * - G1 to G6
-     - input
-     - gates of M1 to M6
+========  =========  ========================================================
+Port      Direction  Description
+========  =========  ========================================================
+LDN       analog     laser cathode through the bond wire, drains of M1 and M3
+VDD       supply     isolbox rings of the isolated wells
+VDDB      supply     source and well of M5, the boost precharge
+VSS       ground     sources of M2, M4 and M6, and the substrate ring
+G1 to G6  input      gates of M1 to M6
+========  =========  ========================================================
 
 The generator ``taivo/blocks/vcsel_unit.py`` writes the schematic
 cells/vcsel_unit.spice and the layout from the sizing file
@@ -49,65 +38,20 @@ L = 0.5 um, the shortest lengths for which the SG13G2 Process Specification
 
 The following table gives the sizes.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 10 22 14 14 40
-
-   * - Device
-     - Nets (d g s b)
-     - W
-     - Fingers
-     - Role
-   * - M1
-     - LDN G1 NS W1
-     - 600 um
-     - 30
-     - output switch, isolated
-   * - M2
-     - NS G2 VSS VSS
-     - 1200 um
-     - 60
-     - current source
-   * - M3
-     - LDN G3 B W3
-     - 600 um
-     - 30
-     - boost switch, isolated
-   * - M4
-     - B G4 VSS W4
-     - 60 um
-     - 6
-     - precharges B to VSS, isolated
-   * - M5
-     - A G5 VDDB VDDB
-     - 120 um
-     - 12
-     - precharges A to VDDB
-   * - M6
-     - A G6 VSS VSS
-     - 320 um
-     - 16
-     - pulls A to VSS to start the boost
-   * - MB1A, MB1B
-     - LDN NS W1 W1, NS LDN W1 W1
-     - 4 um each
-     - 4
-     - body switch of M1
-   * - MB3A, MB3B
-     - LDN B W3 W3, B LDN W3 W3
-     - 4 um each
-     - 4
-     - body switch of M3
-   * - MB4A, MB4B
-     - B VSS W4 W4, VSS B W4 W4
-     - 4 um each
-     - 4
-     - body switch of M4
-   * - Cb
-     - A B
-     - 28.8 x 28.8 um
-     - 1
-     - cap_cmim, 1.249 pF at 1.5 fF/um2 and 40 aF/um
+==========  ==========================  ==============  =======  =============================================
+Device      Nets (d g s b)              W               Fingers  Role
+==========  ==========================  ==============  =======  =============================================
+M1          LDN G1 NS W1                600 um          30       output switch, isolated
+M2          NS G2 VSS VSS               1200 um         60       current source
+M3          LDN G3 B W3                 600 um          30       boost switch, isolated
+M4          B G4 VSS W4                 60 um           6        precharges B to VSS, isolated
+M5          A G5 VDDB VDDB              120 um          12       precharges A to VDDB
+M6          A G6 VSS VSS                320 um          16       pulls A to VSS to start the boost
+MB1A, MB1B  LDN NS W1 W1, NS LDN W1 W1  4 um each       4        body switch of M1
+MB3A, MB3B  LDN B W3 W3, B LDN W3 W3    4 um each       4        body switch of M3
+MB4A, MB4B  B VSS W4 W4, VSS B W4 W4    4 um each       4        body switch of M4
+Cb          A B                         28.8 x 28.8 um  1        cap_cmim, 1.249 pF at 1.5 fF/um2 and 40 aF/um
+==========  ==========================  ==============  =======  =============================================
 
 M2 and M1 were sized for the drive phase at 3.0 V. At code 16 LDN settles near
 3.0 - 1.45 - 0.528 x 1.15 = 0.94 V, and M1 and M2 in series must hold the unit
@@ -116,44 +60,21 @@ cell in the drive phase (G1 at VDD, the boost idle), feeds M2's gate from a
 diode-connected reference of 1/100 of its width at 0.3 mA, and sweeps LDN.
 
 The following table gives the sink current and M1's drop at the three corners
-on the extracted netlist (``signoff sim signoff/vcsel_driver.toml unit_sink
---corner CORNER``). The schematic (the same with ``--schematic``) gives the same
-figures within 0.01 mA and 0.1 mV.
+(``signoff sim signoff/vcsel_driver.toml unit_sink --corner CORNER``), on the
+extracted netlist of the present layout with the isolbox include.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
+==================================  ====  ======  =======
+Figure                              tt    ss_hot  ff_cold
+==================================  ====  ======  =======
+sink current at LDN = 0.4 V (mA)    24.7  22.0    25.8
+sink current at LDN = 0.6 V (mA)    27.3  26.0    27.6
+sink current at LDN = 0.8 V (mA)    28.4  27.8    28.4
+sink current at LDN = 1.0 V (mA)    29.0  28.7    29.0
+sink current at LDN = 1.5 V (mA)    30.1  29.8    30.2
+drop across M1 at LDN = 1.0 V (mV)  119   205     84
+==================================  ====  ======  =======
 
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - sink current at LDN = 0.4 V (mA)
-     - 24.7
-     - 22.0
-     - 25.8
-   * - sink current at LDN = 0.6 V (mA)
-     - 27.3
-     - 26.0
-     - 27.6
-   * - sink current at LDN = 0.8 V (mA)
-     - 28.4
-     - 27.8
-     - 28.4
-   * - sink current at LDN = 1.0 V (mA)
-     - 29.0
-     - 28.7
-     - 29.0
-   * - sink current at LDN = 1.5 V (mA)
-     - 30.1
-     - 29.8
-     - 30.2
-   * - drop across M1 at LDN = 1.0 V (mV)
-     - 115
-     - 204
-     - 80
-
-The current still rises by about 5% from 0.8 V to 1.5 V, because the short hv
+The current still rises by 6% to 7% from 0.8 V to 1.5 V, because the short hv
 device has little output resistance. The code-dependent LDN level therefore
 moves the unit current of every enabled cell alike. That shifts the gain of
 the code, not the DNL, which compares cells at the same LDN.
@@ -208,9 +129,9 @@ Metal1 and Metal2 bus above the fingers, its source stripes on a bus below, and
 its gates on a contacted poly bar under the source bus. M1, M3 and M4 each sit
 with their body switches and a p+ tap of their well in an isolbox well (nBuLay
 under an NWell ring, tied to VDD). M2 and M6 share a p+ ring to VSS, and M5
-sits in an NWell with an n+ ring to VDDB. The rings are drawn by the guard-ring
-primitives. Cb is a single cmim. Its bottom plate is brought out through a
-Metal5 tab along its top edge to a TopMetal1 bar, and its top plate rises on a
+sits in an NWell with an n+ ring to VDDB. The guard-ring primitives draw the
+rings. Cb is a single cmim. Its bottom plate is brought out through a Metal5
+tab along its top edge to a TopMetal1 bar, and its top plate rises on a
 TopMetal1 lead.
 
 The nets that carry the drive or boost current (LDN, B, A, VSS and NS) run on
@@ -242,77 +163,34 @@ The finger stripes of M1 and M2 are widened to Metal1 and Metal2 of equal
 width, joined by a column of vias, and M3 and M6 keep the 0.16 um Metal1
 stripes of the PCell. Each bus feeds two straps, and the gate strap of such a
 device rises at its left end. The M3 and M6 straps are 0.89 um wide, so that
-their landing on the 1 um bus holds the three Via2 that 1.06 mA needs. The
-following table lists the sized wires with their currents.
+their landing on the 1 um bus holds the three Via2 that 1.06 mA needs.
 
-.. list-table::
-   :header-rows: 1
+The following table lists the sized wires with their currents.
 
-   * - Wire
-     - Peak (mA)
-     - Average (mA)
-     - Drawn
-   * - M1 stripe
-     - 2.0
-     - 1.0
-     - 0.39 um of Metal1 and Metal2
-   * - M2 stripe
-     - 1.0
-     - 0.5
-     - 0.39 um of Metal1 and Metal2
-   * - M3 stripe
-     - 3.4
-     - 0.14
-     - 0.16 um of Metal1
-   * - M6 stripe
-     - 6.4
-     - 0.27
-     - 0.16 um of Metal1
-   * - M1 and M2 bus
-     - 7.5
-     - 3.75
-     - 1.88 um of Metal1 and Metal2
-   * - M3 and M6 bus
-     - 12.75
-     - 0.53
-     - 1.0 um of Metal1 and Metal2
-   * - M1 and M2 strap
-     - 15
-     - 7.5
-     - 3.75 um of Metal3
-   * - M3 and M6 strap
-     - 25.5
-     - 1.06
-     - 0.89 um of Metal3
-   * - Cb bottom plate tab
-     - 51
-     - 2.13
-     - 30 um of Metal5
-   * - Cb bottom plate bar and top plate lead
-     - 51
-     - 2.13
-     - 1.64 um of TopMetal1
-   * - NS track
-     - 30
-     - 15
-     - 1.64 um of TopMetal1
-   * - LDN and VSS track
-     - 51
-     - 17.1
-     - 1.64 um of TopMetal1
-   * - A and B track
-     - 51
-     - 2.13
-     - 1.64 um of TopMetal1
+=======================================  =========  ============  =============================
+Wire                                     Peak (mA)  Average (mA)  Drawn
+=======================================  =========  ============  =============================
+M1 stripe                                2.0        1.0           0.39 um of Metal1 and Metal2
+M2 stripe                                1.0        0.5           0.39 um of Metal1 and Metal2
+M3 stripe                                3.4        0.14          0.16 um of Metal1
+M6 stripe                                6.4        0.27          0.16 um of Metal1
+M1 and M2 bus                            7.5        3.75          1.88 um of Metal1 and Metal2
+M3 and M6 bus                            12.75      0.53          1.0 um of Metal1 and Metal2
+M1 and M2 strap                          15         7.5           3.75 um of Metal3
+M3 and M6 strap                          25.5       1.06          0.89 um of Metal3
+Cb bottom plate tab                      51         2.13          30 um of Metal5
+Cb bottom plate bar and top plate lead   51         2.13          1.64 um of TopMetal1
+NS track                                 30         15            1.64 um of TopMetal1
+LDN and VSS track                        51         17.1          1.64 um of TopMetal1
+A and B track                            51         2.13          1.64 um of TopMetal1
+=======================================  =========  ============  =============================
 
 Every wire meets its limit. ``tests/test_vcsel_unit.py`` finds every sized
 wire in the drawn layout and holds the list of wires that fall short of their
 average current, which is empty.
 
-The small-signal capacitance of LDN on 16 idle cells with the pad (c_ldn_pf of
-``signoff sim signoff/vcsel_driver.toml ldn_cap --corner tt``) is 9.54 pF,
-against 14.18 pF with every wire sized for its peak current, when the drain
-stripes on LDN were 0.67 um wide in M1 and 0.74 um in M3.
+The small-signal capacitance of LDN on 16 idle cells with the pad is 9.54 pF
+(c_ldn_pf of ``signoff sim signoff/vcsel_driver.toml ldn_cap --corner tt``).
 
 5. First look at the boost
 --------------------------
@@ -329,137 +207,37 @@ for the run with BST all low, and the rise ratio is taken between these two
 readings. The bench prints both readings of both runs.
 
 The schematic writes each transistor as m devices of one finger's width, as the
-extraction sees it. The kit scales rbulko, rwello and rgo differently for one
-device with ng fingers. In that form the first cut of the schematic read a
-boosted rise of 286 ps and a ratio of 0.88 at tt, against 543 ps and 1.76 on the
-extracted netlist. In the per-finger form the schematic reads 532 ps, so the
-gap was a model effect and not the wiring.
-
-The extracted netlist holds the wiring capacitance only. Signoff's pex runs
-with parasitics = "c", so no figure below contains wire resistance.
+extraction sees it, because the kit scales rbulko, rwello and rgo differently
+for one device with ng fingers. Signoff's pex runs with parasitics = "c", so
+the extracted netlist holds the wiring capacitance only and no figure below
+contains wire resistance.
 
 The following table gives the figures on the schematic (``signoff sim
 signoff/vcsel_driver.toml unit_pulse --corner CORNER --schematic``), taken
 before the isolbox include existed, and on the extracted netlist of the
-present layout with the include (the same without ``--schematic``), with the
-same bench timing at every corner.
+present layout with the include and the wells' nodeset (the same without
+``--schematic``), with the same bench timing at every corner.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 10 10 10 10 10 10
-
-   * - Figure
-     - tt sch.
-     - tt ext.
-     - ss_hot sch.
-     - ss_hot ext.
-     - ff_cold sch.
-     - ff_cold ext.
-   * - rise with the boost, code 16 (ps)
-     - 532
-     - 496
-     - 510
-     - 487
-     - 579
-     - 541
-   * - rise with BST all low, first 90% (ps)
-     - 319
-     - 312
-     - 400
-     - 394
-     - 320
-     - 313
-   * - rise with BST all low, last 90% (ps)
-     - 319
-     - 1363
-     - 400
-     - 394
-     - 1452
-     - 1444
-   * - rise ratio
-     - 1.67
-     - 1.59
-     - 1.28
-     - 1.24
-     - 1.81
-     - 1.73
-   * - settled current, boost on (A)
-     - 0.553
-     - 0.546
-     - 0.523
-     - 0.519
-     - 0.558
-     - 0.55
-   * - overshoot, boost on (%)
-     - 12.2
-     - 11.5
-     - 10.0
-     - 10.3
-     - 9.8
-     - 8.4
-   * - overshoot, BST all low (%)
-     - 24.4
-     - 26.1
-     - 10.9
-     - 11.5
-     - 25.8
-     - 27.8
-   * - lowest LDN (V)
-     - -1.1
-     - -1.01
-     - -0.77
-     - -0.69
-     - -1.22
-     - -1.12
-   * - lowest B (V)
-     - -1.38
-     - -1.25
-     - -1.29
-     - -1.16
-     - -1.38
-     - -1.23
-   * - lowest NS (V)
-     - -0.079
-     - -0.074
-     - -0.051
-     - -0.044
-     - -0.094
-     - -0.089
-   * - largest V(LDN) - V(B), code 16 (V)
-     - 2.75
-     - 2.68
-     - 2.43
-     - 2.36
-     - 2.73
-     - 2.66
-   * - largest V(LDN) - V(B), code 8, four fired (V)
-     - 2.9
-     - 2.8
-     - 2.59
-     - 2.48
-     - 2.85
-     - 2.74
-   * - largest V(LDN) - V(B), code 4, one fired (V)
-     - 3.01
-     - 2.91
-     - 2.67
-     - 2.56
-     - 2.97
-     - 2.86
-   * - largest LDN after EN falls (V)
-     - 3.02
-     - 3.23
-     - 2.24
-     - 2.1
-     - 3.25
-     - 3.64
-   * - peak Cb current of one cell, code 4 (mA)
-     - 44.8
-     - 45.6
-     - 32.3
-     - 33.7
-     - 51.3
-     - 52.2
+=============================================  ======  ======  ======  ======  =======  =======
+Figure                                         tt      tt      ss_hot  ss_hot  ff_cold  ff_cold
+                                               sch.    ext.    sch.    ext.    sch.     ext.
+=============================================  ======  ======  ======  ======  =======  =======
+rise with the boost, code 16 (ps)              532     496     510     487     579      541
+rise with BST all low, first 90% (ps)          319     312     400     394     320      313
+rise with BST all low, last 90% (ps)           319     1363    400     394     1452     1444
+rise ratio                                     1.67    1.59    1.28    1.24    1.81     1.73
+settled current, boost on (A)                  0.553   0.546   0.523   0.519   0.558    0.55
+overshoot, boost on (%)                        12.2    11.5    10.0    10.3    9.8      8.4
+overshoot, BST all low (%)                     24.4    26.1    10.9    11.5    25.8     27.8
+lowest LDN (V)                                 -1.1    -1.01   -0.77   -0.69   -1.22    -1.12
+lowest B (V)                                   -1.38   -1.25   -1.29   -1.16   -1.38    -1.23
+lowest NS (V)                                  -0.079  -0.074  -0.051  -0.044  -0.094   -0.089
+largest V(LDN) - V(B), code 16 (V)             2.75    2.68    2.43    2.36    2.73     2.66
+largest V(LDN) - V(B), code 8, four fired (V)  2.9     2.8     2.59    2.48    2.85     2.74
+largest V(LDN) - V(B), code 4, one fired (V)   3.01    2.91    2.67    2.56    2.97     2.86
+largest LDN after EN falls (V)                 3.02    3.23    2.24    2.1     3.25     3.64
+peak Cb current of one cell, code 4 (mA)       44.8    45.6    32.3    33.7    51.3     52.2
+=============================================  ======  ======  ======  ======  =======  =======
 
 The boost lengthens the rise at every corner. The following sequence was read
 from the waveforms of the schematic run at tt. When M3 connects LDN to B, the
@@ -472,19 +250,18 @@ when LDN comes back above VSS about 700 ps into the pulse. M1 turns on about
 50 ps later, and in that time the wire current charges LDN to 1.74 V. That
 leaves the wire almost no voltage, so the current stays near 0.39 A until LDN
 falls back, and it reaches 90% of the step only after the ring of the wire
-with the NS side. These are the effects of DR7, DR8 and DR11 of the design
-review of the driver plan, and the sizing model, the M1 gate control that
-senses LDN, the damping path and the Optuna study are to settle them.
+with the NS side. These are the effects of DR7, DR8 and DR11 (Design review
+table of the VCSEL driver, sections 1 and 2).
 
-At ff_cold on the extracted netlist the wire drives LDN to 3.63 V after EN
-falls, above the 3.3 V rating, with the bench's 1.5 ns turn-off of M1. The
-driver's own turn-off (VCSEL driver, section 3) and the stress bench are to
-hold it.
+At ff_cold on the extracted netlist the wire drives LDN above the 3.3 V rating
+after EN falls (largest LDN after EN falls in the table above), with the
+bench's 1.5 ns turn-off of M1. The driver's own turn-off (VCSEL driver,
+section 3) and the stress bench are to hold it.
 
-The lowest NS is -0.09 V (ff_cold, extracted), so the drain junction of M2 to
-the substrate is forward biased by at most 0.1 V, well below the 0.3 V at which
-it would conduct. M2 therefore stays outside nBuLay, and NS is not among the
-nets of section 3.
+NS falls less than 0.1 V below VSS at every corner (lowest NS in the table
+above), so the drain junction of M2 to the substrate stays well below the
+0.3 V at which it would conduct. M2 therefore stays outside nBuLay, and NS is
+not among the nets of section 3.
 
 The bench mirror needs a 1 nF capacitor on its gate line (c_gref), a stand-in
 for the buffered gate line of the driver. With 1 fF in its place (``signoff sim
@@ -494,68 +271,23 @@ gate-drain capacitance when NS steps up, the settled current reaches 0.881 A
 (52 mA per cell after the 48 mA bias) and the rise takes 811 ps with the boost
 and 777 ps without it.
 
-The M1 delay was swept on the extracted netlist of an earlier layout of the
-cell, before the isolbox include existed (``make sweep-t-m1``, which runs
-``signoff sim signoff/vcsel_driver.toml unit_pulse --corner tt --at
-t_m1=150p,...,400p``). The rise with BST all low was 308 ps.
+M1's fixed delay is a bench stand-in for a gate control that senses LDN, and
+no fixed delay makes the boost pay. The delay was swept from 150 ps to 400 ps on
+the extracted netlist of an earlier layout of the cell at tt, before the
+isolbox include existed (``make sweep-t-m1``, which runs ``signoff sim
+signoff/vcsel_driver.toml unit_pulse --corner tt --at t_m1=150p,...,400p``),
+with a rise of 308 ps for BST all low. At 150 ps M1 turns on before LDN goes
+below VSS (lowest LDN 0.05 V), so the edge is an unboosted one with a ratio of
+0.94. Every later delay gave a ratio of 1.04 or more, and at 400 ps the wire
+current charges LDN up by volts before M1 takes over (ratio 5.48), which also
+breaks the rating with 4.08 V of V(LDN) - V(B).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 16 14 16 20 20
-
-   * - t_m1
-     - Rise
-     - Ratio
-     - Lowest LDN
-     - Largest V(LDN) - V(B)
-     - Overshoot
-   * - 150 ps
-     - 289 ps
-     - 0.94
-     - 0.05 V
-     - 3.26 V
-     - 25.5%
-   * - 200 ps
-     - 320 ps
-     - 1.04
-     - -0.08 V
-     - 2.70 V
-     - 25.4%
-   * - 250 ps
-     - 329 ps
-     - 1.07
-     - -1.19 V
-     - 2.70 V
-     - 23.9%
-   * - 300 ps
-     - 393 ps
-     - 1.28
-     - -1.19 V
-     - 2.70 V
-     - 16.2%
-   * - 350 ps
-     - 543 ps
-     - 1.76
-     - -1.19 V
-     - 2.70 V
-     - 11.9%
-   * - 400 ps
-     - 1689 ps
-     - 5.48
-     - -1.19 V
-     - 4.08 V
-     - 16.1%
-
-No fixed delay makes the boost pay on the extracted cell. At 150 ps M1 turns
-on before LDN goes below VSS, so the edge is an unboosted one, and at 400 ps
-the wire current charges LDN up by volts before M1 takes over, which also
-breaks the rating.
-
-The largest V(LDN) - V(B) at the boost start grows as fewer cells fire, which is
-the second review's case R1. With G6 rising over 200 ps it stays within the
-rating at every corner, 3.01 V at code 4 on the schematic at tt. With G6 rising
-over 100 ps (``signoff sim signoff/vcsel_driver.toml unit_pulse --corner tt
---schematic --at t_g6=100p``) it reaches 3.70 V at code 16 and 3.12 V at code 4.
+The largest V(LDN) - V(B) at the boost start grows as fewer cells fire, which
+is case R1 (Design review table of the VCSEL driver, section 3). With G6
+rising over 200 ps it stays within the rating at every corner in the table
+above. With G6 rising over 100 ps (``signoff sim signoff/vcsel_driver.toml
+unit_pulse --corner tt --schematic --at t_g6=100p``) it reaches 3.70 V at code
+16 and 3.12 V at code 4.
 
 6. Isolation check and isolbox junctions
 ----------------------------------------
@@ -585,43 +317,27 @@ build/models/vcsel_unit_wells.spice (``make wells``), a subcircuit with one
 instance of the kit's isolbox model for each isolated well, with the ring on
 VDD and the substrate on VSS. The model's l and w are the outer edge of the
 NWell ring, which the isolbox PCell draws 0.4 um beyond its nBuLay. The
-unit_pulse bench instantiates the subcircuit in every slot on the cell's inner
-nets (xdut.w1, xdut.w3 and xdut.w4), which ngspice finds in the schematic and
-in the extracted netlist alike, and signoff loads the file through the
-[spice] include of the sign-off configuration.
+unit_pulse bench instantiates the subcircuit in every slot and the unit_sink
+bench on its one cell, each on the cell's inner nets (xdut.w1, xdut.w3 and
+xdut.w4), which ngspice finds in the schematic and in the extracted netlist
+alike. Signoff loads the file through the [spice] include of the sign-off
+configuration.
 
 The following table gives the wells and the zero-bias capacitance of the
 p-well to nBuLay junction from the model's area and sidewall terms.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 10 26 24 20 20
-
-   * - Well
-     - Drawn nBuLay (um)
-     - Model l x w (um)
-     - p-well area (um2)
-     - Junction at 0 V (pF)
-   * - W1
-     - 50.56 x 30.50
-     - 51.36 x 31.30
-     - 1438.4
-     - 1.46
-   * - W3
-     - 50.56 x 28.74
-     - 51.36 x 29.54
-     - 1351.7
-     - 1.37
-   * - W4
-     - 27.04 x 18.74
-     - 27.84 x 19.54
-     - 448.9
-     - 0.47
+====  =================  =================  =================  ====================
+Well  Drawn nBuLay (um)  Model l x w (um)   p-well area (um2)  Junction at 0 V (pF)
+====  =================  =================  =================  ====================
+W1    50.56 x 30.50      51.36 x 31.30      1438.4             1.46
+W3    50.56 x 28.74      51.36 x 29.54      1351.7             1.37
+W4    27.04 x 18.74      27.84 x 19.54      448.9              0.47
+====  =================  =================  =================  ====================
 
 At the lowest B (about 4.6 V of reverse bias against the VDD ring) the W3
 junction falls to about half of its zero-bias value, about 0.7 pF against the
-1.25 pF of Cb. This is more than the 0.25 pF per boost well that the design
-review of the driver plan estimated.
+1.25 pF of Cb. This is more than the 0.25 pF per boost well that DR9 estimated
+(Design review table of the VCSEL driver, section 1).
 
 The following table gives the figures of unit_pulse at tt on the extracted
 netlist with and without the include (``signoff sim signoff/vcsel_driver.toml
@@ -629,28 +345,15 @@ unit_pulse --corner tt``). The run without it is the same command in a copy of
 the project whose unit_pulse bench has no xwells line and whose configuration
 has no [spice] include.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 52 24 24
-
-   * - Figure
-     - Without
-     - With
-   * - rise with the boost, code 16 (ps)
-     - 541
-     - 496
-   * - rise with BST all low, first 90% (ps)
-     - 309
-     - 312
-   * - rise ratio
-     - 1.75
-     - 1.59
-   * - lowest B (V)
-     - -1.37
-     - -1.25
-   * - lowest LDN (V)
-     - -1.18
-     - -1.01
+=====================================  =======  =====
+Figure                                 Without  With
+=====================================  =======  =====
+rise with the boost, code 16 (ps)      541      496
+rise with BST all low, first 90% (ps)  309      312
+rise ratio                             1.75     1.59
+lowest B (V)                           -1.37    -1.25
+lowest LDN (V)                         -1.18    -1.01
+=====================================  =======  =====
 
 W3 and W4 follow B through their body switches, so their junctions to the
 VDD ring load B at the boost start, and B falls 0.12 V less. Section 5 gives
