@@ -1,155 +1,96 @@
 Budget of CI runs
 =================
 
-1. Measured runs
-----------------
+1. CI run
+---------
 
 CI must finish within 60 minutes on a machine with two cores, and its plan is
-45 minutes. Every figure below was measured on this project's machine with the
-command pinned to two cores by ``taskset -c 0,1``, from the project's root after
-``make``, with the unit cell as the only drawn cell. Other work ran on the
-remaining cores of the machine at the same time, so the times are an upper
-bound for an idle machine of two cores.
-
-The following table lists the measured runs.
+45 minutes. The following table gives the stages of one CI run with their
+count of simulations and their measured times. The run is ``taskset -c 0,1
+bash .ci/run`` with CI=true in a fresh clone of main at commit 3edbd9c, with
+shared/ beside it, pinned to two cores of this project's machine while light
+work ran on its other cores. It exited 0 in 2220 s (37.0 minutes).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 14 46
+   :widths: 34 36 12 18
+
+   * - Stage
+     - Count
+     - Time
+     - Source
+   * - Tests (``python -m pytest -q``)
+     - 667 tests, among them one dnl run without mismatch and the ngspice
+       checks of the benches
+     - 75 s
+     - pytest's closing line
+   * - Sign-off of the primitives
+     - seven demo cells, DRC, LVS, extraction, mirror and cmim benches
+     - under 45 s
+     - the rest of the run, set-up and builds included
+   * - DRC, LVS and extraction of vcsel_unit
+     - one cell
+     - 298 s, 2 s, 2 s
+     - report.json; the DRC runs beside the spec stage
+   * - Spec stage of vcsel_driver
+     - pulse at three corners (one ngspice run of four trains each), stress
+       at three corners (five runs each), leakage at three corners (one edge
+       run of three codes and up to three forced runs each), dnl with 40
+       mismatch samples at tt
+     - 1637 s
+     - report.json
+   * - Faults stage of vcsel_driver
+     - clamp_removed (the stress bench at three corners on a copy without
+       the clamp), guard_ring_missing and isolation_missing (one layout
+       build and check each)
+     - 463 s
+     - report.json
+   * - Whole run
+     -
+     - 2220 s
+     - ``/usr/bin/time``
+
+The DRC's 298 s against 13 s to 24 s in runs beside lighter work shows that it
+shares the two cores with the spec stage's ngspice runs, and the whole run is
+about the sum of the tests and of the spec and faults stages.
+
+The following table gives single runs of the benches on the driver's
+schematic, measured in this project's copies on the eight cores of the machine
+with up to nine other ngspice runs beside them, so each is an upper bound for
+one core of an idle machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
 
    * - Run
      - Time
      - Command
-   * - Extraction of vcsel_unit
-     - 2.4 s
-     - ``taskset -c 0,1 signoff extract signoff/vcsel_driver.toml vcsel_unit``
-   * - Whole sign-off of vcsel_driver (lock, drc, lvs, pex, spec)
-     - 13.1 s
-     - ``taskset -c 0,1 signoff run signoff/vcsel_driver.toml``
-   * - One unit_pulse run on the extracted netlist (code 16, boost on, 5.8 ns
-       simulated at a 5 ps step, one thread)
-     - 118 s
-     - ``taskset -c 0,1 ngspice -b`` on the first run of the deck that
-       ``signoff sim signoff/vcsel_driver.toml unit_pulse --corner tt`` wrote,
-       with the other three runs cut from its control block
-   * - The four unit_pulse runs on the extracted netlist (code 16 boost on and
-       off, and the boost start at codes 8 and 4)
-     - 336 s
-     - ``taskset -c 0,1 signoff sim signoff/vcsel_driver.toml unit_pulse --corner tt``
-   * - The same four runs at tt, ss_hot and ff_cold, three runs side by side
-       on the eight cores, not pinned
-     - 320 s, 322 s, 536 s
-     - ``signoff sim signoff/vcsel_driver.toml unit_pulse --corner CORNER``,
-       each in a copy of the project of its own
-   * - The same four runs at the three corners again, after the schematic
-       was written in the per-finger form, side by side with six other
-       ngspice runs on the eight cores, not pinned
-     - 417 s, 415 s, 660 s
-     - ``signoff sim signoff/vcsel_driver.toml unit_pulse --corner CORNER``,
-       each in a copy of the project of its own
-   * - The same four runs on the per-finger schematic, with five other runs
-       on the eight cores
-     - 14 s
-     - ``signoff sim signoff/vcsel_driver.toml unit_pulse --corner tt --schematic``
-   * - The M1 delay sweep, six points of four runs each on the extracted
-       netlist, with three other runs on the eight cores
-     - 450 s
-     - ``make sweep-t-m1``
-   * - CI from a clean clone, set-up included, before the driver's benches
-     - 58 s
-     - ``taskset -c 0,1 bash .ci/run`` in a fresh clone with shared/ beside it
-   * - CI from a clean clone with the primitives' sign-off and the driver's
-       pulse bench at three corners
-     - 13 min 55 s
-     - the same
-   * - Tests, within that CI run
-     - 5 s
-     - ``python -m pytest -q`` as ``make check`` calls it
-   * - CI from a clean clone with the primitives' sign-off and the driver's
-       pulse, stress, leakage and dnl benches at their corners (commit
-       765d3d2), two cores
-     - 22 min 21 s
-     - the same
-   * - The driver's spec stage within that CI run (pulse, stress and leakage
-       at three corners, dnl with 40 samples at tt)
-     - 1247 s
-     - ``signoff run signoff/vcsel_driver.toml`` as ``make check`` calls it
-   * - DRC of vcsel_unit within that CI run
-     - 260 s
-     - the same; an earlier CI run of the same layout, stopped before its
-       end, took 12 s
-   * - CI from a clean clone with the clamp, its row clamp_hold and the
-       planted fault clamp_removed (commit b2611a7), two cores
-     - 25 min 38 s
-     - the same
-   * - The driver's spec stage within that CI run
-     - 1055 s
-     - ``signoff run signoff/vcsel_driver.toml`` as ``make check`` calls it
-   * - The driver's faults stage within that CI run (the stress bench at
-       three corners on the copy without the clamp, and the two layout
-       faults)
-     - 411 s
-     - the same
-   * - Tests within that CI run (532 tests)
-     - 33.7 s
-     - ``python -m pytest -q`` as ``make check`` calls it
-   * - The same sign-off of vcsel_driver in a copy of the project, with no
-       other heavy run on the machine
-     - 23 min 58 s, faults 396 s
-     - ``taskset -c 6,7 signoff run signoff/vcsel_driver.toml``
-   * - Tests within the 22 min 21 s CI run (512 tests)
-     - 39.8 s
-     - ``python -m pytest -q`` as ``make check`` calls it
-   * - Tests after the sizing model, the primitives and the layout check
-       were added (393 tests), with other runs on the eight cores
-     - 21 s
-     - ``.venv/bin/python -m pytest -q``
-   * - Sign-off of the primitives (seven demo cells, DRC, LVS, extraction,
-       mirror and cmim benches with 40 mismatch samples)
-     - 18 s, 20 s
-     - ``taskset -c 0,1 signoff run signoff/primitives.toml``, two runs
+   * - Pulse bench, one corner (four trains of 24.5 ns)
+     - 352 s to 370 s
+     - ``signoff sim signoff/vcsel_driver.toml pulse --corner CORNER
+       --schematic``
+   * - Stress bench, one corner (five cases, 38 s to 52 s each)
+     - 215 s to 232 s
+     - ``signoff sim signoff/vcsel_driver.toml stress --corner CORNER
+       --schematic``
+   * - Leakage bench, one corner
+     - 209 s to 241 s
+     - ``signoff sim signoff/vcsel_driver.toml leakage --corner CORNER
+       --schematic``
+   * - Dnl bench, 40 samples at tt
+     - 193 s, 20 s to 26 s of one core per sample
+     - ``signoff sim signoff/vcsel_driver.toml dnl --corner tt --schematic``
+   * - Pulse bench with 20 pulses at tt, outside CI
+     - 1569 s
+     - ``make train-20``
+   * - unit_pulse on the extracted unit cells, one corner, outside CI
+     - 233 s to 310 s
+     - ``signoff sim signoff/vcsel_driver.toml unit_pulse --corner CORNER``
    * - Layout check of vcsel_unit
      - 0.6 s
-     - ``taskset -c 0,1 python3 -m taivo.checks.isolation
-       build/gds/vcsel_unit.gds --block vcsel_unit``
-   * - The pulse bench on the driver's schematic, four trains of 24.5 ns at
-       one corner in one ngspice run, with five other runs on the eight cores
-     - 265 s to 280 s
-     - ``signoff sim signoff/vcsel_driver.toml pulse --corner CORNER
-       --schematic``, each corner in a copy of the project of its own
-   * - Whole sign-off of vcsel_driver with the pulse bench at the three
-       corners side by side, on the eight cores, not pinned
-     - 226 s
-     - ``signoff run signoff/vcsel_driver.toml`` in a copy of the project
-   * - The stress bench on the driver's schematic, five cases at one corner,
-       one ngspice run per case in turn, with other runs on the eight cores
-     - about 3 min per corner
-     - ``signoff sim signoff/vcsel_driver.toml stress --corner CORNER
-       --schematic``, each corner in a copy of the project of its own
-   * - The leakage bench on the driver's schematic, one corner
-     - 2 min to 2.5 min per corner
-     - ``signoff sim signoff/vcsel_driver.toml leakage --corner CORNER
-       --schematic``, each corner in a copy of the project of its own
-   * - The dnl bench on the driver's schematic, 40 mismatch samples at tt,
-       pinned to two cores
-     - 6.1 min
-     - ``signoff sim signoff/vcsel_driver.toml dnl --corner tt --schematic``
-   * - Whole sign-off of vcsel_driver with the two layout faults
-     - 15.5 s
-     - ``taskset -c 0,1 signoff run signoff/vcsel_driver.toml`` in a copy
-       of the project
-
-The DRC of vcsel_unit reads about 220 s to 260 s in the runs with the
-driver's benches, against 10 s to 15 s without them, because it runs beside
-the spec stage's ngspice runs on the same two cores. In the sign-off of the
-copy pinned to cores 6 and 7, the whole run took 1438 s, and its spec and
-faults stages alone 1041 s and 396 s, so the DRC's 222 s and the other checks
-added nothing to the total.
-
-In the 58 s CI run, before the driver's benches, the whole sign-off took 15 s
-in DRC, 2 s in LVS and 2 s in extraction and ran no simulation. The tests run
-the unit_sink bench once on the schematic and three operating points of the
-same circuit, about 2 s of the 5 s.
+     - ``python3 -m taivo.checks.isolation build/gds/vcsel_unit.gds --block
+       vcsel_unit``
 
 2. Size of the extracted netlist
 --------------------------------
