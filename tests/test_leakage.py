@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from taivo.sim import leakage, measure, wells
+from taivo.sim import leakage, measure, stress, wells
 
 ROOT   = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "vcsel_driver.limits.toml"
@@ -428,7 +428,7 @@ def test_firing_map_is_the_pulse_bench_n_b():
 
 def test_driver_slices_for_the_wells():
     cells = leakage.subcircuits(DRIVER.read_text())
-    assert wells.slices(cells[leakage.TOP]["body"]) == SLICES
+    assert stress.slices(cells[leakage.TOP]["body"]) == SLICES
 
 
 def test_edge_deck_text():

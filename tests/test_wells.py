@@ -17,7 +17,7 @@ DECKS  = ("pulse.sp", "dnl.sp")
 # ------------------------------------------------------------------
 def driver_slices():
     _, body = stress.subcircuits(stress.logical_lines(DRIVER))["vcsel_driver"]
-    return wells.slices(body)
+    return stress.slices(body)
 
 
 def deck_wells(name):
@@ -38,7 +38,7 @@ def test_slices_skip_other_cells_and_devices():
             "xu3 ldn vdd vddb vss en sel[3] bst[3] h iref vcsel_slice",
             "xm1 ldn g1 ns w1 sg13_hv_nmos w=20u l=0.6u",
             "xu4 ldn vdd vddb vss en sel[4] bst[4] h iref vcsel_slice params: k=1"]
-    assert wells.slices(body) == ["xu3", "xu4"]
+    assert stress.slices(body) == ["xu3", "xu4"]
 
 
 def test_lines_of_two_slices():

@@ -489,7 +489,7 @@ def run(folder, header, netlist, vdd):
     cells     = subcircuits(text)
     points    = probe_points(cells)
     instances = cell_instances(cells)
-    slices    = wells.slices(cells[TOP]["body"])
+    slices    = stress.slices(cells[TOP]["body"])
     probes    = probe_list(points, instances)
     fired     = firing_map(PULSE.read_text())
     (folder / "probed.spice").write_text(probed_netlist(text, points))

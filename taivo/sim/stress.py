@@ -99,6 +99,12 @@ def instance(line):
     return words[0], words[1:end - 1], words[end - 1]
 
 
+def slices(body):
+    """Instance names of the unit-cell slices among the lines of a cell body."""
+    found = [instance(line) for line in body]
+    return [item[0] for item in found if item is not None and item[2] == wells.SLICE]
+
+
 def subcircuits(lines):
     """{name: (ports, body lines)} of every .subckt; hv device lines outside one raise."""
     cells, current = {}, None
@@ -372,7 +378,7 @@ def driver(netlist):
     if TOP not in cells:
         raise ValueError(f"{netlist}: no .subckt {TOP}")
     ports, body = cells[TOP]
-    return ports, hv_devices(lines, bench_nets(ports)), wells.slices(body)
+    return ports, hv_devices(lines, bench_nets(ports)), slices(body)
 
 
 def deck(case, header, netlist, ports, nodes, slices):

@@ -8,19 +8,6 @@ SLICE  = "vcsel_slice"
 WELLS  = ("w1", "w3", "w4")
 
 
-def slices(body):
-    """Instance names of the unit-cell slices among the lines of a cell body."""
-    found = []
-    for line in body:
-        words = line.lower().split()
-        if not words or not words[0].startswith("x"):
-            continue
-        nets = [word for word in words[1:] if "=" not in word and word != "params:"]
-        if nets and nets[-1] == SLICE:
-            found.append(words[0])
-    return found
-
-
 def lines(instances, prefix="xdut", supply="vdd", ground="0"):
     """The unit cell's well junctions on every slice, and a nodeset that starts them at VSS.
 
