@@ -21,12 +21,13 @@ ROOT  = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "isolation"
 BENCH = ROOT / "benches" / "unit_pulse.sp"
 
-ACTIV  = (1, 0)
-CONT   = (6, 0)
-METAL1 = (8, 0)
-PSD    = (14, 0)
-NWELL  = (31, 0)
-NBULAY = (32, 0)
+ACTIV     = (1, 0)
+CONT      = (6, 0)
+NSD_BLOCK = (7, 21)
+METAL1    = (8, 0)
+PSD       = (14, 0)
+NWELL     = (31, 0)
+NBULAY    = (32, 0)
 
 GRID     = 0.005   # um
 ISOLATED = {"M1", "M3", "M4", "MB1A", "MB1B", "MB3A", "MB3B", "MB4A", "MB4B"}
@@ -269,6 +270,23 @@ def test_ring_contacts_at_the_tie_reach(intact, tmp_path, gap, passes):
         assert failures(lines) == {P_RING: ["ring Activ more than 6.0 um from a contact (LU.d1)"]}
 
 
+@pytest.mark.parametrize("kind, member, group, opens", [
+    ("n", "M5", N_RING, True),
+    ("p", "M2", P_RING, False),
+])
+def test_nsd_block_across_a_ring(intact, declared, kind, member, group, opens):
+    # Activ under nSD:block is no n+ tie, and a p+ tie does not depend on it
+    copy = intact.dup()
+    slot = slot_across(ring_outline(intact, member, kind), 1.0)
+    copy.cell("vcsel_unit").shapes(copy.layer(*NSD_BLOCK)).insert(slot)
+    result = isolation.check(copy, copy.cell("vcsel_unit"), declared)
+    if opens:
+        assert result.violations == [f"{group}: no closed n+ Activ ring"]
+    else:
+        assert result.violations == []
+        assert group in result.rings
+
+
 def test_missing_block_cell_is_named(intact, tmp_path):
     copy = intact.dup()
     copy.rename_cell(copy.cell("vcsel_unit_M4").cell_index(), "renamed_M4")
@@ -384,6 +402,30 @@ def test_hand_check_catches_a_factor_of_two(include, intact, field):
     wrong = re.sub(rf"(?<= ){field}=([\d.]+)u", doubled, include, count=1)
     assert wrong != include
     assert hand_check(wrong, intact)
+
+
+def test_include_states_the_well_by_hand():
+    # nBuLay of 12.5 x 6.4 um in a 1.05 um NWell ring whose outer edge lies 0.4 um beyond it
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("blk")
+    top.shapes(layout.layer(*NBULAY)).insert(db.Box(0, 0, 12500, 6400))
+    ring = db.Region(db.Box(-400, -400, 12900, 6800)) - db.Region(db.Box(650, 650, 11850, 5750))
+    top.shapes(layout.layer(*NWELL)).insert(ring)
+    decl = isolation.Declaration("blk", {"MA": ("nmos", "D", "G", "S", "B", "WA")}, [], [],
+                                 "VDD", "VSS", None)
+    found = {"MA": db.Region(db.Box(5000, 2500, 6000, 3500))}
+
+    violations = []
+    wells = isolation.check_wells(isolation.Shapes(layout, top), found, decl, violations)
+    assert violations == []
+    text = isolation.include_text(decl, wells, "blk.gds")
+    match = re.search(r"^\* WA nBuLay ([\d.]+) x ([\d.]+) um, area ([\d.]+) um2, "
+                      r"perimeter ([\d.]+) um$", text, re.M)
+    assert match, text
+    # 12.5 x 6.4 = 80 um2, 2 x (12.5 + 6.4) = 37.8 um
+    assert [float(value) for value in match.groups()] == [12.5, 6.4, 80.0, 37.8]
+    assert "XWA WA VDD VSS isolbox l=13.300u w=7.200u" in text.splitlines()
 
 
 def test_no_include_is_written_on_a_violation(intact, tmp_path):

@@ -285,6 +285,13 @@ def test_cb_current_takes_steeper_slope(name):
     assert current == pytest.approx(CB * 1e10, abs=1e-9)
 
 
+def test_cb_current_of_steepest_slope_in_the_last_interval():
+    # A falls 0.5 V from 0.2 ns to 0.3 ns and rises 1.0 V over the last 100 ps, to the
+    # run's end at 0.5 ns: 1.248768 pF x 1e10 V/s
+    _, current = pulse_post.edge(CASES / "cb_steep_end.txt", CB)
+    assert current == pytest.approx(12.48768e-3, abs=1e-9)
+
+
 # ------------------------------------------------------------------
 # Bench figures
 # ------------------------------------------------------------------

@@ -37,12 +37,13 @@ def ramp(t, start, duration, low, high):
     return low + (high - low) * np.clip((t - start) / duration, 0.0, 1.0)
 
 
-def train(rises, settled=0.5, bias=0.05, ring=None, i_boost=0.0):
+def train(rises, settled=0.5, bias=0.05, ring=None, i_boost=0.0, delay=50e-12):
     """Pulses starting at 0.5 ns + k x 6 ns, each a linear rise of the given length.
 
     settled and bias are one level for every pulse or a list with one per pulse;
     the idle current steps to the bias of pulse k 2 ns before the pulse.
     ring = (k, depth): pulse k dips to depth of the step 200 ps after reaching it.
+    The current starts to rise delay after the enable does.
     """
     settled = np.broadcast_to(np.asarray(settled, float), (len(rises),))
     bias    = np.broadcast_to(np.asarray(bias, float), (len(rises),))
@@ -55,7 +56,7 @@ def train(rises, settled=0.5, bias=0.05, ring=None, i_boost=0.0):
         if k:
             i += ramp(t, on - 2e-9, 100e-12, 0, bias[k] - bias[k - 1])
         en += ramp(t, on, 50e-12, 0, 1) - ramp(t, on + 3e-9, 50e-12, 0, 1)
-        start = on + 50e-12
+        start = on + delay
         # 0 to 100% of the step over rise / 0.8, so that 10-90% takes rise
         i += ramp(t, start, rise / 0.8, 0, step) - ramp(t, on + 3.1e-9, 50e-12, 0, step)
         if ring and ring[0] == k:
@@ -254,6 +255,8 @@ def test_drift_by_hand(tmp_path):
     # (539.0 - 563.6) / (563.6 - 47.5) = -24.6 / 516.1
     assert found["settled_drift_pct_on_16"] == pytest.approx(-4.76652, abs=1e-5)
     assert found["idle_drift_ma_on_16"] == pytest.approx(11.7, abs=1e-6)
+    assert found["settled_drift_max_pct_on_16"] == pytest.approx(-4.76652, abs=1e-5)
+    assert found["idle_drift_max_ma_on_16"] == pytest.approx(11.7, abs=1e-6)
     assert found["i_settled_a_16"] == pytest.approx(0.5390, abs=1e-9)
     assert found["i_idle_max_a"] == pytest.approx(0.0592, abs=1e-9)
 
@@ -265,7 +268,8 @@ def test_settled_drift_of_either_sign(tmp_path, run, settled, drift):
     found = train_post.figures(folder_with(tmp_path, **{run: default(run, settled=settled)}),
                                PERIOD)
     for name, value in drifts(found).items():
-        expected = drift if name == f"settled_drift_pct_{run}" else 0.0
+        expected = drift if name in (f"settled_drift_pct_{run}",
+                                     f"settled_drift_max_pct_{run}") else 0.0
         assert value == pytest.approx(expected, abs=1e-6), name
     if run != "off_16":
         assert found[f"i_settled_a_{run[3:]}"] == pytest.approx(0.45, abs=1e-9)
@@ -284,12 +288,36 @@ def test_idle_drift_of_either_sign(tmp_path, run, bias, drift):
     assert found["i_idle_max_a"] == pytest.approx(0.07, abs=1e-9)
 
 
+@pytest.mark.parametrize("bias, largest, last", [
+    # code 16 at tt: the idle current peaks before the second pulse
+    ([0.0475, 0.0632, 0.0626, 0.0622], 15.7, 14.7),
+    ([0.0475, 0.0622, 0.0626, 0.0632], 15.7, 15.7),
+    ([0.0475, 0.0300, 0.0500, 0.0490], -17.5, 1.5),
+    ([0.0475, 0.0600, 0.0300, 0.0490], -17.5, 1.5),
+])
+def test_largest_idle_drift_in_either_order(tmp_path, bias, largest, last):
+    settled = [level + STEPS["on_16"] for level in bias]
+    wave = default("on_16", count=4, settled=settled, bias=bias)
+    found = train_post.figures(folder_with(tmp_path, on_16=wave), PERIOD)
+    assert found["idle_drift_max_ma_on_16"] == pytest.approx(largest, abs=1e-6)
+    assert found["idle_drift_ma_on_16"] == pytest.approx(last, abs=1e-6)
+
+
+@pytest.mark.parametrize("settled, largest", [([0.55, 0.52, 0.53, 0.54], -0.03),
+                                              ([0.55, 0.54, 0.53, 0.52], -0.03),
+                                              ([0.55, 0.57, 0.56, 0.54], 0.02)])
+def test_largest_settled_drift_in_either_order(tmp_path, settled, largest):
+    wave = default("on_12", count=4, settled=settled)
+    found = train_post.figures(folder_with(tmp_path, on_12=wave), PERIOD)
+    assert found["settled_drift_max_pct_on_12"] == pytest.approx(100 * largest / 0.50, abs=1e-6)
+
+
 def test_one_pulse_train_has_no_drift(tmp_path):
     # the first pulse is also the last, so every drift is exactly 0
     waves = {run: default(run, count=1, settled=0.45 + 0.01 * k, bias=0.04 + 0.01 * k)
              for k, run in enumerate(RUNS)}
     found = train_post.figures(folder_with(tmp_path, **waves), PERIOD)
-    assert len(drifts(found)) == 8
+    assert len(drifts(found)) == 16
     assert all(value == 0.0 for value in drifts(found).values())
 
 
@@ -299,7 +327,8 @@ def test_figure_names(tmp_path):
             "rise_off_least_ps_16", "rise_ratio_16", "overshoot_pct_8", "overshoot_pct_12",
             "overshoot_pct_16", "overshoot_off_pct_16", "i_settled_a_8", "i_settled_a_12",
             "i_settled_a_16", "i_idle_max_a", "ldn_on_max_v", "ldn_off_max_v", "boost_energy_pct"}
-    drift = {f"{kind}_{run}" for kind in ("settled_drift_pct", "idle_drift_ma") for run in RUNS}
+    kinds = ("settled_drift_pct", "idle_drift_ma", "settled_drift_max_pct", "idle_drift_max_ma")
+    drift = {f"{kind}_{run}" for kind in kinds for run in RUNS}
     assert set(found) == kept | drift
 
 
@@ -312,6 +341,28 @@ def test_command_prints_drift(tmp_path):
     assert result.returncode == 0, result.stderr
     assert read_value(result.stdout, "settled_drift_pct_on_16") == pytest.approx(-100 / 9, abs=1e-4)
     assert read_value(result.stdout, "idle_drift_ma_on_8") == pytest.approx(0.0, abs=1e-6)
+
+
+# ------------------------------------------------------------------
+# Enable edges
+# ------------------------------------------------------------------
+def test_levels_at_half_the_enable_swing(tmp_path):
+    # The current moves during both 50 ps enable ramps, so the edge level sets the
+    # windows. It rises at 1.8 A/ns from 10 ps into the enable's rise, and a 20 mA
+    # bump rises at 1 A/ns from 10 ps into its fall. Half the swing is 25 ps into
+    # each ramp.
+    wave = train([200e-12, 200e-12], i_boost=0.01, delay=10e-12)
+    wave = with_bumps(wave, "i(vwire)", [(3.53e-9, 0.02), (9.53e-9, 0.02)])
+    found = train_post.figures(folder_with(tmp_path, on_16=wave), PERIOD)
+
+    # 50 mA + 1.8 A/ns x (15 ps)^2 / 2 / 100 ps
+    assert found["i_idle_max_a"] == pytest.approx(0.052025, abs=1e-6)
+    # 500 mA + 1 A/ns x (15 ps)^2 / 2 / 500 ps
+    assert found["i_settled_a_16"] == pytest.approx(0.500225, abs=1e-6)
+    # 515 mA at the falling edge: (515 - 500.225) / (500.225 - 52.025)
+    assert found["overshoot_pct_16"] == pytest.approx(100 * 14.775 / 448.2, abs=1e-4)
+    # 80% of 448.2 mA at 1.8 A/ns
+    assert found["rise_ps_16"] == pytest.approx(0.8 * 448.2 / 1.8, abs=0.01)
 
 
 # ------------------------------------------------------------------

@@ -93,6 +93,25 @@ def test_printed_sine_term_departs_from_the_ode():
     assert np.max(np.abs(printed - i_ode) / i_ode) > 0.03
 
 
+def test_printed_form_by_hand():
+    # 1 nH, 1 ohm and 20 pF from 1 V, with -2 V and 0.4 A at the start, 50 ps in:
+    # alpha = 1 / 2 nH = 5e8 /s, beta = sqrt(1 / (1 nH x 20 pF) - alpha^2),
+    # A1 = -2 - 1 = -3 V, A2 = (0.4 A / 20 pF + 5e8 x -3) / beta
+    beta   = math.sqrt(5e19 - 2.5e17)
+    a2     = (2e10 - 1.5e9) / beta
+    cosine = beta * a2 + 1.5e9                 # beta A2 - alpha A1
+    sine   = 5e8 * a2 + 3 * beta               # alpha A2 - beta A1, as printed
+    hand   = 20e-12 * math.exp(-5e8 * 50e-12) * (cosine * math.cos(beta * 50e-12)
+                                                 + sine * math.sin(beta * 50e-12))
+    assert hand == pytest.approx(0.51752, abs=1e-5)
+
+    printed = rlc.printed_current(50e-12, L_WIRE, 1.0, 20e-12, 1.0, -2.0, 0.4)
+    assert printed == pytest.approx(hand, rel=0.005)
+    # the derivation reads 0.4998 A here, 3.4% below
+    derived = rlc.Segment(L_WIRE, 1.0, 20e-12, 1.0, -2.0, 0.4).state(50e-12)[1]
+    assert abs(derived - hand) > 0.005 * hand
+
+
 # ------------------------------------------------------------------
 # The paper's capacitor
 # ------------------------------------------------------------------

@@ -55,6 +55,19 @@ def wave_of(**nodes):
     return wave
 
 
+def write_raw(path, times, **nodes):
+    """A binary raw file as ngspice 45 writes it, of time and the node voltages."""
+    names = ["time"] + [f"v({node})" for node in nodes]
+    header = ["Title: stand-in", "Command: ngspice-45", "Plotname: Transient Analysis",
+              "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(times)}",
+              "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}"
+               for index, name in enumerate(names)]
+    data = np.column_stack([times, *nodes.values()]).astype("<f8")
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data.tobytes())
+    return path
+
+
 def ngspice_case(folder, deck):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
@@ -92,6 +105,16 @@ def test_device_outside_a_subcircuit_fails(tmp_path):
 def test_port_without_a_bench_net_fails(tmp_path):
     with pytest.raises(ValueError, match="ports c"):
         devices_of(tmp_path, nets={"a": "a", "b": "b"})
+
+
+def test_include_path_with_a_space_is_read_whole(tmp_path):
+    folder = tmp_path / "stand in"
+    folder.mkdir()
+    (folder / "inner.spice").write_text(NETLIST)
+    top = tmp_path / "top.spice"
+    top.write_text('* top\n.include "stand in/inner.spice"\n')
+    devices = stress.hv_devices(stress.logical_lines(top), PORTS, top="tiny")
+    assert [device.name for device in devices] == ["xdut.xp.xa", "xdut.xm2"]
 
 
 def test_driver_ports_and_firing_map():
@@ -359,6 +382,27 @@ def test_run_reports_the_largest_window(tmp_path, monkeypatch, capsys, boost, fa
     assert re.search(rf"^largest\s+6\.0000 V .* in {largest}$", capsys.readouterr().out,
                      re.MULTILINE)
     assert (tmp_path / "stress_devices.csv").is_file()
+
+
+# ------------------------------------------------------------------
+# Raw files
+# ------------------------------------------------------------------
+def test_repeated_time_point_is_read(tmp_path):
+    # ngspice can write two points at one breakpoint time
+    times = [0.0, 1e-9, 1e-9, 2e-9]
+    wave = stress.read_raw(write_raw(tmp_path / "repeated.raw", times,
+                                     a=[0.0, 1.0, 2.5, 2.5], ldn=[0.0, -1.0, -1.0, 0.5]))
+    assert list(wave["time"]) == times
+    assert list(wave["a"]) == [0.0, 1.0, 2.5, 2.5]
+    assert list(wave["ldn"]) == [0.0, -1.0, -1.0, 0.5]
+
+
+def test_time_one_step_backwards_fails(tmp_path):
+    # the third point lies one double below the second
+    times = [0.0, 1e-9, float(np.nextafter(1e-9, 0.0)), 2e-9]
+    raw = write_raw(tmp_path / "backwards.raw", times, a=[0.0, 1.0, 1.0, 2.0])
+    with pytest.raises(ValueError, match="backwards"):
+        stress.read_raw(raw)
 
 
 # ------------------------------------------------------------------

@@ -107,13 +107,22 @@ def figures(folder, period):
     found["boost_energy_pct"] = energy_pct(measure.read_waveform(folder / "train_on_16.txt"),
                                            period)
 
-    # drift from the first pulse to the last
+    # drift from the first pulse to the last, and the largest from the first
     for name, run in runs.items():
         first, last = run[0], run[-1]
         step = first["settled"] - first["idle"]
-        found[f"settled_drift_pct_{name}"] = 100 * (last["settled"] - first["settled"]) / step
-        found[f"idle_drift_ma_{name}"]     = 1e3 * (last["idle"] - first["idle"])
+        settled = [p["settled"] - first["settled"] for p in run]
+        idle    = [p["idle"] - first["idle"] for p in run]
+        found[f"settled_drift_pct_{name}"]     = 100 * settled[-1] / step
+        found[f"idle_drift_ma_{name}"]         = 1e3 * idle[-1]
+        found[f"settled_drift_max_pct_{name}"] = 100 * largest(settled) / step
+        found[f"idle_drift_max_ma_{name}"]     = 1e3 * largest(idle)
     return found
+
+
+def largest(changes):
+    """The change of the greatest size, with its sign."""
+    return max(changes, key=abs)
 
 
 # ------------------------------------------------------------------
