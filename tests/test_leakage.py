@@ -29,13 +29,19 @@ WINDOW = 300e-12
 # ------------------------------------------------------------------
 # Synthetic runs
 # ------------------------------------------------------------------
-def forced_run(path, currents):
-    """A forced run with constant probe currents (A) and LDN from +1 V to -1 V and back."""
+def forced_run(path, currents, plates=None):
+    """A forced run with constant probe currents (A) and LDN from +1 V to -1 V and back.
+
+    plates maps a vector name to its value as a function of time.
+    """
     t   = np.arange(0.0, 1.6e-9 + 1e-13, 5e-12)
     ldn = np.interp(t, [0, 1.0e-9, 1.1e-9, 1.3e-9, 1.4e-9, 1.6e-9], [1, 1, -1, -1, 1, 1])
+    plates  = plates or {}
     names   = ["time", "v(ldn)", "i(vldn)"] + [leakage.probe_vector(*probe) for probe in currents]
+    names  += list(plates)
     columns = [t, ldn, np.full_like(t, sum(currents.values()))]
     columns += [np.full_like(t, value) for value in currents.values()]
+    columns += [shape(t) for shape in plates.values()]
     np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="", fmt="%.10e")
 
 
@@ -447,7 +453,8 @@ def test_edge_deck_text():
         start = lines.index(f"alterparam code = {code}")
         assert lines[start:start + 6] == [f"alterparam code = {code}",
                                           f"alterparam nfired = {FIRED[code]}", "reset", "run",
-                                          f"wrdata edge_{code}.txt v(ldn)", "destroy all"]
+                                          f"wrdata edge_{code}.txt v(ldn) v(xdut.xbias.g1) "
+                                          "v(xdut.h) v(xdut.xbias.d1n)", "destroy all"]
     assert "vldn" not in text and "bldn" not in text
 
 
@@ -481,6 +488,7 @@ def test_forced_deck_text():
     writes = [line.split() for line in lines if line.startswith("wrdata")]
     assert [words[1] for words in writes] == ["forced_own_12.txt", "forced_vdd_12.txt"]
     vectors = ["v(ldn)", "i(vldn)"] + [leakage.probe_vector(*probe) for probe in probes]
+    vectors += ["v(xdut.xu0.a)", "v(xdut.xu0.b)"]
     assert all(words[2:] == vectors for words in writes)
     assert f".tran 5p {stop:.6e} 0 10p" in lines
 
@@ -542,29 +550,54 @@ def driver_currents(probes, nfired, level):
     return values
 
 
-def fake_ngspice(edges, decks):
-    """An ngspice stand-in: edge runs copied from the cases, forced runs of fixed currents."""
+# Cb of the driver's 44 x 44 um cmim at the typical corner: area and perimeter terms
+CB = 1.5e-15 * 44 * 44 + 40e-18 * 2 * (44 + 44)
+
+# the bias cell's G1 in the edge runs of the stand-in
+GATE = 3.0
+
+
+def edge_with_gate(case, path, gate=GATE):
+    """An edge case with the bias cell's G1 held at gate; the case itself when gate is None."""
+    if gate is None:
+        shutil.copy(case, path)
+        return
+    wave = measure.read_waveform(case)
+    np.savetxt(path, np.column_stack([wave["time"], wave["v(ldn)"], np.full_like(wave["time"], gate)]),
+               header=f"time v(ldn) {leakage.BIAS_GATE}", comments="", fmt="%.10e")
+
+
+def plates_of(current):
+    """A and B of the first cell, with Cb giving up the charge that its M3 draws."""
+    return {"v(xdut.xu0.a)": lambda t: 3.3 - current * t / CB,
+            "v(xdut.xu0.b)": lambda t: np.zeros_like(t)}
+
+
+def fake_ngspice(edges, decks, gate=GATE, plates=True):
+    """An ngspice stand-in: edge runs from the cases, forced runs of fixed currents."""
     probes = driver_probes()
 
     def simulate(folder, name, text):
         decks[name] = text
         if name == "edge.sp":
             for code, case in edges.items():
-                shutil.copy(CASES / case, Path(folder) / f"edge_{code}.txt")
+                edge_with_gate(CASES / case, Path(folder) / f"edge_{code}.txt", gate)
             return
         code   = int(re.fullmatch(r"forced_(\d+)\.sp", name).group(1))
         nfired = int(re.search(r"^\.param nfired = (\d+)$", text, re.MULTILINE).group(1))
         for level in leakage.LEVELS:
-            forced_run(Path(folder) / f"forced_{level}_{code}.txt",
-                       driver_currents(probes, nfired, level))
+            values = driver_currents(probes, nfired, level)
+            forced_run(Path(folder) / f"forced_{level}_{code}.txt", values,
+                       plates_of(values[("xu0", "xm3")]) if plates else None)
     return simulate
 
 
-def bench(tmp_path, monkeypatch, edges):
+def bench(tmp_path, monkeypatch, edges, gate=GATE, plates=True):
     decks = {}
-    monkeypatch.setattr(leakage, "ngspice", fake_ngspice(edges, decks))
+    monkeypatch.setattr(leakage, "ngspice", fake_ngspice(edges, decks, gate, plates))
+    (tmp_path / "header.spice").write_text(".lib models/cornerCAP.lib cap_typ\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(DRIVER))
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     return decks
@@ -589,6 +622,8 @@ def test_bench_drives_each_code_with_its_own_waveform(tmp_path, monkeypatch, cap
         assert found[f"m3_fired_vdd_pc_{code}"] == pytest.approx(0.15 * FIRED[code])
         assert found[f"charge_loss_own_pct_{code}"] == pytest.approx(1.0)
         assert found[f"charge_loss_vdd_pct_{code}"] == pytest.approx(3.0)
+        assert found[f"boost_pc_cell_{code}"] == pytest.approx(0.3)
+        assert found[f"cb_dv_pc_cell_{code}"] == pytest.approx(0.3, rel=1e-6)
     assert found["charge_loss_pct"] == pytest.approx(3.0)
     assert "alterparam nfired = 11" in decks["edge.sp"]
 
@@ -645,8 +680,248 @@ def test_bench_with_a_garbled_edge_fails(tmp_path, monkeypatch):
     assert isinstance(stop.value.code, str) and "not a number" in stop.value.code
 
 
-def test_bench_without_its_settings_fails(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+# the bench's settings, each of which it needs
+SETTINGS = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+
+
+def settled(tmp_path, monkeypatch):
+    """Every setting in place and the bench's run stood in for; the list records its calls."""
+    calls = []
+
+    def run(*args):
+        calls.append(args)
+        return {}, {}, [], []
+
+    monkeypatch.setattr(leakage, "run", run)
+    for name, value in zip(SETTINGS, (tmp_path, tmp_path / "header.spice", DRIVER, "3.3")):
+        monkeypatch.setenv(name, str(value))
+    return calls
+
+
+def test_bench_with_every_setting_runs(tmp_path, monkeypatch):
+    calls = settled(tmp_path, monkeypatch)
+    leakage.main()
+    assert calls == [(str(tmp_path), str(tmp_path / "header.spice"), str(DRIVER), 3.3)]
+
+
+@pytest.mark.parametrize("how", ["unset", "empty"])
+@pytest.mark.parametrize("name", SETTINGS)
+def test_bench_without_one_setting_fails(tmp_path, monkeypatch, name, how):
+    calls = settled(tmp_path, monkeypatch)
+    if how == "unset":
+        monkeypatch.delenv(name)
+    else:
+        monkeypatch.setenv(name, "")
     with pytest.raises(SystemExit) as stop:
         leakage.main()
-    assert isinstance(stop.value.code, str) and "SIGNOFF_VDD" in stop.value.code
+    assert isinstance(stop.value.code, str) and f"{name} not set" in stop.value.code
+    assert not any(other in stop.value.code for other in SETTINGS if other != name)
+    assert calls == []
+
+
+def test_bench_with_a_vdd_that_is_no_number_fails(tmp_path, monkeypatch):
+    calls = settled(tmp_path, monkeypatch)
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3V")
+    with pytest.raises(SystemExit) as stop:
+        leakage.main()
+    assert isinstance(stop.value.code, str) and "not a number" in stop.value.code
+    assert calls == []
+
+
+# ------------------------------------------------------------------
+# Bias cell's gate while LDN is below VSS
+# ------------------------------------------------------------------
+def two_peaks(first, second):
+    """G1 - LDN over 100 ps with LDN at -1 V: peaks of first at 30 ps and second at 70 ps."""
+    t    = np.linspace(0, 100e-12, 101)
+    ldn  = np.full_like(t, -1.0)
+    over = np.interp(t, [0, 30e-12, 50e-12, 70e-12, 100e-12], [0.5, first, 0.5, second, 0.5])
+    return t, ldn + over, ldn
+
+
+@pytest.mark.parametrize("peaks, when", [((2.5, 3.0), 70e-12), ((3.0, 2.5), 30e-12)])
+def test_gate_peak_of_unequal_peaks_in_either_order(peaks, when):
+    t, gate, ldn = two_peaks(*peaks)
+    assert leakage.gate_peak(t, gate, ldn, (10e-12, 90e-12)) == pytest.approx((3.0, when))
+
+
+def test_gate_peak_outside_the_window_is_passed_over():
+    t, gate, ldn = two_peaks(3.0, 2.5)
+    assert leakage.gate_peak(t, gate, ldn, (40e-12, 90e-12)) == pytest.approx((2.5, 70e-12))
+
+
+def test_gate_peak_at_a_window_edge_is_interpolated():
+    # G1 - LDN falls from 3.0 at 30 ps to 0.5 at 50 ps: 1.75 at 40 ps
+    t, gate, ldn = two_peaks(3.0, 2.5)
+    assert leakage.gate_peak(t, gate, ldn, (40e-12, 45e-12)) == pytest.approx((1.75, 40e-12))
+
+
+@pytest.mark.parametrize("window", [(50e-12, 50e-12), (60e-12, 40e-12), (90e-12, 120e-12)])
+def test_gate_peak_of_an_empty_or_outside_window_fails(window):
+    t, gate, ldn = two_peaks(2.5, 3.0)
+    with pytest.raises(ValueError, match="window"):
+        leakage.gate_peak(t, gate, ldn, window)
+
+
+def test_bias_gate_peak_of_an_edge_run(tmp_path):
+    # G1 at 3 V: the peak is where LDN is lowest, -1.25 V
+    edge_with_gate(CASES / "edge_16.txt", tmp_path / "edge_16.txt")
+    edge = leakage.edge_level(tmp_path / "edge_16.txt")
+    wave = measure.read_waveform(tmp_path / "edge_16.txt")
+    peak, when = leakage.bias_gate_peak(tmp_path / "edge_16.txt", edge.window)
+    assert peak == pytest.approx(GATE + 1.25)
+    assert wave["v(ldn)"][wave["time"] == when] == pytest.approx(-1.25)
+
+
+def test_bias_gate_peak_without_g1_fails():
+    edge = leakage.edge_level(CASES / "edge_16.txt")
+    with pytest.raises(ValueError, match=re.escape("no column for v(xdut.xbias.g1)")):
+        leakage.bias_gate_peak(CASES / "edge_16.txt", edge.window)
+
+
+def test_bias_gate_peak_of_a_garbled_or_missing_run_fails(tmp_path):
+    with pytest.raises(ValueError, match="not a number"):
+        leakage.bias_gate_peak(CASES / "edge_garbled.txt", (0.6e-9, 0.7e-9))
+    with pytest.raises(FileNotFoundError):
+        leakage.bias_gate_peak(tmp_path / "edge_16.txt", (0.6e-9, 0.7e-9))
+
+
+def test_bench_prints_the_bias_gate_of_each_code(tmp_path, monkeypatch, capsys):
+    bench(tmp_path, monkeypatch, {code: f"edge_{code}.txt" for code in leakage.CODES})
+    leakage.main()
+    found = printed(capsys.readouterr().out)
+    for code, lowest in [(8, -0.41), (12, -0.86), (16, -1.25)]:
+        wave = measure.read_waveform(CASES / f"edge_{code}.txt")
+        assert found[f"bias_g1_ldn_max_v_{code}"] == pytest.approx(GATE - lowest)
+        low = wave["time"][np.argmin(wave["v(ldn)"])]
+        assert found[f"bias_g1_ldn_max_ps_{code}"] == pytest.approx(1e12 * low)
+
+
+def test_bench_without_the_bias_gate_fails(tmp_path, monkeypatch):
+    bench(tmp_path, monkeypatch, {code: f"edge_{code}.txt" for code in leakage.CODES}, gate=None)
+    with pytest.raises(SystemExit) as stop:
+        leakage.main()
+    assert isinstance(stop.value.code, str) and "no column for v(xdut.xbias.g1)" in stop.value.code
+
+
+# ------------------------------------------------------------------
+# Boost charge of one cell from its capacitor
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("section, cap", [("cap_typ", "typ"), ("cap_bcs_mismatch", "bcs"),
+                                          ("cap_wcs", "wcs")])
+def test_capacitor_corner_of_a_header(section, cap):
+    header = f"* corner\n.lib models/cornerMOShv.lib mos_tt\n.lib models/cornerCAP.lib {section}\n"
+    assert leakage.capacitor_corner(header) == cap
+
+
+@pytest.mark.parametrize("header", [".lib models/cornerMOShv.lib mos_tt\n",
+                                    ".lib models/cornerCAP.lib cap_typ\n.lib models/cornerCAP.lib cap_wcs\n",
+                                    ".lib models/cornerCAP.lib cap_nominal\n"])
+def test_header_without_one_capacitor_corner_fails(header):
+    with pytest.raises(ValueError, match="cornerCAP"):
+        leakage.capacitor_corner(header)
+
+
+@pytest.mark.parametrize("cap, value", [("typ", CB), ("wcs", 1.1 * 1.5e-15 * 44 * 44 + 40e-18 * 176)])
+def test_boost_capacitance_of_the_driver(cap, value):
+    cells = leakage.subcircuits(DRIVER.read_text())
+    assert leakage.boost_capacitance(cells, cap) == pytest.approx(value, rel=1e-9)
+
+
+@pytest.mark.parametrize("line", ["", "XCB A B cap_cmim w=44u l=44u m=2", "XCB A B cap_cmim w=44u",
+                                  "XCB B A cap_cmim w=44u l=44u"])
+def test_boost_capacitance_without_one_plain_cmim_fails(line):
+    text  = DRIVER.read_text().replace("XCB A B cap_cmim w=44u l=44u", line)
+    cells = leakage.subcircuits(text)
+    with pytest.raises(ValueError):
+        leakage.boost_capacitance(cells, "typ")
+
+
+def test_plate_charge_by_hand():
+    # A falls 3.3 to 1.0 V and B 0 to -1.36 V over the window: V(A) - V(B) falls 0.94 V
+    t = np.linspace(0, 400e-12, 81)
+    a = np.interp(t, [0, 100e-12, 300e-12, 400e-12], [3.3, 3.3, 1.0, 1.0])
+    b = np.interp(t, [0, 100e-12, 300e-12, 400e-12], [0.0, 0.0, -1.36, -1.36])
+    assert leakage.plate_charge(t, a, b, CB, 50e-12, 350e-12) == pytest.approx(0.94 * CB)
+    assert leakage.plate_charge(t, a, b, CB, 200e-12, 350e-12) == pytest.approx(0.47 * CB)
+
+
+@pytest.mark.parametrize("first, second, agreed", [(100.0, 95.1, True), (95.1, 100.0, True),
+                                                   (100.0, 94.9, False), (94.9, 100.0, False),
+                                                   (-100.0, -95.1, True), (100.0, -100.0, False),
+                                                   (0.0, 0.0, False)])
+def test_agree_within_five_percent(first, second, agreed):
+    assert leakage.agree(first, second, 0.05) is agreed
+
+
+def test_cell_charges_of_a_forced_run(tmp_path):
+    # M3 of the first cell draws 10 mA over the 300 ps window: 3 pC, and Cb gives up as much
+    path = tmp_path / "forced_own_16.txt"
+    forced_run(path, currents(), plates_of(10e-3))
+    assert leakage.cell_charges(path, CB) == pytest.approx((3e-12, 3e-12), rel=1e-6)
+
+
+@pytest.mark.parametrize("vector", ["v(xdut.xu0.a)", "v(xdut.xu0.b)"])
+def test_cell_charges_without_a_plate_fail(tmp_path, vector):
+    path   = tmp_path / "forced_own_16.txt"
+    plates = plates_of(10e-3)
+    del plates[vector]
+    forced_run(path, currents(), plates)
+    with pytest.raises(ValueError, match=re.escape(f"no column for {vector}")):
+        leakage.cell_charges(path, CB)
+
+
+def test_bench_without_the_plates_fails(tmp_path, monkeypatch):
+    bench(tmp_path, monkeypatch, {code: f"edge_{code}.txt" for code in leakage.CODES}, plates=False)
+    with pytest.raises(SystemExit) as stop:
+        leakage.main()
+    assert isinstance(stop.value.code, str) and "no column for v(xdut.xu0.a)" in stop.value.code
+
+
+# ------------------------------------------------------------------
+# Boost charge of one cell in a run of the bench
+# ------------------------------------------------------------------
+# boost_pc_cell_16 and cb_dv_pc_cell_16 as the bench printed them for that run
+CELL_CASE = CASES / "boost_cell_16.txt"
+PRINTED   = (3.96103e-12, 3.87332e-12)
+
+
+def cell_case(tmp_path, change=None):
+    """The case without its first line, with the M3 current passed through change."""
+    lines = CELL_CASE.read_text().splitlines()
+    assert lines[0].startswith("* cut from forced_own_16.txt")
+    path  = tmp_path / "forced_own_16.txt"
+    path.write_text("\n".join(lines[1:]) + "\n")
+    if change is not None:
+        rewrite_column(path, 2, change)
+    return path
+
+
+def case_capacitance():
+    return leakage.boost_capacitance(leakage.subcircuits(DRIVER.read_text()), "typ")
+
+
+def test_cell_case_gives_the_printed_charges(tmp_path):
+    charges = leakage.cell_charges(cell_case(tmp_path), case_capacitance())
+    assert charges == pytest.approx(PRINTED, rel=1e-5)
+
+
+def test_boost_charge_of_a_cell_agrees_with_its_capacitor(tmp_path):
+    through, plates = leakage.cell_charges(cell_case(tmp_path), case_capacitance())
+    assert leakage.agree(through, plates, 0.05)
+
+
+@pytest.mark.parametrize("change", [lambda value: 2 * value, lambda value: -value],
+                         ids=["doubled", "sign swapped"])
+def test_boost_charge_of_a_cell_that_is_changed_disagrees(tmp_path, change):
+    through, plates = leakage.cell_charges(cell_case(tmp_path, change), case_capacitance())
+    assert not leakage.agree(through, plates, 0.05)
+
+
+def test_garbled_cell_case_fails(tmp_path):
+    path  = cell_case(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].rsplit(None, 1)[0] + " -1.2O0e+00"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="not a number"):
+        leakage.cell_charges(path, case_capacitance())

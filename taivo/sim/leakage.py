@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from taivo.layout import pdk
 from taivo.sim import measure, stress, wells
 
 ROOT   = Path(__file__).resolve().parents[2]
@@ -23,6 +24,17 @@ PROBE  = "vlk_"
 CODES  = (8, 12, 16)
 LEVELS = ("own", "vdd")
 TABLE  = "leakage_probes.csv"
+
+SETTINGS  = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+
+# the bias cell's gate, and H and D1N to trace its turn-off
+BIAS_GATE = "v(xdut.xbias.g1)"
+EDGE_SAVE = ("v(ldn)", BIAS_GATE, "v(xdut.h)", "v(xdut.xbias.d1n)")
+
+# the first cell fires at every code, so its boost capacitor is saved
+CELL      = "xu0"
+SLICE     = "vcsel_slice"
+PLATES    = ("a", "b")
 
 T_ON   = 0.5e-9
 T_RUN  = 2.5e-9
@@ -319,6 +331,66 @@ def figures(folder, runs, instances, probes):
 
 
 # ------------------------------------------------------------------
+# Boost charge of one cell from its capacitor
+# ------------------------------------------------------------------
+def plate_vectors(instance=CELL):
+    return [f"v(xdut.{instance}.{plate})" for plate in PLATES]
+
+
+def capacitor_corner(header):
+    """Capacitor corner (typ, bcs or wcs) of the cornerCAP section that a header loads."""
+    found = re.findall(r"cornercap\.lib\s+cap_(typ|bcs|wcs)(?:_mismatch|_stat)?\s*$",
+                       header, re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"the header loads {len(found)} cornerCAP sections, not one")
+    return found[0].lower()
+
+
+def boost_capacitance(cells, cap, cell=SLICE):
+    """Cb of the unit cell: its cmim from A to B, at capacitor corner cap."""
+    found = []
+    for line in cells.get(cell, {}).get("body", []):
+        if line[0].lower() != "x":
+            continue
+        nodes, model = instance_nodes(line)
+        if model == "cap_cmim" and nodes == list(PLATES):
+            found.append(line)
+    if len(found) != 1:
+        raise ValueError(f"{cell} has {len(found)} cap_cmim from A to B, not one")
+    size = dict(re.findall(r"\b([wl])=([0-9.]+(?:e[-+]?[0-9]+)?)u(?=\s|$)", found[0].lower()))
+    if sorted(size) != ["l", "w"] or re.search(r"\bm=", found[0].lower()):
+        raise ValueError(f"no w and l in um, or a multiplier, on: {found[0]}")
+    return pdk.cmim_corner_capacitance(float(size["w"]), float(size["l"]), cap)
+
+
+def plate_charge(t, a, b, capacitance, start, stop):
+    """Charge that Cb gives up over [start, stop]: Cb times the fall of V(A) - V(B)."""
+    _, across = measure.clip(t, np.asarray(a, float) - np.asarray(b, float), start, stop)
+    return capacitance * float(across[0] - across[-1])
+
+
+def cell_charges(path, capacitance, instance=CELL):
+    """One fired cell's charge through its M3 and from its Cb over LDN's window below VSS."""
+    wave    = measure.read_waveform(path)
+    current = probe_vector(instance, BOOST)
+    a, b    = plate_vectors(instance)
+    for name in ("v(ldn)", current, a, b):
+        if name not in wave:
+            raise ValueError(f"{path}: no column for {name}")
+    t           = wave["time"]
+    start, stop = below_window(t, wave["v(ldn)"], T_ON)
+    return (charge(t, wave[current], start, stop),
+            plate_charge(t, wave[a], wave[b], capacitance, start, stop))
+
+
+def agree(first, second, tolerance):
+    """True when two charges have one sign and differ by at most tolerance of the larger."""
+    if not (first * second > 0):
+        return False
+    return abs(first - second) <= tolerance * max(abs(first), abs(second))
+
+
+# ------------------------------------------------------------------
 # Probe table
 # ------------------------------------------------------------------
 def charge_rows(table, probes):
@@ -389,6 +461,23 @@ def depths(lowest, vdd):
     return {"own": 1.0, "vdd": vdd / -lowest}
 
 
+def gate_peak(t, gate, ldn, window):
+    """Highest V(gate) - V(LDN) within window, and its time."""
+    start, stop = window
+    times, over = measure.clip(t, np.asarray(gate, float) - np.asarray(ldn, float), start, stop)
+    index = int(np.argmax(over))
+    return float(over[index]), float(times[index])
+
+
+def bias_gate_peak(path, window):
+    """The bias cell's highest V(G1) - V(LDN) in an edge run while LDN is below VSS."""
+    wave = measure.read_waveform(path)
+    for name in ("v(ldn)", BIAS_GATE):
+        if name not in wave:
+            raise ValueError(f"{path}: no column for {name}")
+    return gate_peak(wave["time"], wave[BIAS_GATE], wave["v(ldn)"], window)
+
+
 # ------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------
@@ -432,7 +521,7 @@ def edge_deck(header, netlist, fired, slices):
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for code in CODES:
         control += [f"alterparam code = {code}", f"alterparam nfired = {fired[code]}",
-                    "reset", "run", f"wrdata edge_{code}.txt v(ldn)", "destroy all"]
+                    "reset", "run", f"wrdata edge_{code}.txt " + " ".join(EDGE_SAVE), "destroy all"]
     return "\n".join([
         "leakage edge",
         f'.include "{header}"',
@@ -448,6 +537,7 @@ def edge_deck(header, netlist, fired, slices):
 def forced_deck(header, netlist, code, nfired, scale, drive, stop, slices, probes):
     """LDN of one code forced along its edge's waveform, at each level of scale."""
     vectors = ["v(ldn)", "i(vldn)"] + [probe_vector(inst, dev) for inst, dev in probes]
+    vectors += plate_vectors()
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for level in LEVELS:
         control += [f"alterparam depth = {scale[level]:.6g}", "reset", "run",
@@ -492,6 +582,7 @@ def run(folder, header, netlist, vdd):
     slices    = stress.slices(cells[TOP]["body"])
     probes    = probe_list(points, instances)
     fired     = firing_map(PULSE.read_text())
+    cb        = boost_capacitance(cells, capacitor_corner(Path(header).read_text()))
     (folder / "probed.spice").write_text(probed_netlist(text, points))
 
     # LDN of each code's edge under the pulse bench's load
@@ -506,6 +597,9 @@ def run(folder, header, netlist, vdd):
             continue
         down, up = edge.window
         found[f"below_ps_{code}"] = 1e12 * (up - down)
+        peak, when = bias_gate_peak(folder / f"edge_{code}.txt", edge.window)
+        found[f"bias_g1_ldn_max_v_{code}"]  = peak
+        found[f"bias_g1_ldn_max_ps_{code}"] = 1e12 * when
 
         # the code's own waveform, as it is and deepened to -VDD
         deck = forced_deck(header, folder / "probed.spice", code, fired[code],
@@ -517,6 +611,12 @@ def run(folder, header, netlist, vdd):
     if not runs:
         return found, {}, probes, unmeasured
     more, table = figures(folder, runs, instances, probes)
+    for level, code, _ in runs:
+        if level != "own":
+            continue
+        through, plates = cell_charges(folder / f"forced_own_{code}.txt", cb)
+        more[f"boost_pc_cell_{code}"] = 1e12 * through
+        more[f"cb_dv_pc_cell_{code}"] = 1e12 * plates
     if unmeasured:
         more.pop("charge_loss_pct")
     write_table(folder / TABLE, table, probes)
@@ -524,14 +624,16 @@ def run(folder, header, netlist, vdd):
 
 
 def main():
-    folder  = os.environ.get("SIGNOFF_DIR")
-    header  = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    vdd     = os.environ.get("SIGNOFF_VDD")
-    if not (folder and header and netlist and vdd):
-        sys.exit("leakage: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
+    folder, header, netlist, vdd = (os.environ.get(name, "") for name in SETTINGS)
+    missing = [name for name, value in zip(SETTINGS, (folder, header, netlist, vdd)) if not value]
+    if missing:
+        sys.exit(f"leakage: {' and '.join(missing)} not set; run the bench through signoff")
     try:
-        found, table, probes, unmeasured = run(folder, header, netlist, float(vdd))
+        vdd = float(vdd)
+    except ValueError:
+        sys.exit(f"leakage: SIGNOFF_VDD is not a number: {vdd!r}")
+    try:
+        found, table, probes, unmeasured = run(folder, header, netlist, vdd)
     except (ValueError, RuntimeError, OSError) as error:
         sys.exit(f"leakage: {error}")
 
