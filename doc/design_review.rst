@@ -375,8 +375,79 @@ or run that covers it, or the step of the plan that will.
      - M2's gate follows M1's on the falling edge, and the hold sources and
        sinks towards the settled NS.
      - The pulse bench prints the drift of the settled and idle currents over
-       each train (settled_drift_pct_RUN, idle_drift_ma_RUN). At tt the
-       settled current of code 16 falls by 4.6% of the step over four pulses
-       and by 5.2% over 20 (``make train-20``), listed as miss:train_drift.
+       each train, from the first pulse to the last and the largest change
+       from the first (settled_drift_pct_RUN, idle_drift_ma_RUN,
+       settled_drift_max_pct_RUN, idle_drift_max_ma_RUN). At tt the settled
+       current of code 16 falls by 4.6% of the step over four pulses and by
+       5.2% over 20 (``make train-20``), and its idle current rises by
+       14.7 mA to the fourth pulse and by 15.7 mA at most, listed as
+       miss:train_drift.
        The sink revision, step 6 of the plan, builds the hold and prints V(NS)
        at every hand-over.
+
+5. Findings of the audit of the repaired benches
+------------------------------------------------
+
+An audit of the benches after the well junctions were loaded found three more
+faults (DR21 to DR23). The following table lists each of them with the test or
+run that covers it, or the step of the plan that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR21
+     - The bias cell never turns off during the boost. At code 16 at tt its
+       G1 stands at 3.27 V when H rises (1.213 ns), before LDN first goes
+       below VSS (1.272 ns), because its D1N, driven by a 12 um PMOS into the
+       D1B inverter and CKO, reaches only 1.27 V.
+     - high
+     - The bias cell's gate is pulled to LDN by a driver sized for its gate
+       load before LDN goes below VSS, and held there until LDN is back above
+       VSS.
+     - The leakage bench prints the bias cell's highest V(G1) - V(LDN) inside
+       each code's window below VSS (bias_g1_ldn_max_v_CODE, held by
+       tests/test_leakage.py). On the schematic it reads 2.50, 2.71 and
+       2.94 V at codes 8, 12 and 16 at tt and 3.09 V at code 16 at ff_cold,
+       and the bias cell returns 11.9 pC at tt (``signoff sim
+       signoff/vcsel_driver.toml leakage --corner CORNER --schematic``),
+       listed as miss:bias_after_h. The gate driver is step 6 of the plan,
+       with the off gates held below LDN.
+   * - DR22
+     - A gate floats in an unselected cell, and its level comes from
+       ngspice's rshunt.
+     - medium
+     - Every gate of the driver has a DC path in every state of EN, SEL and
+       BST.
+     - tests/test_op_no_rshunt.py runs the driver's idle operating point
+       without rshunt at codes 0, 8 and 16 at tt. It converges with no
+       singular-matrix warning at every code. The warning of the leakage
+       logs comes from ngspice's first factorization and names another node
+       in each deck, and G2 of an unselected slice is held at VSS by MS2D.
+       The same test adds rshunt and fails where a gate node moves by more
+       than 10 mV, which NS of every unselected slice does by 1.02 V at codes
+       0 and 8 (strict xfails). NS, W1, W4, KH of the unfired slices, the
+       bias cell's KO and W1 and the logic stack nodes are listed in
+       miss:op_needs_rshunt. Tying them is step 6 of the plan, with the NS
+       hold.
+   * - DR23
+     - Less than half the charge stored on Cb reaches LDN below VSS, 3.96 pC
+       of 9.6 pC per fired cell at code 16 at tt.
+     - medium
+     - The energy split gives the part of the Cb charge delivered below VSS,
+       above VSS and left on Cb at release, and the sizing model takes the
+       measured B trajectory of one fired cell.
+     - The leakage bench prints xu0's M3 charge beside Cb times the fall of
+       V(A) - V(B) over LDN's window below VSS (boost_pc_cell_CODE and
+       cb_dv_pc_cell_CODE). tests/test_leakage.py holds the two within 5% on
+       a slice of the code-16 run at tt (3.96 and 3.87 pC) and fails copies
+       with the charge doubled or its sign swapped. At codes 8 and 12 the
+       M3 charge exceeds Cb's by 11.0% and 6.8% at tt
+       (miss:boost_charge_low_codes). The energy split is step 6 of the plan,
+       with the hand-over revision, and the measured B trajectory enters the
+       sizing model with the Optuna study, step 7.

@@ -213,7 +213,8 @@ over the four pulses and each settled current as the least. The rise ratio
 takes the boosted rise to its last upward 90% crossing over the quickest
 reference rise to its first. The drift of a train is the change from its first
 pulse to its last, of the settled current in percent of the first pulse's step
-and of the idle current before the pulse in mA. The following table gives the
+and of the idle current before the pulse in mA, and the largest drift is the
+change from the first pulse of the greatest size. The following table gives the
 figures on the schematic (``signoff sim signoff/vcsel_driver.toml pulse
 --corner CORNER --schematic``). The drift rows come from the same run folders
 through ``SIGNOFF_DIR=FOLDER SIGNOFF_T_PERIOD=6e-9 python -m
@@ -241,6 +242,10 @@ idle drift, code 16 (mA)                          +14.7     +1.6      -1.6
 idle drift, code 16, BST all low (mA)             +10.4     +0.5      -7.2
 idle drift, code 12 (mA)                          +8.1      -0.8      -9.0
 idle drift, code 8 (mA)                           +2.2      -0.6      -6.5
+largest idle drift, code 16 (mA)                  +15.7     +1.6      -2.1
+largest idle drift, code 16, BST all low (mA)     +10.4     +0.5      -7.2
+largest idle drift, code 12 (mA)                  +8.1      -1.0      -9.6
+largest idle drift, code 8 (mA)                   +2.2      -0.6      -6.5
 boost energy (%)                                  17.2      14.7      18.1      15
 largest current before a pulse (A)                0.063     0.046     0.048
 highest LDN while EN is high (V)                  2.11      1.74      2.13
@@ -275,7 +280,8 @@ the process.
 The driver does not return to the state of the first pulse within one period.
 At tt the idle current before the second pulse of the code-16 train is
 63.2 mA against 47.5 mA before the first, and the settled current falls from
-pulse to pulse (miss:train_drift). The following table gives the code-16
+pulse to pulse (miss:train_drift). In every train of the table above the
+largest settled drift is the drift to the last pulse. The following table gives the code-16
 trains at tt over 20 pulses (``make train-20``, the pulse bench with ``--at
 n_pulses=20``), read pulse by pulse from the run's train_on_16.txt and
 train_off_16.txt with ``taivo.sim.train_post.pulses``. The first four pulses
@@ -643,6 +649,14 @@ LDN at VSS, so the charge of LDN's own capacitance returns within it and is
 not counted. The figure of each level is its loss over the boost charge of the
 same code at the pulse bench's own level.
 
+The bench also prints the bias cell's highest V(G1) - V(LDN) inside each
+code's window below VSS (``bias_g1_ldn_max_v_CODE``). For xu0, which fires at
+every code, it prints the charge through its M3 in the window beside Cb times
+the fall of V(A) - V(B) over the same window (``boost_pc_cell_CODE`` and
+``cb_dv_pc_cell_CODE``), a second calculation of the boost charge. A test
+holds the two within 5% on a slice of the code-16 run at tt, kept in
+tests/cases/leakage/.
+
 The following table gives the figures on the schematic (``signoff sim
 signoff/vcsel_driver.toml leakage --corner CORNER --schematic``). In the
 table, own stands for the pulse bench's own level, and the charge of the fired
@@ -669,7 +683,16 @@ loss through M1 of the unit cells, code 8, -VDD (pC)   27.5                none 
 loss through the unfired M3, code 8, -VDD (pC)         10.0                none                12.1
 loss through switches and controls, code 8, -VDD (pC)  3.1                 none                5.4
 clamp diodes, largest of any run (fC)                  5.3                 3.4                 5.0
+bias cell's G1 - LDN below VSS, codes 8, 12, 16 (V)    2.50, 2.71, 2.94    none, 2.26, 2.52    2.69, 2.89, 3.09
+xu0, M3's charge, codes 8, 12, 16 (pC)                 2.05, 3.25, 3.96    none, 0.42, 2.24    3.57, 4.36, 4.86
+xu0, Cb x fall of V(A) - V(B), codes 8, 12, 16 (pC)    1.83, 3.03, 3.87    none, 0.39, 2.18    3.24, 4.14, 4.82
 =====================================================  ==================  ==================  ==================  =====
+
+At code 16 the two charges of xu0 agree within 2.2% at tt, 3.0% at ss_hot and
+0.9% at ff_cold. At codes 8 and 12 the M3 charge exceeds Cb's by 11.0% and
+6.8% at tt, and the path into B was not traced (miss:boost_charge_low_codes).
+Cb holds 9.6 pC at 3.3 V, and only 3.96 pC of it reach LDN below VSS at code
+16 at tt, because B falls only to -1.33 V and M3 releases with B near -0.9 V.
 
 The row is missed at tt and ff_cold. At ss_hot LDN stays above VSS at code 8
 (lowest +0.334 V), so the bench has no boost to weigh at that code and fails
@@ -678,8 +701,10 @@ Code 12 at ss_hot dips below VSS for 24 ps only, and that spike deepened to
 -VDD gives the 497%.
 
 At the pulse bench's own level the bias cell carries most of the loss at tt
-and ff_cold, because its M1 turns on again at H while LDN is still below VSS
-(miss:bias_after_h). M1 of the unit cells follows, and at ss_hot it carries
+and ff_cold, because it never turns off. Its D1N, driven by a 12 um PMOS into
+the D1B inverter and CKO, reaches only 1.27 V before H at code 16 at tt, so G1
+still stands at 3.27 V when H rises (1.213 ns) and G1 - LDN peaks at 2.94 V
+inside the boost window (miss:bias_after_h). M1 of the unit cells follows, and at ss_hot it carries
 more than the bias cell (miss:m1_below_vss). At code 8 at tt the eight
 selected cells' M1 carry 0.82 pC and the eight unselected cells' M1 0.20 pC at
 the own level, and 12.2 pC and 15.2 pC at -VDD. The probe charges give the
