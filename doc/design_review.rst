@@ -447,7 +447,8 @@ run that covers it, or the step of the plan that will.
        cb_dv_pc_cell_CODE). tests/test_leakage.py holds the two within 5% on
        a slice of the code-16 run at tt (3.96 and 3.87 pC) and fails copies
        with the charge doubled or its sign swapped. At codes 8 and 12 the
-       M3 charge exceeds Cb's by 11.0% and 6.8% at tt
+       M3 charge exceeds Cb's by 11.0% and 6.8% at tt, because part of the
+       charge counted at M3's drain leaves through M3's gate and body
        (miss:boost_charge_low_codes). The energy split is step 6 of the plan,
        with the hand-over revision, and the measured B trajectory enters the
        sizing model with the Optuna study, step 7.

@@ -690,7 +690,13 @@ xu0, Cb x fall of V(A) - V(B), codes 8, 12, 16 (pC)    1.83, 3.03, 3.87    none,
 
 At code 16 the two charges of xu0 agree within 2.2% at tt, 3.0% at ss_hot and
 0.9% at ff_cold. At codes 8 and 12 the M3 charge exceeds Cb's by 11.0% and
-6.8% at tt, and the path into B was not traced (miss:boost_charge_low_codes).
+6.8% at tt, because the charge counted at M3's drain also leaves through M3's
+own gate and body as B rises against G3 and W3 (0.28 pC at code 8 at tt).
+At code 16 the gate and body take 0.31 pC and MF4, M4 and MB4A feed 0.22 pC
+into B as G4 falls, so the agreement there is a cancellation
+(miss:boost_charge_low_codes). This split comes from 0 V probes on every
+terminal at B of xu0 in the bench's forced decks at tt, run once outside the
+bench.
 Cb holds 9.6 pC at 3.3 V, and only 3.96 pC of it reach LDN below VSS at code
 16 at tt, because B falls only to -1.33 V and M3 releases with B near -0.9 V.
 
