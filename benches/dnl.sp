@@ -22,11 +22,13 @@ ven     en       0        {vdd}
 * ------------------------------------------------------------------
 * Cell enables
 * ------------------------------------------------------------------
-* Sweep point 0 selects no cell, point k + 1 cell k alone and point 17 all 16.
+* Sweep point k selects cells 0 to k - 1, as code k does. SEL of the next cell
+* ramps over the half step between two points, which takes the DC sweep about
+* half the Newton steps of a full switch at every point.
 vstep   step     0        0
 
 .subckt enable sel step supply params: index=0
-bsel    sel      0        v = (abs(v(step) - index - 1) < 0.5 || v(step) > 16.5) ? v(supply) : 0
+bsel    sel      0        v = v(supply) * max(0, min(1, v(step) - index))
 .ends enable
 
 xen0    sel0  step vdd enable index=0
@@ -94,17 +96,18 @@ xwells_xu15 xdut.xu15.w1 xdut.xu15.w3 xdut.xu15.w4 vdd 0 vcsel_unit_wells
 * ------------------------------------------------------------------
 * Sweep
 * ------------------------------------------------------------------
-* Turning one cell off and the next on takes about 90 Newton steps, more than
-* the 50 that a DC sweep point is given by default. At the default reltol of
-* 1e-3 ngspice accepts points at which an unselected cell's isolbox edge
-* junction sits past its 9.7 V breakdown, with W1 near -4.6 V and the cell
-* sinking about 3 mA; 1e-4 rejects them (samples 9, 19 and 37 at tt).
+* A sweep point that switched one cell off and the next on took about 90 Newton
+* steps, more than the 50 that a DC sweep point is given by default. At the
+* default reltol of 1e-3 ngspice accepted points of that sweep at which an
+* unselected cell's isolbox edge junction sat past its 9.7 V breakdown, with W1
+* near -4.6 V and the cell sinking about 3 mA; 1e-4 rejects them (samples 9, 19
+* and 37 at tt).
 .option itl2=300 reltol=1e-4
 
 .control
 set wr_vecnames
 set wr_singlescale
-dc vstep 0 17 1
+dc vstep 0 16 0.5
 let i_ldn = -i(vldn)
 wrdata dnl_sweep.txt i_ldn
 

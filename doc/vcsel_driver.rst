@@ -313,11 +313,14 @@ The DNL bench benches/dnl.sp measures the unit current of every cell in DC.
 LDN is held by a source at the settled level of code 16, VDD - vcsel_vknee -
 (vcsel_rs + rw) x (i_bias + 16 x i_unit), which is 1.243 V at tt. EN is held
 high, so H is high and M1 conducts in the bias cell and in every selected
-cell, and BST is all low. One DC sweep selects no cell, then each unit cell
-alone, then all 16. The unit current I_k of cell k is the LDN current with
-SEL[k] alone less the current of the bias cell alone.
-``taivo.sim.dnl_post`` takes the LSB as the mean of the 16 unit currents and
-prints the largest of abs(I_k / LSB - 1) as ``dnl_max_lsb``.
+cell, and BST is all low. One DC sweep steps the code from 0 to 16 and enables
+cells 0 to k - 1 at code k. SEL of the next cell ramps over the half code
+between two points, so that each point takes about half the Newton steps of a
+full switch (22 s against 52 s for one sample on one core). The unit current
+I_k of cell k is the step of the LDN current from code k to code k + 1.
+``taivo.sim.dnl_post`` reads the whole codes only, takes the LSB as the mean
+of the 16 unit currents and prints the largest of abs(I_k / LSB - 1) as
+``dnl_max_lsb``.
 
 The bench loads the well junctions of every slice with a nodeset at VSS, like
 the other driver benches, and runs at a reltol of 1e-4. At the default 1e-3
@@ -329,10 +332,11 @@ At 1e-4 every sample reads as it did before the junctions were loaded.
 
 This is the DNL of a thermometer code. Code k enables k cells, so each code
 step adds exactly one unit current and the DNL of a step is that of the cell
-it enables. The largest abs(DNL) over codes 1 to 16 is therefore the largest
-over the 16 cells, whatever the order in which the cells are enabled. The
-shared mirror reference moves every unit current alike, so it sets the gain of
-the driver and not its DNL.
+it enables. A sweep that selected one cell at a time, run on the deck of
+mismatch sample 1, gave every unit current within 1e-5 mA of this sweep, so
+the cells do not load each other and the order in which they are enabled does
+not matter. The shared mirror reference moves every unit current alike, so it
+sets the gain of the driver and not its DNL.
 
 Without mismatch every cell carries 28.90 mA at tt and the bias cell 45.87 mA
 (``signoff sim signoff/vcsel_driver.toml dnl --corner tt --schematic

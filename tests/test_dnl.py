@@ -24,11 +24,17 @@ BIAS   = 0.046
 # ------------------------------------------------------------------
 # Made-up sweeps
 # ------------------------------------------------------------------
-def write_sweep(folder, units, bias=BIAS):
-    """The bench's sweep file: no cell, each cell alone, then all cells."""
+def write_sweep(folder, units, bias=BIAS, half=None):
+    """The bench's sweep file: codes 0 to 16 and the half codes between.
+
+    A half code holds the mean of its neighbours, or half when it is given.
+    """
     units = np.asarray(units, float)
-    sink = np.concatenate(([bias], bias + units, [bias + np.sum(units)]))
-    data = np.column_stack([np.arange(sink.size), sink])
+    codes = bias + np.concatenate(([0.0], np.cumsum(units)))
+    between = (codes[:-1] + codes[1:]) / 2 if half is None else np.full(units.size, half)
+    sink = np.empty(2 * units.size + 1)
+    sink[0::2], sink[1::2] = codes, between
+    data = np.column_stack([np.arange(sink.size) * dnl_post.STEP, sink])
     np.savetxt(folder / dnl_post.SWEEP, data, header=" ".join(dnl_post.HEADER), comments="",
                fmt="%.10e")
     return folder
@@ -59,7 +65,6 @@ def test_hand_calculation(tmp_path):
     assert found["dnl_max_lsb"] == pytest.approx(0.049344, abs=1e-6)
     assert found["i_unit_min_ma"] == pytest.approx(28.8, abs=1e-6)
     assert found["i_unit_max_ma"] == pytest.approx(31.5, abs=1e-6)
-    assert found["i_unit_all_ma"] == pytest.approx(30.01875, abs=1e-6)
 
 
 @pytest.mark.parametrize("high, low", [(0, 15), (15, 0), (3, 4), (4, 3)])
@@ -84,6 +89,13 @@ def test_bias_cancels(tmp_path):
     low = dnl_post.figures(write_sweep(tmp_path, units, bias=0.040))
     high = dnl_post.figures(write_sweep(tmp_path, units, bias=0.060))
     assert low["dnl_max_lsb"] == pytest.approx(high["dnl_max_lsb"], abs=1e-9)
+
+
+def test_half_codes_are_not_read(tmp_path):
+    units = units_with({5: 0.0315, 11: 0.0288})
+    even = dnl_post.figures(write_sweep(tmp_path, units))
+    odd = dnl_post.figures(write_sweep(tmp_path, units, half=0.9))
+    assert odd == even
 
 
 # ------------------------------------------------------------------

@@ -10,6 +10,7 @@ import numpy as np
 from taivo.sim import measure
 
 CELLS  = 16
+STEP   = 0.5
 SWEEP  = "dnl_sweep.txt"
 HEADER = ["v-sweep", "i_ldn"]
 
@@ -18,22 +19,23 @@ HEADER = ["v-sweep", "i_ldn"]
 # Sweep file
 # ------------------------------------------------------------------
 def read_sweep(path):
-    """LDN currents of the bench's sweep: no cell, each cell alone, then all cells.
+    """LDN currents of the bench's sweep at codes 0 to CELLS, from its points at every half code.
 
     Raises ValueError for a header other than the bench's, a row count other than
-    CELLS + 2, a word that is not a number, NaN or infinity, or sweep points out of order.
+    2 x CELLS + 1, a word that is not a number, NaN or infinity, or sweep points out of order.
     """
-    path  = Path(path)
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    path   = Path(path)
+    lines  = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    points = np.arange(round(CELLS / STEP) + 1) * STEP
     if not lines or [name.lower() for name in lines[0].split()] != HEADER:
         raise ValueError(f"{path}: header is not '{' '.join(HEADER)}'")
-    if len(lines) != CELLS + 3:
-        raise ValueError(f"{path}: {len(lines) - 1} sweep points, the bench writes {CELLS + 2}")
+    if len(lines) != points.size + 1:
+        raise ValueError(f"{path}: {len(lines) - 1} sweep points, the bench writes {points.size}")
 
     data = measure.numeric_rows(path, lines[1:], len(HEADER))
-    if not np.allclose(data[:, 0], np.arange(CELLS + 2)):
-        raise ValueError(f"{path}: sweep points are not 0 to {CELLS + 1}")
-    return data[:, 1]
+    if not np.allclose(data[:, 0], points):
+        raise ValueError(f"{path}: sweep points are not 0 to {CELLS} in steps of {STEP}")
+    return data[points == np.round(points), 1]
 
 
 # ------------------------------------------------------------------
@@ -51,14 +53,13 @@ def dnl(units):
 
 
 def figures(folder):
-    sink  = read_sweep(Path(folder) / SWEEP)
-    units = sink[1:CELLS + 1] - sink[0]
+    # each code step adds the unit current of the cell that it enables
+    units = np.diff(read_sweep(Path(folder) / SWEEP))
     return {
         "dnl_max_lsb":   float(np.max(np.abs(dnl(units)))),
         "i_lsb_ma":      1000 * float(np.mean(units)),
         "i_unit_min_ma": 1000 * float(np.min(units)),
         "i_unit_max_ma": 1000 * float(np.max(units)),
-        "i_unit_all_ma": 1000 * float(sink[CELLS + 1] - sink[0]) / CELLS,
     }
 
 
