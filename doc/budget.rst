@@ -7,9 +7,10 @@ Budget of CI runs
 CI must finish within 60 minutes on a machine with two cores, and its plan is
 45 minutes. The following table gives the stages of one CI run with their
 count of simulations and their measured times. The run is ``taskset -c 0,1
-bash .ci/run`` with CI=true in a fresh clone of main at commit 3edbd9c, with
-shared/ beside it, pinned to two cores of this project's machine while light
-work ran on its other cores. It exited 0 in 2220 s (37.0 minutes).
+bash .ci/run`` with CI=true in a fresh clone of main at commit 9ad5bc0, with
+shared/ beside it, pinned to two cores of this project's machine (AMD EPYC,
+eight cores under KVM) while its other cores were idle. It exited 0 in 3144 s
+(52.4 minutes), inside the limit and over the plan.
 
 .. list-table::
    :header-rows: 1
@@ -20,44 +21,50 @@ work ran on its other cores. It exited 0 in 2220 s (37.0 minutes).
      - Time
      - Source
    * - Tests (``python -m pytest -q``)
-     - 667 tests, among them one dnl run without mismatch and the ngspice
-       checks of the benches
-     - 75 s
+     - 761 tests and 2 expected failures, among them one dnl run without
+       mismatch (26 s), the driver's operating point without rshunt at three
+       codes (about 16 s each) and the ngspice checks of the benches
+     - 175 s
      - pytest's closing line
    * - Sign-off of the primitives
      - seven demo cells, DRC, LVS, extraction, mirror and cmim benches
-     - under 45 s
-     - the rest of the run, set-up and builds included
+     - 79 s
+     - report.json
    * - DRC, LVS and extraction of vcsel_unit
      - one cell
-     - 298 s, 2 s, 2 s
+     - 411 s, 3 s, 3 s
      - report.json; the DRC runs beside the spec stage
    * - Spec stage of vcsel_driver
      - pulse at three corners (one ngspice run of four trains each), stress
        at three corners (five runs each), leakage at three corners (one edge
        run of three codes and up to three forced runs each), dnl with 40
        mismatch samples at tt
-     - 1637 s
+     - 1939 s
      - report.json
    * - Faults stage of vcsel_driver
      - clamp_removed (the stress bench at three corners on a copy without
        the clamp), guard_ring_missing and isolation_missing (one layout
        build and check each)
-     - 463 s
+     - 926 s
      - report.json
    * - Whole run
      -
-     - 2220 s
+     - 3144 s
      - ``/usr/bin/time``
 
-The DRC's 298 s against 13 s to 24 s in runs beside lighter work shows that it
-shares the two cores with the spec stage's ngspice runs, and the whole run is
-about the sum of the tests and of the spec and faults stages.
+The DRC shares the two cores with the spec stage's ngspice runs, and the whole
+run is about the sum of the tests and of the spec and faults stages. Without
+the clamp the supply-loss case is slow to solve, so the stress bench of the
+clamp fault takes 307 s at tt and about 600 s at ss_hot and ff_cold, against
+225 s to 242 s on the intact driver. The earlier budget run of 37.0 minutes,
+at commit 3edbd9c, was made on a faster machine. On this one a run at commit
+1d83497 took 63.3 minutes, of which the dnl bench took about 20 minutes with
+one cell switched off and the next on at every sweep point (47 s to 62 s a
+sample). The bench now ramps SEL over half codes in code order, 22 s to 34 s a
+sample in the run above.
 
-The following table gives single runs of the benches on the driver's
-schematic, measured in this project's copies on the eight cores of the machine
-with up to nine other ngspice runs beside them, so each is an upper bound for
-one core of an idle machine.
+The following table gives the single runs of the benches on the driver's
+schematic in the CI run above, two at a time on its two cores.
 
 .. list-table::
    :header-rows: 1
@@ -67,30 +74,27 @@ one core of an idle machine.
      - Time
      - Command
    * - Pulse bench, one corner (four trains of 24.5 ns)
-     - 352 s to 370 s
+     - 384 s to 444 s
      - ``signoff sim signoff/vcsel_driver.toml pulse --corner CORNER
        --schematic``
-   * - Stress bench, one corner (five cases, 38 s to 52 s each)
-     - 215 s to 232 s
+   * - Stress bench, one corner (five cases)
+     - 225 s to 242 s
      - ``signoff sim signoff/vcsel_driver.toml stress --corner CORNER
        --schematic``
    * - Leakage bench, one corner
-     - 209 s to 241 s
+     - 187 s to 244 s
      - ``signoff sim signoff/vcsel_driver.toml leakage --corner CORNER
        --schematic``
-   * - Dnl bench, 40 samples at tt
-     - 193 s, 20 s to 26 s of one core per sample
+   * - Dnl bench, one mismatch sample at tt
+     - 22 s to 34 s
      - ``signoff sim signoff/vcsel_driver.toml dnl --corner tt --schematic``
-   * - Pulse bench with 20 pulses at tt, outside CI
-     - 1569 s
-     - ``make train-20``
-   * - unit_pulse on the extracted unit cells, one corner, outside CI
-     - 233 s to 310 s
-     - ``signoff sim signoff/vcsel_driver.toml unit_pulse --corner CORNER``
-   * - Layout check of vcsel_unit
-     - 0.6 s
-     - ``python3 -m taivo.checks.isolation build/gds/vcsel_unit.gds --block
-       vcsel_unit``
+
+Two runs outside CI were not repeated on this machine. On the earlier machine
+the pulse bench with 20 pulses at tt (``make train-20``) took 1569 s, and
+unit_pulse on the extracted unit cells took 233 s to 310 s a corner
+(``signoff sim signoff/vcsel_driver.toml unit_pulse --corner CORNER``). The
+layout check of vcsel_unit (``python3 -m taivo.checks.isolation
+build/gds/vcsel_unit.gds --block vcsel_unit``) takes under a second.
 
 2. Size of the extracted netlist
 --------------------------------
