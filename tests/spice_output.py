@@ -48,19 +48,30 @@ def bench_figures(text, prefix):
     return {name: float(value) for name, value in pairs}
 
 
-def ngspice(folder, name, timeout, kit_models=False):
-    """stdout of 'ngspice -b NAME' in FOLDER; the test fails on a non-zero exit.
+def ngspice(folder, name, timeout, kit_models=False, osdi=(), log=None):
+    """stdout of 'ngspice -b NAME' in FOLDER; the test fails on a non-zero exit or a time-out.
 
     HOME in the run folder keeps a user's .spiceinit out of the run. With
-    kit_models, a .spiceinit there sets one thread and loads the kit's OSDI models.
+    kit_models, a .spiceinit there sets one thread and loads the kit's OSDI models
+    and the further models in osdi. With log, ngspice writes its output and its
+    warnings in their order to that file, whose text is returned instead.
     """
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     if kit_models:
+        models = [*(KIT / "osdi" / f"{model}.osdi" for model in OSDI), *osdi]
         (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(
-            f"osdi {KIT}/osdi/{model}.osdi\n" for model in OSDI))
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, HOME=str(folder)), timeout=timeout)
+            f"osdi {path}\n" for path in models))
+    command = ["ngspice", "-b", *(["-o", log] if log else []), name]
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                                env=dict(os.environ, HOME=str(folder)), timeout=timeout)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"ngspice ran longer than {timeout} s")
+    output = result.stdout
+    if log:
+        path = folder / log
+        output = path.read_text(errors="replace") if path.is_file() else ""
     if result.returncode != 0:
-        pytest.fail(f"ngspice exited with {result.returncode}\n{result.stdout}\n{result.stderr}")
-    return result.stdout
+        pytest.fail(f"ngspice exited with {result.returncode}\n{output[-2000:]}\n{result.stderr}")
+    return output

@@ -2,10 +2,7 @@
 # test_op_no_rshunt.py   driver's idle operating point without rshunt
 # ------------------------------------------------------------------
 import math
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -196,22 +193,9 @@ def shifts(without, reference, limit=SHIFT_V):
 # Runs
 # ------------------------------------------------------------------
 def simulate(folder, text, osdi):
-    """Log of ngspice on the deck; stdout and stderr in one file, in their order."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(
-        f"osdi {path}\n" for path in [*(KIT / "osdi" / f"{model}.osdi" for model in OSDI), *osdi]))
+    """Log of ngspice on the deck; its output and warnings in one file, in their order."""
     (folder / "op.sp").write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", "-o", "op.log", "op.sp"], cwd=folder,
-                              capture_output=True, text=True, timeout=TIMEOUT,
-                              env=dict(os.environ, HOME=str(folder)))
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"ngspice ran longer than {TIMEOUT} s")
-    log = (folder / "op.log").read_text(errors="replace") if (folder / "op.log").is_file() else ""
-    if done.returncode != 0:
-        pytest.fail(f"ngspice exited with {done.returncode}\n{log[-2000:]}\n{done.stderr}")
-    return log
+    return spice_output.ngspice(folder, "op.sp", TIMEOUT, kit_models=True, osdi=osdi, log="op.log")
 
 
 @pytest.fixture(scope="module")
