@@ -6,11 +6,13 @@ pulse
 * ------------------------------------------------------------------
 * Code and firing map
 * ------------------------------------------------------------------
-* n_b(k) of the sizing model (python -m taivo.sizing map): 8, 11 and 16 cells
-* at codes 8, 12 and 16. tests/test_pulse_train.py holds these values to it.
+* n_b(k) of the sizing model (python -m taivo.sizing map) is 8, 11 and 16 cells
+* at codes 8, 12 and 16. The schematic fires 6 at code 8, chosen on this bench
+* at tt, ss_hot and ff_cold (VCSEL driver, section 4), and the model's 11 and 16
+* at codes 12 and 16. tests/test_pulse_train.py holds these values.
 .param code   = 16
 .param boost  = 1
-.param nb_8   = 8
+.param nb_8   = 6
 .param nb_12  = 11
 .param nb_16  = 16
 
@@ -126,25 +128,25 @@ set wr_vecnames
 
 * code 16, boost on
 run
-wrdata train_on_16.txt v(en) i(vwire) v(ldn) v(anode) v(cathode) i(vvddb)
+wrdata train_on_16.txt v(en) i(vwire) v(ldn) v(anode) v(cathode) i(vvddb) v(xdut.xu0.ns)
 
 * code 16, BST all low
 alterparam boost=0
 reset
 run
-wrdata train_off_16.txt v(en) i(vwire) v(ldn) v(anode) v(cathode) i(vvddb)
+wrdata train_off_16.txt v(en) i(vwire) v(ldn) v(anode) v(cathode) i(vvddb) v(xdut.xu0.ns)
 
 * codes 12 and 8, boost on
 alterparam boost=1
 alterparam code=12
 reset
 run
-wrdata train_on_12.txt v(en) i(vwire) v(ldn) v(anode) v(cathode) i(vvddb)
+wrdata train_on_12.txt v(en) i(vwire) v(ldn) v(anode) v(cathode) i(vvddb) v(xdut.xu0.ns)
 
 alterparam code=8
 reset
 run
-wrdata train_on_8.txt v(en) i(vwire) v(ldn) v(anode) v(cathode) i(vvddb)
+wrdata train_on_8.txt v(en) i(vwire) v(ldn) v(anode) v(cathode) i(vvddb) v(xdut.xu0.ns)
 .endc
 
 .end

@@ -1,6 +1,6 @@
 * vcsel_driver, written by taivo/blocks/vcsel_driver.py from vcsel_driver.toml
 
-.subckt vcsel_slice LDN VDD VDDB VSS EN SEL BST H GM
+.subckt vcsel_slice LDN VDD VDDB VSS EN SEL BST H H2 GM VF VNS
 XM1 LDN G1 NS W1 sg13_hv_nmos w=20u l=0.6u ng=1 m=24
 XM2 NS G2 VSS VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=16
 XM3 LDN G3 B W3 sg13_hv_nmos w=20u l=0.6u ng=1 m=30
@@ -54,18 +54,24 @@ XMRH KH VSS BB BB sg13_hv_pmos w=10u l=0.5u ng=1 m=4
 XMFH KH VSS G3 WG sg13_hv_nmos w=1u l=2u ng=1 m=1
 XID1P D1 D1N VDD VDD sg13_hv_pmos w=20u l=0.5u ng=1 m=12
 XID1N D1 D1N DQ VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=1
-XID1C DQ GM VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=3
-XMR1 G1 VSS D1 D1 sg13_hv_pmos w=10u l=0.5u ng=1 m=12
+XID1C DQ GM VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=2
+XMR1 G1 VSS D1 D1 sg13_hv_pmos w=10u l=0.5u ng=1 m=24
 XMG1 G1 VSS LDN WG sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 XMK1 G1 KO VSS WG sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 XMRK KO VSS D1N D1N sg13_hv_pmos w=4u l=0.5u ng=1 m=1
 XMFK KO VSS G1 WG sg13_hv_nmos w=4u l=0.6u ng=1 m=1
 XCKO D1N KO cap_cmim w=12u l=12u
-XISNP SN SEL VDD VDD sg13_hv_pmos w=12u l=0.5u ng=1 m=1
-XISNN SN SEL VSS VSS sg13_hv_nmos w=6u l=0.6u ng=1 m=1
-XMS2N GM SEL G2 VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=2
-XMS2P GM SN G2 VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=2
-XMS2D G2 SN VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=2
+XNEPA EN2 H2 VDD VDD sg13_hv_pmos w=20u l=0.5u ng=1 m=1
+XNEPB EN2 SEL VDD VDD sg13_hv_pmos w=20u l=0.5u ng=1 m=1
+XNENA EN2 H2 NE_x VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=2
+XNENB NE_x SEL VSS VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=2
+XIEP E EN2 VDD VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=8
+XIEN E EN2 EQ VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=1
+XIEC EQ GM VSS VSS sg13_hv_nmos w=5u l=0.6u ng=1 m=1
+XMS2F E VF G2 VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=2
+XMS2C D1N VF D1N VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=2
+XMS2S G2 GM VSS VSS sg13_hv_nmos w=5u l=0.6u ng=1 m=2
+XMHN NS EN2 VNS VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=1
 .ends vcsel_slice
 
 .subckt vcsel_bias LDN VDD VSS EN BST H GB
@@ -91,7 +97,7 @@ XID1P D1B D1N VDD VDD sg13_hv_pmos w=20u l=0.5u ng=1 m=13
 XID1N D1B D1N VSS VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=1
 XMWA WG LDN VSS WG sg13_hv_nmos w=1u l=0.6u ng=1 m=2
 XMWB WG VSS LDN WG sg13_hv_nmos w=1u l=0.6u ng=1 m=2
-XMR1 G1 VSS D1B D1B sg13_hv_pmos w=10u l=0.5u ng=1 m=12
+XMR1 G1 VSS D1B D1B sg13_hv_pmos w=10u l=0.5u ng=1 m=24
 XMG1 G1 VSS LDN WG sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 XMK1 G1 KO VSS WG sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 XMRK KO VSS D1N D1N sg13_hv_pmos w=4u l=0.5u ng=1 m=1
@@ -100,36 +106,49 @@ XCKO D1N KO cap_cmim w=12u l=12u
 .ends vcsel_bias
 
 .subckt vcsel_driver VDD VDDB VSS LDN EN SEL[0] SEL[1] SEL[2] SEL[3] SEL[4] SEL[5] SEL[6] SEL[7] SEL[8] SEL[9] SEL[10] SEL[11] SEL[12] SEL[13] SEL[14] SEL[15] BST[0] BST[1] BST[2] BST[3] BST[4] BST[5] BST[6] BST[7] BST[8] BST[9] BST[10] BST[11] BST[12] BST[13] BST[14] BST[15] IREF IBIAS
-XMREF IREF IREF VSS VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=2
+XMVF IREF IREF GM VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=8
+XMREF GM GM VSS VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=2
 XMBREF IBIAS IBIAS VSS VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=2
-XCGM IREF VSS cap_cmim w=160u l=160u
+XCGM GM VSS cap_cmim w=160u l=160u
+XCGF IREF VSS cap_cmim w=160u l=160u
 XCGB IBIAS VSS cap_cmim w=160u l=160u
 XMHR HC EN VDD VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=2
 XMHS HC EN HQ VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=4
-XMHM HQ IREF VSS VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=2
+XMHM HQ GM VSS VSS sg13_hv_nmos w=11u l=0.6u ng=1 m=4
 XIHO0P HB0 HC VDD VDD sg13_hv_pmos w=16u l=0.5u ng=1 m=3
 XIHO0N HB0 HC VSS VSS sg13_hv_nmos w=12u l=0.6u ng=1 m=2
 XIHO1P HB1 HB0 VDD VDD sg13_hv_pmos w=19.2u l=0.5u ng=1 m=10
 XIHO1N HB1 HB0 VSS VSS sg13_hv_nmos w=19.2u l=0.6u ng=1 m=5
 XIHO2P H HB1 VDD VDD sg13_hv_pmos w=19.692u l=0.5u ng=1 m=39
 XIHO2N H HB1 VSS VSS sg13_hv_nmos w=19.2u l=0.6u ng=1 m=20
+XMH2R HC2 EN VDD VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=2
+XMH2S HC2 EN HQ2 VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=4
+XMH2M HQ2 GM VSS VSS sg13_hv_nmos w=16.7u l=0.6u ng=1 m=3
+XIH2O0P H2B0 HC2 VDD VDD sg13_hv_pmos w=16u l=0.5u ng=1 m=3
+XIH2O0N H2B0 HC2 VSS VSS sg13_hv_nmos w=12u l=0.6u ng=1 m=2
+XIH2O1P H2B1 H2B0 VDD VDD sg13_hv_pmos w=19.2u l=0.5u ng=1 m=10
+XIH2O1N H2B1 H2B0 VSS VSS sg13_hv_nmos w=19.2u l=0.6u ng=1 m=5
+XIH2O2P H2 H2B1 VDD VDD sg13_hv_pmos w=19.2u l=0.5u ng=1 m=20
+XIH2O2N H2 H2B1 VSS VSS sg13_hv_nmos w=19.2u l=0.6u ng=1 m=10
+XMNSD VNS VNS VSS VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=2
+XMNSP VNS VSS VDDB VDDB sg13_hv_pmos w=2u l=2u ng=1 m=1
 XCLAMP0 VDD LDN VSS diodevdd_4kv
 XCLAMP1 VDD LDN VSS diodevdd_4kv
 XBIAS LDN VDD VSS EN BST[0] H IBIAS vcsel_bias
-XU0 LDN VDD VDDB VSS EN SEL[0] BST[0] H IREF vcsel_slice
-XU1 LDN VDD VDDB VSS EN SEL[1] BST[1] H IREF vcsel_slice
-XU2 LDN VDD VDDB VSS EN SEL[2] BST[2] H IREF vcsel_slice
-XU3 LDN VDD VDDB VSS EN SEL[3] BST[3] H IREF vcsel_slice
-XU4 LDN VDD VDDB VSS EN SEL[4] BST[4] H IREF vcsel_slice
-XU5 LDN VDD VDDB VSS EN SEL[5] BST[5] H IREF vcsel_slice
-XU6 LDN VDD VDDB VSS EN SEL[6] BST[6] H IREF vcsel_slice
-XU7 LDN VDD VDDB VSS EN SEL[7] BST[7] H IREF vcsel_slice
-XU8 LDN VDD VDDB VSS EN SEL[8] BST[8] H IREF vcsel_slice
-XU9 LDN VDD VDDB VSS EN SEL[9] BST[9] H IREF vcsel_slice
-XU10 LDN VDD VDDB VSS EN SEL[10] BST[10] H IREF vcsel_slice
-XU11 LDN VDD VDDB VSS EN SEL[11] BST[11] H IREF vcsel_slice
-XU12 LDN VDD VDDB VSS EN SEL[12] BST[12] H IREF vcsel_slice
-XU13 LDN VDD VDDB VSS EN SEL[13] BST[13] H IREF vcsel_slice
-XU14 LDN VDD VDDB VSS EN SEL[14] BST[14] H IREF vcsel_slice
-XU15 LDN VDD VDDB VSS EN SEL[15] BST[15] H IREF vcsel_slice
+XU0 LDN VDD VDDB VSS EN SEL[0] BST[0] H H2 GM IREF VNS vcsel_slice
+XU1 LDN VDD VDDB VSS EN SEL[1] BST[1] H H2 GM IREF VNS vcsel_slice
+XU2 LDN VDD VDDB VSS EN SEL[2] BST[2] H H2 GM IREF VNS vcsel_slice
+XU3 LDN VDD VDDB VSS EN SEL[3] BST[3] H H2 GM IREF VNS vcsel_slice
+XU4 LDN VDD VDDB VSS EN SEL[4] BST[4] H H2 GM IREF VNS vcsel_slice
+XU5 LDN VDD VDDB VSS EN SEL[5] BST[5] H H2 GM IREF VNS vcsel_slice
+XU6 LDN VDD VDDB VSS EN SEL[6] BST[6] H H2 GM IREF VNS vcsel_slice
+XU7 LDN VDD VDDB VSS EN SEL[7] BST[7] H H2 GM IREF VNS vcsel_slice
+XU8 LDN VDD VDDB VSS EN SEL[8] BST[8] H H2 GM IREF VNS vcsel_slice
+XU9 LDN VDD VDDB VSS EN SEL[9] BST[9] H H2 GM IREF VNS vcsel_slice
+XU10 LDN VDD VDDB VSS EN SEL[10] BST[10] H H2 GM IREF VNS vcsel_slice
+XU11 LDN VDD VDDB VSS EN SEL[11] BST[11] H H2 GM IREF VNS vcsel_slice
+XU12 LDN VDD VDDB VSS EN SEL[12] BST[12] H H2 GM IREF VNS vcsel_slice
+XU13 LDN VDD VDDB VSS EN SEL[13] BST[13] H H2 GM IREF VNS vcsel_slice
+XU14 LDN VDD VDDB VSS EN SEL[14] BST[14] H H2 GM IREF VNS vcsel_slice
+XU15 LDN VDD VDDB VSS EN SEL[15] BST[15] H H2 GM IREF VNS vcsel_slice
 .ends vcsel_driver

@@ -7,9 +7,9 @@ Design review table of the VCSEL driver
 The design review of the driver plan found ten faults before any design work
 (DR1 to DR10). They are kept here with the test or run that covers each of
 them. The unit cell ``vcsel_unit`` exists as a schematic and a DRC- and
-LVS-clean layout. The driver exists as a schematic with its gate controls, bias
-cell and clamp, and the pulse, stress, leakage and dnl benches hold it to the
-rows of the specification. The damping path and the driver's layout are not
+LVS-clean layout. The driver exists as a schematic with its gate controls, the
+sink revision's gated M2 and NS hold, its bias cell and clamp, and the pulse,
+stress, leakage and dnl benches hold it to the rows of the specification. The damping path and the driver's layout are not
 built yet.
 
 The following table lists each finding with its failing case, severity, fix and
@@ -39,11 +39,14 @@ coverage.
        within 10% (test_firing_k_cells_at_code_8_overshoots_and_the_map_holds_it),
        and holds the map within 10% at codes 8, 12 and 16 at every corner
        (test_map_with_ldn_holds_codes_8_12_16_at_every_corner). The map is
-       n_b = 8, 11 and 16 (Sizing model of the boost). The pulse bench runs
-       code 8 under the map at every corner (``signoff sim
-       signoff/vcsel_driver.toml pulse --corner CORNER --schematic``): 20.3%,
-       12.8% and 24.2% overshoot at tt, ss_hot and ff_cold, from the ring
-       after the hand-over and not from the map (VCSEL driver, section 5).
+       n_b = 8, 11 and 16 (Sizing model of the boost). The schematic of the
+       sink revision overshoots by 18.9% at tt and 32.9% at ff_cold at code 8
+       under the model's map, and fires 6 cells at code 8 instead, chosen on
+       the pulse bench at the three corners (VCSEL driver, section 4), with
+       3.3%, 5.7% and 8.6% overshoot at tt, ss_hot and ff_cold (``signoff
+       sim signoff/vcsel_driver.toml pulse --corner CORNER --schematic``).
+       tests/test_pulse_train.py holds the bench to the model's map at codes
+       12 and 16 and to the schematic's 6 at code 8.
    * - DR2
      - Unfired cells and the bias cell conduct while LDN is below VSS; 10 to
        70% of the boost charge is lost, and the bias device feeds about 0.29 A
@@ -142,10 +145,13 @@ coverage.
        hand-over to an ideal sink (test_pulse_reports_the_overshoot_of_codes_8_12_16,
        and test_handover_matches_ngspice against an ngspice run of the same
        circuit), and it confirms the finding: +58.1%, +35.2% and +23.7% at
-       codes 8, 12 and 16 at tt, listed as miss:handover_overshoot. The
-       driver's pulse bench gives 20.3%, 13.6% and 8.9% at codes 8, 12 and 16
-       at tt (``signoff sim signoff/vcsel_driver.toml pulse --corner tt
-       --schematic``). The damping path is not built.
+       codes 8, 12 and 16 at tt, listed as miss:handover_overshoot. With the
+       sink revision (gated M2 on a follower, NS hold) and six cells fired at
+       code 8, the driver's pulse bench gives 3.3%, 2.6% and 2.0% at codes 8,
+       12 and 16 at tt, 5.7%, 2.8% and 1.2% at ss_hot and 8.6%, 8.2% and 2.8%
+       at ff_cold, with the reference's own overshoot of 19.9%, 3.6% and
+       24.8% printed beside them (``signoff sim signoff/vcsel_driver.toml
+       pulse --corner CORNER --schematic``). The damping path is not built.
    * - DR8
      - A fixed precharge to VDDB leaves no capacitor that meets both ss_hot
        with 0.9x cmim and ff_cold with 1.1x cmim.
@@ -232,11 +238,19 @@ the step that will.
      - high
      - M2 switched by the M1 control, and the NS hold and every boost gate
        drive counted in the boost energy.
-     - The driver keeps M2 on from the mirror line while SEL is set, so NS
-       idles at VSS and the mirror line gives no charge at each pulse (VCSEL
-       driver, section 2). NS is not held near its settled level, which is
-       listed as miss:ns_hold. The boost energy of the pulse bench counts
-       every device supplied from VDDB.
+     - M2's gate is driven at every pulse by a source follower MS2F whose
+       drain E is switched by H2 and SEL, so M2 is off while EN is low, and
+       its gate charge comes from VDD through E and not from the mirror line
+       (VCSEL driver, section 2). H2 is a delay of its own and not M1's
+       control, because G1 follows LDN below VSS, so M2 turns on about
+       0.15 ns before M1 and empties NS to 0.18 V at the code-16 hand-over at
+       tt (``signoff sim signoff/vcsel_driver.toml pulse --corner CORNER
+       --schematic``, ns_handover_v_on_CODE_N), listed as
+       miss:m2_gate_own_timer and miss:ns_hold. Gating the follower from D1,
+       M1's drive, was tried at tt: M2 then came on after M1 and the code-16
+       current dipped under 90% after its first crossing (rise 885 ps). The
+       boost energy of the pulse bench counts every device supplied from
+       VDDB, the NS hold's level source included.
    * - DR13
      - A rise to the last 90% crossing lets the reference's ring set the bar.
      - high
@@ -381,9 +395,18 @@ or run that covers it, or the step of the plan that will.
        current of code 16 falls by 4.6% of the step over four pulses and by
        5.2% over 20 (``make train-20``), and its idle current rises by
        14.7 mA to the fourth pulse and by 15.7 mA at most, listed as
-       miss:train_drift.
-       The sink revision, step 6 of the plan, builds the hold and prints V(NS)
-       at every hand-over.
+       miss:train_drift under the first schematic. The sink revision builds
+       the hold: MHN connects NS to VNS whenever the cell's M2 is off, and
+       VNS, a diode fed from VDDB, both sources and sinks. The pulse bench
+       prints V(NS) of slice xu0 at every hand-over (ns_handover_v_RUN_N)
+       and the settling within each pulse (settling_max_pct_RUN). With it
+       the settled current of code 16 moves by -0.65% of the step over four
+       pulses at tt, -1.11% at ss_hot and -0.40% at ff_cold, but the idle
+       current falls from 47.5 mA before the first pulse to 41.5 mA before
+       the fourth at tt, and NS meets LDN at about 0.18 V instead of its
+       settled level near 1.1 V, because VNS is a fixed 0.78 V and M2 turns
+       on before M1 (``signoff sim signoff/vcsel_driver.toml pulse --corner
+       CORNER --schematic``; miss:train_drift, miss:ns_hold).
 
 5. Findings of the audit of the repaired benches
 ------------------------------------------------
@@ -425,16 +448,16 @@ run that covers it, or the step of the plan that will.
      - Every gate of the driver has a DC path in every state of EN, SEL and
        BST.
      - tests/test_op_no_rshunt.py runs the driver's idle operating point
-       without rshunt at codes 0, 8 and 16 at tt. It converges with no
-       singular-matrix warning at every code. The warning of the leakage
-       logs comes from ngspice's first factorization and names another node
-       in each deck, and G2 of an unselected slice is held at VSS by MS2D.
-       The same test adds rshunt and fails where a gate node moves by more
-       than 10 mV, which NS of every unselected slice does by 1.02 V at codes
-       0 and 8 (strict xfails). NS, W1, W4, KH of the unfired slices, the
-       bias cell's KO and W1 and the logic stack nodes are listed in
-       miss:op_needs_rshunt. Tying them is step 6 of the plan, with the NS
-       hold.
+       without rshunt at codes 0, 8 and 16 at tt, then adds rshunt=1e12 and
+       fails where a gate node moves by more than 10 mV. With the NS hold,
+       NS and W1 of every slice sit at VNS, and no gate moves at any code,
+       so the benches run without rshunt (signoff/vcsel_driver.toml). At
+       codes 8 and 16 the first factorization from the zero initial guess is
+       singular at a node that only off channels touch at zero bias (G2 of a
+       selected slice, or an internal node of a PSP instance), and gmin
+       stepping reaches the solution; those two codes are strict xfails,
+       listed as miss:op_singular_start. Nodes other than gates were not
+       compared.
    * - DR23
      - Less than half the charge stored on Cb reaches LDN below VSS, 3.96 pC
        of 9.6 pC per fired cell at code 16 at tt.

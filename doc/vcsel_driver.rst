@@ -21,13 +21,15 @@ The following table lists the pins.
 Pin        Direction  Description
 =========  =========  =================================================================
 VDD        supply     3.0 V to 3.3 V, gate controls, mirrors and the hand-over timing
-VDDB       supply     precharge of the boost capacitors and the M5 and M6 gate drivers
+VDDB       supply     precharge of the boost capacitors, the M5 and M6 gate drivers and the
+                      NS hold level
 VSS        ground     output return and substrate
 LDN        analog     laser cathode through the bond wire
 EN         input      pulse, high while the laser is on
 SEL[15:0]  input      unit-cell current enables, thermometer code, static over a train
 BST[15:0]  input      unit-cell boost enables, thermometer code, static over a train
-IREF       input      3.75 mA into the unit mirror reference (1:8 against M2)
+IREF       input      3.75 mA into the follower line VF and the unit mirror reference
+                      GM (1:8 against M2)
 IBIAS      input      3.69 mA into the bias mirror reference (1:13 against the bias M2)
 =========  =========  =================================================================
 
@@ -47,8 +49,8 @@ Device  Size                  Reason
 M1      24 x 20 um            0.8 of the unit cell's width, which trims the gate
                               charge of the hand-over and M1's share of the LDN
                               capacitance.
-M2      16 x 20 um            A quarter of the unit cell's width, so that the
-                              mirror line carries a quarter of the gate
+M2      16 x 20 um            A quarter of the unit cell's width, so that its
+                              follower charges a quarter of the gate
                               capacitance. Its saturation voltage of about 0.55 V
                               still fits under NS at code 16 and 3.0 V.
 M4      2 x 10 um             It only returns B to VSS in the idle phase. Its gate
@@ -85,14 +87,25 @@ G1      D1 = H and SEL and EN. G1 rises from D1 through a PMOS and follows D1
         process. The guard MG1 holds G1 at LDN while LDN is below VSS, and a
         2 um NMOS whose gate follows G1 below VSS keeps G1 at VSS while M1 is
         off.
-G2      The mirror line in a selected cell and VSS otherwise. SEL is static
-        over a train, so the line is not switched at each pulse, and M2 stays
-        on while M1 is off.
+G2      A source follower MS2F (2 x 20 um) from the line VF, loaded by a sink
+        MS2S (2 x 5 um) on GM that draws a quarter of IREF, so that G2 sits at
+        GM's level while the follower's drain E is high. E = NAND(H2, SEL)
+        inverted: the NAND NE drives EN2, a PMOS IEP (8 x 10 um) lifts E, and
+        an NMOS IEN in series with a starved NMOS IEC on GM (5 um) lowers it,
+        so that G2 falls at a paced slope when EN falls. While E is low the
+        sink holds G2 at VSS. The gate charge of M2 comes from VDD through E,
+        not from the mirror line. MS2C, a copy of MS2F with drain and source on
+        D1N, takes from VF about the channel charge that MS2F draws as it
+        turns on.
+NS      While EN2 is high (EN low or the cell unselected) MHN (10 um) connects
+        NS to VNS, and it sources and sinks. VNS is a diode MNSD (2 x 20 um)
+        fed by a weak PMOS MNSP (2 um, 2 um long) from VDDB, 0.78 V at tt.
 ======  ======================================================================
 
-H rises a set time after EN: a copy of IREF (two fingers, 3.75 mA) empties
-the node HC from EN's rise, and H follows HC through a tapered buffer to the
-17 cells. The delay rests on a current and not on gate delays alone, so it
+H rises a set time after EN: a copy of GM (4 x 11 um) empties the node HC
+from EN's rise, and H follows HC through a tapered buffer to the 17 cells. H2,
+which enables the followers, is made the same way from its own copy of GM
+(3 x 16.7 um) and node HC2, and rises about 0.1 ns before H. The delay rests on a current and not on gate delays alone, so it
 follows the boost's timing at ss_hot and ff_cold better than a chain of
 gates. It is set so that M1 conducts as LDN comes back above VSS at code 16
 at tt, and it also serves as the time-out for codes at which LDN never goes
@@ -103,15 +116,25 @@ M1, in series with a bias M2 of 26 x 20 um on its own mirror line. Its D1 is
 low from EN's rise to H while BST[0] is set, so that it does not conduct while
 LDN is below VSS, and high otherwise.
 
-Two cap_cmim of 160 x 160 um at the top of the driver, XCGM on IREF and XCGB
-on IBIAS, both to VSS, hold the mirror reference lines against the gate charge
-that the selected cells' M2 and the bias M2 draw and return at every pulse,
-because the lines are not buffered. Each takes 25,600 um2, and the two take
-51,200 um2, about 2.8 times the unit cell's area of 18,449 um2 (Unit cell of
-the VCSEL driver, section 4). With the kit's typical cmim values of 1.5 fF/um2
-of area and 0.04 fF/um of perimeter, each is 38.43 pF, of which 0.03 pF is
-perimeter, and the two together 76.85 pF. A buffer of the reference lines is
-to replace them in the sink revision (miss:ns_hold).
+The reference is a stack: MVF (8 x 20 um) in diode form on top of the mirror
+diode MREF (2 x 20 um), both carrying IREF, so that VF = IREF sits one
+follower gate-source voltage above GM. The followers of the slices carry a
+quarter of IREF in a quarter of MVF's width, so G2 meets GM's level. VF is
+3.06 V at tt and 3.45 V at ss_hot, above the 3.0 V supply there
+(miss:vf_headroom).
+
+Three cap_cmim of 160 x 160 um at the top of the driver hold the reference
+lines: XCGM on GM, XCGF on VF = IREF and XCGB on IBIAS, all to VSS. Each takes
+25,600 um2, and the three take 76,800 um2, about 4.2 times the unit cell's area
+of 18,449 um2 (Unit cell of the VCSEL driver, section 4). With the kit's
+typical cmim values of 1.5 fF/um2 of area and 0.04 fF/um of perimeter, each is
+38.43 pF, of which 0.03 pF is perimeter. The followers take M2's gate charge
+from E, but the line VF still needs its cmim. On the pulse bench's deck at tt
+with two-pulse trains of codes 8 and 16, the schematic without the cmim on VF
+and without MS2C overshot by 21.4% at code 8 and 23.9% at code 16, and without
+the cmim on VF alone the code-16 current dipped under 90% after its first
+crossing, for a rise of 1.2 ns (miss:reference_cmim). The bias cell's M2 still sits on
+the static line IBIAS (miss:bias_line_unbuffered).
 
 Two of the kit's diodevdd_4kv ESD diodes, each drawn from the SG13_dev esd
 PCell, clamp LDN to VDD. LDN is on the p+ side (the device's PAD terminal) and
@@ -147,32 +170,40 @@ has no layout yet, and this route is listed on the pending list
 The following table gives the sequence of one pulse in a cell whose SEL and
 BST are set. The times are those of the stress bench's code-16 case at tt
 (``signoff sim signoff/vcsel_driver.toml stress --corner tt --schematic``,
-stress_code_16.raw), whose single pulse has the pulse bench's load, EN edge
-and well junctions. They count from EN's rise through half VDD at 0.525 ns,
-and after EN falls from its fall through half VDD. LDN reaches -1.10 V, as in
-the first pulse of the pulse bench.
+stress_code_16.raw, read through ``taivo.sim.stress.read_raw``), whose single
+pulse has the pulse bench's load, EN edge and well junctions. They count from
+EN's rise through half VDD at 0.525 ns, and after EN falls from its fall
+through half VDD. LDN reaches -0.96 V.
 
 =========  =================================================================
 Time       Event
 =========  =================================================================
-idle       A at VDDB, B at VSS, G4 high, M1 off with G1 at VSS, M2 on with NS
-           at VSS, the bias cell on, LDN at VDD - 1.5 V.
+idle       A at VDDB, B at VSS, G4 high, M1 off with G1 at VSS, E low and M2
+           off with G2 at VSS, NS held at VNS (0.78 V) by MHN, the bias cell
+           on, LDN at VDD - 1.5 V.
 +0.25 ns   F rises. D4 falls at +0.30 ns, which couples G4 down, and G5 turns
            M5 off at +0.44 ns.
-+0.66 ns   G6 passes half VDD, M6 pulls A to VSS and B falls to -1.36 V at
-           +0.77 ns. M3 pulls LDN down with it to -1.10 V at +0.81 ns. G4
-           follows B below VSS, and G3 stays within about 0.1 V of VSS.
-+0.69 ns   HC has been discharged by the copy of IREF and H rises.
-+0.75 ns   LDN falls through VSS, and MG1 pulls G1 down with it.
-+0.83 ns   D1 rises.
-+0.91 ns   B rises through the release level, M3 turns off and LDN comes back
-           above VSS. D1 has risen, so M1 conducts as LDN crosses VSS and NS
-           takes the hand-over.
-EN falls   F falls at +0.27 ns and D4 rises at +0.38 ns, so G4 turns M4 on to
-           return B to VSS. D1N rises at +0.52 ns, and D1 falls through a copy
-           of IREF, so G1 falls from 90% to 10% between +0.86 ns and +2.14 ns
-           and the current between +1.35 ns and +1.80 ns. G6 falls at
-           +0.77 ns, M6 turns off and M5 recharges Cb.
++0.57 ns   H2 rises. EN2 falls at +0.65 ns and E passes half VDD at
+           +0.75 ns, so the follower lifts G2 through 1 V at +0.79 ns and M2
+           starts to empty NS while M1 is still off.
++0.66 ns   G6 passes half VDD, M6 pulls A to VSS and B falls to -1.35 V at
+           +0.77 ns. M3 pulls LDN down with it to -0.96 V at +0.82 ns. H rises
+           at +0.67 ns.
++0.75 ns   LDN falls through VSS, and MG1 pulls G1 down with it. D1 rises at
+           +0.85 ns.
++0.90 ns   LDN comes back above VSS: the hand-over. NS stands at 0.19 V
+           (0.11 V at its lowest), so NS and LDN meet far below NS's settled
+           level of about 1.1 V (miss:ns_hold). G1 passes half VDD at
+           +0.95 ns.
+EN falls   H2 falls at +0.60 ns, EN2 rises at +0.81 ns and E falls at
+           +1.00 ns through the starved IEC, and G2 passes 0.8 V at +1.68 ns.
+           F falls at +0.27 ns and D4 rises at +0.38 ns, so G4 turns M4 on to
+           return B to VSS. D1N rises at +0.59 ns, and D1 falls through a
+           copy of IREF, so G1 passes 90% at +1.03 ns and half VDD at
+           +2.13 ns, and the current falls from 90% at +1.31 ns to near the
+           bias level at +1.56 ns. G6 falls at +0.77 ns, M6 turns off and M5
+           recharges Cb. G1 ends the period at 0.44 V and not at VSS
+           (miss:train_drift).
 =========  =================================================================
 
 The bias cell turns off from EN's rise to H when BST[0] is set, because the
@@ -186,8 +217,26 @@ precharge level that falls as the supply rises, and the firing map n_b = 8,
 11 and 16 at codes 8, 12 and 16. The schematic precharges A to VDDB, because
 the falling precharge level is not built, and its cmim of 44 x 44 um (2.91 pF)
 brings the code-16 release close to the step at tt (miss:sizing_model_losses).
-The firing map is still the model's, and the bench takes it from there
-(benches/pulse.sp, held to the model by ``tests/test_pulse_train.py``).
+
+The schematic fires 6 cells at code 8 and the model's 11 and 16 at codes 12
+and 16 (benches/pulse.sp, held by ``tests/test_pulse_train.py``). With the
+sink of section 2, the model's 8 cells at code 8 overshoot by 18.9% at tt and
+32.9% at ff_cold. The following table gives the code-8 overshoot of the first
+and worst pulse of four-pulse trains on the pulse bench's deck with the
+schematic of section 2 and only nb_8 changed (the deck of ``signoff sim
+signoff/vcsel_driver.toml pulse --corner CORNER --schematic``, read with
+``taivo.sim.train_post.pulses``).
+
+==========  ============  ============  ============
+n_b(8)      tt (%)        ss_hot (%)    ff_cold (%)
+==========  ============  ============  ============
+8 (model)   18.9          3.6           32.9
+7           7.0, 7.0      4.5, 4.5      18.5, 21.5
+6           3.3, 3.3      5.7, 5.7      6.2, 8.6
+==========  ============  ============  ============
+
+Seven cells still overshoot at ff_cold, and six hold the row at every corner,
+so the map fires six. The rise of code 8 has no row of its own.
 
 The energy drawn from VDDB in the period around the last pulse of the
 code-16 train, over the VCSEL's energy in the same period, is the boost
@@ -214,97 +263,168 @@ takes the boosted rise to its last upward 90% crossing over the quickest
 reference rise to its first. The drift of a train is the change from its first
 pulse to its last, of the settled current in percent of the first pulse's step
 and of the idle current before the pulse in mA, and the largest drift is the
-change from the first pulse of the greatest size. The following table gives the
-figures on the schematic (``signoff sim signoff/vcsel_driver.toml pulse
---corner CORNER --schematic``). The drift rows come from the same run folders
-through ``SIGNOFF_DIR=FOLDER SIGNOFF_T_PERIOD=6e-9 python -m
-taivo.sim.train_post``.
+change from the first pulse of the greatest size. The settling of a pulse is
+the change of the current from the mean of the pulse's second-last 0.5 ns to
+the mean of its last 0.5 ns, in percent of its own step, and the bench prints
+the largest of each train with its sign. The bench also prints V(NS) of slice
+xu0 at every hand-over: the time at which LDN first comes back above VSS
+within 2 ns of EN's rise, or, where LDN stays above VSS, the time at which the
+current first reaches 90% of its step.
+
+The following table gives the figures on the schematic (``signoff sim
+signoff/vcsel_driver.toml pulse --corner CORNER --schematic``, with the well
+junctions). The idle currents before each pulse come from the same run
+folders through ``taivo.sim.train_post.pulses``.
 
 ================================================  ========  ========  ========  ===============
 Figure                                            tt        ss_hot    ff_cold   Limit
 ================================================  ========  ========  ========  ===============
-rise ratio, code 16                               0.703     1.11      0.546     0.5
-boosted rise, code 16 (ps)                        264       607       205       300 (stretch)
-reference rise, first 90%, least and worst (ps)   376, 403  547, 568  375, 391
-overshoot, code 8 (%)                             20.3      12.8      24.2      10
-overshoot, code 12 (%)                            13.6      6.6       11.8      10
-overshoot, code 16 (%)                            8.9       2.5       8.9       10
-overshoot, code 16, BST all low (%)               14.1      1.8       15.6
-settled current, code 16, first pulse (A)         0.561     0.503     0.579
-settled current, code 16, least (A)               0.538     0.490     0.552
-settled current, codes 8 and 12, least (A)        0.294,    0.278,    0.298,
-                                                  0.418     0.389     0.427
-settled drift, code 16 (%)                        -4.6      -2.7      -5.1
-settled drift, code 16, BST all low (%)           -4.6      -2.7      -4.8
-settled drift, code 12 (%)                        -4.0      -2.9      -4.5
-settled drift, code 8 (%)                         -3.2      -2.5      -3.3
-idle drift, code 16 (mA)                          +14.7     +1.6      -1.6
-idle drift, code 16, BST all low (mA)             +10.4     +0.5      -7.2
-idle drift, code 12 (mA)                          +8.1      -0.8      -9.0
-idle drift, code 8 (mA)                           +2.2      -0.6      -6.5
-largest idle drift, code 16 (mA)                  +15.7     +1.6      -2.1
-largest idle drift, code 16, BST all low (mA)     +10.4     +0.5      -7.2
-largest idle drift, code 12 (mA)                  +8.1      -1.0      -9.6
-largest idle drift, code 8 (mA)                   +2.2      -0.6      -6.5
-boost energy (%)                                  17.2      14.7      18.1      15
-largest current before a pulse (A)                0.063     0.046     0.048
-highest LDN while EN is high (V)                  2.11      1.74      2.13
-highest LDN after EN falls (V)                    2.72      2.07      2.98      3.3 (rating row)
+rise ratio, code 16                               0.476     1.43      0.446     0.5
+boosted rise, code 16 (ps)                        171       717       154       300 (stretch)
+reference rise, first 90%, least and worst (ps)   360, 372  502, 507  344, 347
+overshoot, code 8 (%)                             3.3       5.7       8.6       10
+overshoot, code 12 (%)                            2.6       2.8       8.2       10
+overshoot, code 16 (%)                            2.0       1.2       2.8       10
+overshoot, code 16, BST all low (%)               19.9      3.6       24.8
+settled current, code 16, first pulse (A)         0.500     0.457     0.508
+settled current, code 16, least (A)               0.498     0.453     0.506
+settled current, codes 8 and 12, least (A)        0.280,    0.258,    0.284,
+                                                  0.390     0.358     0.395
+settled drift, code 16 (%)                        -0.65     -1.11     -0.40
+settled drift, code 16, BST all low (%)           -0.71     -1.39     -0.52
+settled drift, code 12 (%)                        -0.48     -0.89     -0.44
+settled drift, code 8 (%)                         -0.40     -0.39     -0.31
+idle current before pulses 1 to 4, code 16 (mA)   47.5,     44.2,     48.2,
+                                                  43.8,     37.7,     48.1,
+                                                  41.8,     37.9,     48.0,
+                                                  41.5      38.1      48.0
+idle drift, code 16, BST all low (mA)             -10.0     +0.0      +3.6
+idle drift, code 12 (mA)                          -10.7     +1.5      +3.7
+idle drift, code 8 (mA)                           -6.2      +5.2      +7.6
+largest settling, code 16 (%)                     -1.12     -0.47     +0.33     1 (issue)
+largest settling, code 16, BST all low (%)        -6.47     -2.02     -1.63
+largest settling, code 12 (%)                     -0.96     -2.15     -0.68
+largest settling, code 8 (%)                      +0.77     -2.70     +1.23
+V(NS) at the hand-overs, code 16 (V)              0.18      0.12      0.21
+                                                  to 0.19   to 0.14   to 0.23
+V(NS) at the hand-overs, code 8 (V)               0.28      0.83      0.29
+                                                  to 0.34             to 0.31
+boost energy (%)                                  19.4      15.9      21.0      15
+largest current before a pulse (A)                0.048     0.049     0.056
+highest LDN while EN is high (V)                  2.12      1.74      2.20
+highest LDN after EN falls (V)                    3.19      2.29      3.55      3.3 (rating row)
 ================================================  ========  ========  ========  ===============
 
-The boost misses the rise ratio by 9% at ff_cold and by 41% at tt, and the
-absolute rise meets the stretch row at both. At ss_hot the precharge of 3.0 V
-on the bcs cmim releases well short of the step, and the rest of the rise
-follows the wire without boost (miss:falling_precharge). In the trains at
-ss_hot LDN stays above VSS at code 8, dips to -0.02 V at code 12 in the first
-pulse only, and reaches -0.52 V at code 16 in the first pulse and -0.27 V in
-the later ones.
+The boost meets the rise ratio at tt and ff_cold. At ss_hot the precharge of
+3.0 V on the bcs cmim releases well short of the step, and the rest of the
+rise follows the wire without boost (miss:falling_precharge). At ss_hot LDN
+stays above VSS at code 8, and at tt it does too with six cells fired, so
+those hand-overs are read at the 90% crossing.
 
-Code 8 overshoots at every corner and code 12 at tt and ff_cold. Five to seven
-fired cells at code 8 and eight to ten at code 12 overshot more than the map's
-eight and eleven in a run before the clamp and the well junctions (``--at
-nb_8=5,6,7`` and ``--at nb_12=8,9,10``), so the cause is the ring after the
-hand-over rather than the firing map. NS idles at VSS and the NS side joins
-LDN far below its settled level, which is the case DR7 and DR12 of the design
-review describe (miss:ns_hold). The boost energy exceeds the row at tt and
-ff_cold, where Cb is recharged from 3.3 V. A precharge level that falls as the
-supply rises is the fix that the sizing model found for the energy and the
-corner spread, and it is not built yet.
+Codes 8, 12 and 16 meet the overshoot row at every corner, code 8 with six
+cells fired (section 4). NS still meets LDN far below its settled level: M2
+turns on from H2 about 0.15 ns before LDN comes back above VSS and empties NS
+from its hold level of 0.78 V to about 0.18 V at code 16, so the charge that
+NS takes back from LDN through M1 adds to the current as LDN rises
+(miss:ns_hold, miss:m2_gate_own_timer). With the model's eight cells at code
+8 that charge set an overshoot of 18.9% at tt and 32.9% at ff_cold. The
+following table lists the attempts on that cause, made before the map was
+changed: each a change of taivo/blocks/vcsel_driver.toml, or of the
+netlist for the last row, run on the pulse bench's deck at tt with trains of
+codes 8 and 16 only and eight cells fired at code 8 (the deck of ``signoff
+sim signoff/vcsel_driver.toml pulse --corner tt --schematic`` with the
+changed netlist, read with ``taivo.sim.train_post.pulses``). H2 is later with
+a narrower GM copy for HC2, and the hold level is higher with a 10 um diode
+fed by a 4 um PMOS of 0.5 um length.
 
-The least settled current of code 16 is 7% under 528 mA at ss_hot, where M1
-and M2 in series run short of headroom at 3.0 V (miss:settled_current_ss).
-After EN falls, LDN stays within the 3.3 V rating at every corner, 2.98 V at
-ff_cold. The turn-off slope is set by a copy of IREF, so it hardly moves with
-the process.
+==============================  =========  =========  ==============  ==============
+Change                          H2 at tt   VNS (V)    Overshoot,      Rise, code 16,
+                                (ns)                  code 8 (%)      worst (ps)
+==============================  =========  =========  ==============  ==============
+none (the schematic)            1.093      0.78       17.8 to 18.9    171
+mirror2_w 12.3                  1.144      0.78       16.0 to 17.7    774
+mirror2_w 12.3, VNS raised      1.144      1.45       9.9 to 13.4     804
+mirror2_w 10.0                  1.194      0.78       14.5 to 16.5    874
+mirror2_w 10.0, VNS raised      1.194      1.45       12.0 to 14.9    868
+MS2F's drain on D1, MHN's gate  none       0.78       16.8 to 18.7    886
+on D1N, NE and IE* removed                            (two pulses)    (two pulses)
+==============================  =========  =========  ==============  ==============
 
-The driver does not return to the state of the first pulse within one period.
-At tt the idle current before the second pulse of the code-16 train is
-63.2 mA against 47.5 mA before the first, and the settled current falls from
-pulse to pulse (miss:train_drift). In every train of the table above the
-largest settled drift is the drift to the last pulse. The following table gives the code-16
-trains at tt over 20 pulses (``make train-20``, the pulse bench with ``--at
-n_pulses=20``), read pulse by pulse from the run's train_on_16.txt and
-train_off_16.txt with ``taivo.sim.train_post.pulses``. The first four pulses
-are those of the four-pulse train.
+Every change that turned M2 on later let the code-16 current dip under 90% of
+its step after its first crossing, so the rise to the last crossing went past
+the 300 ps stretch row and the ratio past 0.5. A fixed hold level cannot suit
+every code, because the NS that meets LDN without a step differs from code to
+code. The map change holds the row instead, and the NS step at the hand-over
+stays listed.
 
-=====  ============  =========  =========  =========  ============  =========
-Pulse  Settled (mA)  Idle (mA)  Rise (ps)  Overshoot  Settled, BST  Rise, BST
-                                           (%)        low (mA)      low (ps)
-=====  ============  =========  =========  =========  ============  =========
-1      560.9         47.5       259        8.9        558.5         403
-2      547.3         63.2       264        8.8        544.9         385
-3      540.7         62.6       247        8.5        538.3         379
-4      537.5         62.2       205        8.4        535.1         376
-10     534.4         61.9       191        8.2        532.0         373
-20     534.4         61.9       191        8.2        532.0         373
-=====  ============  =========  =========  =========  ============  =========
+The boost energy exceeds the row at every corner, where Cb is recharged from
+VDDB. A precharge level that falls as the supply rises is the fix that the
+sizing model found for the energy and the corner spread, and it is not built
+yet (miss:falling_precharge). After EN falls LDN reaches 3.55 V at ff_cold,
+above the 3.3 V rating (miss:ldn_after_fall_driver).
 
-The train settles from about the tenth pulse, by which the settled current of
-code 16 has fallen by 5.2% of the first pulse's step. In the settled pulses the
-boosted rise is 191 ps against 373 ps without boost, a ratio of 0.51, but the
-bench's ratio takes the worst boosted rise (264 ps, in the second pulse) over
-the quickest reference and reads 0.708 over 20 pulses. The figures of a train
-therefore depend on its length.
+The settled current of code 16 is 0.498 A at tt against the 0.528 A of 16
+unit cells and the bias cell, 0.453 A at ss_hot and 0.506 A at ff_cold
+(miss:settled_current_ss). The dnl bench's DC sum at code 16 at tt is
+508.0 mA, the mean of its 40 mismatch samples (section 6), against 500.4 mA
+settled in the first pulse of the pulse bench and 497.5 mA in the fourth.
+Both lie under 528 mA because M2, with NS near 1.1 V, conducts 28.9 mA where
+the mirror gives 30 mA at GM's 1.62 V. The remaining 1.5% between the DC sum
+and the pulse is the gate line: at the end of a code-16 pulse at tt G2 sits at
+1.609 V against 1.619 V in the DC operating point, because VF and GM are still
+recovering on their cmim from the hand-over, and M2's transconductance of
+53 mS per cell at 28.9 mA turns 10 mV into about 1.8% of its current. At
+ss_hot M1 and M2 in series also run short of headroom at 3.0 V.
+
+Over the four-pulse trains the settled current moves by -0.65% of the step at
+tt and -0.40% at ff_cold at code 16, and by -1.11% at ss_hot. The idle current
+does not come back to the bias level: at tt it is 47.5 mA before the first
+pulse and 41.5 mA before the fourth. After a pulse G1 of a fired cell stays at
+0.44 V instead of VSS, and in a code-8 train at tt VDDB draws 7.6 mA through
+the idle phase against 0.1 mA before the first pulse, so a path from VDDB now
+carries part of LDN's idle current; it has not been traced (miss:train_drift).
+The current still moves by more than 1% of the step between the last two
+0.5 ns windows in the first code-16 pulse at tt, in codes 8 and 12 at ss_hot
+and in every reference train, where VF and GM recover slowly
+(miss:settling_in_pulse).
+
+The follower's settling was checked against a hand calculation at one point
+(``python -m pytest tests/test_g2_settling.py``, ``taivo.sim.g2_settling``).
+The driver runs at code 16 at tt with EN held high, nothing fired and LDN held
+at the code-16 settled level, and a 5 ps current pulse draws 20 fC from G2 in
+every slice. From the operating point's device values, the capacitance on G2
+is 936 fF (cgg and both gate overlaps of M2 and the small terms of MS2F and
+MS2S), and the follower's output conductance is 4.64 mS, so the hand
+calculation gives a step of 21.4 mV and a time constant of 202 ps. The
+transient gives 19.5 mV and 220 ps, within 9% of both, and the test holds the
+two within 20%. The gate line settles with a time constant of about 0.2 ns,
+twice the 0.1 ns that the plan asks for.
+
+The following table gives the code-16 trains at tt over 20 pulses (``make
+train-20``, the pulse bench with ``--at n_pulses=20``), read pulse by pulse
+from the run's train_on_16.txt and train_off_16.txt with
+``taivo.sim.train_post.pulses``. The first four pulses are those of the
+four-pulse train.
+
+=====  ============  =========  =========  =========  =========  =======  ============  =========
+Pulse  Settled (mA)  Idle (mA)  Rise (ps)  Overshoot  Settling   V(NS)    Settled, BST  Rise, BST
+                                           (%)        (%)        (V)      low (mA)      low (ps)
+=====  ============  =========  =========  =========  =========  =======  ============  =========
+1      500.4         47.5       171        2.0        -1.12      0.188    490.1         360
+2      499.0         43.8       171        0.9        -0.41      0.183    488.6         372
+3      498.1         41.8       168        0.6        -0.26      0.180    487.6         371
+4      497.5         41.5       167        0.6        -0.22      0.181    487.0         370
+10     496.5         41.4       166        0.5        -0.21      0.180    485.8         367
+20     496.4         41.3       166        0.5        -0.21      0.180    485.7         367
+=====  ============  =========  =========  =========  =========  =======  ============  =========
+
+The train settles within about four pulses: the settled current of code 16
+moves by -0.90% of the first pulse's step over 20 pulses, and by 0.2 mA from
+the fourth pulse on, and the rise, the overshoot and V(NS) at the hand-over
+repeat from pulse to pulse. The idle current settles at 41.3 mA, 6.2 mA under
+its level before the first pulse (miss:train_drift). The bench's ratio over 20
+pulses is 0.476, as over four. Rise is to the last upward 90% crossing, which
+here is also the first.
 
 6. Mismatch
 -----------
@@ -338,11 +458,14 @@ the cells do not load each other and the order in which they are enabled does
 not matter. The shared mirror reference moves every unit current alike, so it
 sets the gain of the driver and not its DNL.
 
-Without mismatch every cell carries 28.90 mA at tt and the bias cell 45.87 mA
+Without mismatch every cell carries 28.91 mA at tt and the bias cell 45.88 mA
 (``signoff sim signoff/vcsel_driver.toml dnl --corner tt --schematic
 --samples 0``). The second reading, all 16 cells selected at once in an
-operating point of its own less the bias cell and divided by 16, also gives
-28.90 mA, and ``tests/test_dnl.py`` holds the two within 0.1%.
+operating point of its own less the bias cell and divided by 16, is held
+within 0.1% of it by ``tests/test_dnl.py``. The code-16 sum of the sweep,
+the mean over the 40 samples below, is 508.0 mA against the 528 mA of 16 unit
+cells of 30 mA and the 48 mA bias cell, because M2 runs at NS near 1.1 V where
+the mirror diode MREF stands at GM's 1.62 V (section 5).
 
 The row is judged over the 40 mismatch samples of the specification at tt
 (``signoff sim signoff/vcsel_driver.toml dnl --corner tt --schematic``). The
@@ -356,27 +479,24 @@ following table gives the result on the schematic.
      - Value
      - Limit
    * - dnl_max_lsb, mean of 40 samples (LSB)
-     - 0.0103
+     - 0.0143
      -
    * - dnl_max_lsb, sigma (LSB)
-     - 0.0026
+     - 0.0030
      -
    * - dnl_max_lsb, mean + 3 sigma (LSB)
-     - 0.018
+     - 0.023
      - 0.25
    * - dnl_max_lsb, least and largest sample (LSB)
-     - 0.0062, 0.0178
+     - 0.0094, 0.0235
      -
-   * - unit current sigma over all cells and samples (% of LSB)
-     - 0.50
-     -
-   * - LSB, mean and sigma over the samples (mA)
-     - 28.87, 0.19
+   * - LSB, least and largest sample, and sigma over the samples (mA)
+     - 28.52, 29.23, 0.15
      -
 
-The row holds on the schematic by more than a factor of ten. Each sample
-takes 20 s to 26 s of one core, and the 40 samples took 193 s on the eight
-cores of the machine.
+The row holds on the schematic by a factor of ten. The followers MS2F and
+their sinks MS2S carry mismatch of their own, and it enters the row through
+G2.
 
 7. Voltage stress
 -----------------
@@ -400,7 +520,7 @@ Case             Conditions
 ===============  ==============================================================
 code 4           SEL on 4 cells and BST on one, so that a single M3 meets the
                  whole LDN capacitance at the boost start
-codes 8, 12, 16  SEL on 8, 12 and 16 cells and BST on 8, 11 and 16 cells, the
+codes 8, 12, 16  SEL on 8, 12 and 16 cells and BST on 6, 11 and 16 cells, the
                  firing map of the pulse bench
 supply loss      code 16, VDD falls to 0 V in 100 ps 1 ns before EN falls, and
                  the VCSEL anode stays at the corner's supply
@@ -417,72 +537,70 @@ a dead rail would itself put the full swing across the input gates.
 The following table gives the largest pair voltage on the schematic in volts,
 with the device and the pair that set it (``signoff sim
 signoff/vcsel_driver.toml stress --corner CORNER --schematic``). The unit
-cells of one kind give equal figures, so the table names the kind (selected,
-unselected or every cell), and the timing devices are those of the H
-generator at the top of the driver. A boost case is read in the boost window
+cells give near-equal figures, so the table names the slice whose device set
+the figure (U0 to U15), the bias cell, or the top of the driver for the
+timing devices of the H and H2 generators. A boost case is read in the boost window
 and a fall case in the fall window, and the last row is the highest LDN in the
 supply-loss window (``ldn_max_v_supply_loss``).
 
 ================  ===========================  ===========================  ===========================  =====
 Case              tt                           ss_hot                       ff_cold                      Limit
 ================  ===========================  ===========================  ===========================  =====
-boost, code 4     3.65 (NBNA d-b, bias cell)   3.39 (NBNA d-b, bias cell)   3.66 (ID1P d-s, selected)    3.3
-boost, code 8     3.87 (MK1 d-g, unselected)   3.39 (NBNA d-b, bias cell)   4.13 (MK1 d-g, unselected)   3.3
-boost, code 12    4.14 (MK1 d-g, unselected)   3.44 (MK1 d-g, unselected)   4.41 (MK1 d-g, unselected)   3.3
-boost, code 16    3.65 (ID1P d-s, every cell)  3.39 (NBNA d-b, bias cell)   3.88 (MK1 d-g, every cell)   3.3
-fall, code 4      3.88 (MHR d-s, timing)       3.62 (MHR d-s, timing)       3.80 (MHR d-s, timing)       3.3
-fall, code 8      3.88 (MHR d-s, timing)       3.61 (MHR d-s, timing)       3.80 (MHR d-s, timing)       3.3
-fall, code 12     3.88 (MHR d-s, timing)       3.61 (MHR d-s, timing)       3.80 (MHR d-s, timing)       3.3
-fall, code 16     3.88 (MHR d-s, timing)       3.61 (MHR d-s, timing)       3.80 (MHR d-s, timing)       3.3
-supply loss       3.97 (M3 d-b, every cell)    3.73 (M1 g-b, every cell)    4.00 (M3 d-b, every cell)    3.3
-LDN, supply loss  1.99                         1.75                         2.05                         3.3
+boost, code 4     3.65 (NBNA d-b, bias cell)   3.55 (MS2F d-g, U2)          3.60 (NBNA d-b, bias cell)   3.3
+boost, code 8     3.71 (MK1 d-g, U9)           3.55 (MS2F d-g, U6)          3.86 (MK1 d-g, U9)           3.3
+boost, code 12    4.05 (MK1 d-g, U13)          3.54 (MS2F d-g, U11)         4.25 (MK1 d-g, U14)          3.3
+boost, code 16    3.70 (MR1 d-g, bias cell)    3.54 (MS2F d-g, U15)         3.76 (MG1 d-b, bias cell)    3.3
+fall, code 4      3.87 (MHR d-s, top)          3.61 (MHR d-s, top)          3.79 (MHR d-s, top)          3.3
+fall, code 8      3.87 (MHR d-s, top)          3.61 (MHR d-s, top)          3.79 (MHR d-s, top)          3.3
+fall, code 12     3.87 (MHR d-s, top)          3.61 (MHR d-s, top)          3.79 (MHR d-s, top)          3.3
+fall, code 16     3.87 (MHR d-s, top)          3.61 (MHR d-s, top)          3.79 (MHR d-s, top)          3.3
+supply loss       4.20 (MS2C d-g, U8)          4.46 (MS2C d-g, U2)          4.02 (M3 d-b, U14)           3.3
+LDN, supply loss  1.95                         1.71                         2.01                         3.3
 ================  ===========================  ===========================  ===========================  =====
 
 The project's row clamp_hold holds that LDN figure to 3.3 V, the rating of
 the devices on LDN whose gates sit near VSS. The rating row is missed in every
-case at every corner. Five causes set the figures, and the node voltages below
-are read from the bench's raw files (stress_CASE.raw in the run folder,
-through ``taivo.sim.stress.read_raw``).
+case at every corner. Six causes set the figures, and the node voltages below
+are read from the bench's raw files of the runs in the table (stress_CASE.raw
+in each run folder, through ``taivo.sim.stress.read_raw``).
 
-1. MK1 sees up to 4.41 V from drain to gate at the boost start. MG1 pulls G1
+1. MK1 sees up to 4.25 V from drain to gate at the boost start. MG1 pulls G1
    down with LDN while MRK holds KO at D1N, which is high in every unselected
    cell and in a selected cell until D1 rises after H. At code 12 at ff_cold
-   G1 of an unselected cell reaches -1.09 V while KO sits at 3.32 V. MK1's
-   gate does not ride on the negative node, which is the case DR3 of the
-   design review describes. A weaker KO restore (a longer MRK) did not lower
-   the figure in a run before the well junctions, because KO carries CKO's
-   0.22 pF.
-2. EN's 50 ps edges couple the timing node HC to -0.58 V as EN falls at tt
-   (-0.61 V at ss_hot, -0.50 V at ff_cold), so MHR, whose source is at VDD,
-   sees 3.88 V from drain to source at every code. As EN rises, the bias
-   cell's node BW is pushed to 3.65 V at tt, which NBNA sees from drain to
-   body.
-3. D1 of the selected cells dips to -0.36 V at the boost start at code 4 at
-   ff_cold and at code 16 at tt, so ID1P, whose source is at VDD, sees 3.66 V
-   and 3.65 V from drain to source.
+   G1 of the unselected cell U14 reaches -0.93 V while KO sits at 3.31 V
+   (-0.78 V and 3.27 V at tt). MK1's gate does not ride on the negative
+   node, which is the case DR3 of the design review describes.
+2. EN's 50 ps edges couple the timing nodes HC and HC2 to -0.57 V and -0.56 V
+   as EN falls at tt (-0.61 V and -0.59 V at ss_hot, -0.49 V and -0.47 V at
+   ff_cold), so MHR and MH2R, whose sources are at VDD, see 3.87 V from drain
+   to source at tt. As EN rises, the bias cell's node BW is pushed to 3.65 V
+   at tt, which NBNA sees from drain to body.
+3. D1 of the selected cells dips to -0.31 V at the boost start at code 16 at
+   tt (-0.28 V at code 4 at ff_cold), so ID1P, whose source is at VDD, sees
+   up to 3.67 V from drain to source.
 4. When VDD falls in 100 ps, the nBuLay and NWell ring of every isolbox, tied
    to VDD, fall with it and couple the wells down through their junctions. At
-   tt W3 of every cell falls by 2.0 V to -2.36 V and W1 from 0.44 V to
-   -2.00 V as VDD falls, while the clamps hold LDN near 2 V. M3 then sees
-   3.97 V from drain to body at tt, with LDN at 1.97 V and W3 at -2.00 V, and
-   4.00 V at ff_cold. At ss_hot M1 sees 3.73 V from gate to body, with G1 at
-   1.92 V and W1 at -1.81 V.
-5. The falling rail also pulls the bias cell's D1N, which is low while the
-   bias device conducts, to -2.23 V at tt through the gate capacitance of the
-   PMOS of its D1 driver (13 x 20 um), whose source and drain fall with the
-   rail. KO follows through CKO to -1.83 V while G1 still sits at 2.05 V, so
-   the bias cell's MK1 sees 3.88 V from drain to gate (3.74 V at ff_cold). In
-   the same case at ff_cold most logic devices read 3.27 V to 3.36 V, because
-   they start from a 3.3 V supply.
+   tt W3 of U0 falls to -2.41 V and W1 to -1.54 V while the clamps hold LDN
+   below 1.96 V. M3 then sees 4.02 V from drain to body at ff_cold.
+5. The falling rail also pulls the D1N nodes down through the gate
+   capacitance of the PMOS of their D1 drivers, whose sources and drains fall
+   with the rail: the bias cell's D1N to -2.19 V at tt and that of U0 to
+   -1.26 V. The bias cell's KO follows through CKO to -1.94 V. MS2C, whose
+   drain and source sit on D1N and whose gate on VF, sees 4.20 V from drain
+   to gate at tt and 4.46 V at ss_hot, because VF keeps 3.09 V and 3.47 V on
+   its cmim (miss:ms2c_supply_loss).
+6. At ss_hot VF stands at 3.45 V, above the 3.0 V supply, and MS2F sees
+   3.55 V from drain to gate in every unselected slice and in every slice
+   before H2, while its drain E is at VSS (miss:vf_headroom).
 
-M3 and M1, which carry the output current, hold the rating in paced
-operation. The largest V(LDN) - V(B) across M3 at the boost start is 2.87 V at
-code 4 at tt (2.53 V at ss_hot, 2.85 V at ff_cold), and the largest pairs over
-the pulses are 2.98 V on M3 (drain to gate, fall of code 16) and 2.96 V on M1
-(gate to body, boost of code 16), both at ff_cold. At tt and ff_cold the
-supply equals the rating, so any swing of a logic node beyond the rails breaks
-the row, and most logic devices read between 3.3 V and 3.7 V from edge
-coupling alone.
+M1 holds the rating in paced operation, with 2.44 V at tt, 2.26 V at ss_hot
+and 2.69 V at ff_cold as its largest pair over the pulses. M3 does not at tt
+and ff_cold: it sees 3.19 V and 3.55 V from drain to gate in the fall of
+code 16, where LDN rises to 3.19 V and 3.55 V after EN falls
+(miss:ldn_after_fall_driver). At tt and ff_cold the supply equals the rating,
+so any swing of a logic node beyond the rails breaks the row, and most logic
+devices, the new NAND NE, IEP, IEN and the H2 buffer among them, read between
+3.3 V and 3.6 V from edge coupling alone.
 
 The two clamps hold LDN in the supply-loss case, but the case still misses the
 row through causes 4 and 5, which no clamp on LDN can reach
@@ -505,107 +623,158 @@ the H generator (timing).
 =======  =======  ==========  ====  ========  ===============  ====
 Device   Part     Pulses (V)  Pair  Case      Supply loss (V)  Pair
 =======  =======  ==========  ====  ========  ===============  ====
-M1       unit     2.96        g-b   boost 16  3.82             g-b
-M2       unit     1.65        d-s   boost 4   1.51             g-s
-M3       unit     2.98        d-g   fall 16   4.00             d-b
-M4       unit     3.65        g-b   fall 16   2.90             s-b
+M1       unit     2.69        d-g   fall 12   3.34             d-b
+M2       unit     2.18        d-s   fall 16   1.44             g-s
+M3       unit     3.55        d-g   fall 16   4.02             d-b
+M4       unit     3.61        g-b   fall 16   2.87             s-b
 M5       unit     3.47        d-g   fall 16   3.28             d-g
-M6       unit     3.60        d-s   boost 16  3.30             d-g
-MB1A     unit     2.91        d-g   fall 16   3.62             d-s
-MB1B     unit     2.91        d-g   fall 16   3.62             g-s
-MB3A     unit     2.85        d-g   boost 4   4.00             d-s
-MB3B     unit     2.85        d-g   boost 4   4.00             g-s
-MB4A     unit     1.42        d-g   boost 16  2.90             g-s
-MB4B     unit     1.42        d-g   boost 16  2.90             d-s
+M6       unit     3.60        d-s   boost 8   3.30             d-g
+MB1A     unit     2.13        d-s   fall 16   3.34             d-s
+MB1B     unit     2.13        g-s   fall 16   3.34             g-s
+MB3A     unit     3.30        d-s   fall 16   4.02             d-s
+MB3B     unit     3.30        g-s   fall 16   4.02             g-s
+MB4A     unit     1.38        d-g   boost 16  2.87             g-s
+MB4B     unit     1.38        d-g   boost 16  2.87             d-s
 IBBN     control  3.32        d-s   boost 16  3.36             d-g
 IBBP     control  3.32        d-g   boost 16  3.36             d-g
 IBNN     control  3.30        d-g   boost 4   3.28             d-g
 IBNP     control  3.30        d-g   boost 4   3.28             d-g
-ID1C     control  1.68        d-g   boost 8   1.52             d-g
-ID1N     control  3.44        g-b   boost 4   3.30             d-g
-ID1P     control  3.67        d-s   boost 8   3.30             d-g
+ID1C     control  1.72        d-g   boost 16  1.47             d-g
+ID1N     control  3.46        d-g   boost 12  3.30             d-g
+ID1P     control  3.67        d-s   boost 16  3.30             d-g
 ID4N     control  3.41        d-s   boost 4   3.29             d-g
 ID4P     control  3.41        d-s   boost 16  3.29             d-g
 IE1N     control  3.44        d-s   fall 16   3.30             d-g
 IE1P     control  3.41        d-g   boost 4   3.30             d-g
 IE2N     control  3.45        d-s   boost 4   3.30             d-g
 IE2P     control  3.43        d-g   fall 4    3.30             d-g
+IEC      control  1.64        d-g   boost 4   1.48             d-g
+IEN      control  3.44        g-b   boost 4   3.24             d-g
+IEP      control  3.50        g-s   fall 4    3.29             g-s
 IFN      control  3.59        d-g   fall 16   3.33             d-g
 IFNN     control  3.41        d-s   boost 4   3.30             d-g
 IFNP     control  3.40        d-g   fall 16   3.30             d-g
 IFP      control  3.62        g-s   fall 4    3.33             d-g
-IG5N     control  3.48        d-s   fall 4    3.29             d-g
+IG5N     control  3.48        d-s   fall 12   3.29             d-g
 IG5P     control  3.41        d-g   boost 4   3.29             d-g
 IG6N     control  3.45        g-s   boost 4   3.34             d-g
 IG6P     control  3.43        d-g   boost 4   3.34             d-g
-ISNN     control  3.31        d-g   boost 12  3.28             d-g
-ISNP     control  3.31        d-g   boost 12  3.28             d-g
-MF3      control  2.98        d-s   fall 16   2.97             g-s
-MF4      control  3.65        d-b   fall 16   2.90             g-b
-MFH      control  3.47        d-b   boost 16  3.32             d-b
-MFK      control  4.41        d-s   boost 12  3.30             s-b
-MG1      control  3.48        d-g   boost 4   3.30             d-b
-MH3      control  3.47        g-b   boost 16  3.32             g-b
-MK1      control  4.41        d-g   boost 12  3.30             d-b
-MK3      control  2.98        d-g   fall 16   2.11             g-b
-MR1      control  3.48        d-g   boost 4   3.28             d-g
+MF3      control  3.55        d-s   fall 16   2.92             g-s
+MF4      control  3.61        d-b   fall 16   2.87             g-b
+MFH      control  3.45        d-b   boost 16  3.31             d-s
+MFK      control  4.25        d-s   boost 12  3.31             d-s
+MG1      control  3.55        g-s   fall 16   3.31             d-b
+MH3      control  3.45        g-b   boost 16  3.31             d-g
+MHN      control  3.44        g-b   boost 4   1.33             g-s
+MK1      control  4.25        d-g   boost 12  3.31             d-g
+MK3      control  3.55        g-s   fall 16   2.06             g-b
+MR1      control  3.39        d-g   fall 16   3.29             d-g
 MR4      control  3.41        g-s   boost 4   1.02             d-g
 MRH      control  3.33        d-g   boost 16  3.30             d-g
-MRK      control  3.44        g-s   boost 4   1.38             g-s
-MS2D     control  3.35        d-g   boost 12  1.61             d-g
-MS2N     control  3.30        g-b   boost 4   3.27             g-b
-MS2P     control  3.36        s-b   boost 12  3.28             g-b
-MWA      control  2.98        g-s   fall 16   2.11             d-g
-MWB      control  2.98        g-s   fall 16   2.11             d-s
-NDNA     control  3.50        g-b   fall 16   3.30             d-g
+MRK      control  3.43        g-s   boost 4   1.27             g-s
+MS2C     control  3.43        d-b   boost 4   3.94             d-g
+MS2F     control  3.34        d-b   fall 4    3.22             d-b
+MS2S     control  1.55        d-g   boost 16  1.45             g-s
+MWA      control  3.55        g-s   fall 16   2.06             d-g
+MWB      control  3.55        g-s   fall 16   2.06             d-s
+NDNA     control  3.49        g-b   fall 16   3.30             d-g
 NDNB     control  3.55        g-s   fall 16   3.28             d-g
 NDNC     control  3.30        d-g   boost 4   3.28             d-g
-NDPA     control  3.43        d-g   boost 4   3.30             d-g
-NDPB     control  3.41        d-g   boost 4   3.29             d-g
-NDPC     control  3.39        d-s   fall 16   3.29             d-g
-NFNA     control  3.53        d-b   boost 16  3.29             d-g
+NDPA     control  3.42        d-g   boost 4   3.30             d-g
+NDPB     control  3.42        d-g   boost 4   3.28             d-g
+NDPC     control  3.38        d-s   fall 16   3.28             d-g
+NENA     control  3.44        d-b   boost 4   3.30             d-g
+NENB     control  3.42        d-g   fall 4    3.28             d-g
+NEPA     control  3.50        d-s   fall 4    3.30             d-g
+NEPB     control  3.50        d-g   fall 4    3.29             d-g
+NFNA     control  3.54        d-b   boost 4   3.29             d-g
 NFNB     control  3.50        d-g   fall 4    3.28             d-g
 NFPA     control  3.62        d-s   fall 4    3.29             d-g
 NFPB     control  3.62        d-g   fall 4    3.29             d-g
 IBN      bias     3.64        d-g   fall 16   3.30             d-g
 IBP      bias     3.67        g-s   fall 16   3.30             d-g
-ID1N     bias     3.43        d-s   boost 8   3.31             d-g
-ID1P     bias     3.39        d-g   fall 16   3.31             d-g
-IDN      bias     3.51        g-s   boost 4   3.31             d-g
-IDP      bias     3.51        d-g   boost 4   3.31             d-g
-IHN      bias     3.50        g-s   fall 16   3.29             d-g
-IHP      bias     3.49        d-g   fall 16   3.29             d-g
-M1       bias     3.11        g-b   boost 16  2.33             g-b
-M2       bias     2.14        d-g   boost 16  1.44             g-s
-MB1A     bias     1.09        d-g   fall 16   2.01             d-g
-MB1B     bias     1.09        d-g   fall 16   2.01             d-g
-MFK      bias     3.72        g-s   boost 8   3.74             d-s
-MG1      bias     3.72        d-g   boost 8   3.29             d-b
-MK1      bias     3.72        d-s   boost 8   3.74             d-g
-MR1      bias     3.72        d-g   boost 8   3.28             d-g
-MRK      bias     1.90        g-s   boost 12  2.24             g-s
-MWA      bias     2.98        g-s   fall 16   2.05             d-g
-MWB      bias     2.98        g-s   fall 16   2.05             d-s
+ID1N     bias     3.53        d-s   boost 12  3.34             d-g
+ID1P     bias     3.41        d-g   fall 16   3.34             d-g
+IDN      bias     3.51        g-s   boost 4   3.30             d-g
+IDP      bias     3.51        d-g   boost 4   3.30             d-g
+IHN      bias     3.49        g-s   fall 16   3.29             d-g
+IHP      bias     3.48        d-g   fall 16   3.29             d-g
+M1       bias     3.30        d-g   boost 16  2.23             g-b
+M2       bias     2.12        d-g   boost 16  1.44             g-s
+MB1A     bias     1.61        d-g   fall 16   1.98             d-g
+MB1B     bias     1.61        d-g   fall 16   1.98             d-g
+MFK      bias     3.76        s-b   boost 16  3.53             d-s
+MG1      bias     3.76        d-b   boost 16  3.30             d-b
+MK1      bias     3.76        d-b   boost 16  3.53             d-g
+MR1      bias     3.74        d-g   boost 12  3.29             d-g
+MRK      bias     1.85        g-s   boost 12  2.21             g-s
+MWA      bias     3.55        g-s   fall 16   2.05             d-g
+MWB      bias     3.55        g-s   fall 16   2.05             d-s
 NBNA     bias     3.60        d-b   boost 4   3.29             d-g
 NBNB     bias     3.52        d-g   fall 4    3.28             d-g
 NBPA     bias     3.67        d-s   fall 16   3.29             d-g
 NBPB     bias     3.67        d-g   fall 16   3.29             d-g
 NDNA     bias     3.60        g-b   boost 8   3.28             d-b
-NDNB     bias     3.41        g-s   boost 4   2.33             d-g
+NDNB     bias     3.42        g-s   boost 4   2.33             d-g
 NDPA     bias     3.52        g-s   boost 4   0.55             d-s
-NDPB     bias     3.41        g-s   fall 16   3.29             d-g
-IHO0N    timing   3.78        d-g   fall 4    3.30             d-g
-IHO0P    timing   3.80        g-s   fall 4    3.30             d-g
+NDPB     bias     3.41        d-g   boost 4   3.29             d-g
+IH2O0N   timing   3.75        d-g   fall 16   3.30             d-g
+IH2O0P   timing   3.77        g-s   fall 16   3.30             d-g
+IH2O1N   timing   3.39        g-s   fall 4    3.29             d-g
+IH2O1P   timing   3.39        d-g   fall 12   3.29             d-g
+IH2O2N   timing   3.40        d-s   fall 4    3.29             d-g
+IH2O2P   timing   3.37        d-g   boost 4   3.29             d-g
+IHO0N    timing   3.76        d-g   fall 16   3.30             d-g
+IHO0P    timing   3.79        g-s   fall 16   3.30             d-g
 IHO1N    timing   3.39        g-s   fall 16   3.30             d-g
 IHO1P    timing   3.38        d-g   fall 4    3.30             d-g
-IHO2N    timing   3.50        d-s   fall 16   3.29             d-g
-IHO2P    timing   3.46        d-g   fall 16   3.29             d-g
+IHO2N    timing   3.49        d-s   fall 16   3.29             d-g
+IHO2P    timing   3.45        d-g   fall 16   3.29             d-g
 MBREF    timing   1.45        d-s   fall 16   1.44             d-s
-MHM      timing   1.87        d-g   fall 16   1.89             d-g
-MHR      timing   3.80        d-s   fall 4    3.29             d-g
-MHS      timing   3.57        d-b   boost 12  3.29             d-g
-MREF     timing   1.52        d-s   boost 16  1.52             d-s
+MH2M     timing   1.76        d-g   fall 4    1.79             d-g
+MH2R     timing   3.77        d-s   fall 16   3.29             d-g
+MH2S     timing   3.56        d-b   boost 4   3.29             d-g
+MHM      timing   1.80        d-g   fall 4    1.83             d-g
+MHR      timing   3.79        d-s   fall 16   3.29             d-g
+MHS      timing   3.57        d-b   boost 16  3.29             d-g
+MNSD     timing   1.75        d-s   fall 16   0.59             d-s
+MNSP     timing   3.56        d-s   boost 16  3.27             g-s
+MREF     timing   1.47        d-s   fall 16   1.45             d-s
+MVF      timing   2.85        d-b   fall 16   2.76             d-b
 =======  =======  ==========  ====  ========  ===============  ====
+
+The following table gives the largest pair voltage of each device that the
+sink revision added, at every corner, with the pair and the case that set it
+(the runs of the first table of this section). The first schematic's largest
+figures were 4.14 V at tt, 3.73 V at ss_hot and 4.41 V at ff_cold. MS2C
+exceeds them at tt and ss_hot in the supply-loss case (cause 5), and MS2F
+reaches 3.55 V at ss_hot in paced operation (cause 6); every other new device
+stays under them.
+
+========  ========================  ========================  ========================
+Device    tt                        ss_hot                    ff_cold
+========  ========================  ========================  ========================
+NEPA      3.50 d-s, fall 4          3.19 d-s, fall 4          3.50 d-s, fall 4
+NEPB      3.50 d-g, fall 4          3.19 d-g, fall 4          3.50 d-g, fall 4
+NENA      3.44 d-b, boost 4         3.13 d-b, boost 4         3.44 d-b, boost 4
+NENB      3.42 d-g, fall 4          3.11 d-g, fall 4          3.42 d-g, fall 4
+IEP       3.50 g-s, fall 4          3.19 g-s, fall 4          3.50 g-s, fall 4
+IEN       3.44 g-b, boost 4         3.13 g-b, boost 4         3.44 g-b, boost 4
+IEC       1.80 d-g, boost 4         2.00 d-g, boost 4         1.64 d-g, boost 4
+MS2F      3.32 d-b, fall 4          3.55 d-g, boost 4         3.34 d-b, fall 4
+MS2C      4.20 d-g, supply loss     4.46 d-g, supply loss     3.94 d-g, supply loss
+MS2S      1.71 d-g, boost 16        1.92 d-g, boost 4         1.55 d-g, boost 16
+MHN       3.44 g-b, boost 4         3.13 g-b, boost 4         3.44 g-b, boost 4
+MVF       3.15 d-b, fall 16         3.54 d-b, fall 16         2.85 d-b, fall 16
+MNSD      1.71 d-s, fall 16         1.42 d-s, fall 16         1.75 d-s, fall 16
+MNSP      3.50 d-s, boost 16        3.13 d-s, boost 16        3.56 d-s, boost 16
+MH2R      3.86 d-s, fall 16         3.59 d-s, fall 16         3.77 d-s, fall 16
+MH2S      3.60 d-b, boost 16        3.33 d-b, boost 4         3.56 d-b, boost 4
+MH2M      1.99 d-g, supply loss     2.21 d-g, supply loss     1.79 d-g, supply loss
+IH2O0P/N  3.86 g-s, fall 16         3.59 g-s, fall 16         3.77 g-s, fall 16
+IH2O1P/N  3.39 g-s, fall 4          3.08 g-s, fall 4          3.39 g-s, fall 4
+IH2O2P/N  3.40 d-s, fall 4          3.10 d-s, fall 4          3.40 d-s, fall 4
+========  ========================  ========================  ========================
 
 8. Charge lost during the boost
 -------------------------------
@@ -614,7 +783,7 @@ The leakage bench (``taivo.sim.leakage``, a command bench of signoff) weighs
 the charge that reaches LDN through the off paths of the driver while LDN is
 below VSS against the charge that the fired capacitors draw. It first runs one
 edge of each of codes 8, 12 and 16 with the pulse bench's load and well
-junctions (SEL on 8, 12 and 16 cells, BST on 8, 11 and 16 cells, EN rising as
+junctions (SEL on 8, 12 and 16 cells, BST on 6, 11 and 16 cells, EN rising as
 in the pulse bench) and takes LDN's waveform from each. These edges give the
 lowest level and the time below VSS of the first pulse of the pulse bench to
 four digits. It then drives LDN at each code from a source that follows that
@@ -666,61 +835,55 @@ signoff/vcsel_driver.toml leakage --corner CORNER --schematic``). In the
 table, own stands for the pulse bench's own level, and the charge of the fired
 M3 at -VDD is counted from M3 into LDN.
 
-=====================================================  ==================  ==================  ==================  =====
-Figure                                                 tt                  ss_hot              ff_cold             Limit
-=====================================================  ==================  ==================  ==================  =====
-lowest LDN, codes 8, 12, 16 (V)                        -0.26, -0.70,       +0.33, -0.02,       -0.62, -0.97,
-                                                       -1.10               -0.52               -1.26
-time below VSS, codes 8, 12, 16 (ps)                   73, 118, 160        none, 24, 129       103, 133, 172
-loss, code 8, own (%)                                  16.9                none                26.6                5
-loss, code 12, own (%)                                 24.9                16.8                32.6                5
-loss, code 16, own (%)                                 27.9                20.7                34.0                5
-loss, code 8, -VDD (%)                                 318                 none                249                 5
-loss, code 12, -VDD (%)                                182                 497                 173                 5
-loss, code 16, -VDD (%)                                120                 146                 126                 5
-boost charge, codes 8, 12, 16 (pC)                     16.4, 35.8, 63.4    none, 4.6, 35.9     28.5, 48.0, 77.8
-fired M3 at -VDD, codes 8, 12, 16 (pC)                 24.8, 24.7, 17.4    none, 14.3, 34.0    16.2, 10.8, -4.0
-loss through the bias cell, code 16, own (pC)          11.9                3.2                 19.4
-loss through M1 of the unit cells, code 16, own (pC)   5.1                 4.1                 5.6
-loss through the bias cell, code 8, -VDD (pC)          11.8                none                22.8
-loss through M1 of the unit cells, code 8, -VDD (pC)   27.5                none                30.7
-loss through the unfired M3, code 8, -VDD (pC)         10.0                none                12.1
-loss through switches and controls, code 8, -VDD (pC)  3.1                 none                5.4
-clamp diodes, largest of any run (fC)                  5.3                 3.4                 5.0
-bias cell's G1 - LDN below VSS, codes 8, 12, 16 (V)    2.50, 2.71, 2.94    none, 2.26, 2.52    2.69, 2.89, 3.09
-xu0, M3's charge, codes 8, 12, 16 (pC)                 2.05, 3.25, 3.96    none, 0.42, 2.24    3.57, 4.36, 4.86
-xu0, Cb x fall of V(A) - V(B), codes 8, 12, 16 (pC)    1.83, 3.03, 3.87    none, 0.39, 2.18    3.24, 4.14, 4.82
-=====================================================  ==================  ==================  ==================  =====
+=======================================================  ==================  ==================  ==================  =====
+Figure                                                   tt                  ss_hot              ff_cold             Limit
+=======================================================  ==================  ==================  ==================  =====
+lowest LDN, codes 8, 12, 16 (V)                          +0.13, -0.64,       +0.57, -0.04,       -0.21, -0.88,
+                                                         -0.96               -0.48               -1.14
+time below VSS, codes 8, 12, 16 (ps)                     none, 116, 155      none, 39, 127       64, 131, 165
+loss, code 8, own (%)                                    none                none                15.2                5
+loss, code 12, own (%)                                   24.8                14.3                35.2                5
+loss, code 16, own (%)                                   33.1                21.8                40.1                5
+loss, code 8, -VDD (%)                                   none                none                468                 5
+loss, code 12, -VDD (%)                                  208                 505                 185                 5
+loss, code 16, -VDD (%)                                  130                 165                 126                 5
+boost charge, codes 8, 12, 16 (pC)                       none, 35.1, 63.3    none, 7.5, 35.1     13.1, 47.8, 78.2
+fired M3 at -VDD, codes 8, 12, 16 (pC)                   none, 26.0, 25.2    none, 17.9, 31.7    20.7, 14.6, 2.9
+loss through the bias cell, code 16, own (pC)            10.8                3.0                 18.1
+loss through M1 of the unit cells, code 16, own (pC)     9.6                 4.5                 11.9
+loss through the bias cell, code 12, -VDD (pC)           22.8                4.4                 34.9
+loss through M1 of the unit cells, code 12, -VDD (pC)    37.5                27.8                37.2
+loss through the unfired M3, code 12, -VDD (pC)          7.7                 4.4                 9.2
+loss through switches and controls, code 12, -VDD (pC)   5.0                 1.3                 7.2
+clamp diodes, largest of any run (fC)                    4.6                 3.0                 5.7
+bias cell's G1 - LDN below VSS, codes 8, 12, 16 (V)      none, 2.92, 3.15    none, 2.42, 2.66    2.68, 3.10, 3.30
+xu0, M3's charge, codes 8, 12, 16 (pC)                   none, 3.19, 3.96    none, 0.68, 2.20    2.18, 4.35, 4.89
+xu0, Cb x fall of V(A) - V(B), codes 8, 12, 16 (pC)      none, 2.95, 3.83    none, 0.63, 2.12    1.89, 4.10, 4.81
+=======================================================  ==================  ==================  ==================  =====
 
-At code 16 the two charges of xu0 agree within 2.2% at tt, 3.0% at ss_hot and
-0.9% at ff_cold. At codes 8 and 12 the M3 charge exceeds Cb's by 11.0% and
-6.8% at tt, because the charge counted at M3's drain also leaves through M3's
-own gate and body as B rises against G3 and W3 (0.28 pC at code 8 at tt).
-At code 16 the gate and body take 0.31 pC and MF4, M4 and MB4A feed 0.22 pC
-into B as G4 falls, so the agreement there is a cancellation
-(miss:boost_charge_low_codes). This split comes from 0 V probes on every
-terminal at B of xu0 in the bench's forced decks at tt, run once outside the
-bench.
-Cb holds 9.6 pC at 3.3 V, and only 3.96 pC of it reach LDN below VSS at code
-16 at tt, because B falls only to -1.33 V and M3 releases with B near -0.9 V.
+At code 16 the two charges of xu0 agree within 3.4% at tt, 3.8% at ss_hot
+and 1.7% at ff_cold. At the lower codes the M3 charge exceeds Cb's by 8.1% at
+code 12 at tt and by 15.3% at code 8 at ff_cold (miss:boost_charge_low_codes).
+A split of the charge with 0 V probes on every terminal at B of xu0, run
+outside the bench on the schematic before the sink revision, found that part
+of the charge counted at M3's drain leaves through M3's own gate and body as B
+rises against G3 and W3; it was not repeated on this schematic.
 
-The row is missed at tt and ff_cold. At ss_hot LDN stays above VSS at code 8
-(lowest +0.334 V), so the bench has no boost to weigh at that code and fails
-after printing the figures of codes 12 and 16 (miss:leakage_no_boost_ss_hot).
-Code 12 at ss_hot dips below VSS for 24 ps only, and that spike deepened to
--VDD gives the 497%.
+The row is missed at ff_cold and not measured at tt and ss_hot. With six
+cells fired at code 8 (section 4), LDN stays above VSS at code 8 at tt
+(lowest +0.13 V) and at ss_hot (+0.57 V), so the bench has no boost to weigh
+at that code and fails after printing the figures of codes 12 and 16
+(miss:leakage_no_boost). Code 12 at ss_hot dips below VSS for 39 ps only, and
+that dip deepened to -VDD gives the 505%.
 
-At the pulse bench's own level the bias cell carries most of the loss at tt
-and ff_cold, because it never turns off. Its D1N, driven by a 12 um PMOS into
-the D1B inverter and CKO, reaches only 1.27 V before H at code 16 at tt, so G1
-still stands at 3.27 V when H rises (1.213 ns) and G1 - LDN peaks at 2.94 V
-inside the boost window (miss:bias_after_h). M1 of the unit cells follows, and at ss_hot it carries
-more than the bias cell (miss:m1_below_vss). At code 8 at tt the eight
-selected cells' M1 carry 0.82 pC and the eight unselected cells' M1 0.20 pC at
-the own level, and 12.2 pC and 15.2 pC at -VDD. The probe charges give the
-path, and the gate nodes of these runs were not traced. The unfired M3, the
-body switches, the well ties and the gate controls carry the rest, and the
-clamp diodes, reverse biased throughout, return at most 5.3 fC in any run. The
-ratio at -VDD is worst at the lowest code measured, where the fewest cells
-fire. With LDN at -VDD the fired M3 return charge into LDN at every code
-except code 16 at ff_cold, where they still draw 4.0 pC.
+At the pulse bench's own level the bias cell and M1 of the unit cells carry
+most of the loss at code 16: 10.8 pC and 9.6 pC at tt, 18.1 pC and 11.9 pC at
+ff_cold. The bias cell does not turn off while LDN is below VSS: its G1 - LDN
+peaks at 3.15 V inside the
+code-16 window at tt (miss:bias_after_h). M1 of the unit cells conducts with
+LDN below VSS and below its gate (miss:m1_below_vss). The probe charges give
+the path, and the gate nodes of these runs were not traced. The unfired M3,
+the body switches, the well ties and the gate controls carry the rest, and
+the clamp diodes, reverse biased throughout, return at most 5.7 fC in any
+run. The ratio at -VDD is worst at the lowest code measured, where the fewest
+cells fire.

@@ -167,16 +167,22 @@ def without_rshunt(text, nodes):
     return node_values(text, nodes)
 
 
+def solution(text, nodes):
+    """Node voltages of a run that converged; an error, a failed convergence or a
+    missing value raises ValueError, and a singular-matrix warning does not."""
+    bad = failure_lines(text)
+    if bad:
+        raise ValueError(bad[0])
+    return node_values(text, nodes)
+
+
 def with_rshunt(text, nodes):
     """Node voltages of the run with rshunt, the reference of the comparison.
 
     A singular-matrix warning is allowed here, because ngspice gives one at the
     first factorization with rshunt set, on a node that differs from deck to deck.
     """
-    bad = failure_lines(text)
-    if bad:
-        raise ValueError(bad[0])
-    return node_values(text, nodes)
+    return solution(text, nodes)
 
 
 def shifts(without, reference, limit=SHIFT_V):
@@ -224,7 +230,17 @@ def logs(driver, tmp_path_factory):
 # ------------------------------------------------------------------
 # Operating point without rshunt
 # ------------------------------------------------------------------
-@pytest.mark.parametrize("code", CODES)
+# From the zero initial guess ngspice's first factorization finds a node that only
+# off channels touch (G2 of a selected slice, whose follower and sink both have
+# their gates on the unsolved mirror line, or an internal node of a PSP instance)
+# and steps gmin to the solution, which rshunt does not move.
+SINGULAR_START = pytest.mark.xfail(strict=True, reason=(
+    "miss:op_singular_start: the first factorization from the zero initial guess is "
+    "singular at codes 8 and 16"))
+
+
+@pytest.mark.parametrize("code", [0, pytest.param(8, marks=SINGULAR_START),
+                                  pytest.param(16, marks=SINGULAR_START)])
 def test_operating_point_converges_without_singular_matrix(driver, logs, code):
     nodes  = driver[4]
     before = sections(logs(code))[0]
@@ -232,18 +248,12 @@ def test_operating_point_converges_without_singular_matrix(driver, logs, code):
     assert values["en"] == pytest.approx(0.0, abs=1e-9)
 
 
-# The unselected slices' NS and W1 are held by nothing but off devices and junctions.
-FLOATING_NS = pytest.mark.xfail(strict=True, reason=(
-    "miss:op_needs_rshunt: NS of every unselected slice sits at 1.82 V without rshunt "
-    "and at 0.80 V with it, because M1 and M2 are both off"))
-
-
-@pytest.mark.parametrize("code", [pytest.param(0, marks=FLOATING_NS),
-                                  pytest.param(8, marks=FLOATING_NS), 16])
+@pytest.mark.parametrize("code", CODES)
 def test_gates_do_not_follow_rshunt(driver, logs, code):
+    # the singular-matrix warning is the test above's; this one compares the solutions
     nodes = driver[4]
     before, after = sections(logs(code))
-    moved = shifts(without_rshunt(before, nodes), with_rshunt(after, nodes))
+    moved = shifts(solution(before, nodes), with_rshunt(after, nodes))
     listed = ", ".join(f"{node} {1000 * delta:+.1f} mV" for node, delta in moved[:6])
     assert not moved, f"{len(moved)} gates move with rshunt: {listed}"
 
@@ -360,3 +370,15 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(pytest.fail.Exception, match="not on PATH"):
         simulate(tmp_path, "title\n.end\n", [])
+
+
+def test_solution_reads_a_run_with_a_singular_start():
+    before, _ = sections(case("singular.txt"))
+    assert singular_lines(before)
+    assert set(solution(before, CASE_NODES)) == set(CASE_NODES)
+
+
+def test_solution_of_a_failed_run_fails():
+    before, _ = sections(case("aborted.txt"))
+    with pytest.raises(ValueError, match="stepping failed"):
+        solution(before, CASE_NODES)

@@ -22,7 +22,9 @@ PERIOD = 6e-9
 STEP   = 5e-12
 VDD    = 3.3
 
-NAMES = ["time", "v(en)", "i(vwire)", "v(ldn)", "v(anode)", "v(cathode)", "i(vvddb)"]
+NAMES = ["time", "v(en)", "i(vwire)", "v(ldn)", "v(anode)", "v(cathode)", "i(vvddb)",
+         "v(xdut.xu0.ns)"]
+NS    = "v(xdut.xu0.ns)"
 RUNS  = ["on_16", "off_16", "on_12", "on_8"]
 STEPS = {"on_16": 0.45, "off_16": 0.45, "on_12": 0.35, "on_8": 0.25}
 
@@ -66,7 +68,7 @@ def train(rises, settled=0.5, bias=0.05, ring=None, i_boost=0.0, delay=50e-12):
     cathode = np.full_like(t, VDD - 2.0)
     boost = np.full_like(t, -i_boost)
     return t, {"v(en)": VDD * en, "i(vwire)": i, "v(ldn)": cathode, "v(anode)": np.full_like(t, VDD),
-               "v(cathode)": cathode, "i(vvddb)": boost}
+               "v(cathode)": cathode, "i(vvddb)": boost, NS: np.full_like(t, 1.0)}
 
 
 def bump(t, at, height):
@@ -327,9 +329,11 @@ def test_figure_names(tmp_path):
             "rise_off_least_ps_16", "rise_ratio_16", "overshoot_pct_8", "overshoot_pct_12",
             "overshoot_pct_16", "overshoot_off_pct_16", "i_settled_a_8", "i_settled_a_12",
             "i_settled_a_16", "i_idle_max_a", "ldn_on_max_v", "ldn_off_max_v", "boost_energy_pct"}
-    kinds = ("settled_drift_pct", "idle_drift_ma", "settled_drift_max_pct", "idle_drift_max_ma")
+    kinds = ("settled_drift_pct", "idle_drift_ma", "settled_drift_max_pct", "idle_drift_max_ma",
+             "settling_max_pct")
     drift = {f"{kind}_{run}" for kind in kinds for run in RUNS}
-    assert set(found) == kept | drift
+    hand  = {f"ns_handover_v_{run}_{number}" for run in RUNS for number in (1, 2)}
+    assert set(found) == kept | drift | hand
 
 
 def test_command_prints_drift(tmp_path):
@@ -392,7 +396,7 @@ def test_garbled_or_missing_current_fails(tmp_path, fault):
     else:
         lines = [" ".join(line.split()[:2] + line.split()[3:]) for line in lines]
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(ValueError if fault == "word" else KeyError):
+    with pytest.raises(ValueError, match=None if fault == "word" else "no i\\(vwire\\)"):
         train_post.figures(tmp_path, PERIOD)
 
 
@@ -414,16 +418,22 @@ def test_command_fails_without_period(tmp_path):
 # ------------------------------------------------------------------
 # Firing map of the bench
 # ------------------------------------------------------------------
-def test_bench_map_is_the_sizing_models():
+# the schematic's own map where it differs from the sizing model's (VCSEL driver, section 4)
+SCHEMATIC_MAP = {8: 6}
+
+
+def test_bench_map_is_the_sizing_models_but_for_the_schematics_own():
     corners = driver.load_corners()
     _, chosen = driver.design(corners)
     boosts = driver.corner_boosts(corners, chosen.middle, chosen.precharge)
     plan = driver.firing_map(boosts, (8, 12, 16))
+    # the model's map stays 8, 11 and 16, so that a change of the model shows here
+    assert [plan[code][0] for code in (8, 12, 16)] == [8, 11, 16]
     text = BENCH.read_text()
     for code in (8, 12, 16):
         match = re.search(rf"^\.param nb_{code}\s*=\s*(\d+)\s*$", text, re.MULTILINE)
         assert match, f"no nb_{code} in the bench"
-        assert int(match.group(1)) == plan[code][0], code
+        assert int(match.group(1)) == SCHEMATIC_MAP.get(code, plan[code][0]), code
 
 
 def test_idle_level_reports_a_current_left_on(tmp_path):
@@ -464,3 +474,91 @@ def test_ldn_peaks_of_any_run(tmp_path, run):
     found = train_post.figures(folder_with(tmp_path, **waves), PERIOD)
     assert found["ldn_on_max_v"] == pytest.approx(2.9, abs=1e-6)
     assert found["ldn_off_max_v"] == pytest.approx(3.4, abs=1e-6)
+
+
+# ------------------------------------------------------------------
+# NS at the hand-over and the settling within the pulse
+# ------------------------------------------------------------------
+def with_columns(wave, **columns):
+    t, found = wave
+    found = dict(found)
+    for name, make in columns.items():
+        found[{"ldn": "v(ldn)", "ns": NS, "i": "i(vwire)"}[name]] = make(t, found)
+    return t, found
+
+
+def dip(t, start, depth=1.0, fall=100e-12, rise=100e-12, level=1.3):
+    """LDN at level that falls to -depth over fall from start and comes back over rise."""
+    down = ramp(t, start, fall, 0, level + depth)
+    up = ramp(t, start + fall, rise, 0, level + depth)
+    return level - down + up
+
+
+def test_ns_at_the_handover_by_hand(tmp_path):
+    # LDN falls from 1.3 V to -1 V over 100 ps from 0.7 ns and climbs back over
+    # 100 ps, so it crosses VSS upward at 0.8 ns + 1 / 2.3 x 100 ps = 0.843478 ns;
+    # NS falls from 1.2 V by 1 V per ns from 0.5 ns, so it reads 1.2 - 0.343478 V
+    wave = with_columns(default("on_8", count=1),
+                        ldn=lambda t, c: dip(t, 0.7e-9),
+                        ns=lambda t, c: 1.2 - np.clip(t - 0.5e-9, 0, None) * 1e9)
+    found = train_post.figures(folder_with(tmp_path, on_8=wave), PERIOD)
+    assert found["ns_handover_v_on_8_1"] == pytest.approx(1.2 - 0.343478, abs=1e-5)
+
+
+def test_ns_of_every_pulse(tmp_path):
+    # the second pulse's LDN dips 6 ns later; NS holds 0.9 V, then 0.6 V from 4 ns
+    wave = with_columns(default("on_16"),
+                        ldn=lambda t, c: dip(t, 0.7e-9) + dip(t, 6.7e-9) - 1.3,
+                        ns=lambda t, c: np.where(t < 4e-9, 0.9, 0.6))
+    found = train_post.figures(folder_with(tmp_path, on_16=wave), PERIOD)
+    assert found["ns_handover_v_on_16_1"] == pytest.approx(0.9, abs=1e-9)
+    assert found["ns_handover_v_on_16_2"] == pytest.approx(0.6, abs=1e-9)
+
+
+def test_reference_hands_over_at_ninety_percent(tmp_path):
+    # no dip: the current of a 400 ps rise starts 50 ps after the enable and reaches
+    # 90% of its step 0.9 x 500 ps later, at 0.5 + 0.05 + 0.45 = 1.0 ns, where a
+    # ramp of NS from 0 V at 0.5 ns by 1 V per ns reads 0.5 V
+    wave = with_columns(default("off_16", count=1),
+                        ns=lambda t, c: np.clip(t - 0.5e-9, 0, None) * 1e9)
+    found = train_post.figures(folder_with(tmp_path, off_16=wave), PERIOD)
+    assert found["ns_handover_v_off_16_1"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_ldn_that_stays_below_vss_fails(tmp_path):
+    wave = with_columns(default("on_12", count=1),
+                        ldn=lambda t, c: dip(t, 0.7e-9, rise=5e-9))
+    with pytest.raises(ValueError, match="does not come back"):
+        train_post.figures(folder_with(tmp_path, on_12=wave), PERIOD)
+
+
+def test_missing_ns_fails(tmp_path):
+    folder = folder_with(tmp_path)
+    path = folder / "train_on_8.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    with pytest.raises(ValueError, match="no v\\(xdut.xu0.ns\\)"):
+        train_post.figures(folder, PERIOD)
+
+
+def slope(t, pulses, rates):
+    """Current that moves by rate x step per ns over the last 1.5 ns of each pulse."""
+    found = np.zeros_like(t)
+    for k, rate in zip(range(pulses), rates):
+        start = 0.5e-9 + k * PERIOD + 2e-9
+        found += ramp(t, start, 1.5e-9, 0, rate * 1.5) - ramp(t, start + 1.6e-9, 50e-12, 0,
+                                                               rate * 1.5)
+    return found
+
+
+@pytest.mark.parametrize("rates, largest", [([-0.01, 0.002], -0.01), ([0.002, -0.01], -0.01),
+                                            ([0.006, -0.004], 0.006)])
+def test_settling_by_hand_and_largest_in_either_order(tmp_path, rates, largest):
+    # the enable crosses half way 25 ps after each pulse's start, so the windows are the
+    # ramp's 0.025-0.525 ns and 0.525-1.025 ns: means 0.275 r and 0.775 r, a change of
+    # 0.5 r A against the step of 0.35 A plus the last window's 0.775 r
+    wave = with_columns(default("on_12"), i=lambda t, c: c["i(vwire)"] + slope(t, 2, rates))
+    found = train_post.figures(folder_with(tmp_path, on_12=wave), PERIOD)
+    expected = 100 * 0.5 * largest / (0.35 + 0.775 * largest)
+    assert found["settling_max_pct_on_12"] == pytest.approx(expected, rel=1e-3)
+    assert found["settling_max_pct_on_8"] == pytest.approx(0.0, abs=1e-9)

@@ -78,7 +78,7 @@ class Netlist:
 # ------------------------------------------------------------------
 # One unit cell with its gate controls
 # ------------------------------------------------------------------
-SLICE_PORTS = "LDN VDD VDDB VSS EN SEL BST H GM"
+SLICE_PORTS = "LDN VDD VDDB VSS EN SEL BST H H2 GM VF VNS"
 
 
 def slice_subckt(sizing):
@@ -154,14 +154,26 @@ def slice_subckt(sizing):
     net.mos("MR1", "p", "G1", "VSS", "D1", "D1", g1["restore_w"], g1["restore_m"])
     g1_fall(net, g1)
 
-    # M2 gate from the mirror line in a selected cell. SEL is static over a
-    # pulse train, so the mirror line gives no charge at each pulse. M2 stays
-    # on while M1 is off, so NS idles at VSS.
+    # M2 gate. E rises on H2, a little before M1's drive, and feeds MS2F, a
+    # follower of VF that charges G2 to the mirror level from VDD, so that the
+    # mirror line gives no gate charge at each pulse. MS2S, a copy of the
+    # mirror, biases the follower. MS2C, a device of MS2F's size on D1N, takes
+    # back from VF about the charge that MS2F's channel gives it as G2 rises.
+    # When EN falls, E falls at a slope set by IEC, a copy of the mirror, and
+    # G2 follows it down, so that M2's current ramps down while M1 is still on.
     g2 = ctl["G2"]
-    net.inv("ISN", "SN", "SEL", "VDD", "VSS", wn, wp, ln=ln, lp=lp)
-    net.mos("MS2N", "n", "GM", "SEL", "G2", "VSS", g2["wn"], g2["m"])
-    net.mos("MS2P", "p", "GM", "SN", "G2", "VDD", g2["wp"], g2["m"])
-    net.mos("MS2D", "n", "G2", "SN", "VSS", "VSS", g2["wn"], g2["m"])
+    net.nand("NE", "EN2", "H2", "SEL", "VDD", "VSS", g2["ne_wn"], g2["ne_wp"], ln, lp)
+    net.mos("IEP", "p", "E", "EN2", "VDD", "VDD", g2["e_wp"], g2["e_mp"])
+    net.mos("IEN", "n", "E", "EN2", "EQ", "VSS", g2["e_wn"], 1)
+    net.mos("IEC", "n", "EQ", "GM", "VSS", "VSS", g2["e_ws"], 1, core["M2"]["l"])
+    net.mos("MS2F", "n", "E", "VF", "G2", "VSS", g2["wf"], g2["mf"])
+    net.mos("MS2C", "n", "D1N", "VF", "D1N", "VSS", g2["wf"], g2["mf"])
+    net.mos("MS2S", "n", "G2", "GM", "VSS", "VSS", g2["ws"], g2["ms"], core["M2"]["l"])
+
+    # NS hold: NS to the hold line VNS while EN2 is high, that is whenever the
+    # cell is not selected or H2 is low
+    hold = ctl["hold"]
+    net.mos("MHN", "n", "NS", "EN2", "VNS", "VSS", hold["w"], hold["m"])
 
     return f".subckt vcsel_slice {SLICE_PORTS}\n{net.text()}\n.ends vcsel_slice"
 
@@ -235,31 +247,44 @@ def driver_subckt(sizing):
     logic = sizing["control"]["logic"]
     net = Netlist()
 
-    # mirror lines with their decoupling
-    net.mos("MREF", "n", "IREF", "IREF", "VSS", "VSS", ref["w"], ref["unit_m"], ref["l"])
+    # mirror lines with their decoupling. IREF flows through MVF into the
+    # diode MREF, so that VF stands one follower's drop above the mirror line
+    # GM at the current density of the cells' MS2F.
+    net.mos("MVF", "n", "IREF", "IREF", "GM", "VSS", ref["vf_w"], ref["vf_m"], ref["l"])
+    net.mos("MREF", "n", "GM", "GM", "VSS", "VSS", ref["w"], ref["unit_m"], ref["l"])
     net.mos("MBREF", "n", "IBIAS", "IBIAS", "VSS", "VSS", ref["w"], ref["bias_m"], ref["l"])
-    net.cap("CGM", "IREF", "VSS", ref["cap_w"], ref["cap_l"])
+    net.cap("CGM", "GM", "VSS", ref["cap_w"], ref["cap_l"])
+    net.cap("CGF", "IREF", "VSS", ref["cap_w"], ref["cap_l"])
     net.cap("CGB", "IBIAS", "VSS", ref["cap_w"], ref["cap_l"])
 
-    # hand-over signal: from EN's rise a copy of IREF discharges HC, so that the
-    # delay hardly moves with the process, and EN's fall recharges HC at once
-    net.mos("MHR", "p", "HC", "EN", "VDD", "VDD", hand["reset_w"], hand["reset_m"])
-    net.mos("MHS", "n", "HC", "EN", "HQ", "VSS", hand["switch_w"], hand["switch_m"])
-    net.mos("MHM", "n", "HQ", "IREF", "VSS", "VSS", ref["w"], hand["mirror_m"], ref["l"])
-    if hand["cap"] > 0:
-        net.cap("CH", "HC", "VSS", hand["cap"], hand["cap"])
-
-    # buffer to the seventeen cells: H rises as HC falls
+    # hand-over signals: from EN's rise a copy of the mirror discharges HC (and
+    # HC2), so that the delay hardly moves with the process, and EN's fall
+    # recharges them at once. H starts M1's drive, H2 the sinks' gates.
     wn, wp, ln, lp = logic["wn"], logic["wp"], logic["l"], logic["lp"]
-    scales = [int(scale) for scale in hand["buffer"]]
-    if len(scales) % 2 == 0:
-        raise ValueError("the hand-over buffer must invert HC")
-    node = "HC"
-    for number, scale in enumerate(scales):
-        out = "H" if number == len(scales) - 1 else f"HB{number}"
-        net.inv(f"IHO{number}", out, node, "VDD", "VSS", scale * wn, scale * wp,
-                ln=ln, lp=lp)
-        node = out
+    for suffix, mirror, buffer in (("", (hand["mirror_w"], hand["mirror_m"]), hand["buffer"]),
+                                   ("2", (hand["mirror2_w"], hand["mirror2_m"]),
+                                    hand["buffer2"])):
+        timing = f"HC{suffix}"
+        net.mos(f"MH{suffix}R", "p", timing, "EN", "VDD", "VDD", hand["reset_w"], hand["reset_m"])
+        net.mos(f"MH{suffix}S", "n", timing, "EN", f"HQ{suffix}", "VSS", hand["switch_w"],
+                hand["switch_m"])
+        net.mos(f"MH{suffix}M", "n", f"HQ{suffix}", "GM", "VSS", "VSS", mirror[0], mirror[1],
+                ref["l"])
+        scales = [int(scale) for scale in buffer]
+        if len(scales) % 2 == 0:
+            raise ValueError("a hand-over buffer must invert its timing node")
+        node = timing
+        for number, scale in enumerate(scales):
+            out = f"H{suffix}" if number == len(scales) - 1 else f"H{suffix}B{number}"
+            net.inv(f"IH{suffix}O{number}", out, node, "VDD", "VSS", scale * wn, scale * wp,
+                    ln=ln, lp=lp)
+            node = out
+
+    # NS hold line: a diode-connected NMOS takes the charge that NS brings
+    # back after each pulse, and a weak PMOS from VDDB keeps the line up
+    hold = sizing["control"]["hold"]
+    net.mos("MNSD", "n", "VNS", "VNS", "VSS", "VSS", hold["diode_w"], hold["diode_m"])
+    net.mos("MNSP", "p", "VNS", "VSS", "VDDB", "VDDB", hold["source_w"], 1, hold["source_l"])
 
     # clamp from LDN to VDD, for a turn-off that the gate controls do not pace
     for index in range(clamp_count(sizing)):
@@ -267,8 +292,8 @@ def driver_subckt(sizing):
 
     net.lines.append("XBIAS LDN VDD VSS EN BST[0] H IBIAS vcsel_bias")
     for index in range(count):
-        net.lines.append(f"XU{index} LDN VDD VDDB VSS EN SEL[{index}] BST[{index}] H IREF "
-                         "vcsel_slice")
+        net.lines.append(f"XU{index} LDN VDD VDDB VSS EN SEL[{index}] BST[{index}] H H2 GM "
+                         "IREF VNS vcsel_slice")
     return f".subckt {CELL} {ports(count)}\n{net.text()}\n.ends {CELL}"
 
 

@@ -15,9 +15,11 @@ ANODE   = "v(anode)"
 CATHODE = "v(cathode)"
 LDN     = "v(ldn)"
 BOOST   = "i(vvddb)"
+NS      = "v(xdut.xu0.ns)"
 
 T_BIAS   = 100e-12
 T_SETTLE = 500e-12
+T_HAND   = 2e-9
 CODES    = (8, 12, 16)
 
 
@@ -40,8 +42,35 @@ def edges(t, en, level=None):
     return pairs
 
 
+def handover(t, ldn, i, on, off, bias, settled):
+    """The hand-over time of a pulse that starts at on.
+
+    LDN's first upward crossing of VSS after it first falls below VSS within
+    T_HAND of the enable's rise; a pulse whose LDN stays above VSS there (the
+    reference, or a boost that fails) hands over when the current first reaches
+    90% of its step.
+    """
+    times, values = measure.clip(t, ldn, on, min(on + T_HAND, off))
+    falls = measure.crossings(times, values, 0.0, rising=False)
+    if falls.size:
+        rises = measure.crossings(times, values, 0.0)
+        rises = rises[rises > falls[0]]
+        if rises.size == 0:
+            raise ValueError(f"LDN falls below VSS at {falls[0]:.4g} s and does not come back "
+                             "within the hand-over window")
+        return float(rises[0])
+    times, values = measure.clip(t, i, on, off)
+    reached = measure.crossings(times, values, bias + 0.9 * (settled - bias))
+    if reached.size == 0:
+        raise ValueError(f"the pulse at {on:.4g} s never reaches 90% of its step")
+    return float(reached[0])
+
+
 def pulses(wave):
     """Rise to the first and last 90% crossing, overshoot and levels of each pulse."""
+    missing = [name for name in (ENABLE, CURRENT, LDN, NS) if name not in wave]
+    if missing:
+        raise ValueError(f"the waveform has no {', '.join(missing)}")
     t, i = wave["time"], wave[CURRENT]
     found = []
     pairs = edges(t, wave[ENABLE])
@@ -49,6 +78,8 @@ def pulses(wave):
         bias    = measure.window_mean(t, i, on - T_BIAS, on)
         settled = measure.window_mean(t, i, off - T_SETTLE, off)
         after   = pairs[number + 1][0] if number + 1 < len(pairs) else float(t[-1])
+        earlier = measure.window_mean(t, i, off - 2 * T_SETTLE, off - T_SETTLE)
+        hand    = handover(t, wave[LDN], i, on, off, bias, settled)
         found.append({
             "on":         on,
             "rise_first": measure.rise_time(t, i, on, off, bias, settled, end="first"),
@@ -58,6 +89,9 @@ def pulses(wave):
             "idle":       bias,
             "ldn_on":     measure.window_max(t, wave[LDN], on, off),
             "ldn_off":    measure.window_max(t, wave[LDN], off, after),
+            # change of the current between the last two windows of the pulse
+            "settling":   100 * (settled - earlier) / (settled - bias),
+            "ns_hand":    float(np.interp(hand, t, wave[NS])),
         })
     return found
 
@@ -117,6 +151,9 @@ def figures(folder, period):
         found[f"idle_drift_ma_{name}"]         = 1e3 * idle[-1]
         found[f"settled_drift_max_pct_{name}"] = 100 * largest(settled) / step
         found[f"idle_drift_max_ma_{name}"]     = 1e3 * largest(idle)
+        found[f"settling_max_pct_{name}"]      = largest([p["settling"] for p in run])
+        for number, pulse in enumerate(run, start=1):
+            found[f"ns_handover_v_{name}_{number}"] = pulse["ns_hand"]
     return found
 
 
