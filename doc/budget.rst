@@ -7,10 +7,11 @@ Budget of CI runs
 CI must finish within 60 minutes on a machine with two cores, and its plan is
 45 minutes. The following table gives the stages of one CI run with their
 count of simulations and their measured times. The run is ``taskset -c 0,1
-bash .ci/run`` with CI=true in a fresh clone of main at commit 9ad5bc0, with
+bash .ci/run`` with CI=true in a fresh clone of main at commit 2233401, with
 shared/ beside it, pinned to two cores of this project's machine (AMD EPYC,
-eight cores under KVM) while its other cores were idle. It exited 0 in 3144 s
-(52.4 minutes), inside the limit and over the plan.
+eight cores under KVM), while a second CI run of the same commit used the other
+six cores. It exited 0 in 3155 s (52.6 minutes), inside the limit and over the
+plan.
 
 .. list-table::
    :header-rows: 1
@@ -21,50 +22,46 @@ eight cores under KVM) while its other cores were idle. It exited 0 in 3144 s
      - Time
      - Source
    * - Tests (``python -m pytest -q``)
-     - 761 tests and 2 expected failures, among them one dnl run without
-       mismatch (26 s), the driver's operating point without rshunt at three
-       codes (about 16 s each) and the ngspice checks of the benches
-     - 175 s
+     - 785 tests and 2 expected failures, among them one dnl run without
+       mismatch, the driver's operating point without rshunt at three
+       codes, the gate-line settling run of the driver at tt (one operating
+       point and a 1.2 ns transient) and the ngspice checks of the benches
+     - 151 s
      - pytest's closing line
    * - Sign-off of the primitives
      - seven demo cells, DRC, LVS, extraction, mirror and cmim benches
-     - 79 s
+     - 50 s
      - report.json
    * - DRC, LVS and extraction of vcsel_unit
      - one cell
-     - 411 s, 3 s, 3 s
+     - 346 s, 2 s, 2 s
      - report.json; the DRC runs beside the spec stage
    * - Spec stage of vcsel_driver
      - pulse at three corners (one ngspice run of four trains each), stress
        at three corners (five runs each), leakage at three corners (one edge
        run of three codes and up to three forced runs each), dnl with 40
        mismatch samples at tt
-     - 1939 s
+     - 2306 s
      - report.json
    * - Faults stage of vcsel_driver
      - clamp_removed (the stress bench at three corners on a copy without
        the clamp), guard_ring_missing and isolation_missing (one layout
        build and check each)
-     - 926 s
+     - 642 s
      - report.json
    * - Whole run
      -
-     - 3144 s
+     - 3155 s
      - ``/usr/bin/time``
 
 The DRC shares the two cores with the spec stage's ngspice runs, and the whole
-run is about the sum of the tests and of the spec and faults stages. Without
-the clamp the supply-loss case is slow to solve, so the stress bench of the
-clamp fault takes 307 s at tt and about 600 s at ss_hot and ff_cold, against
-225 s to 242 s on the intact driver. The earlier budget run of 37.0 minutes,
-at commit 3edbd9c, was made on a faster machine. On this one a run at commit
-1d83497 took 63.3 minutes, of which the dnl bench took about 20 minutes with
-one cell switched off and the next on at every sweep point (47 s to 62 s a
-sample). The bench now ramps SEL over half codes in code order, 22 s to 34 s a
-sample in the run above.
+run is about the sum of the tests and of the spec and faults stages. The
+driver's schematic holds 1138 hv devices. The same commit took 1460 s on the
+other six cores.
 
 The following table gives the single runs of the benches on the driver's
-schematic in the CI run above, two at a time on its two cores.
+schematic in the two-core CI run above, two at a time on its two cores, read
+from the times of the files in each run folder.
 
 .. list-table::
    :header-rows: 1
@@ -74,24 +71,28 @@ schematic in the CI run above, two at a time on its two cores.
      - Time
      - Command
    * - Pulse bench, one corner (four trains of 24.5 ns)
-     - 384 s to 444 s
+     - 346 s to 358 s
      - ``signoff sim signoff/vcsel_driver.toml pulse --corner CORNER
        --schematic``
    * - Stress bench, one corner (five cases)
-     - 225 s to 242 s
+     - 152 s to 214 s
      - ``signoff sim signoff/vcsel_driver.toml stress --corner CORNER
        --schematic``
+   * - Stress bench without the clamp, one corner (faults stage)
+     - 230 s to 432 s
+     - the fault clamp_removed of ``signoff run signoff/vcsel_driver.toml``
    * - Leakage bench, one corner
-     - 187 s to 244 s
+     - 161 s to 173 s
      - ``signoff sim signoff/vcsel_driver.toml leakage --corner CORNER
        --schematic``
    * - Dnl bench, one mismatch sample at tt
-     - 22 s to 34 s
+     - 34 s to 89 s
      - ``signoff sim signoff/vcsel_driver.toml dnl --corner tt --schematic``
 
-Two runs outside CI were not repeated on this machine. On the earlier machine
-the pulse bench with 20 pulses at tt (``make train-20``) took 1569 s, and
-unit_pulse on the extracted unit cells took 233 s to 310 s a corner
+One run outside CI was made on all eight cores while other simulations ran
+beside it: the pulse bench with 20 pulses at tt (``make train-20``) took
+1696 s. Unit_pulse on the extracted unit cells was not repeated on this
+machine; on an earlier, faster machine it took 233 s to 310 s a corner
 (``signoff sim signoff/vcsel_driver.toml unit_pulse --corner CORNER``). The
 layout check of vcsel_unit (``python3 -m taivo.checks.isolation
 build/gds/vcsel_unit.gds --block vcsel_unit``) takes under a second.

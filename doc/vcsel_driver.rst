@@ -379,10 +379,13 @@ ss_hot M1 and M2 in series also run short of headroom at 3.0 V.
 Over the four-pulse trains the settled current moves by -0.65% of the step at
 tt and -0.40% at ff_cold at code 16, and by -1.11% at ss_hot. The idle current
 does not come back to the bias level: at tt it is 47.5 mA before the first
-pulse and 41.5 mA before the fourth. After a pulse G1 of a fired cell stays at
-0.44 V instead of VSS, and in a code-8 train at tt VDDB draws 7.6 mA through
-the idle phase against 0.1 mA before the first pulse, so a path from VDDB now
-carries part of LDN's idle current; it has not been traced (miss:train_drift).
+pulse and 41.5 mA before the fourth. The window is read before the driver has
+settled from the last turn-off. In a two-pulse code-16 train at tt on the
+pulse bench's deck, over the last ns before the third edge LDN still rings
+between 1.49 V and 2.16 V and the current between 20 mA and 102 mA, M5 has
+recharged A only to 3.22 V with VDDB still drawing 12 mA into the 16 Cb, and
+G1 of a fired cell, which follows D1's paced fall, stands at about 0.5 V
+(miss:train_drift).
 The current still moves by more than 1% of the step between the last two
 0.5 ns windows in the first code-16 pulse at tt, in codes 8 and 12 at ss_hot
 and in every reference train, where VF and GM recover slowly
@@ -504,7 +507,8 @@ G2.
 The stress bench (``python3 -m taivo.sim.stress``, a command bench of
 signoff) reads the netlist that signoff gives it, follows its subcircuits down
 from ``vcsel_driver`` and visits every sg13_hv_nmos and sg13_hv_pmos instance,
-1030 on the schematic. It writes one ngspice deck for each case with the pulse
+1138 on the schematic, of which the sink revision added six to each slice and
+twelve at the top. It writes one ngspice deck for each case with the pulse
 bench's load and well junctions, one pulse of the locked width and a 5 ps
 maximum step, and saves only the nodes of those devices. For every device it
 takes the largest of the six terminal-pair voltages (d-g, d-s, g-s, d-b, s-b
@@ -606,8 +610,8 @@ The two clamps hold LDN in the supply-loss case, but the case still misses the
 row through causes 4 and 5, which no clamp on LDN can reach
 (miss:clamp_supply_loss). Because the rating row misses with or without the
 clamp, clamp_hold carries the clamp's figure. The planted fault clamp_removed
-(the two diodes taken out of the schematic) fails that row with 5.39 V at tt,
-4.91 V at ss_hot and 5.30 V at ff_cold (``signoff run
+(the two diodes taken out of the schematic) fails that row with 5.87 V at tt,
+4.98 V at ss_hot and 5.88 V at ff_cold (``signoff run
 signoff/vcsel_driver.toml``, faults check, in a clone of the project).
 
 The following table gives the largest pair voltage of each device of the unit
@@ -864,10 +868,9 @@ xu0, Cb x fall of V(A) - V(B), codes 8, 12, 16 (pC)      none, 2.95, 3.83    non
 At code 16 the two charges of xu0 agree within 3.4% at tt, 3.8% at ss_hot
 and 1.7% at ff_cold. At the lower codes the M3 charge exceeds Cb's by 8.1% at
 code 12 at tt and by 15.3% at code 8 at ff_cold (miss:boost_charge_low_codes).
-A split of the charge with 0 V probes on every terminal at B of xu0, run
-outside the bench on the schematic before the sink revision, found that part
-of the charge counted at M3's drain leaves through M3's own gate and body as B
-rises against G3 and W3; it was not repeated on this schematic.
+The charge counted at M3's drain can also hold what leaves through M3's own gate
+and body as B rises against G3 and W3, and that part was not split out on this
+schematic.
 
 The row is missed at ff_cold and not measured at tt and ss_hot. With six
 cells fired at code 8 (section 4), LDN stays above VSS at code 8 at tt

@@ -8,7 +8,7 @@ One ngspice run of the driver at code 16 with EN held high, nothing fired and
 LDN held at the code-16 settled level by a source, so that only the gate line
 moves. Its operating point is the settled pulse, and from it:
 
-- the device values give the time constant by hand: the capacitance C on G2
+- the device values give the time constant in closed form: the capacitance C on G2
   (cgg and both gate overlaps of M2, css and the source overlap of MS2F, cdd
   and the drain overlap of MS2S; PSP reports the overlaps apart from cgg) over
   the follower's output conductance (gm + gmb + gds of MS2F and gds of MS2S),
