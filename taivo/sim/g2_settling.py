@@ -29,7 +29,7 @@ import re
 
 import numpy as np
 
-from taivo.sim import measure
+from taivo.sim import leakage, measure
 
 SLICE  = "xdut.xu0"
 G2     = f"v({SLICE}.g2)"
@@ -53,21 +53,18 @@ VALUE = re.compile(r"^@(\S+)\[(\w+)\]\s*=\s*(\S+)\s*$")
 # Decks
 # ------------------------------------------------------------------
 def circuit(header, netlist, wells, driver_line, enable):
-    """The driver at code 16, nothing fired, LDN held at the code-16 settled level."""
-    sel = [f"vsel{index} sel{index} 0 {{vdd}}" for index in range(16)]
-    bst = [f"vbst{index} bst{index} 0 0" for index in range(16)]
+    """The driver at code 16, nothing fired, LDN held at the code-16 settled level.
+
+    Supplies and enables are the leakage bench's, with EN's source given here."""
+    supplies = [line for line in leakage.supplies() if not line.startswith("ven ")]
     return [
         *header,
         f'.include "{netlist}"',
         ".param v_ldn_16 = {vdd - vcsel_vknee - (vcsel_rs + rw) * (i_bias + 16 * i_unit)}",
-        "vvdd vdd 0 {vdd}",
-        "vvddb vddb 0 {vdd}",
         "vldn ldn 0 {v_ldn_16}",
-        "iref vdd iref {i_unit / 8}",
-        "ibias vdd ibias {i_bias / 13}",
+        *supplies,
         enable,
-        *sel,
-        *bst,
+        *leakage.enables(code="16", fired="0"),
         *wells,
         driver_line,
     ]
