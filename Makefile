@@ -15,7 +15,7 @@ PRIMITIVES := demo_mirror demo_unit_array demo_cmim_array demo_ptap_ring \
 
 APT_PACKAGES := python3-venv patch
 
-.PHONY: all setup models cells driver primitives wells check layout-check test signoff sweep-t-m1 train-20 clean
+.PHONY: all setup models cells driver primitives wells check layout-check test signoff sweep-t-m1 train-20 crossings clean
 
 all: models cells wells primitives driver
 
@@ -98,6 +98,18 @@ sweep-t-m1: all
 # steady state of the pulse train, 20 pulses at tt on the schematic
 train-20: all
 	$(SIGNOFF) sim signoff/vcsel_driver.toml pulse --corner tt --schematic --at n_pulses=20
+
+# pulse bench at the corner crossings, schematic, three runs at once; each run
+# gets its own --out folder, because signoff empties a run's folder as it starts
+crossings: all
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@printf '%s\n' tt_low ss_cold ff_hot_low ss_wcs ff_bcs | xargs -P 3 -I NAME sh -c \
+	  '$(SIGNOFF) sim signoff/studies/crossings.toml pulse --corner NAME --schematic -j 1 \
+	     --out build/crossings/NAME >build/crossings/NAME.out 2>&1; \
+	   echo "crossings: NAME finished, exit $$?"'
+	$(PYTHON) -m taivo.sim.crossings --limits signoff/vcsel_driver.limits.toml \
+	  build/crossings/tt_low build/crossings/ss_cold build/crossings/ff_hot_low \
+	  build/crossings/ss_wcs build/crossings/ff_bcs
 
 clean:
 	rm -rf build

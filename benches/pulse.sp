@@ -125,28 +125,39 @@ xwells_xu15 xdut.xu15.w1 xdut.xu15.w3 xdut.xu15.w4 vdd 0 vcsel_unit_wells
 .control
 set wr_singlescale
 set wr_vecnames
+set train = ( v(en) i(vwire) v(ldn) v(anode) v(cathode) i(vvddb) v(xdut.xu0.ns) )
+
+* VDDB split: train_post writes a script that sets split to the plates of xu0's
+* Cb and PSP's terminal currents of every device on VDDB in this run's cells, so
+* that a device added or renamed is probed without an edit here
+shell env PYTHONPATH=$ROOT python3 -m taivo.sim.train_post probes vddb_probes.cmd
+source vddb_probes.cmd
 
 * code 16, boost on
+save $train $split
 run
-wrdata train_on_16.txt v(en) i(vwire) v(ldn) v(anode) v(cathode) i(vvddb) v(xdut.xu0.ns)
+wrdata train_on_16.txt $train $split
 
-* code 16, BST all low
+* code 16, BST all low (reset drops the saves)
 alterparam boost=0
 reset
+save $train
 run
-wrdata train_off_16.txt v(en) i(vwire) v(ldn) v(anode) v(cathode) i(vvddb) v(xdut.xu0.ns)
+wrdata train_off_16.txt $train
 
 * codes 12 and 8, boost on
 alterparam boost=1
 alterparam code=12
 reset
+save $train
 run
-wrdata train_on_12.txt v(en) i(vwire) v(ldn) v(anode) v(cathode) i(vvddb) v(xdut.xu0.ns)
+wrdata train_on_12.txt $train
 
 alterparam code=8
 reset
+save $train
 run
-wrdata train_on_8.txt v(en) i(vwire) v(ldn) v(anode) v(cathode) i(vvddb) v(xdut.xu0.ns)
+wrdata train_on_8.txt $train
 .endc
 
 .end

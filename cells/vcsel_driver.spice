@@ -4,8 +4,8 @@
 XM1 LDN G1 NS W1 sg13_hv_nmos w=20u l=0.6u ng=1 m=24
 XM2 NS G2 VSS VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=16
 XM3 LDN G3 B W3 sg13_hv_nmos w=20u l=0.6u ng=1 m=30
-XM4 B G4 VSS W4 sg13_hv_nmos w=10u l=0.6u ng=1 m=2
-XM5 A G5 VDDB VDDB sg13_hv_pmos w=10u l=0.5u ng=1 m=6
+XM4 B G4 VSS W4 sg13_hv_nmos w=10u l=0.6u ng=1 m=3
+XM5 A G5 VDDB VDDB sg13_hv_pmos w=10u l=0.5u ng=1 m=12
 XM6 A G6 VSS VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=12
 XMB1A LDN NS W1 W1 sg13_hv_nmos w=1u l=0.6u ng=1 m=4
 XMB1B NS LDN W1 W1 sg13_hv_nmos w=1u l=0.6u ng=1 m=4
@@ -28,14 +28,16 @@ XNDPC D1N EN VDD VDD sg13_hv_pmos w=15u l=0.5u ng=1 m=2
 XNDNA D1N H ND_x VSS sg13_hv_nmos w=18u l=0.6u ng=1 m=5
 XNDNB ND_x SEL ND_y VSS sg13_hv_nmos w=18u l=0.6u ng=1 m=5
 XNDNC ND_y EN VSS VSS sg13_hv_nmos w=18u l=0.6u ng=1 m=5
-XIG5P G5 FN VDDB VDDB sg13_hv_pmos w=10u l=0.5u ng=1 m=2
-XIG5N G5 FN VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 XIE1P FE FN VDD VDD sg13_hv_pmos w=12u l=0.5u ng=1 m=2
 XIE1N FE FN VSS VSS sg13_hv_nmos w=12u l=0.6u ng=1 m=1
 XIE2P FNE FE VDD VDD sg13_hv_pmos w=16u l=0.5u ng=1 m=3
 XIE2N FNE FE VSS VSS sg13_hv_nmos w=12u l=0.6u ng=1 m=2
 XIG6P G6 FNE VDDB VDDB sg13_hv_pmos w=10u l=0.5u ng=1 m=6
 XIG6N G6 FNE VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=2
+XNG5PA G5 FN VDDB VDDB sg13_hv_pmos w=20u l=0.5u ng=1 m=1
+XNG5PB G5 FNE VDDB VDDB sg13_hv_pmos w=20u l=0.5u ng=1 m=1
+XNG5NA G5 FN NG5_x VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=1
+XNG5NB NG5_x FNE VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=1
 XMWA WG LDN VSS WG sg13_hv_nmos w=1u l=0.6u ng=1 m=2
 XMWB WG VSS LDN WG sg13_hv_nmos w=1u l=0.6u ng=1 m=2
 XID4P D4 F VDD VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=2
@@ -114,7 +116,7 @@ XCGF IREF VSS cap_cmim w=160u l=160u
 XCGB IBIAS VSS cap_cmim w=160u l=160u
 XMHR HC EN VDD VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=2
 XMHS HC EN HQ VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=4
-XMHM HQ GM VSS VSS sg13_hv_nmos w=11u l=0.6u ng=1 m=4
+XMHM HQ GM VSS VSS sg13_hv_nmos w=20u l=0.6u ng=1 m=2
 XIHO0P HB0 HC VDD VDD sg13_hv_pmos w=16u l=0.5u ng=1 m=3
 XIHO0N HB0 HC VSS VSS sg13_hv_nmos w=12u l=0.6u ng=1 m=2
 XIHO1P HB1 HB0 VDD VDD sg13_hv_pmos w=19.2u l=0.5u ng=1 m=10
@@ -123,7 +125,7 @@ XIHO2P H HB1 VDD VDD sg13_hv_pmos w=19.692u l=0.5u ng=1 m=39
 XIHO2N H HB1 VSS VSS sg13_hv_nmos w=19.2u l=0.6u ng=1 m=20
 XMH2R HC2 EN VDD VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=2
 XMH2S HC2 EN HQ2 VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=4
-XMH2M HQ2 GM VSS VSS sg13_hv_nmos w=16.7u l=0.6u ng=1 m=3
+XMH2M HQ2 GM VSS VSS sg13_hv_nmos w=15.2u l=0.6u ng=1 m=3
 XIH2O0P H2B0 HC2 VDD VDD sg13_hv_pmos w=16u l=0.5u ng=1 m=3
 XIH2O0N H2B0 HC2 VSS VSS sg13_hv_nmos w=12u l=0.6u ng=1 m=2
 XIH2O1P H2B1 H2B0 VDD VDD sg13_hv_pmos w=19.2u l=0.5u ng=1 m=10

@@ -147,10 +147,10 @@ coverage.
        circuit), and it confirms the finding: +58.1%, +35.2% and +23.7% at
        codes 8, 12 and 16 at tt, listed as miss:handover_overshoot. With the
        sink revision (gated M2 on a follower, NS hold) and six cells fired at
-       code 8, the driver's pulse bench gives 3.3%, 2.6% and 2.0% at codes 8,
-       12 and 16 at tt, 5.7%, 2.8% and 1.2% at ss_hot and 8.6%, 8.2% and 2.8%
-       at ff_cold, with the reference's own overshoot of 19.9%, 3.6% and
-       24.8% printed beside them (``signoff sim signoff/vcsel_driver.toml
+       code 8, the driver's pulse bench gives 1.8%, 3.1% and 1.5% at codes 8,
+       12 and 16 at tt, 4.4%, 2.1% and 1.1% at ss_hot and 8.1%, 7.9% and 2.3%
+       at ff_cold, with the reference's own overshoot of 20.0%, 3.5% and
+       25.1% printed beside them (``signoff sim signoff/vcsel_driver.toml
        pulse --corner CORNER --schematic``). The damping path is not built.
    * - DR8
      - A fixed precharge to VDDB leaves no capacitor that meets both ss_hot
@@ -166,9 +166,16 @@ coverage.
        3.0 V at a 3.0 V supply that falls by 0.75 V per volt opens 32.85 to
        37.60 pF (Sizing model of
        the boost). The driver still precharges A to VDDB with 2.91 pF per
-       cell, and its pulse bench shows the missing window: a rise ratio of
-       1.11 at ss_hot against a boost energy of 17.2% and 18.1% at tt and
-       ff_cold (miss:falling_precharge).
+       cell, and its pulse bench shows the missing window on the schematic:
+       a rise ratio of 1.21 at ss_hot, with a boost energy of 20.5% and
+       22.0% at tt and ff_cold (``signoff sim signoff/vcsel_driver.toml pulse
+       --corner CORNER --schematic``). On the same deck a cmim of 48 and
+       50 um lifts the ss_hot rise from 608 ps to 446 and 314 ps but
+       overshoots by 10.2% and 14.9% at ff_cold, and 52 um with an ideal
+       falling level on M5's sources holds code 16 at 4.5% and 6.4% at tt
+       and ff_cold, but not code 8 at ff_cold (13.5%) (VCSEL driver,
+       section 4). The level needs a voltage reference that the driver does
+       not have, and it is not built (miss:falling_precharge).
    * - DR9
      - Magic's extraction has no isolbox junctions, about 0.25 pF per boost
        well.
@@ -228,10 +235,15 @@ the step that will.
        copy of IREF, and its guard holds G1 at LDN while LDN is below VSS
        (VCSEL driver, sections 2 and 3). ``signoff sim
        signoff/vcsel_driver.toml pulse --corner CORNER --schematic`` gives
-       a highest LDN while EN is high of 2.18 V at tt, 1.80 V at ss_hot and
-       2.21 V at ff_cold (ldn_on_max_v), against idle levels of 1.8 V and
-       1.5 V. No sense of B starts the drive, so the timing is set for tt and
-       listed as miss:handover_timing.
+       a highest LDN while EN is high of 2.12 V at tt, 1.74 V at ss_hot and
+       2.20 V at ff_cold (ldn_on_max_v), against idle levels of 1.8 V and
+       1.5 V. Three starts from the boost's own state (H from G6 of slice
+       xu0, D1N from each fired cell's G6, and from a copy of its command)
+       conducted late on the pulse bench's deck, with LDN at 3.49 V to
+       4.56 V at tt, because D1 takes about 0.29 ns to rise while LDN comes
+       back above VSS 0.24 ns after G6; B is lowest only 0.10 to 0.12 ns
+       before that (VCSEL driver, section 4). The timing stays set for tt
+       and is listed as miss:handover_timing.
    * - DR12
      - M2 switched by EN empties NS before M1 connects it, and the NS hold
        costs 4 to 6% of the VCSEL energy.
@@ -362,9 +374,17 @@ or run that covers it, or the step of the plan that will.
      - high
      - NS is not emptied, and the VDDB energy is split into its terms at
        every corner.
-     - The pulse bench reads 17.2% at tt, 14.7% at ss_hot and 18.1% at
-       ff_cold without an NS hold. The split of the energy into its terms is
-       step 6 of the plan, with the hand-over revision.
+     - The pulse bench splits the VDDB energy of the code-16 train into the
+       terms of the devices that draw from VDDB, read from PSP's terminal
+       currents of every such device (``tests/test_pulse_train.py``), and
+       the terms add up to the figure with a remainder under 0.001% of the
+       VCSEL energy. At tt the figure of 20.5% is the Cb recharge through M5
+       (15.1%), M6's gate drive (3.90%), M5's gate drive (1.50%) and the NS
+       hold (0.045%); ss_hot reads 17.5% and ff_cold 22.0% (``signoff sim
+       signoff/vcsel_driver.toml pulse --corner CORNER --schematic``,
+       energy_pct_*_16). The sizing model has no energy terms, and its Cb
+       recharge at the schematic's 2.91 pF gives 13.3% against the bench's
+       15.1% at tt (miss:sizing_model_losses).
    * - DR18
      - A short form ranked by the intact design drops the supply-loss case,
        so the clamp fault is never caught.

@@ -53,12 +53,15 @@ M2      16 x 20 um            A quarter of the unit cell's width, so that its
                               follower charges a quarter of the gate
                               capacitance. Its saturation voltage of about 0.55 V
                               still fits under NS at code 16 and 3.0 V.
-M4      2 x 10 um             It only returns B to VSS in the idle phase. Its gate
-                              follows B below VSS, and the charge of that node
-                              comes out of the boost.
-M5      2 x 10 um             It recharges Cb over the idle phase with about 3 mA,
-                              and its gate charge comes from VDDB.
-M6      8 x 20 um             Half the unit cell's width, for the same reason.
+M4      3 x 10 um             It returns B to VSS in the low phase and takes
+                              M5's recharge current. Its gate follows B below
+                              VSS, and the charge of that node comes out of the
+                              boost.
+M5      12 x 10 um            It recharges Cb within the low phase of the train,
+                              which at ss_hot starts about 1.2 ns after EN
+                              falls, and its gate charge comes from VDDB.
+M6      12 x 20 um            Its gate charge comes from VDDB and counts in the
+                              boost energy.
 Cb      44 x 44 um, 2.91 pF   See section 4.
 ======  ====================  ==================================================
 
@@ -70,8 +73,10 @@ of body switches.
 Gate    Control
 ======  ======================================================================
 G5, G6  F = EN and BST, buffered at VDD. G5 goes to VDDB first and turns M5
-        off, and G6 follows two stages later, so that M5 and M6 never conduct
-        together. G5's weak pull-down recharges Cb slowly after the pulse.
+        off, and G6 follows two stages later (FE, FNE). G5 is a NAND of FN and
+        FNE from VDDB, so that after the pulse it falls on the same edge of FNE
+        that turns G6 off, and not two stages before it. At tt G5 passes half
+        VDD 0.02 ns before G6, so M5 and M6 still overlap while G6 falls.
 G4      D4 is high in the idle phase. A 0.1 pF coupling cap and a PMOS from D4
         set G4, and an isolated NMOS with its gate at VSS pulls G4 down to B
         while B is below VSS. When EN falls, D4 lifts G4 by coupling before the
@@ -102,14 +107,14 @@ NS      While EN2 is high (EN low or the cell unselected) MHN (10 um) connects
         fed by a weak PMOS MNSP (2 um, 2 um long) from VDDB, 0.78 V at tt.
 ======  ======================================================================
 
-H rises a set time after EN: a copy of GM (4 x 11 um) empties the node HC
+H rises a set time after EN: a copy of GM (2 x 20 um) empties the node HC
 from EN's rise, and H follows HC through a tapered buffer to the 17 cells. H2,
 which enables the followers, is made the same way from its own copy of GM
-(3 x 16.7 um) and node HC2, and rises about 0.1 ns before H. The delay rests on a current and not on gate delays alone, so it
-follows the boost's timing at ss_hot and ff_cold better than a chain of
-gates. It is set so that M1 conducts as LDN comes back above VSS at code 16
-at tt, and it also serves as the time-out for codes at which LDN never goes
-below VSS.
+(3 x 15.2 um) and node HC2, and rises about 0.1 ns before H. The delay is set
+so that M1 conducts as LDN comes back above VSS at code 16 at tt, and it also
+serves as the time-out for codes at which LDN never goes below VSS. The boost
+itself starts on the chain of gates from EN to G6, so the two move apart over
+the corners (miss:handover_timing, section 4).
 
 The bias cell is an isolated M1 with the same gate control as a unit cell's
 M1, in series with a bias M2 of 26 x 20 um on its own mirror line. Its D1 is
@@ -168,12 +173,11 @@ has no layout yet, and this route is listed on the pending list
 ------------------------
 
 The following table gives the sequence of one pulse in a cell whose SEL and
-BST are set. The times are those of the stress bench's code-16 case at tt
-(``signoff sim signoff/vcsel_driver.toml stress --corner tt --schematic``,
-stress_code_16.raw, read through ``taivo.sim.stress.read_raw``), whose single
-pulse has the pulse bench's load, EN edge and well junctions. They count from
-EN's rise through half VDD at 0.525 ns, and after EN falls from its fall
-through half VDD. LDN reaches -0.96 V.
+BST are set. The times come from the pulse bench's deck at tt (the deck of
+``signoff sim signoff/vcsel_driver.toml pulse --corner tt --schematic``) with
+a single code-16 pulse and the nodes of slice xu0 saved. They count from EN's
+rise through half VDD at 0.525 ns, and after EN falls from its fall through
+half VDD. LDN reaches -0.95 V.
 
 =========  =================================================================
 Time       Event
@@ -181,36 +185,36 @@ Time       Event
 idle       A at VDDB, B at VSS, G4 high, M1 off with G1 at VSS, E low and M2
            off with G2 at VSS, NS held at VNS (0.78 V) by MHN, the bias cell
            on, LDN at VDD - 1.5 V.
-+0.25 ns   F rises. D4 falls at +0.30 ns, which couples G4 down, and G5 turns
-           M5 off at +0.44 ns.
-+0.57 ns   H2 rises. EN2 falls at +0.65 ns and E passes half VDD at
-           +0.75 ns, so the follower lifts G2 through 1 V at +0.79 ns and M2
++0.25 ns   F rises. D4 falls at +0.31 ns, which couples G4 down, and G5 turns
+           M5 off at +0.55 ns.
++0.59 ns   H2 rises. EN2 falls at +0.67 ns and E passes half VDD at
+           +0.76 ns, so the follower lifts G2 through 1 V at +0.80 ns and M2
            starts to empty NS while M1 is still off.
-+0.66 ns   G6 passes half VDD, M6 pulls A to VSS and B falls to -1.35 V at
-           +0.77 ns. M3 pulls LDN down with it to -0.96 V at +0.82 ns. H rises
-           at +0.67 ns.
-+0.75 ns   LDN falls through VSS, and MG1 pulls G1 down with it. D1 rises at
-           +0.85 ns.
-+0.90 ns   LDN comes back above VSS: the hand-over. NS stands at 0.19 V
-           (0.11 V at its lowest), so NS and LDN meet far below NS's settled
++0.69 ns   G6 passes half VDD, M6 pulls A to VSS and B falls to -1.34 V at
+           +0.79 ns. M3 pulls LDN down with it to -0.95 V at +0.84 ns. H rises
+           at +0.69 ns.
++0.78 ns   LDN falls through VSS, and MG1 pulls G1 down with it. D1 passes
+           half VDD at +0.86 ns.
++0.93 ns   LDN comes back above VSS: the hand-over. NS stands at 0.19 V
+           (0.10 V at its lowest), so NS and LDN meet far below NS's settled
            level of about 1.1 V (miss:ns_hold). G1 passes half VDD at
-           +0.95 ns.
+           +0.97 ns.
 EN falls   H2 falls at +0.60 ns, EN2 rises at +0.81 ns and E falls at
            +1.00 ns through the starved IEC, and G2 passes 0.8 V at +1.68 ns.
            F falls at +0.27 ns and D4 rises at +0.38 ns, so G4 turns M4 on to
            return B to VSS. D1N rises at +0.59 ns, and D1 falls through a
-           copy of IREF, so G1 passes 90% at +1.03 ns and half VDD at
+           copy of IREF, so G1 passes 90% at +1.02 ns and half VDD at
            +2.13 ns, and the current falls from 90% at +1.31 ns to near the
-           bias level at +1.56 ns. G6 falls at +0.77 ns, M6 turns off and M5
-           recharges Cb. G1 ends the period at 0.44 V and not at VSS
-           (miss:train_drift).
+           bias level at +1.56 ns. G5 falls at +0.78 ns and G6 at +0.80 ns,
+           so M6 turns off as M5 starts to recharge Cb. G1 ends the period at
+           0.44 V and not at VSS (miss:train_drift).
 =========  =================================================================
 
 The bias cell turns off from EN's rise to H when BST[0] is set, because the
 bias device would conduct backwards while LDN is below VSS.
 
-4. Boost capacitor, firing map and energy
------------------------------------------
+4. Boost capacitor, precharge, hand-over, firing map and energy
+---------------------------------------------------------------
 
 The sizing model (Sizing model of the boost) chooses 2.20 pF per cell with a
 precharge level that falls as the supply rises, and the firing map n_b = 8,
@@ -218,12 +222,92 @@ precharge level that falls as the supply rises, and the firing map n_b = 8,
 the falling precharge level is not built, and its cmim of 44 x 44 um (2.91 pF)
 brings the code-16 release close to the step at tt (miss:sizing_model_losses).
 
+M5 recharges A once G6 is low, and M4 holds B at VSS against the recharge
+current. The following table gives A and B of slice xu0 0.1 ns before the
+second pulse of the code-16 train at ss_hot, where the low phase is shortest,
+because G6 falls about 1.2 ns after EN there. The earlier schematic is that
+of commit a839e66 (M4 2 x 10 um, M5 6 x 10 um, G5 an inverter of FN with a
+2 um pull-down). Both come from the pulse bench's deck at ss_hot (the deck of
+``signoff sim signoff/vcsel_driver.toml pulse --corner ss_hot --schematic``)
+with the code-16 train alone, of four pulses for the earlier schematic and
+two for this one, read at 6.4 ns.
+
+==================  =========  =========  ================
+Schematic           V(A) (V)   V(B) (V)   V(A) - V(B) (V)
+==================  =========  =========  ================
+commit a839e66      2.64       0.35       2.28
+this one            2.89       0.14       2.75
+==================  =========  =========  ================
+
+The Cb charge is 92% of a full precharge to 3.0 V before the second pulse,
+against 76% before.
+
+The boost falls short at ss_hot (section 5) and overshoots at tt and ff_cold
+as soon as Cb is made larger. The following table gives the worst of two
+code-16 pulses on the same deck at each corner, with only the cmim changed
+(M4 4 x 10 um and H's copies at 20 um and 15.2 um in the rows of 48 and
+50 um). The last row moves the sources of every M5 to an ideal source of
+2.775 V at tt and ff_cold and 3.0 V at ss_hot, the falling level of the
+sizing model, which the driver does not have.
+
+=====================================  ==============  ==============  ==============
+Cb                                     ss_hot rise     tt overshoot    ff_cold
+                                       (ps)            (%)             overshoot (%)
+=====================================  ==============  ==============  ==============
+44 x 44 um, 2.91 pF                    608             1.5             1.4
+48 x 48 um, 3.46 pF                    446             7.1             10.2
+50 x 50 um, 3.76 pF                    314             11.4            14.9
+52 x 52 um, 4.06 pF, ideal falling     300             4.5             6.4
+level on M5 (code 8)                                   (4.3)           (13.5)
+=====================================  ==============  ==============  ==============
+
+With a precharge to VDDB no cmim both lifts ss_hot and holds tt and ff_cold
+within 10%, which is the empty window of the design review (DR8). The falling
+level would hold code 16 at tt and ff_cold with the cmim sized at ss_hot, but
+not code 8 at ff_cold with six cells fired, and ss_hot still rises in 300 ps
+against the reference's 502 ps. The level is absolute (3.0 V at VDD = 3.0 V,
+0.75 V less per volt), so it needs a voltage reference, and the driver's only
+references are the currents IREF and IBIAS. A level from IREF through a kit
+resistor moves with the resistor's spread, which no corner of the
+specification varies, and a level from gate-source voltages moves with the
+thresholds over process and temperature. The level is therefore not built
+(miss:falling_precharge).
+
+M1's drive starts on H, a delay from EN's rise set by a copy of the mirror,
+while the boost starts on the chain of gates from EN to G6, so the two move
+apart over the corners (miss:handover_timing). The following table gives
+three attempts to start M1's drive from the boost's own state, on the same
+deck with two-pulse code-16 trains. In all three G6 was driven through a NAND
+of F and FE, and M4 and M5 had 4 and 12 fingers.
+
+=========================================  ======================  ======================
+Start of M1's drive                        tt                      ss_hot
+=========================================  ======================  ======================
+H from G6 of slice xu0 through H's         1638 ps to the last     no step: the current
+tapered buffer, Cb 4.06 pF                 90% crossing, LDN to    never reaches 90%
+                                           4.56 V
+D1N from the cell's own G6 in a fired      154 ps, overshoot       986 ps, LDN to 3.12 V
+cell, H in the others, Cb 4.06 pF          20.9%
+D1N from GX, an inverter copy of the       906 ps, LDN to 3.49 V   501 ps, LDN to 3.84 V
+command that drives G6, Cb 2.91 pF
+=========================================  ======================  ======================
+
+H through its buffer to the 17 cells rose about 0.85 ns after G6 at tt. From
+the cell's own command D1 passed half VDD 0.29 ns after GX at tt, after LDN
+had come back above VSS, so M1 conducted late and LDN rang above the rating.
+A sense of B rising towards the release level comes later still. On the
+schematic of commit a839e66 B reached its lowest level 0.12 ns before LDN came
+back above VSS at tt and 0.10 ns before at ss_hot, while D1 takes about
+0.3 ns to rise at tt. M1's drive therefore stays on H, set at tt, and a start
+from the boost's state needs a faster path from the start to G1 than D1 and
+the restore MR1 give.
+
 The schematic fires 6 cells at code 8 and the model's 11 and 16 at codes 12
 and 16 (benches/pulse.sp, held by ``tests/test_pulse_train.py``). With the
 sink of section 2, the model's 8 cells at code 8 overshoot by 18.9% at tt and
 32.9% at ff_cold. The following table gives the code-8 overshoot of the first
 and worst pulse of four-pulse trains on the pulse bench's deck with the
-schematic of section 2 and only nb_8 changed (the deck of ``signoff sim
+schematic of commit 2233401 and only nb_8 changed (the deck of ``signoff sim
 signoff/vcsel_driver.toml pulse --corner CORNER --schematic``, read with
 ``taivo.sim.train_post.pulses``).
 
@@ -240,8 +324,43 @@ so the map fires six. The rise of code 8 has no row of its own.
 
 The energy drawn from VDDB in the period around the last pulse of the
 code-16 train, over the VCSEL's energy in the same period, is the boost
-energy row. It holds the recharge of every fired Cb, the M5 and M6 gate
-drivers and any overlap current of M5 and M6.
+energy row. The pulse bench splits it into the terms of the devices that draw
+from VDDB, each read from PSP's terminal currents of the device in every
+slice and grouped by the node that it feeds, and the remainder to the figure
+is printed. The Cb charge of slice xu0 is split again into the charge stored
+before the boost, the charge that leaves while LDN is below VSS, the charge
+that leaves above VSS and the charge left at the lowest V(A) - V(B) of the
+pulse. PSP's terminal currents leave out the charging currents of a device's
+own capacitances, which add up to nothing over the period because its node
+voltages come back to where they started. ``tests/test_vddb_probe.py``
+compares the reading of one 12 x 10 um PMOS with a 0 V source on its supply,
+forward and reversed, within 1%. The following table gives the split
+(``signoff sim signoff/vcsel_driver.toml pulse --corner CORNER --schematic``,
+energy_pct_*_16 and cb_pc_*_16).
+
+======================================  ========  ========  ========
+Term                                    tt        ss_hot    ff_cold
+======================================  ========  ========  ========
+Cb recharge through M5 (%)              15.10     12.63     16.36
+M6 gate drive, IG6P (%)                 3.90      3.52      4.02
+M5 gate drive, NG5PA and NG5PB (%)      1.50      1.36      1.55
+NS hold level, MNSP (%)                 0.045     0.027     0.057
+remainder (%)                           0.0000    0.0000    -0.0002
+boost energy (%)                        20.55     17.54     21.98
+Cb of xu0, stored (pC)                  9.78      7.88      10.77
+Cb of xu0, out while LDN < VSS (pC)     3.88      1.91      4.86
+Cb of xu0, out while LDN > VSS (pC)     4.43      4.62      4.26
+Cb of xu0, left (pC)                    1.47      1.34      1.65
+======================================  ========  ========  ========
+
+Less than half of the stored charge leaves Cb while LDN is below VSS, where it
+builds the current; the charge that leaves above VSS charges LDN's
+capacitance back up after the hand-over and feeds M3 while B rises to the
+release level. The Cb term includes any current of M5 while M6 still
+conducts after the pulse (miss:m5_m6_overlap). The sizing model has no energy
+terms: its Cb recharge at the schematic's 2.91 pF and 3.3 V is 13.3% at tt,
+and it puts 6.59 pC of a cell's charge below VSS and 1.12 pC above
+(miss:sizing_model_losses).
 
 5. Figures
 ----------
@@ -279,47 +398,48 @@ folders through ``taivo.sim.train_post.pulses``.
 ================================================  ========  ========  ========  ===============
 Figure                                            tt        ss_hot    ff_cold   Limit
 ================================================  ========  ========  ========  ===============
-rise ratio, code 16                               0.476     1.43      0.446     0.5
-boosted rise, code 16 (ps)                        171       717       154       300 (stretch)
-reference rise, first 90%, least and worst (ps)   360, 372  502, 507  344, 347
-overshoot, code 8 (%)                             3.3       5.7       8.6       10
-overshoot, code 12 (%)                            2.6       2.8       8.2       10
-overshoot, code 16 (%)                            2.0       1.2       2.8       10
-overshoot, code 16, BST all low (%)               19.9      3.6       24.8
-settled current, code 16, first pulse (A)         0.500     0.457     0.508
-settled current, code 16, least (A)               0.498     0.453     0.506
+rise ratio, code 16                               0.498     1.21      0.456     0.5
+boosted rise, code 16 (ps)                        179       608       156       300 (stretch)
+reference rise, first 90%, least and worst (ps)   359, 372  503, 509  343, 346
+overshoot, code 8 (%)                             1.8       4.4       8.1       10
+overshoot, code 12 (%)                            3.1       2.1       7.9       10
+overshoot, code 16 (%)                            1.5       1.1       2.3       10
+overshoot, code 16, BST all low (%)               20.0      3.5       25.1
+settled current, code 16, first pulse (A)         0.501     0.456     0.508
+settled current, code 16, least (A)               0.498     0.451     0.506
 settled current, codes 8 and 12, least (A)        0.280,    0.258,    0.284,
-                                                  0.390     0.358     0.395
-settled drift, code 16 (%)                        -0.65     -1.11     -0.40
-settled drift, code 16, BST all low (%)           -0.71     -1.39     -0.52
-settled drift, code 12 (%)                        -0.48     -0.89     -0.44
-settled drift, code 8 (%)                         -0.40     -0.39     -0.31
+                                                  0.391     0.358     0.395
+settled drift, code 16 (%)                        -0.64     -1.29     -0.40
+settled drift, code 16, BST all low (%)           -0.72     -1.40     -0.53
+settled drift, code 12 (%)                        -0.51     -0.79     -0.44
+settled drift, code 8 (%)                         -0.43     -0.32     -0.32
 idle current before pulses 1 to 4, code 16 (mA)   47.5,     44.2,     48.2,
-                                                  43.8,     37.7,     48.1,
-                                                  41.8,     37.9,     48.0,
-                                                  41.5      38.1      48.0
-idle drift, code 16, BST all low (mA)             -10.0     +0.0      +3.6
-idle drift, code 12 (mA)                          -10.7     +1.5      +3.7
-idle drift, code 8 (mA)                           -6.2      +5.2      +7.6
-largest settling, code 16 (%)                     -1.12     -0.47     +0.33     1 (issue)
-largest settling, code 16, BST all low (%)        -6.47     -2.02     -1.63
-largest settling, code 12 (%)                     -0.96     -2.15     -0.68
-largest settling, code 8 (%)                      +0.77     -2.70     +1.23
-V(NS) at the hand-overs, code 16 (V)              0.18      0.12      0.21
-                                                  to 0.19   to 0.14   to 0.23
-V(NS) at the hand-overs, code 8 (V)               0.28      0.83      0.29
-                                                  to 0.34             to 0.31
-boost energy (%)                                  19.4      15.9      21.0      15
+                                                  43.6,     37.3,     48.0,
+                                                  41.4,     37.9,     48.0,
+                                                  41.0      38.2      48.0
+idle drift, code 16, BST all low (mA)             -10.2     -0.2      +3.6
+idle drift, code 12 (mA)                          -11.1     +1.0      +3.7
+idle drift, code 8 (mA)                           -6.7      +5.0      +7.8
+largest settling, code 16 (%)                     -0.72     -0.61     +0.56     1 (issue)
+largest settling, code 16, BST all low (%)        -6.99     -1.74     -2.20
+largest settling, code 12 (%)                     -0.65     -1.62     -0.64
+largest settling, code 8 (%)                      +0.43     -1.88     +0.95
+V(NS) at the hand-overs, code 16 (V)              0.16      0.12      0.20
+                                                  to 0.19   to 0.13   to 0.23
+V(NS) at the hand-overs, code 8 (V)               0.34      0.83      0.25
+                                                  to 0.41             to 0.27
+boost energy (%)                                  20.5      17.5      22.0      15
 largest current before a pulse (A)                0.048     0.049     0.056
 highest LDN while EN is high (V)                  2.12      1.74      2.20
-highest LDN after EN falls (V)                    3.19      2.29      3.55      3.3 (rating row)
+highest LDN after EN falls (V)                    3.22      2.30      3.57      3.3 (rating row)
 ================================================  ========  ========  ========  ===============
 
-The boost meets the rise ratio at tt and ff_cold. At ss_hot the precharge of
-3.0 V on the bcs cmim releases well short of the step, and the rest of the
-rise follows the wire without boost (miss:falling_precharge). At ss_hot LDN
-stays above VSS at code 8, and at tt it does too with six cells fired, so
-those hand-overs are read at the 90% crossing.
+The boost meets the rise ratio at tt, with little margin, and at ff_cold. At
+ss_hot the precharge of 3.0 V on the bcs cmim releases well short of the step,
+and the rest of the rise follows the wire without boost (section 4,
+miss:falling_precharge). At ss_hot LDN stays above VSS at codes 8 and 12, and
+at tt it does at code 8 with six cells fired, so those hand-overs are read at
+the 90% crossing.
 
 Codes 8, 12 and 16 meet the overshoot row at every corner, code 8 with six
 cells fired (section 4). NS still meets LDN far below its settled level: M2
@@ -328,8 +448,8 @@ from its hold level of 0.78 V to about 0.18 V at code 16, so the charge that
 NS takes back from LDN through M1 adds to the current as LDN rises
 (miss:ns_hold, miss:m2_gate_own_timer). With the model's eight cells at code
 8 that charge set an overshoot of 18.9% at tt and 32.9% at ff_cold. The
-following table lists the attempts on that cause, made before the map was
-changed: each a change of taivo/blocks/vcsel_driver.toml, or of the
+following table lists the attempts on that cause, made on the schematic of
+commit 2233401 before the map was changed: each a change of taivo/blocks/vcsel_driver.toml, or of the
 netlist for the last row, run on the pulse bench's deck at tt with trains of
 codes 8 and 16 only and eight cells fired at code 8 (the deck of ``signoff
 sim signoff/vcsel_driver.toml pulse --corner tt --schematic`` with the
@@ -341,7 +461,7 @@ fed by a 4 um PMOS of 0.5 um length.
 Change                          H2 at tt   VNS (V)    Overshoot,      Rise, code 16,
                                 (ns)                  code 8 (%)      worst (ps)
 ==============================  =========  =========  ==============  ==============
-none (the schematic)            1.093      0.78       17.8 to 18.9    171
+none (that schematic)           1.093      0.78       17.8 to 18.9    171
 mirror2_w 12.3                  1.144      0.78       16.0 to 17.7    774
 mirror2_w 12.3, VNS raised      1.144      1.45       9.9 to 13.4     804
 mirror2_w 10.0                  1.194      0.78       14.5 to 16.5    874
@@ -360,14 +480,15 @@ stays listed.
 The boost energy exceeds the row at every corner, where Cb is recharged from
 VDDB. A precharge level that falls as the supply rises is the fix that the
 sizing model found for the energy and the corner spread, and it is not built
-yet (miss:falling_precharge). After EN falls LDN reaches 3.55 V at ff_cold,
-above the 3.3 V rating (miss:ldn_after_fall_driver).
+(section 4, miss:falling_precharge). The pulse bench splits the figure into
+its terms (section 4). After EN falls LDN reaches 3.57 V at ff_cold, above the
+3.3 V rating (miss:ldn_after_fall_driver).
 
 The settled current of code 16 is 0.498 A at tt against the 0.528 A of 16
-unit cells and the bias cell, 0.453 A at ss_hot and 0.506 A at ff_cold
+unit cells and the bias cell, 0.451 A at ss_hot and 0.506 A at ff_cold
 (miss:settled_current_ss). The dnl bench's DC sum at code 16 at tt is
-508.0 mA, the mean of its 40 mismatch samples (section 6), against 500.4 mA
-settled in the first pulse of the pulse bench and 497.5 mA in the fourth.
+508.0 mA, the mean of its 40 mismatch samples (section 6), against 501 mA
+settled in the first pulse of the pulse bench and 498 mA in the fourth.
 Both lie under 528 mA because M2, with NS near 1.1 V, conducts 28.9 mA where
 the mirror gives 30 mA at GM's 1.62 V. The remaining 1.5% between the DC sum
 and the pulse is the gate line: at the end of a code-16 pulse at tt G2 sits at
@@ -376,20 +497,20 @@ recovering on their cmim from the hand-over, and M2's transconductance of
 53 mS per cell at 28.9 mA turns 10 mV into about 1.8% of its current. At
 ss_hot M1 and M2 in series also run short of headroom at 3.0 V.
 
-Over the four-pulse trains the settled current moves by -0.65% of the step at
-tt and -0.40% at ff_cold at code 16, and by -1.11% at ss_hot. The idle current
+Over the four-pulse trains the settled current moves by -0.64% of the step at
+tt and -0.40% at ff_cold at code 16, and by -1.29% at ss_hot. The idle current
 does not come back to the bias level: at tt it is 47.5 mA before the first
-pulse and 41.5 mA before the fourth. The window is read before the driver has
+pulse and 41.0 mA before the fourth. The window is read before the driver has
 settled from the last turn-off. In a two-pulse code-16 train at tt on the
-pulse bench's deck, over the last ns before the third edge LDN still rings
-between 1.49 V and 2.16 V and the current between 20 mA and 102 mA, M5 has
-recharged A only to 3.22 V with VDDB still drawing 12 mA into the 16 Cb, and
-G1 of a fired cell, which follows D1's paced fall, stands at about 0.5 V
-(miss:train_drift).
+pulse bench's deck with the schematic of commit a839e66, over the last ns
+before the third edge LDN still rang between 1.49 V and 2.16 V and the current
+between 20 mA and 102 mA, M5 had recharged A only to 3.22 V with VDDB still
+drawing 12 mA into the 16 Cb, and G1 of a fired cell, which follows D1's paced
+fall, stood at about 0.5 V (miss:train_drift). With M5 of 12 fingers, A
+stands at 3.29 V 0.1 ns before the end of the first period at tt.
 The current still moves by more than 1% of the step between the last two
-0.5 ns windows in the first code-16 pulse at tt, in codes 8 and 12 at ss_hot
-and in every reference train, where VF and GM recover slowly
-(miss:settling_in_pulse).
+0.5 ns windows in codes 8 and 12 at ss_hot and in every reference train, where
+VF and GM recover slowly (miss:settling_in_pulse).
 
 The follower's settling was checked against a hand calculation at one point
 (``python -m pytest tests/test_g2_settling.py``, ``taivo.sim.g2_settling``).
@@ -428,6 +549,31 @@ repeat from pulse to pulse. The idle current settles at 41.3 mA, 6.2 mA under
 its level before the first pulse (miss:train_drift). The bench's ratio over 20
 pulses is 0.476, as over four. Rise is to the last upward 90% crossing, which
 here is also the first.
+
+The specification's ranges allow corners that the three locked ones do not
+cover. ``make crossings`` runs the pulse bench on the schematic at five
+crossings (signoff/studies/crossings.toml, which includes the locked limits
+and adds the corners) and prints one table with ``taivo.sim.crossings``. The
+following table gives its run on this schematic, outside CI.
+
+==========  =====================================  ======  ========  ========  ==========  ==========  ==========  =======
+Crossing    Process, supply, temperature, cmim     Rise    Boosted   Ref.      Overshoot   Overshoot   Overshoot   Boost
+                                                   ratio   rise      rise      8 (%)       12 (%)      16 (%)      energy
+                                                           (ps)      (ps)                                          (%)
+==========  =====================================  ======  ========  ========  ==========  ==========  ==========  =======
+tt_low      tt, 3.0 V, 27 C                        1.14    498       439       3.2         2.5         2.6         18.0
+ss_cold     ss, 3.0 V, -40 C, bcs                  1.28    524       410       4.7         3.8         4.5         16.8
+ff_hot_low  ff, 3.0 V, 125 C, wcs                  0.71    345       484       2.5         1.5         1.5         19.7
+ss_wcs      ss, 3.0 V, 125 C, wcs                  0.81    407       504       3.6         2.0         1.6         19.2
+ff_bcs      ff, 3.3 V, -40 C, bcs                  1.64    562       343       4.5         3.8         3.4         19.8
+==========  =====================================  ======  ========  ========  ==========  ==========  ==========  =======
+
+Every crossing misses the rise ratio and the boost energy and meets the
+overshoot rows, each listed as a miss of its own (miss:crossing_NAME). The
+schematic of commit a839e66 read rise ratios of 1.33, 1.42, 1.19, 1.21 and
+1.73 at the same crossings. The boost releases short of the step at 3.0 V and
+with the small cmim, which is the window that the falling precharge level
+would open (section 4). At ff_bcs LDN also reaches 3.60 V after EN falls.
 
 6. Mismatch
 -----------
@@ -482,19 +628,19 @@ following table gives the result on the schematic.
      - Value
      - Limit
    * - dnl_max_lsb, mean of 40 samples (LSB)
-     - 0.0143
+     - 0.0140
      -
    * - dnl_max_lsb, sigma (LSB)
-     - 0.0030
+     - 0.0033
      -
    * - dnl_max_lsb, mean + 3 sigma (LSB)
-     - 0.023
+     - 0.024
      - 0.25
    * - dnl_max_lsb, least and largest sample (LSB)
-     - 0.0094, 0.0235
+     - 0.0084, 0.0229
      -
    * - LSB, least and largest sample, and sigma over the samples (mA)
-     - 28.52, 29.23, 0.15
+     - 28.60, 29.18, 0.14
      -
 
 The row holds on the schematic by a factor of ten. The followers MS2F and
@@ -507,8 +653,8 @@ G2.
 The stress bench (``python3 -m taivo.sim.stress``, a command bench of
 signoff) reads the netlist that signoff gives it, follows its subcircuits down
 from ``vcsel_driver`` and visits every sg13_hv_nmos and sg13_hv_pmos instance,
-1138 on the schematic, of which the sink revision added six to each slice and
-twelve at the top. It writes one ngspice deck for each case with the pulse
+1170 on the schematic, of which the NAND that now drives G5 added two to each
+slice. It writes one ngspice deck for each case with the pulse
 bench's load and well junctions, one pulse of the locked width and a 5 ps
 maximum step, and saves only the nodes of those devices. For every device it
 takes the largest of the six terminal-pair voltages (d-g, d-s, g-s, d-b, s-b
@@ -550,17 +696,35 @@ supply-loss window (``ldn_max_v_supply_loss``).
 ================  ===========================  ===========================  ===========================  =====
 Case              tt                           ss_hot                       ff_cold                      Limit
 ================  ===========================  ===========================  ===========================  =====
-boost, code 4     3.65 (NBNA d-b, bias cell)   3.55 (MS2F d-g, U2)          3.60 (NBNA d-b, bias cell)   3.3
-boost, code 8     3.71 (MK1 d-g, U9)           3.55 (MS2F d-g, U6)          3.86 (MK1 d-g, U9)           3.3
-boost, code 12    4.05 (MK1 d-g, U13)          3.54 (MS2F d-g, U11)         4.25 (MK1 d-g, U14)          3.3
-boost, code 16    3.70 (MR1 d-g, bias cell)    3.54 (MS2F d-g, U15)         3.76 (MG1 d-b, bias cell)    3.3
-fall, code 4      3.87 (MHR d-s, top)          3.61 (MHR d-s, top)          3.79 (MHR d-s, top)          3.3
-fall, code 8      3.87 (MHR d-s, top)          3.61 (MHR d-s, top)          3.79 (MHR d-s, top)          3.3
-fall, code 12     3.87 (MHR d-s, top)          3.61 (MHR d-s, top)          3.79 (MHR d-s, top)          3.3
-fall, code 16     3.87 (MHR d-s, top)          3.61 (MHR d-s, top)          3.79 (MHR d-s, top)          3.3
-supply loss       4.20 (MS2C d-g, U8)          4.46 (MS2C d-g, U2)          4.02 (M3 d-b, U14)           3.3
-LDN, supply loss  1.95                         1.71                         2.01                         3.3
+boost, code 4     3.72 (NG5NA d-s, U0)         3.55 (MS2F d-g, U2)          3.74 (NG5NA d-s, U0)         3.3
+boost, code 8     3.72 (NG5NA d-s, U0)         3.55 (MS2F d-g, U6)          3.84 (MK1 d-g, U9)           3.3
+boost, code 12    4.04 (MK1 d-g, U15)          3.54 (MS2F d-g, U11)         4.23 (MK1 d-g, U12)          3.3
+boost, code 16    6.51 (M4 g-b, U0, at t = 0)  3.54 (MS2F d-g, U14)         3.74 (NG5NA d-s, U15)        3.3
+fall, code 4      3.89 (MHR d-s, top)          3.62 (MHR d-s, top)          3.81 (MHR d-s, top)          3.3
+fall, code 8      3.89 (MHR d-s, top)          3.62 (MHR d-s, top)          3.81 (MHR d-s, top)          3.3
+fall, code 12     3.89 (MHR d-s, top)          3.62 (MHR d-s, top)          3.81 (MHR d-s, top)          3.3
+fall, code 16     3.92 (M4 g-b, U0)            3.62 (MHR d-s, top)          3.81 (MHR d-s, top)          3.3
+supply loss       4.20 (MS2C d-g, U0)          4.46 (MS2C d-g, U2)          4.02 (M3 d-b, U12)           3.3
+LDN, supply loss  1.95                         1.71                         2.00                         3.3
 ================  ===========================  ===========================  ===========================  =====
+
+The code-16 case at tt starts from an operating point that ngspice accepts at
+its default reltol with W4 of U0 at -3.21 V, where a reltol of 1e-4 puts it at
++0.344 V (miss:isolbox_dc_solution). M4's gate to body then reads 6.51 V at
+t = 0, and W4 is still recovering when EN falls, which sets the 3.92 V of the
+fall window. The largest pairs of that case away from the false start are not
+printed by the bench. NG5NA, the lower series device of the NAND that drives
+G5, reads 3.72 V to 3.74 V from drain to source at the boost start: with G5
+at VDDB and both series devices off, the node between them falls to -0.42 V at
+tt as FNE falls (stress_code_4.raw at 1.51 ns).
+
+The stress bench's code-4 and code-16 runs also give V(LDN) - V(B) of slice
+xu0, the voltage across the fired M3. Its largest value within 1.5 ns of EN's
+rise is 2.87 V at tt, 2.52 V at ss_hot and 2.85 V at ff_cold at code 4, where
+LDN stays above VSS, and 2.70 V, 2.29 V and 2.66 V at code 16, each at the
+boost start. When LDN comes back above VSS at code 16 it is 0.92 V, 0.98 V and
+0.85 V (read from stress_code_4.raw and stress_code_16.raw through
+``taivo.sim.stress.read_raw``).
 
 The project's row clamp_hold holds that LDN figure to 3.3 V, the rating of
 the devices on LDN whose gates sit near VSS. The rating row is missed in every

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -12,12 +13,14 @@ import numpy as np
 import pytest
 
 from spice_output import read_value
-from taivo.sim import train_post
+from taivo.layout import pdk
+from taivo.sim import stress, train_post
 from taivo.sizing import driver
 
 ROOT   = Path(__file__).resolve().parents[1]
 BENCH  = ROOT / "benches" / "pulse.sp"
 LIMITS = ROOT / "signoff" / "vcsel_driver.limits.toml"
+CASES  = ROOT / "tests" / "cases" / "pulse_train"
 PERIOD = 6e-9
 STEP   = 5e-12
 VDD    = 3.3
@@ -31,6 +34,28 @@ STEPS = {"on_16": 0.45, "off_16": 0.45, "on_12": 0.35, "on_8": 0.25}
 OVERSHOOT = {"on_16": "overshoot_pct_16", "off_16": "overshoot_off_pct_16",
              "on_12": "overshoot_pct_12", "on_8": "overshoot_pct_8"}
 
+# the VDDB split: stand-in netlists, xu0's Cb (44 x 44 um at cap_typ, as ngspice
+# gives it) and each device's share of the VDDB current in the boosted train
+TWO_SLICES = "driver_two_slices.spice"
+PRECHARGE  = "driver_precharge.spice"
+CB         = 2.91104e-12
+PLATE_A    = "v(xdut.xu0.a)"
+PLATE_B    = "v(xdut.xu0.b)"
+NMOS       = {"xdut.xprn"}
+
+SHARES = {"xdut.xmnsp":     0.10,
+          "xdut.xu0.xm5":   0.30, "xdut.xu1.xm5":   0.30,
+          "xdut.xu0.xig5p": 0.05, "xdut.xu1.xig5p": 0.05,
+          "xdut.xu0.xig6p": 0.10, "xdut.xu1.xig6p": 0.10}
+TERMS  = {"cb": 0.60, "g5": 0.10, "g6": 0.20, "hold": 0.10}
+
+# the second stand-in drives G5 from two devices and adds a precharge level source
+PRECHARGE_SHARES = {"xdut.xmnsp":      0.10, "xdut.xprp":       0.06, "xdut.xprn": 0.04,
+                    "xdut.xu0.xm5":    0.25, "xdut.xu1.xm5":    0.25,
+                    "xdut.xu0.xng5pa": 0.03, "xdut.xu1.xng5pa": 0.03,
+                    "xdut.xu0.xng5pb": 0.02, "xdut.xu1.xng5pb": 0.02,
+                    "xdut.xu0.xig6p":  0.10, "xdut.xu1.xig6p":  0.10}
+
 
 # ------------------------------------------------------------------
 # Synthetic trains
@@ -39,13 +64,13 @@ def ramp(t, start, duration, low, high):
     return low + (high - low) * np.clip((t - start) / duration, 0.0, 1.0)
 
 
-def train(rises, settled=0.5, bias=0.05, ring=None, i_boost=0.0, delay=50e-12):
+def train(rises, settled=0.5, bias=0.05, ring=None, i_boost=0.01, delay=50e-12):
     """Pulses starting at 0.5 ns + k x 6 ns, each a linear rise of the given length.
 
     settled and bias are one level for every pulse or a list with one per pulse;
     the idle current steps to the bias of pulse k 2 ns before the pulse.
     ring = (k, depth): pulse k dips to depth of the step 200 ps after reaching it.
-    The current starts to rise delay after the enable does.
+    The current starts to rise delay after the enable does, and VDDB gives i_boost.
     """
     settled = np.broadcast_to(np.asarray(settled, float), (len(rises),))
     bias    = np.broadcast_to(np.asarray(bias, float), (len(rises),))
@@ -85,18 +110,70 @@ def with_bumps(wave, column, bumps):
     return t, columns
 
 
+def probe_columns(total, shares, reversed=None):
+    """Probe columns of devices that draw the given shares of the VDDB current total.
+
+    A PMOS draws through its source (nine tenths) and bulk (one tenth), and the
+    NMOS here through its drain. PSP signs a PMOS's terminal currents as an
+    NMOS's, and where reversed is set it flags sdint -1 and gives the source's
+    current as ide and the drain's as ise.
+    """
+    flip = np.zeros(np.shape(total), bool) if reversed is None else reversed
+    columns = {}
+    for path, share in shares.items():
+        draw = share * total
+        if path in NMOS:
+            name, sign = f"@n.{path}.nsg13_hv_nmos", 1.0
+            drain, source, bulk = draw, -draw, 0.0 * draw
+        else:
+            name, sign = f"@n.{path}.nsg13_hv_pmos", -1.0
+            drain, source, bulk = -0.9 * draw, 0.9 * draw, 0.1 * draw
+        columns[f"{name}[ise]"]   = sign * np.where(flip, drain, source)
+        columns[f"{name}[ide]"]   = sign * np.where(flip, source, drain)
+        columns[f"{name}[ibe]"]   = sign * bulk
+        columns[f"{name}[sdint]"] = np.where(flip, -1.0, 1.0)
+    return columns
+
+
+def with_split(wave, shares=SHARES, across=None, b=-0.5, reversed=None):
+    """wave with probes that draw shares of its VDDB current and xu0's Cb plates.
+
+    across, a function of time, is V(A) - V(B); 3 V by default. reversed, a
+    function of time, flags the samples where the devices run reversed.
+    """
+    t, columns = wave
+    columns = dict(columns)
+    columns.update(probe_columns(-columns["i(vvddb)"], shares, reversed and reversed(t)))
+    plate = across(t) if across else np.full_like(t, 3.0)
+    columns[PLATE_A] = b + plate
+    columns[PLATE_B] = np.full_like(t, b)
+    return t, columns
+
+
 def write(folder, name, wave):
     t, columns = wave
-    data = np.column_stack([t] + [columns[n] for n in NAMES[1:]])
-    header = " ".join(NAMES)
+    order = NAMES[1:] + [n for n in columns if n not in NAMES]
+    data = np.column_stack([t] + [columns[n] for n in order])
+    header = " ".join(["time"] + order)
     np.savetxt(folder / f"train_{name}.txt", data, header=header, comments="", fmt="%.10e")
 
 
-def folder_with(tmp_path, on_16=None, off_16=None, on_12=None, on_8=None):
-    write(tmp_path, "on_16", on_16 or train([200e-12, 200e-12], i_boost=0.01))
+def folder_with(tmp_path, on_16=None, off_16=None, on_12=None, on_8=None, netlist=TWO_SLICES,
+                cap="typ"):
+    """A run folder of the four trains, the deck's header and a stand-in netlist.
+
+    A boosted code-16 train without probes gets those of with_split.
+    """
+    boosted = on_16 or train([200e-12, 200e-12], i_boost=0.01)
+    if not any(name.startswith("@n.") for name in boosted[1]):
+        boosted = with_split(boosted)
+    write(tmp_path, "on_16", boosted)
     write(tmp_path, "off_16", off_16 or train([400e-12, 400e-12]))
     write(tmp_path, "on_12", on_12 or train([200e-12, 200e-12], settled=0.4))
     write(tmp_path, "on_8", on_8 or train([200e-12, 200e-12], settled=0.3))
+    shutil.copy(CASES / netlist, tmp_path / "cells.spice")
+    deck = (CASES / "run.sp").read_text().replace("cap_typ", f"cap_{cap}")
+    (tmp_path / "run.sp").write_text(deck)
     return tmp_path
 
 
@@ -333,7 +410,10 @@ def test_figure_names(tmp_path):
              "settling_max_pct")
     drift = {f"{kind}_{run}" for kind in kinds for run in RUNS}
     hand  = {f"ns_handover_v_{run}_{number}" for run in RUNS for number in (1, 2)}
-    assert set(found) == kept | drift | hand
+    split = {"energy_pct_cb_16", "energy_pct_g5_16", "energy_pct_g6_16", "energy_pct_hold_16",
+             "energy_pct_rest_16", "energy_rest_share_pct_16", "vddb_unprobed_16",
+             "cb_pc_stored_16", "cb_pc_below_vss_16", "cb_pc_above_vss_16", "cb_pc_left_16"}
+    assert set(found) == kept | drift | hand | split
 
 
 def test_command_prints_drift(tmp_path):
@@ -562,3 +642,200 @@ def test_settling_by_hand_and_largest_in_either_order(tmp_path, rates, largest):
     expected = 100 * 0.5 * largest / (0.35 + 0.775 * largest)
     assert found["settling_max_pct_on_12"] == pytest.approx(expected, rel=1e-3)
     assert found["settling_max_pct_on_8"] == pytest.approx(0.0, abs=1e-9)
+
+
+# ------------------------------------------------------------------
+# VDDB energy split and the charge of Cb
+# ------------------------------------------------------------------
+def split_of(found):
+    return {name: value for name, value in found.items() if name.startswith("energy_pct_")}
+
+
+def test_split_by_hand(tmp_path, capsys):
+    found = train_post.figures(folder_with(tmp_path), PERIOD)
+    figure = found["boost_energy_pct"]
+    for term, share in TERMS.items():
+        assert found[f"energy_pct_{term}_16"] == pytest.approx(share * figure, rel=1e-9), term
+    assert found["energy_pct_rest_16"] == pytest.approx(0.0, abs=1e-9)
+    assert found["vddb_unprobed_16"] == 0
+    assert sum(split_of(found).values()) == pytest.approx(figure, rel=1e-12)
+    assert capsys.readouterr().err == ""
+
+
+@pytest.mark.parametrize("past", [False, True])
+def test_remainder_either_side_of_closure(tmp_path, capsys, past):
+    # each xm5 loses 1.05% or 0.95% of the VDDB current, so 2.1% or 1.9% is left over
+    cut = 0.0105 if past else 0.0095
+    shares = dict(SHARES, **{path: SHARES[path] - cut for path in ("xdut.xu0.xm5",
+                                                                   "xdut.xu1.xm5")})
+    wave = with_split(train([200e-12, 200e-12]), shares)
+    found = train_post.figures(folder_with(tmp_path, on_16=wave), PERIOD)
+    share = 2 * cut * 100
+    assert found["energy_rest_share_pct_16"] == pytest.approx(share, abs=1e-6)
+    assert found["energy_pct_rest_16"] == pytest.approx(share / 100 * found["boost_energy_pct"],
+                                                        rel=1e-6)
+    assert sum(split_of(found).values()) == pytest.approx(found["boost_energy_pct"], rel=1e-12)
+    assert ("does not close" in capsys.readouterr().err) is past
+
+
+def test_devices_feeding_a_term_share_it_and_others_print_by_name(tmp_path, capsys):
+    wave = with_split(train([200e-12, 200e-12]), PRECHARGE_SHARES)
+    found = train_post.figures(folder_with(tmp_path, on_16=wave, netlist=PRECHARGE), PERIOD)
+    figure = found["boost_energy_pct"]
+    expected = {"cb": 0.50, "g5": 0.10, "g6": 0.20, "hold": 0.10, "xprp": 0.06, "xprn": 0.04}
+    assert split_of(found) == pytest.approx(
+        {f"energy_pct_{term}_16": share * figure for term, share in expected.items()}
+        | {"energy_pct_rest_16": 0.0}, rel=1e-9, abs=1e-9)
+    assert found["vddb_unprobed_16"] == 1
+    assert "xdut.cpre" in capsys.readouterr().err
+
+
+def test_device_without_probes_falls_in_the_remainder(tmp_path, capsys):
+    # the capacitor on VDDB, which no probe reads, draws a tenth of the current
+    shares = {path: 0.9 * share for path, share in PRECHARGE_SHARES.items()}
+    wave = with_split(train([200e-12, 200e-12]), shares)
+    found = train_post.figures(folder_with(tmp_path, on_16=wave, netlist=PRECHARGE), PERIOD)
+    assert found["energy_rest_share_pct_16"] == pytest.approx(10.0, abs=1e-6)
+    assert sum(split_of(found).values()) == pytest.approx(found["boost_energy_pct"], rel=1e-12)
+    err = capsys.readouterr().err
+    assert "xdut.cpre" in err and "does not close" in err
+
+
+def test_term_without_devices_is_left_out(tmp_path):
+    folder = folder_with(tmp_path)
+    netlist = folder / "cells.spice"
+    netlist.write_text(re.sub(r"^XMNSP .*\n", "", netlist.read_text(), flags=re.MULTILINE))
+    found = train_post.figures(folder, PERIOD)
+    assert "energy_pct_hold_16" not in found
+    assert found["energy_rest_share_pct_16"] == pytest.approx(10.0, abs=1e-6)
+
+
+def test_reversed_devices_read_the_other_column(tmp_path):
+    # every device runs reversed through the second half of the period, where ise
+    # holds the drain's current
+    wave = with_split(train([200e-12, 200e-12]), reversed=lambda t: t > 9.5e-9)
+    found = train_post.figures(folder_with(tmp_path, on_16=wave), PERIOD)
+    for term, share in TERMS.items():
+        assert found[f"energy_pct_{term}_16"] == pytest.approx(
+            share * found["boost_energy_pct"], rel=1e-9), term
+
+
+@pytest.mark.parametrize("dropped", ["@n.xdut.xu1.xig6p.nsg13_hv_pmos[ibe]",
+                                     "@n.xdut.xu0.xig5p.nsg13_hv_pmos[sdint]",
+                                     "@n.xdut.xu1.xm5.nsg13_hv_pmos[",
+                                     "@n.xdut.xmnsp.nsg13_hv_pmos["])
+def test_missing_probe_fails(tmp_path, dropped):
+    t, columns = with_split(train([200e-12, 200e-12]))
+    kept = {name: value for name, value in columns.items() if not name.startswith(dropped)}
+    with pytest.raises(ValueError, match=re.escape(f"no {dropped}")):
+        train_post.figures(folder_with(tmp_path, on_16=(t, kept)), PERIOD)
+
+
+def test_garbled_probe_fails(tmp_path):
+    folder = folder_with(tmp_path)
+    path = folder / "train_on_16.txt"
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("@n.xdut.xu0.xig5p.nsg13_hv_pmos[ise]")
+    words = lines[300].split()
+    words[column] = words[column].replace("e-", "x-", 1)
+    lines[300] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        train_post.figures(folder, PERIOD)
+
+
+def test_missing_deck_fails(tmp_path):
+    folder = folder_with(tmp_path)
+    (folder / "run.sp").unlink()
+    with pytest.raises(FileNotFoundError):
+        train_post.figures(folder, PERIOD)
+
+
+def plates_and_dip(wave):
+    """The last pulse's LDN dips below VSS while Cb gives 10 V/ns.
+
+    Cb charges from 3 V to 3.2 V after the enable, falls from 6.6 ns to 1.2 V at
+    6.8 ns and drifts from 0.6 V at 6.9 ns to 0.5 V at 9.4 ns. LDN falls from 1.3 V
+    at 6.6 ns to -1 V at 6.7 ns and is back at 6.8 ns, so it is below VSS from
+    6.656522 ns to 6.743478 ns.
+    """
+    def across(t):
+        return np.interp(t, [0, 6.5e-9, 6.6e-9, 6.8e-9, 6.9e-9, 9.4e-9, 9.6e-9, 9.7e-9],
+                         [3.0, 3.0, 3.2, 1.2, 0.6, 0.5, 0.5, 0.0])
+    return with_columns(with_split(wave, across=across), ldn=lambda t, c: dip(t, 6.6e-9))
+
+
+@pytest.mark.parametrize("cap", ["typ", "bcs", "wcs"])
+def test_cb_charge_by_hand(tmp_path, cap):
+    # 3.2 V at the boost start, 0.869565 V given below VSS and 0.5 V left at the release
+    capacitance = CB * pdk.cmim_corner_capacitance(44, 44, cap) / pdk.cmim_capacitance(44, 44)
+    wave = plates_and_dip(train([200e-12, 200e-12]))
+    found = train_post.figures(folder_with(tmp_path, on_16=wave, cap=cap), PERIOD)
+    below = 10e9 * (6.743478e-9 - 6.656522e-9)
+    assert found["cb_pc_stored_16"] == pytest.approx(1e12 * 3.2 * capacitance, rel=1e-6)
+    assert found["cb_pc_below_vss_16"] == pytest.approx(1e12 * below * capacitance, rel=1e-5)
+    assert found["cb_pc_left_16"] == pytest.approx(1e12 * 0.5 * capacitance, rel=1e-6)
+    assert found["cb_pc_above_vss_16"] == pytest.approx(1e12 * (2.7 - below) * capacitance,
+                                                        rel=1e-5)
+
+
+def test_cb_charge_without_a_dip_is_all_above_vss(tmp_path):
+    def across(t):
+        return np.interp(t, [0, 6.6e-9, 6.8e-9], [3.0, 3.0, 0.4])
+    wave = with_split(train([200e-12, 200e-12]), across=across)
+    found = train_post.figures(folder_with(tmp_path, on_16=wave), PERIOD)
+    assert found["cb_pc_below_vss_16"] == 0.0
+    assert found["cb_pc_above_vss_16"] == pytest.approx(1e12 * 2.6 * CB, rel=1e-6)
+
+
+def test_missing_plate_fails(tmp_path):
+    t, columns = with_split(train([200e-12, 200e-12]))
+    del columns[PLATE_B]
+    with pytest.raises(ValueError, match=re.escape(f"no {PLATE_B}")):
+        train_post.figures(folder_with(tmp_path, on_16=(t, columns)), PERIOD)
+
+
+def test_probe_script_lists_every_mos_device_on_vddb(tmp_path):
+    script = folder_with(tmp_path, netlist=PRECHARGE) / "vddb_probes.cmd"
+    result = subprocess.run([sys.executable, "-m", "taivo.sim.train_post", "probes", str(script)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    lines = script.read_text().splitlines()
+    assert lines[:2] == ["*ng_script", f"set split = ( {PLATE_A} {PLATE_B} )"]
+    assert all(re.fullmatch(r"set split = \( \$split( @n\.\S+\[\w+\])+ \)", line)
+               for line in lines[2:])
+    listed = set(" ".join(lines[2:]).split()) - {"set", "split", "=", "(", ")", "$split"}
+    expected = {f"@n.{path}.nsg13_hv_{'nmos' if path in NMOS else 'pmos'}[{quantity}]"
+                for path in PRECHARGE_SHARES for quantity in ("ise", "ide", "ibe", "sdint")}
+    # the NMOS has its drain alone on VDDB, so its bulk current is not asked for
+    assert listed == expected - {"@n.xdut.xprn.nsg13_hv_nmos[ibe]"}
+
+
+def test_probe_script_fails_without_a_deck(tmp_path):
+    script = tmp_path / "vddb_probes.cmd"
+    result = subprocess.run([sys.executable, "-m", "taivo.sim.train_post", "probes", str(script)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert not script.exists()
+
+
+def test_bench_saves_the_split_in_the_boosted_code_16_run_alone():
+    lines = [line.strip() for line in BENCH.read_text().splitlines()]
+    control = lines[lines.index(".control"):lines.index(".endc")]
+    assert "source vddb_probes.cmd" in control
+    assert any(line.startswith("shell ") and "train_post probes vddb_probes.cmd" in line
+               for line in control)
+    saves  = [line for line in control if line.startswith("save ")]
+    writes = [line for line in control if line.startswith("wrdata ")]
+    assert saves == ["save $train $split"] + ["save $train"] * 3
+    assert writes == ["wrdata train_on_16.txt $train $split"] + [
+        f"wrdata train_{run}.txt $train" for run in ("off_16", "on_12", "on_8")]
+
+
+def test_driver_feeds_every_named_term_from_vddb():
+    cells = stress.subcircuits(stress.logical_lines(ROOT / "cells" / "vcsel_driver.spice"))
+    devices = train_post.supplied_devices(cells)
+    assert set(train_post.TERMS.values()) <= {device.term for device in devices}
+    slices = stress.slices(cells["vcsel_driver"][1])
+    feeding_a = {device.path for device in devices if device.term == "cb"}
+    assert feeding_a == {f"xdut.{item}.xm5" for item in slices}

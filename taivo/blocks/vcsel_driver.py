@@ -109,13 +109,14 @@ def slice_subckt(sizing):
     # D1N falls on H to turn M1 on, and rises as soon as EN falls
     net.nand3("ND", "D1N", "H", "SEL", "EN", "VDD", "VSS", g1["nand_wn"], g1["nand_wp"], ln, lp)
 
-    # M5 and M6 gates from VDDB. M5 must be off before M6 pulls A down, so G6
-    # follows FN through two more stages.
+    # M5 and M6 gates from VDDB. G6 follows FN through two more stages, so M5
+    # is off before M6 pulls A down. G5 falls only once FNE is high as well, on
+    # the edge that turns G6 off, so M5 and M6 overlap only while G6 falls.
     g6, g5 = ctl["G6"], ctl["G5"]
-    net.inv("IG5", "G5", "FN", "VDDB", "VSS", g5["wn"], g5["wp"], g5["mn"], g5["mp"])
     net.inv("IE1", "FE", "FN", "VDD", "VSS", 2 * wn, 2 * wp, ln=ln, lp=lp)
     net.inv("IE2", "FNE", "FE", "VDD", "VSS", 4 * wn, 4 * wp, ln=ln, lp=lp)
     net.inv("IG6", "G6", "FNE", "VDDB", "VSS", g6["wn"], g6["wp"], g6["mn"], g6["mp"])
+    net.nand("NG5", "G5", "FN", "FNE", "VDDB", "VSS", g5["wn"], g5["wp"])
 
     # well of the gate controls, the lower of VSS and LDN
     well = ctl["well"]

@@ -129,6 +129,17 @@ def subcircuits(lines):
     return cells
 
 
+def child_ports(cells, cell, name, terminals, child, stack):
+    """The ports of a subcircuit instance's cell, once its nets and nesting are checked."""
+    if child in stack:
+        raise ValueError(f"{child} instantiates itself")
+    ports = cells[child][0]
+    if len(ports) != len(terminals):
+        raise ValueError(f"{cell}: {name} has {len(terminals)} nets, "
+                         f"{child} has {len(ports)} ports")
+    return ports
+
+
 def hv_devices(lines, nets, top=TOP, prefix=INSTANCE):
     """Every sg13_hv_nmos and sg13_hv_pmos under top, with ngspice's flattened node names.
 
@@ -160,12 +171,7 @@ def hv_devices(lines, nets, top=TOP, prefix=INSTANCE):
                 devices.append(Device(f"{path}.{name}", child, tuple(map(node, terminals)),
                                       cell, name))
             elif child in cells:
-                if child in stack:
-                    raise ValueError(f"{child} instantiates itself")
-                ports = cells[child][0]
-                if len(ports) != len(terminals):
-                    raise ValueError(f"{cell}: {name} has {len(terminals)} nets, "
-                                     f"{child} has {len(ports)} ports")
+                ports = child_ports(cells, cell, name, terminals, child, stack)
                 visit(child, f"{path}.{name}", dict(zip(ports, map(node, terminals))),
                       stack + (child,))
 

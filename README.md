@@ -61,9 +61,13 @@ their reasons and best figures.
 | models/ | Verilog-A of the VCSEL |
 | benches/ | ngspice decks |
 | cells/ | generated schematics, each naming its generator in the first line |
-| signoff/ | configurations, the copied limits and the pending list |
+| signoff/ | configurations, the copied limits and the pending list; signoff/studies/ holds configurations of runs outside CI |
 | tests/ | pytest, with tests/cases/ for inputs written here and tests/faults/ for the planted faults |
 | doc/ | design notes, datasheets, design review table and budget |
 
 `make` builds the VCSEL model, every schematic and every layout into build/,
-with the isolbox include of the unit cell's wells.
+with the isolbox include of the unit cell's wells. Two runs stay outside CI
+because of their time: `make train-20` runs the pulse bench with 20 pulses at
+tt, and `make crossings` runs it on the schematic at the five corner crossings
+of signoff/studies/crossings.toml and prints one table against the locked
+limits (about 10 minutes on three cores).
