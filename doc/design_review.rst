@@ -382,9 +382,10 @@ or run that covers it, or the step of the plan that will.
        (15.1%), M6's gate drive (3.90%), M5's gate drive (1.50%) and the NS
        hold (0.045%); ss_hot reads 17.5% and ff_cold 22.0% (``signoff sim
        signoff/vcsel_driver.toml pulse --corner CORNER --schematic``,
-       energy_pct_*_16). The sizing model has no energy terms, and its Cb
-       recharge at the schematic's 2.91 pF gives 13.3% against the bench's
-       15.1% at tt (miss:sizing_model_losses).
+       energy_pct_*_16). The sizing model's energy terms (``python -m
+       taivo.sizing energy``, ``tests/test_sizing_energy.py``) come within
+       20% of each of the bench's terms at tt, and at the model's own design
+       they add up to 16.1%, over the row (miss:sizing_model_losses).
    * - DR18
      - A short form ranked by the intact design drops the supply-loss case,
        so the clamp fault is never caught.
@@ -420,10 +421,10 @@ or run that covers it, or the step of the plan that will.
        VNS, a diode fed from VDDB, both sources and sinks. The pulse bench
        prints V(NS) of slice xu0 at every hand-over (ns_handover_v_RUN_N)
        and the settling within each pulse (settling_max_pct_RUN). With it
-       the settled current of code 16 moves by -0.65% of the step over four
-       pulses at tt, -1.11% at ss_hot and -0.40% at ff_cold, but the idle
-       current falls from 47.5 mA before the first pulse to 41.5 mA before
-       the fourth at tt, and NS meets LDN at about 0.18 V instead of its
+       the settled current of code 16 moves by -0.64% of the step over four
+       pulses at tt, -1.29% at ss_hot and -0.40% at ff_cold, but the idle
+       current falls from 47.5 mA before the first pulse to 41.0 mA before
+       the fourth at tt, and NS meets LDN at about 0.16 V to 0.19 V instead of its
        settled level near 1.1 V, because VNS is a fixed 0.78 V and M2 turns
        on before M1 (``signoff sim signoff/vcsel_driver.toml pulse --corner
        CORNER --schematic``; miss:train_drift, miss:ns_hold).

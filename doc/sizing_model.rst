@@ -105,12 +105,15 @@ The following table lists the modules.
      - scipy integration of the same loop and of the whole pulse
    * - ``driver``
      - corners, charge sharing with LDN, hand-over, firing map and window
+   * - ``energy``
+     - energy drawn from VDDB in one period at code 16, and the pulse bench's
+       figures at tt
    * - ``__main__``
      - the tables of this note
 
 Each table below names the command that prints it, and ``python -m
 taivo.sizing`` prints them all. The output is deterministic. The tests are ``python -m pytest -q
-tests/test_sizing*.py``, and they run in about 6 s.
+tests/test_sizing*.py``, and they run in about 8 s.
 
 2. Rise through the wire
 ------------------------
@@ -908,7 +911,124 @@ then leaves tt, with its lower precharge and nominal cmim, short of the target.
 Of the slopes in the table, only 0.75 V per volt keeps every code of the map
 within 10% at all three corners.
 
-10. Limits of the model
+10. Energy from VDDB
+--------------------
+
+The model counts the energy that VDDB gives in one period at code 16 in the
+pulse bench's four terms. The Cb recharge is n_b x Cb x the precharge level x
+VDDB, with the charge that the drains of M5 and M6 take on A. When EN falls, M4
+returns B to VSS while M6 still holds A at VSS, so most of the charge left on Cb
+at the release goes to VSS and the recharge starts from 0 V. The gate drives
+count, in every fired cell, the gate charge of M6 and of M5 from VDDB, the
+further charge of their gate-drain overlaps as A falls, and the drains of their
+driver stages (IG6P and IG6N on G6, NG5PA, NG5PB and NG5NA on G5). The NS hold
+is the current of MNSP times VDDB and the period. The VCSEL energy of the period
+is the code-16 target current for t_width and the bias current for the rest of
+the period, each at the knee plus the VCSEL's series resistance times the
+current. The sizes are read from the driver's sizing file through the
+generator of its schematic.
+
+The device charges are those of the kit's hv models at tt and 27 C, read from
+ngspice transients of single 10 um fingers for a 3.3 V swing and fitted at two
+lengths for the gate. The following table gives them. The gate's area term is
+80% (NMOS) and 76% (PMOS) of Cox x 3.3 V from the kit's oxide thickness
+(7.43 nm and 6.95 nm), since the gate takes little charge below the threshold. Other swings scale linearly.
+``python -m pytest -q tests/test_sizing_energy.py`` compares every device of the
+terms with ngspice at its own finger, within 3%, and within 10% for the
+conducting drain of NG5PA, whose 20 um finger takes 2.89 fC per um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Charge for 3.3 V
+     - sg13_hv_nmos
+     - sg13_hv_pmos
+   * - gate from off to on, per um2 of W x L
+     - 12.23 fC
+     - 12.52 fC
+   * - gate overlaps and fringes, per um of W
+     - 1.892 fC
+     - 0.771 fC
+   * - off gate as its drain swings, per um of W
+     - 1.118 fC
+     - 0.551 fC
+   * - drain with the device off, per um of W
+     - 1.987 fC
+     - 1.393 fC
+   * - drain with the device on, per um of W
+     -
+     - 2.727 fC
+   * - MNSP into the hold diode at 0.78 V, per square
+     -
+     - 85.95 uA
+
+The following table gives the terms at tt in % of the VCSEL energy, for the
+schematic's own values (16 cells of 2.91 pF precharged to VDDB) and for the
+model's design (16 cells of 2.20 pF precharged to 2.775 V), beside the pulse
+bench's split of the schematic (``python -m taivo.sizing energy``; the bench's
+figures are those of ``signoff sim signoff/vcsel_driver.toml pulse --corner tt
+--schematic`` at commit ffbffa4). The ratio is the schematic's figure over the
+bench's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Term
+     - Schematic
+     - Design
+     - Bench
+     - Ratio
+   * - VCSEL energy
+     - 3.433 nJ
+     - 3.433 nJ
+     - 3.80 nJ
+     - 0.903
+   * - Cb recharge
+     - 16.01%
+     - 10.41%
+     - 15.10%
+     - 1.060
+   * - M6 gate drive
+     - 4.13%
+     - 4.07%
+     - 3.90%
+     - 1.060
+   * - M5 gate drive
+     - 1.56%
+     - 1.54%
+     - 1.50%
+     - 1.038
+   * - NS hold
+     - 0.050%
+     - 0.050%
+     - 0.045%
+     - 1.102
+   * - total
+     - 21.75%
+     - 16.07%
+     - 20.55%
+     - 1.058
+
+Every term is within 20% of the bench's. The model's VCSEL energy is 10% short
+of the bench's, because the bench's current pulse outlasts EN by more than its
+settled current (0.498 A) falls short of the target (0.528 A). In a three-pulse
+code-16 train on the pulse bench's deck at tt (run once outside the benches,
+with A, B, G5, G6 and the currents of M5 and M6 of slice xu0 saved), the
+current passes half its step 0.85 ns after EN rises and falls through it again
+1.44 ns after EN falls, so the pulse lasts about 3.6 ns. In energy the model's
+terms are therefore up to 6% below the bench's (549.7 pJ against 573.8 pJ for
+the Cb recharge, 141.9 pJ against 148.2 pJ for M6's gate drive and 53.4 pJ
+against 57.0 pJ for M5's).
+
+In the same run Cb of xu0 is recharged from 0.14 V, and M6 still takes about
+0.4 pC of M5's charge after the pulse (miss:m5_m6_overlap), which the model
+leaves out. A recharge from the release level (0.55 V), as if Cb kept its
+charge, would give 13.55% (ratio 0.90). At the model's design the total is
+16.1%, above the 15% boost energy row, with 4.1% in M6's gate drive alone.
+
+11. Limits of the model
 -----------------------
 
 The model leaves out the following effects, which the Optuna study and the
@@ -922,3 +1042,5 @@ benches cover.
 - The perimeter part of the cmim, which the kit does not scale with the corner
   (0.4% of a 28.8 um cell).
 - Reversal of the loop current, which would turn the VCSEL off.
+- The delays from EN to the laser current and the overlap current of M5 and M6
+  after the pulse, which section 10 compares with the bench.

@@ -357,9 +357,10 @@ Less than half of the stored charge leaves Cb while LDN is below VSS, where it
 builds the current; the charge that leaves above VSS charges LDN's
 capacitance back up after the hand-over and feeds M3 while B rises to the
 release level. The Cb term includes any current of M5 while M6 still
-conducts after the pulse (miss:m5_m6_overlap). The sizing model has no energy
-terms: its Cb recharge at the schematic's 2.91 pF and 3.3 V is 13.3% at tt,
-and it puts 6.59 pC of a cell's charge below VSS and 1.12 pC above
+conducts after the pulse (miss:m5_m6_overlap). The sizing model's energy
+terms at the schematic's sizes (Sizing model of the boost, section 10) are
+16.0%, 4.13%, 1.56% and 0.050% at tt, each within 20% of the bench's, but it
+puts 6.59 pC of a cell's charge below VSS and 1.12 pC above
 (miss:sizing_model_losses).
 
 5. Figures
@@ -534,21 +535,22 @@ four-pulse train.
 Pulse  Settled (mA)  Idle (mA)  Rise (ps)  Overshoot  Settling   V(NS)    Settled, BST  Rise, BST
                                            (%)        (%)        (V)      low (mA)      low (ps)
 =====  ============  =========  =========  =========  =========  =======  ============  =========
-1      500.4         47.5       171        2.0        -1.12      0.188    490.1         360
-2      499.0         43.8       171        0.9        -0.41      0.183    488.6         372
-3      498.1         41.8       168        0.6        -0.26      0.180    487.6         371
-4      497.5         41.5       167        0.6        -0.22      0.181    487.0         370
-10     496.5         41.4       166        0.5        -0.21      0.180    485.8         367
-20     496.4         41.3       166        0.5        -0.21      0.180    485.7         367
+1      500.6         47.5       179        1.5        -0.72      0.190    489.9         359
+2      499.2         43.6       170        0.4        +0.04      0.170    488.3         372
+3      498.3         41.4       166        0.3        +0.21      0.161    487.3         370
+4      497.7         41.0       165        0.3        +0.25      0.159    486.7         369
+10     496.7         40.8       164        0.2        +0.27      0.158    485.5         366
+20     496.6         40.8       164        0.2        +0.27      0.158    485.4         366
 =====  ============  =========  =========  =========  =========  =======  ============  =========
 
 The train settles within about four pulses: the settled current of code 16
-moves by -0.90% of the first pulse's step over 20 pulses, and by 0.2 mA from
+moves by -0.89% of the first pulse's step over 20 pulses, and by 1.1 mA from
 the fourth pulse on, and the rise, the overshoot and V(NS) at the hand-over
-repeat from pulse to pulse. The idle current settles at 41.3 mA, 6.2 mA under
+repeat from pulse to pulse. The idle current settles at 40.8 mA, 6.7 mA under
 its level before the first pulse (miss:train_drift). The bench's ratio over 20
-pulses is 0.476, as over four. Rise is to the last upward 90% crossing, which
-here is also the first.
+pulses is 0.498, as over four. Rise is to the last upward 90% crossing, which
+here is also the first. The run took 1610 s on one core while other
+simulations ran beside it.
 
 The specification's ranges allow corners that the three locked ones do not
 cover. ``make crossings`` runs the pulse bench on the schematic at five

@@ -6,7 +6,8 @@ import sys
 
 import numpy as np
 
-from taivo.sizing import driver, ode, rlc, wire
+from taivo.blocks import vcsel_driver as schematic
+from taivo.sizing import driver, energy, ode, rlc, wire
 
 CORNERS = ("tt", driver.SLOW_CORNER, driver.FAST_CORNER)
 
@@ -15,6 +16,9 @@ PAPER = {"inductance": 1e-9, "resistance": 0.05, "v_start": -3.2, "i_bias": 0.1,
          "i_unit": 1 / 16, "drive": 0.55}
 
 GAINS = (1.0, 0.5, 0.0, -0.25, -0.5, -0.75, -1.0, -1.25, -1.5)
+
+ENERGY_ROWS = {"cb": "Cb recharge", "g6": "M6 gate drive", "g5": "M5 gate drive",
+               "hold": "NS hold", "total": "total"}
 
 
 # ------------------------------------------------------------------
@@ -241,6 +245,60 @@ def section_handover(corners):
           rows)
 
 
+def section_energy(corners):
+    tt     = corners["tt"]
+    chosen = chosen_design(corners)
+    boosts = driver.corner_boosts(corners, chosen.middle, chosen.precharge)
+    fired  = driver.firing_map(boosts, (energy.CODE,))[energy.CODE][0]
+    level  = chosen.precharge.level(tt.vdd)
+    c_fall = driver.corner_boost(tt, chosen.middle, chosen.precharge).c_cell
+    sizing = schematic.load_sizing()
+    cells  = schematic.cells(sizing)
+    c_cell = energy.cell_capacitance(sizing, tt)
+    own    = energy.terms(tt, c_cell, tt.vdd, cells, sizing)
+    design = energy.terms(tt, c_fall, level, fired, sizing)
+    bench  = energy.read_bench()
+    agree  = f"within {100 * energy.AGREE:.0f}%"
+
+    # percentages
+    rows = []
+    for term, label in ENERGY_ROWS.items():
+        ratio = own.pct(term) / energy.bench_pct(bench, term)
+        rows.append([label, f"{own.pct(term):.3f}", f"{design.pct(term):.3f}",
+                     f"{energy.bench_pct(bench, term):.3f}", f"{ratio:.3f}",
+                     "yes" if energy.within(ratio) else "no"])
+    table(f"energy: VDDB energy of one period at code {energy.CODE}, tt, in % of the VCSEL "
+          f"energy; schematic {cells} cells of {pf(c_cell)} pF to {tt.vdd:.3f} V, design "
+          f"{fired} cells of {pf(c_fall)} pF to {level:.3f} V",
+          ["term", "schematic %", "design %", "bench %", "ratio", agree], rows)
+
+    # energies
+    laser = 1e-9 * bench["vcsel_energy_nj_16"]
+    rows  = [["VCSEL", f"{own.vcsel * 1e12:.1f}", f"{laser * 1e12:.1f}",
+              f"{own.vcsel / laser:.3f}", "yes" if energy.within(own.vcsel / laser) else "no"]]
+    for term, label in ENERGY_ROWS.items():
+        value = own.total if term == "total" else getattr(own, term)
+        other = energy.bench_pct(bench, term) / 100 * laser
+        rows.append([label, f"{value * 1e12:.1f}", f"{other * 1e12:.1f}", f"{value / other:.3f}",
+                     "yes" if energy.within(value / other) else "no"])
+    table("energy: the schematic's terms in pJ per period, the bench's from its % and its VCSEL "
+          "energy",
+          ["term", "model (pJ)", "bench (pJ)", "ratio", agree], rows)
+
+    # Cb of one cell
+    left = -driver.RELEASE_LEVEL
+    kept = energy.terms(tt, c_cell, tt.vdd, cells, sizing, start=left)
+    rows = [["stored", f"{c_cell * tt.vdd * 1e12:.2f}", f"{bench['cb_pc_stored_16']:.2f}"],
+            ["left at the release", f"{c_cell * left * 1e12:.2f}",
+             f"{bench['cb_pc_left_16']:.2f}"]]
+    table("energy: charge of Cb of one cell (pC)", ["charge", "model", "bench"], rows)
+    ratio = kept.pct("cb") / energy.bench_pct(bench, "cb")
+    print(f"The model returns the charge left at the release to VSS before M5 recharges Cb. "
+          f"Recharged from {left:.2f} V instead, Cb takes {kept.pct('cb'):.3f}% "
+          f"(ratio {ratio:.3f}).")
+    print()
+
+
 SECTIONS = {
     "wire":     section_wire,
     "paper":    section_paper,
@@ -248,6 +306,7 @@ SECTIONS = {
     "window":   section_window,
     "map":      section_map,
     "handover": section_handover,
+    "energy":   section_energy,
 }
 
 

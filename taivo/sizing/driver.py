@@ -106,6 +106,7 @@ class Corner:
     i_bias:           float
     i_unit:           float
     t_width:          float
+    t_period:         float
 
     def loop(self):
         """The VCSEL's series resistance in the loop, its knee in the drive."""
@@ -153,6 +154,7 @@ def load_corners(path=LIMITS):
             i_bias           = _number(params, "i_bias", where),
             i_unit           = _number(params, "i_unit", where),
             t_width          = _number(params, "t_width", where),
+            t_period         = _number(params, "t_period", where),
         )
         corners[corner.name] = corner
 
