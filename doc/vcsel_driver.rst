@@ -257,8 +257,8 @@ Cb                                     ss_hot rise     tt overshoot    ff_cold
 44 x 44 um, 2.91 pF                    608             1.5             1.4
 48 x 48 um, 3.46 pF                    446             7.1             10.2
 50 x 50 um, 3.76 pF                    314             11.4            14.9
-52 x 52 um, 4.06 pF, ideal falling     300             4.5             6.4
-level on M5 (code 8)                                   (4.3)           (13.5)
+52 x 52 um, ideal falling level        300             4.5             6.4
+52 x 52 um, ideal level, code 8        none            4.3             13.5
 =====================================  ==============  ==============  ==============
 
 With a precharge to VDDB no cmim both lifts ss_hot and holds tt and ff_cold
@@ -730,43 +730,46 @@ boost start. When LDN comes back above VSS at code 16 it is 0.92 V, 0.98 V and
 
 The project's row clamp_hold holds that LDN figure to 3.3 V, the rating of
 the devices on LDN whose gates sit near VSS. The rating row is missed in every
-case at every corner. Six causes set the figures, and the node voltages below
+case at every corner. Seven causes set the figures, and the node voltages below
 are read from the bench's raw files of the runs in the table (stress_CASE.raw
 in each run folder, through ``taivo.sim.stress.read_raw``).
 
-1. MK1 sees up to 4.25 V from drain to gate at the boost start. MG1 pulls G1
+1. MK1 sees up to 4.23 V from drain to gate at the boost start. MG1 pulls G1
    down with LDN while MRK holds KO at D1N, which is high in every unselected
    cell and in a selected cell until D1 rises after H. At code 12 at ff_cold
-   G1 of the unselected cell U14 reaches -0.93 V while KO sits at 3.31 V
-   (-0.78 V and 3.27 V at tt). MK1's gate does not ride on the negative
-   node, which is the case DR3 of the design review describes.
-2. EN's 50 ps edges couple the timing nodes HC and HC2 to -0.57 V and -0.56 V
-   as EN falls at tt (-0.61 V and -0.59 V at ss_hot, -0.49 V and -0.47 V at
-   ff_cold), so MHR and MH2R, whose sources are at VDD, see 3.87 V from drain
+   G1 of the unselected cell U12 reaches -0.90 V while KO sits at 3.33 V
+   (-0.78 V and 3.26 V at tt in U15). MK1's gate does not ride on the
+   negative node, which is the case DR3 of the design review describes.
+2. EN's 50 ps edges couple the timing nodes HC and HC2 to -0.59 V and -0.57 V
+   as EN falls at tt (-0.62 V and -0.60 V at ss_hot, -0.51 V and -0.49 V at
+   ff_cold), so MHR and MH2R, whose sources are at VDD, see 3.89 V from drain
    to source at tt. As EN rises, the bias cell's node BW is pushed to 3.65 V
    at tt, which NBNA sees from drain to body.
-3. D1 of the selected cells dips to -0.31 V at the boost start at code 16 at
-   tt (-0.28 V at code 4 at ff_cold), so ID1P, whose source is at VDD, sees
-   up to 3.67 V from drain to source.
+3. D1 of the selected cells dips to -0.30 V at the boost start at code 16 at
+   tt (-0.37 V at ff_cold, -0.28 V at code 4 there), so ID1P, whose source is
+   at VDD, sees more than VDD from drain to source.
 4. When VDD falls in 100 ps, the nBuLay and NWell ring of every isolbox, tied
    to VDD, fall with it and couple the wells down through their junctions. At
-   tt W3 of U0 falls to -2.41 V and W1 to -1.54 V while the clamps hold LDN
-   below 1.96 V. M3 then sees 4.02 V from drain to body at ff_cold.
+   tt W3 of U0 falls to -2.46 V and W1 to -1.53 V while the clamps hold LDN
+   below 1.95 V. M3 then sees 4.02 V from drain to body at ff_cold.
 5. The falling rail also pulls the D1N nodes down through the gate
    capacitance of the PMOS of their D1 drivers, whose sources and drains fall
-   with the rail: the bias cell's D1N to -2.19 V at tt and that of U0 to
+   with the rail: the bias cell's D1N to -2.18 V at tt and that of U0 to
    -1.26 V. The bias cell's KO follows through CKO to -1.94 V. MS2C, whose
    drain and source sit on D1N and whose gate on VF, sees 4.20 V from drain
-   to gate at tt and 4.46 V at ss_hot, because VF keeps 3.09 V and 3.47 V on
-   its cmim (miss:ms2c_supply_loss).
+   to gate at tt and 4.46 V at ss_hot, because VF still holds 2.94 V and
+   3.32 V on its cmim at that moment (miss:ms2c_supply_loss).
 6. At ss_hot VF stands at 3.45 V, above the 3.0 V supply, and MS2F sees
-   3.55 V from drain to gate in every unselected slice and in every slice
+   3.54 V from drain to gate in every unselected slice and in every slice
    before H2, while its drain E is at VSS (miss:vf_headroom).
+7. The node between the two series devices of the NAND that drives G5 falls
+   to -0.42 V at tt as FNE falls at the boost start, while G5 stays at VDDB,
+   so NG5NA sees 3.72 V from drain to source (3.74 V at ff_cold).
 
-M1 holds the rating in paced operation, with 2.44 V at tt, 2.26 V at ss_hot
-and 2.69 V at ff_cold as its largest pair over the pulses. M3 does not at tt
-and ff_cold: it sees 3.19 V and 3.55 V from drain to gate in the fall of
-code 16, where LDN rises to 3.19 V and 3.55 V after EN falls
+M1 holds the rating in paced operation, with 2.46 V at tt, 2.24 V at ss_hot
+and 2.71 V at ff_cold as its largest pair over the pulses. M3 holds it at tt
+with 3.22 V but not at ff_cold with 3.57 V, from drain to gate in the fall of
+code 16, where LDN rises after EN falls
 (miss:ldn_after_fall_driver). At tt and ff_cold the supply equals the rating,
 so any swing of a logic node beyond the rails breaks the row, and most logic
 devices, the new NAND NE, IEP, IEN and the H2 buffer among them, read between
@@ -793,30 +796,30 @@ the H generator (timing).
 =======  =======  ==========  ====  ========  ===============  ====
 Device   Part     Pulses (V)  Pair  Case      Supply loss (V)  Pair
 =======  =======  ==========  ====  ========  ===============  ====
-M1       unit     2.69        d-g   fall 12   3.34             d-b
+M1       unit     2.71        d-g   fall 12   3.33             d-b
 M2       unit     2.18        d-s   fall 16   1.44             g-s
-M3       unit     3.55        d-g   fall 16   4.02             d-b
-M4       unit     3.61        g-b   fall 16   2.87             s-b
-M5       unit     3.47        d-g   fall 16   3.28             d-g
-M6       unit     3.60        d-s   boost 8   3.30             d-g
-MB1A     unit     2.13        d-s   fall 16   3.34             d-s
-MB1B     unit     2.13        g-s   fall 16   3.34             g-s
-MB3A     unit     3.30        d-s   fall 16   4.02             d-s
-MB3B     unit     3.30        g-s   fall 16   4.02             g-s
-MB4A     unit     1.38        d-g   boost 16  2.87             g-s
-MB4B     unit     1.38        d-g   boost 16  2.87             d-s
+M3       unit     3.57        d-g   fall 16   4.02             d-b
+M4       unit     3.55        g-b   fall 16   2.83             s-b
+M5       unit     3.41        d-g   fall 16   3.28             d-g
+M6       unit     3.57        d-s   boost 4   3.30             d-g
+MB1A     unit     2.13        d-s   fall 16   3.33             d-s
+MB1B     unit     2.13        g-s   fall 16   3.33             g-s
+MB3A     unit     3.36        d-s   fall 16   4.02             d-s
+MB3B     unit     3.36        g-s   fall 16   4.02             g-s
+MB4A     unit     1.40        d-s   fall 16   2.83             g-s
+MB4B     unit     1.40        g-s   fall 16   2.83             d-s
 IBBN     control  3.32        d-s   boost 16  3.36             d-g
 IBBP     control  3.32        d-g   boost 16  3.36             d-g
 IBNN     control  3.30        d-g   boost 4   3.28             d-g
 IBNP     control  3.30        d-g   boost 4   3.28             d-g
 ID1C     control  1.72        d-g   boost 16  1.47             d-g
-ID1N     control  3.46        d-g   boost 12  3.30             d-g
+ID1N     control  3.45        d-g   boost 12  3.30             d-g
 ID1P     control  3.67        d-s   boost 16  3.30             d-g
 ID4N     control  3.41        d-s   boost 4   3.29             d-g
-ID4P     control  3.41        d-s   boost 16  3.29             d-g
+ID4P     control  3.40        d-g   fall 4    3.29             d-g
 IE1N     control  3.44        d-s   fall 16   3.30             d-g
 IE1P     control  3.41        d-g   boost 4   3.30             d-g
-IE2N     control  3.45        d-s   boost 4   3.30             d-g
+IE2N     control  3.44        g-s   fall 16   3.30             d-g
 IE2P     control  3.43        d-g   fall 4    3.30             d-g
 IEC      control  1.64        d-g   boost 4   1.48             d-g
 IEN      control  3.44        g-b   boost 4   3.24             d-g
@@ -825,28 +828,26 @@ IFN      control  3.59        d-g   fall 16   3.33             d-g
 IFNN     control  3.41        d-s   boost 4   3.30             d-g
 IFNP     control  3.40        d-g   fall 16   3.30             d-g
 IFP      control  3.62        g-s   fall 4    3.33             d-g
-IG5N     control  3.48        d-s   fall 12   3.29             d-g
-IG5P     control  3.41        d-g   boost 4   3.29             d-g
-IG6N     control  3.45        g-s   boost 4   3.34             d-g
-IG6P     control  3.43        d-g   boost 4   3.34             d-g
-MF3      control  3.55        d-s   fall 16   2.92             g-s
-MF4      control  3.61        d-b   fall 16   2.87             g-b
+IG6N     control  3.44        g-s   boost 4   3.35             d-g
+IG6P     control  3.43        d-g   boost 4   3.35             d-g
+MF3      control  3.57        d-s   fall 16   2.92             g-s
+MF4      control  3.55        d-b   fall 16   2.83             g-b
 MFH      control  3.45        d-b   boost 16  3.31             d-s
-MFK      control  4.25        d-s   boost 12  3.31             d-s
-MG1      control  3.55        g-s   fall 16   3.31             d-b
+MFK      control  4.23        d-s   boost 12  3.31             s-b
+MG1      control  3.57        g-s   fall 16   3.31             d-b
 MH3      control  3.45        g-b   boost 16  3.31             d-g
-MHN      control  3.44        g-b   boost 4   1.33             g-s
-MK1      control  4.25        d-g   boost 12  3.31             d-g
-MK3      control  3.55        g-s   fall 16   2.06             g-b
-MR1      control  3.39        d-g   fall 16   3.29             d-g
-MR4      control  3.41        g-s   boost 4   1.02             d-g
+MHN      control  3.44        g-b   boost 4   1.32             g-s
+MK1      control  4.23        d-g   boost 12  3.31             d-b
+MK3      control  3.57        d-g   fall 16   2.06             g-b
+MR1      control  3.40        d-g   fall 16   3.29             d-g
+MR4      control  3.41        g-s   boost 4   1.06             d-g
 MRH      control  3.33        d-g   boost 16  3.30             d-g
 MRK      control  3.43        g-s   boost 4   1.27             g-s
 MS2C     control  3.43        d-b   boost 4   3.94             d-g
 MS2F     control  3.34        d-b   fall 4    3.22             d-b
 MS2S     control  1.55        d-g   boost 16  1.45             g-s
-MWA      control  3.55        g-s   fall 16   2.06             d-g
-MWB      control  3.55        g-s   fall 16   2.06             d-s
+MWA      control  3.57        g-s   fall 16   2.06             d-g
+MWB      control  3.57        g-s   fall 16   2.06             d-s
 NDNA     control  3.49        g-b   fall 16   3.30             d-g
 NDNB     control  3.55        g-s   fall 16   3.28             d-g
 NDNC     control  3.30        d-g   boost 4   3.28             d-g
@@ -861,25 +862,29 @@ NFNA     control  3.54        d-b   boost 4   3.29             d-g
 NFNB     control  3.50        d-g   fall 4    3.28             d-g
 NFPA     control  3.62        d-s   fall 4    3.29             d-g
 NFPB     control  3.62        d-g   fall 4    3.29             d-g
+NG5NA    control  3.74        d-s   boost 16  3.69             d-s
+NG5NB    control  3.44        g-s   boost 4   0.70             d-s
+NG5PA    control  3.41        d-s   boost 4   3.29             d-g
+NG5PB    control  3.45        d-g   fall 16   3.29             d-g
 IBN      bias     3.64        d-g   fall 16   3.30             d-g
 IBP      bias     3.67        g-s   fall 16   3.30             d-g
-ID1N     bias     3.53        d-s   boost 12  3.34             d-g
-ID1P     bias     3.41        d-g   fall 16   3.34             d-g
+ID1N     bias     3.47        d-s   boost 12  3.34             d-g
+ID1P     bias     3.42        d-g   fall 16   3.34             d-g
 IDN      bias     3.51        g-s   boost 4   3.30             d-g
 IDP      bias     3.51        d-g   boost 4   3.30             d-g
 IHN      bias     3.49        g-s   fall 16   3.29             d-g
 IHP      bias     3.48        d-g   fall 16   3.29             d-g
-M1       bias     3.30        d-g   boost 16  2.23             g-b
-M2       bias     2.12        d-g   boost 16  1.44             g-s
-MB1A     bias     1.61        d-g   fall 16   1.98             d-g
-MB1B     bias     1.61        d-g   fall 16   1.98             d-g
-MFK      bias     3.76        s-b   boost 16  3.53             d-s
-MG1      bias     3.76        d-b   boost 16  3.30             d-b
-MK1      bias     3.76        d-b   boost 16  3.53             d-g
-MR1      bias     3.74        d-g   boost 12  3.29             d-g
-MRK      bias     1.85        g-s   boost 12  2.21             g-s
-MWA      bias     3.55        g-s   fall 16   2.05             d-g
-MWB      bias     3.55        g-s   fall 16   2.05             d-s
+M1       bias     3.22        d-g   boost 16  2.23             g-b
+M2       bias     2.11        d-g   boost 16  1.44             g-s
+MB1A     bias     1.62        d-g   fall 16   1.98             d-g
+MB1B     bias     1.62        d-g   fall 16   1.98             d-g
+MFK      bias     3.68        s-b   boost 16  3.53             d-s
+MG1      bias     3.68        d-b   boost 16  3.30             d-b
+MK1      bias     3.68        d-b   boost 16  3.53             d-g
+MR1      bias     3.65        d-g   boost 12  3.29             d-g
+MRK      bias     1.87        g-s   boost 12  2.21             g-s
+MWA      bias     3.57        g-s   fall 16   2.04             d-g
+MWB      bias     3.57        g-s   fall 16   2.04             d-s
 NBNA     bias     3.60        d-b   boost 4   3.29             d-g
 NBNB     bias     3.52        d-g   fall 4    3.28             d-g
 NBPA     bias     3.67        d-s   fall 16   3.29             d-g
@@ -888,62 +893,47 @@ NDNA     bias     3.60        g-b   boost 8   3.28             d-b
 NDNB     bias     3.42        g-s   boost 4   2.33             d-g
 NDPA     bias     3.52        g-s   boost 4   0.55             d-s
 NDPB     bias     3.41        d-g   boost 4   3.29             d-g
-IH2O0N   timing   3.75        d-g   fall 16   3.30             d-g
-IH2O0P   timing   3.77        g-s   fall 16   3.30             d-g
-IH2O1N   timing   3.39        g-s   fall 4    3.29             d-g
-IH2O1P   timing   3.39        d-g   fall 12   3.29             d-g
+IH2O0N   timing   3.76        d-g   fall 16   3.30             d-g
+IH2O0P   timing   3.79        g-s   fall 16   3.30             d-g
+IH2O1N   timing   3.39        g-s   fall 12   3.29             d-g
+IH2O1P   timing   3.39        d-g   fall 16   3.29             d-g
 IH2O2N   timing   3.40        d-s   fall 4    3.29             d-g
-IH2O2P   timing   3.37        d-g   boost 4   3.29             d-g
-IHO0N    timing   3.76        d-g   fall 16   3.30             d-g
-IHO0P    timing   3.79        g-s   fall 16   3.30             d-g
+IH2O2P   timing   3.36        d-g   boost 4   3.29             d-g
+IHO0N    timing   3.78        d-g   fall 16   3.30             d-g
+IHO0P    timing   3.81        g-s   fall 16   3.30             d-g
 IHO1N    timing   3.39        g-s   fall 16   3.30             d-g
 IHO1P    timing   3.38        d-g   fall 4    3.30             d-g
 IHO2N    timing   3.49        d-s   fall 16   3.29             d-g
 IHO2P    timing   3.45        d-g   fall 16   3.29             d-g
 MBREF    timing   1.45        d-s   fall 16   1.44             d-s
-MH2M     timing   1.76        d-g   fall 4    1.79             d-g
-MH2R     timing   3.77        d-s   fall 16   3.29             d-g
-MH2S     timing   3.56        d-b   boost 4   3.29             d-g
-MHM      timing   1.80        d-g   fall 4    1.83             d-g
-MHR      timing   3.79        d-s   fall 16   3.29             d-g
+MH2M     timing   1.79        d-g   fall 4    1.82             d-g
+MH2R     timing   3.79        d-s   fall 16   3.29             d-g
+MH2S     timing   3.57        d-b   boost 4   3.29             d-g
+MHM      timing   1.82        d-g   fall 4    1.87             d-g
+MHR      timing   3.81        d-s   fall 16   3.29             d-g
 MHS      timing   3.57        d-b   boost 16  3.29             d-g
-MNSD     timing   1.75        d-s   fall 16   0.59             d-s
+MNSD     timing   1.75        d-s   fall 16   0.58             d-s
 MNSP     timing   3.56        d-s   boost 16  3.27             g-s
 MREF     timing   1.47        d-s   fall 16   1.45             d-s
 MVF      timing   2.85        d-b   fall 16   2.76             d-b
 =======  =======  ==========  ====  ========  ===============  ====
 
-The following table gives the largest pair voltage of each device that the
-sink revision added, at every corner, with the pair and the case that set it
-(the runs of the first table of this section). The first schematic's largest
-figures were 4.14 V at tt, 3.73 V at ss_hot and 4.41 V at ff_cold. MS2C
-exceeds them at tt and ss_hot in the supply-loss case (cause 5), and MS2F
-reaches 3.55 V at ss_hot in paced operation (cause 6); every other new device
-stays under them.
+The following table gives the largest pair voltage of each device that this
+revision changed or added, at every corner, with the pair and the case that set
+it (the runs of the first table of this section). At tt M4 carries the false
+start of the code-16 case (6.51 V at t = 0).
 
 ========  ========================  ========================  ========================
 Device    tt                        ss_hot                    ff_cold
 ========  ========================  ========================  ========================
-NEPA      3.50 d-s, fall 4          3.19 d-s, fall 4          3.50 d-s, fall 4
-NEPB      3.50 d-g, fall 4          3.19 d-g, fall 4          3.50 d-g, fall 4
-NENA      3.44 d-b, boost 4         3.13 d-b, boost 4         3.44 d-b, boost 4
-NENB      3.42 d-g, fall 4          3.11 d-g, fall 4          3.42 d-g, fall 4
-IEP       3.50 g-s, fall 4          3.19 g-s, fall 4          3.50 g-s, fall 4
-IEN       3.44 g-b, boost 4         3.13 g-b, boost 4         3.44 g-b, boost 4
-IEC       1.80 d-g, boost 4         2.00 d-g, boost 4         1.64 d-g, boost 4
-MS2F      3.32 d-b, fall 4          3.55 d-g, boost 4         3.34 d-b, fall 4
-MS2C      4.20 d-g, supply loss     4.46 d-g, supply loss     3.94 d-g, supply loss
-MS2S      1.71 d-g, boost 16        1.92 d-g, boost 4         1.55 d-g, boost 16
-MHN       3.44 g-b, boost 4         3.13 g-b, boost 4         3.44 g-b, boost 4
-MVF       3.15 d-b, fall 16         3.54 d-b, fall 16         2.85 d-b, fall 16
-MNSD      1.71 d-s, fall 16         1.42 d-s, fall 16         1.75 d-s, fall 16
-MNSP      3.50 d-s, boost 16        3.13 d-s, boost 16        3.56 d-s, boost 16
-MH2R      3.86 d-s, fall 16         3.59 d-s, fall 16         3.77 d-s, fall 16
-MH2S      3.60 d-b, boost 16        3.33 d-b, boost 4         3.56 d-b, boost 4
-MH2M      1.99 d-g, supply loss     2.21 d-g, supply loss     1.79 d-g, supply loss
-IH2O0P/N  3.86 g-s, fall 16         3.59 g-s, fall 16         3.77 g-s, fall 16
-IH2O1P/N  3.39 g-s, fall 4          3.08 g-s, fall 4          3.39 g-s, fall 4
-IH2O2P/N  3.40 d-s, fall 4          3.10 d-s, fall 4          3.40 d-s, fall 4
+M4        6.51 g-b, boost 16        3.31 g-b, fall 16         3.55 g-b, fall 16
+M5        3.42 d-g, fall 16         3.11 d-g, fall 16         3.41 d-g, fall 16
+NG5PA     3.41 d-s, boost 16        3.10 d-s, boost 4         3.41 d-s, boost 4
+NG5PB     3.45 d-g, fall 4          3.13 d-g, fall 4          3.45 d-g, fall 16
+NG5NA     3.72 d-s, boost 16        3.35 d-s, boost 4         3.74 d-s, boost 16
+NG5NB     3.44 d-g, boost 16        3.13 d-g, boost 4         3.44 g-s, boost 4
+MHM       2.07 d-g, supply loss     2.28 d-g, supply loss     1.87 d-g, supply loss
+MH2M      2.02 d-g, supply loss     2.24 d-g, supply loss     1.82 d-g, supply loss
 ========  ========================  ========================  ========================
 
 8. Charge lost during the boost
@@ -1008,51 +998,49 @@ M3 at -VDD is counted from M3 into LDN.
 =======================================================  ==================  ==================  ==================  =====
 Figure                                                   tt                  ss_hot              ff_cold             Limit
 =======================================================  ==================  ==================  ==================  =====
-lowest LDN, codes 8, 12, 16 (V)                          +0.13, -0.64,       +0.57, -0.04,       -0.21, -0.88,
-                                                         -0.96               -0.48               -1.14
-time below VSS, codes 8, 12, 16 (ps)                     none, 116, 155      none, 39, 127       64, 131, 165
-loss, code 8, own (%)                                    none                none                15.2                5
-loss, code 12, own (%)                                   24.8                14.3                35.2                5
-loss, code 16, own (%)                                   33.1                21.8                40.1                5
-loss, code 8, -VDD (%)                                   none                none                468                 5
-loss, code 12, -VDD (%)                                  208                 505                 185                 5
-loss, code 16, -VDD (%)                                  130                 165                 126                 5
-boost charge, codes 8, 12, 16 (pC)                       none, 35.1, 63.3    none, 7.5, 35.1     13.1, 47.8, 78.2
-fired M3 at -VDD, codes 8, 12, 16 (pC)                   none, 26.0, 25.2    none, 17.9, 31.7    20.7, 14.6, 2.9
-loss through the bias cell, code 16, own (pC)            10.8                3.0                 18.1
-loss through M1 of the unit cells, code 16, own (pC)     9.6                 4.5                 11.9
-loss through the bias cell, code 12, -VDD (pC)           22.8                4.4                 34.9
-loss through M1 of the unit cells, code 12, -VDD (pC)    37.5                27.8                37.2
-loss through the unfired M3, code 12, -VDD (pC)          7.7                 4.4                 9.2
-loss through switches and controls, code 12, -VDD (pC)   5.0                 1.3                 7.2
-clamp diodes, largest of any run (fC)                    4.6                 3.0                 5.7
-bias cell's G1 - LDN below VSS, codes 8, 12, 16 (V)      none, 2.92, 3.15    none, 2.42, 2.66    2.68, 3.10, 3.30
-xu0, M3's charge, codes 8, 12, 16 (pC)                   none, 3.19, 3.96    none, 0.68, 2.20    2.18, 4.35, 4.89
-xu0, Cb x fall of V(A) - V(B), codes 8, 12, 16 (pC)      none, 2.95, 3.83    none, 0.63, 2.12    1.89, 4.10, 4.81
+lowest LDN, codes 8, 12, 16 (V)                          +0.16, -0.64,       +0.62, +0.02,       -0.18, -0.86,
+                                                         -0.95               -0.42               -1.13
+time below VSS, codes 8, 12, 16 (ps)                     none, 113, 151      none, none, 118     61, 128, 162
+loss, code 8, own (%)                                    none                none                14.2                5
+loss, code 12, own (%)                                   25.8                none                34.9                5
+loss, code 16, own (%)                                   34.3                27.0                40.2                5
+loss, code 8, -VDD (%)                                   none                none                516                 5
+loss, code 12, -VDD (%)                                  212                 none                190                 5
+loss, code 16, -VDD (%)                                  131                 176                 128                 5
+boost charge, codes 8, 12, 16 (pC)                       none, 33.9, 61.6    none, none, 33.5    12.0, 46.3, 76.0
+fired M3 at -VDD, codes 8, 12, 16 (pC)                   none, 25.4, 24.9    none, none, 32.6    23.1, 17.7, 7.3
+loss through the bias cell, code 16, own (pC)            10.2                2.5                 17.4
+loss through M1 of the unit cells, code 16, own (pC)     10.4                6.4                 12.0
+loss through the bias cell, code 12, -VDD (pC)           21.4                none                33.8
+loss through M1 of the unit cells, code 12, -VDD (pC)    37.8                none                37.4
+loss through the unfired M3, code 12, -VDD (pC)          7.8                 none                9.5
+loss through switches and controls, code 12, -VDD (pC)   4.8                 none                7.3
+clamp diodes, largest of any run (fC)                    2.5                 4.0                 4.6
+bias cell's G1 - LDN below VSS, codes 8, 12, 16 (V)      none, 2.86, 3.08    none, none, 2.60    2.62, 3.03, 3.22
+xu0, M3's charge, codes 8, 12, 16 (pC)                   none, 3.08, 3.85    none, none, 2.09    2.01, 4.21, 4.75
+xu0, Cb x fall of V(A) - V(B), codes 8, 12, 16 (pC)      none, 2.86, 3.75    none, none, 2.05    1.73, 3.99, 4.72
 =======================================================  ==================  ==================  ==================  =====
 
-At code 16 the two charges of xu0 agree within 3.4% at tt, 3.8% at ss_hot
-and 1.7% at ff_cold. At the lower codes the M3 charge exceeds Cb's by 8.1% at
-code 12 at tt and by 15.3% at code 8 at ff_cold (miss:boost_charge_low_codes).
+At code 16 the two charges of xu0 agree within 2.7% at tt, 2.3% at ss_hot
+and 0.7% at ff_cold. At the lower codes the M3 charge exceeds Cb's by 7.6% at
+code 12 at tt and by 15.7% at code 8 at ff_cold (miss:boost_charge_low_codes).
 The charge counted at M3's drain can also hold what leaves through M3's own gate
 and body as B rises against G3 and W3, and that part was not split out on this
 schematic.
 
 The row is missed at ff_cold and not measured at tt and ss_hot. With six
 cells fired at code 8 (section 4), LDN stays above VSS at code 8 at tt
-(lowest +0.13 V) and at ss_hot (+0.57 V), so the bench has no boost to weigh
-at that code and fails after printing the figures of codes 12 and 16
-(miss:leakage_no_boost). Code 12 at ss_hot dips below VSS for 39 ps only, and
-that dip deepened to -VDD gives the 505%.
+(lowest +0.16 V) and at ss_hot (+0.62 V), and at code 12 at ss_hot (+0.02 V),
+so the bench has no boost to weigh at those codes and fails after printing the
+figures of the others (miss:leakage_no_boost).
 
 At the pulse bench's own level the bias cell and M1 of the unit cells carry
-most of the loss at code 16: 10.8 pC and 9.6 pC at tt, 18.1 pC and 11.9 pC at
+most of the loss at code 16: 10.2 pC and 10.4 pC at tt, 17.4 pC and 12.0 pC at
 ff_cold. The bias cell does not turn off while LDN is below VSS: its G1 - LDN
-peaks at 3.15 V inside the
-code-16 window at tt (miss:bias_after_h). M1 of the unit cells conducts with
-LDN below VSS and below its gate (miss:m1_below_vss). The probe charges give
-the path, and the gate nodes of these runs were not traced. The unfired M3,
-the body switches, the well ties and the gate controls carry the rest, and
-the clamp diodes, reverse biased throughout, return at most 5.7 fC in any
-run. The ratio at -VDD is worst at the lowest code measured, where the fewest
+peaks at 3.08 V inside the code-16 window at tt (miss:bias_after_h). M1 of the
+unit cells conducts with LDN below VSS and below its gate (miss:m1_below_vss).
+The probe charges give the path, and the gate nodes of these runs were not
+traced. The unfired M3, the body switches, the well ties and the gate controls
+carry the rest, and the clamp diodes, reverse biased throughout, return at
+most 4.6 fC in any run. The ratio at -VDD is worst at the lowest code measured, where the fewest
 cells fire.
