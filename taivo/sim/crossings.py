@@ -31,7 +31,6 @@ class Limit:
     least:   float | None = None
     most:    float | None = None
     stretch: bool = False
-    unit:    str = ""
 
     def margin(self, value):
         """How far inside the limit a value lies; negative outside, as signoff counts it."""
@@ -43,8 +42,7 @@ class Limit:
         """A lone positive max is not met by a value that is inside only by its sign."""
         if self.margin(value) < 0:
             return False
-        lone_max = self.least is None and self.most is not None
-        if lone_max and self.most > 0 and "db" not in self.unit.lower() + self.row.lower():
+        if self.least is None and self.most is not None and self.most > 0:
             return abs(value) <= self.most
         return True
 
@@ -76,8 +74,7 @@ def read_limits(path):
                for bar in bars) or bars == [None, None]:
             raise ValueError(f"{path}: row {row.get('name')} has no numeric min or max")
         found.setdefault(figure, []).append(Limit(str(row.get("name", figure)), bars[0], bars[1],
-                                                  bool(row.get("stretch", False)),
-                                                  str(row.get("unit", ""))))
+                                                  bool(row.get("stretch", False))))
     if not found:
         raise ValueError(f"{path}: no [[spec]] row on a {BENCH} figure")
     return found
