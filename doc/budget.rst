@@ -7,11 +7,11 @@ Budget of CI runs
 CI must finish within 60 minutes on a machine with two cores, and its plan is
 45 minutes. The following table gives the stages of one CI run with their
 count of simulations and their measured times. The run is ``taskset -c 0,1
-bash .ci/run`` with CI=true in a fresh clone of main at commit 2233401, with
-shared/ beside it, pinned to two cores of this project's machine (AMD EPYC,
-eight cores under KVM), while a second CI run of the same commit used the other
-six cores. It exited 0 in 3155 s (52.6 minutes), inside the limit and over the
-plan.
+bash .ci/run`` with CI=true and an empty HOME in a fresh clone of main at
+commit ffbffa4, with shared/ beside it, pinned to two cores of this project's
+machine (AMD EPYC, eight cores under KVM), while CI runs of the same and the
+next commit used the other six cores. It exited 0 in 2824 s (47.1 minutes),
+inside the limit and over the plan.
 
 .. list-table::
    :header-rows: 1
@@ -22,42 +22,45 @@ plan.
      - Time
      - Source
    * - Tests (``python -m pytest -q``)
-     - 785 tests and 2 expected failures, among them one dnl run without
+     - 834 tests and 2 expected failures, among them one dnl run without
        mismatch, the driver's operating point without rshunt at three
        codes, the gate-line settling run of the driver at tt (one operating
        point and a 1.2 ns transient) and the ngspice checks of the benches
-     - 151 s
+     - 191 s
      - pytest's closing line
    * - Sign-off of the primitives
      - seven demo cells, DRC, LVS, extraction, mirror and cmim benches
-     - 50 s
-     - report.json
+     - 26 s, 9 s, 10 s, 33 s
+     - signoff's log (DRC, LVS, extraction, spec)
    * - DRC, LVS and extraction of vcsel_unit
      - one cell
-     - 346 s, 2 s, 2 s
-     - report.json; the DRC runs beside the spec stage
+     - 384 s, 368 s, 368 s
+     - signoff's log; they run beside the spec stage and beside each other
    * - Spec stage of vcsel_driver
-     - pulse at three corners (one ngspice run of four trains each), stress
-       at three corners (five runs each), leakage at three corners (one edge
-       run of three codes and up to three forced runs each), dnl with 40
-       mismatch samples at tt
-     - 2306 s
-     - report.json
+     - pulse at three corners (one ngspice run of four trains each, with the
+       VDDB split's probes in the code-16 train), stress at three corners
+       (five runs each), leakage at three corners (one edge run of three
+       codes and up to three forced runs each), dnl with 40 mismatch samples
+       at tt
+     - 2148 s
+     - signoff's log
    * - Faults stage of vcsel_driver
      - clamp_removed (the stress bench at three corners on a copy without
        the clamp), guard_ring_missing and isolation_missing (one layout
        build and check each)
-     - 642 s
-     - report.json
+     - 417 s
+     - signoff's log
    * - Whole run
      -
-     - 3155 s
+     - 2824 s
      - ``/usr/bin/time``
 
 The DRC shares the two cores with the spec stage's ngspice runs, and the whole
 run is about the sum of the tests and of the spec and faults stages. The
-driver's schematic holds 1138 hv devices. The same commit took 1460 s on the
-other six cores.
+driver's schematic holds 1170 hv devices. The same commit took 1577 s on the
+other six cores, and the next commit 1024 s there. Commit 2233401 had taken
+3155 s on two cores, with 346 s to 358 s for a pulse corner and 642 s for the
+faults stage.
 
 The following table gives the single runs of the benches on the driver's
 schematic in the two-core CI run above, two at a time on its two cores, read
@@ -71,31 +74,33 @@ from the times of the files in each run folder.
      - Time
      - Command
    * - Pulse bench, one corner (four trains of 24.5 ns)
-     - 346 s to 358 s
+     - 385 s to 410 s
      - ``signoff sim signoff/vcsel_driver.toml pulse --corner CORNER
        --schematic``
    * - Stress bench, one corner (five cases)
-     - 152 s to 214 s
+     - 170 s to 222 s
      - ``signoff sim signoff/vcsel_driver.toml stress --corner CORNER
        --schematic``
    * - Stress bench without the clamp, one corner (faults stage)
-     - 230 s to 432 s
+     - 147 s to 273 s
      - the fault clamp_removed of ``signoff run signoff/vcsel_driver.toml``
    * - Leakage bench, one corner
-     - 161 s to 173 s
+     - 129 s to 204 s
      - ``signoff sim signoff/vcsel_driver.toml leakage --corner CORNER
        --schematic``
    * - Dnl bench, one mismatch sample at tt
-     - 34 s to 89 s
+     - 26 s to 68 s
      - ``signoff sim signoff/vcsel_driver.toml dnl --corner tt --schematic``
 
-One run outside CI was made on all eight cores while other simulations ran
-beside it: the pulse bench with 20 pulses at tt (``make train-20``) took
-1696 s. Unit_pulse on the extracted unit cells was not repeated on this
-machine; on an earlier, faster machine it took 233 s to 310 s a corner
-(``signoff sim signoff/vcsel_driver.toml unit_pulse --corner CORNER``). The
-layout check of vcsel_unit (``python3 -m taivo.checks.isolation
-build/gds/vcsel_unit.gds --block vcsel_unit``) takes under a second.
+Two runs outside CI were made on this machine while other simulations ran
+beside them. The pulse bench with 20 pulses at tt (``make train-20``) took
+1610 s on one core, and the pulse bench at the five corner crossings
+(``make crossings``, three at a time) took 625 s. Unit_pulse on the extracted
+unit cells was not repeated on this machine; on an earlier, faster machine it
+took 233 s to 310 s a corner (``signoff sim signoff/vcsel_driver.toml
+unit_pulse --corner CORNER``). The layout check of vcsel_unit (``python3 -m
+taivo.checks.isolation build/gds/vcsel_unit.gds --block vcsel_unit``) takes
+under a second.
 
 2. Size of the extracted netlist
 --------------------------------

@@ -117,12 +117,12 @@ coverage.
      - A supply-loss case (VDD to 0 V in 100 ps during a code-16 pulse) in the
        stress bench, and the clamp device chosen before the driver layout.
      - The stress bench's supply-loss case runs at three corners. Without a
-       clamp LDN reaches 5.87 V at tt, 4.98 V at ss_hot and 5.88 V at
+       clamp LDN reaches 5.85 V at tt, 4.98 V at ss_hot and 5.86 V at
        ff_cold (the fault clamp_removed below). The driver has two of the kit's
        diodevdd_4kv from LDN to VDD (0.08 pF at the idle level, in the
        sizing model's LDN load), chosen over the nBuLay Schottky, whose
        model puts 1.56 pF on LDN for a comparable hold (VCSEL driver,
-       section 2). With them LDN stays at 1.95 V, 1.71 V and 2.01 V at tt,
+       section 2). With them LDN stays at 1.95 V, 1.71 V and 2.00 V at tt,
        ss_hot and ff_cold, but the case still misses the row at 4.20 V,
        4.46 V and 4.02 V. The falling VDD ring couples the wells down
        through their junctions (W3 of xu0 to -2.41 V at tt), so M3 sees
@@ -131,7 +131,7 @@ coverage.
        (miss:clamp_supply_loss, miss:ms2c_supply_loss, VCSEL driver,
        section 7). Since that row misses either way, the project's own row
        clamp_hold holds the highest LDN after VDD falls to 3.3 V, and the
-       planted fault clamp_removed fails it with 5.87 V at tt (``signoff run
+       planted fault clamp_removed fails it with 5.85 V at tt (``signoff run
        signoff/vcsel_driver.toml``, faults check).
    * - DR7
      - The wire and at least 5 pF on LDN ring after release, with about 47% of

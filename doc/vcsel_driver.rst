@@ -389,12 +389,13 @@ the mean of its last 0.5 ns, in percent of its own step, and the bench prints
 the largest of each train with its sign. The bench also prints V(NS) of slice
 xu0 at every hand-over: the time at which LDN first comes back above VSS
 within 2 ns of EN's rise, or, where LDN stays above VSS, the time at which the
-current first reaches 90% of its step.
+current first reaches 90% of its step, and the lowest LDN of every pulse
+(ldn_low_v_RUN_N).
 
 The following table gives the figures on the schematic (``signoff sim
 signoff/vcsel_driver.toml pulse --corner CORNER --schematic``, with the well
-junctions). The idle currents before each pulse come from the same run
-folders through ``taivo.sim.train_post.pulses``.
+junctions). The idle currents and the lowest LDN of each pulse come from the
+same run folders through ``taivo.sim.train_post.pulses``.
 
 ================================================  ========  ========  ========  ===============
 Figure                                            tt        ss_hot    ff_cold   Limit
@@ -429,6 +430,14 @@ V(NS) at the hand-overs, code 16 (V)              0.16      0.12      0.20
                                                   to 0.19   to 0.13   to 0.23
 V(NS) at the hand-overs, code 8 (V)               0.34      0.83      0.25
                                                   to 0.41             to 0.27
+lowest LDN in pulses 1 to 4, code 16 (V)          -0.95,    -0.42,    -1.13,
+                                                  -1.02,    -0.37,    -1.19,
+                                                  -1.05,    -0.40,    -1.20,
+                                                  -1.05     -0.41     -1.20
+lowest LDN in pulses 1 to 4, code 12 (V)          -0.64     +0.02     -0.86
+                                                  to -0.69  to +0.04  to -0.93
+lowest LDN in pulses 1 to 4, code 8 (V)           +0.13     +0.62     -0.18
+                                                  to +0.16            to -0.20
 boost energy (%)                                  20.5      17.5      22.0      15
 largest current before a pulse (A)                0.048     0.049     0.056
 highest LDN while EN is high (V)                  2.12      1.74      2.20
@@ -440,7 +449,9 @@ ss_hot the precharge of 3.0 V on the bcs cmim releases well short of the step,
 and the rest of the rise follows the wire without boost (section 4,
 miss:falling_precharge). At ss_hot LDN stays above VSS at codes 8 and 12, and
 at tt it does at code 8 with six cells fired, so those hand-overs are read at
-the 90% crossing.
+the 90% crossing. With the recharge completing within the low phase, the later
+code-16 pulses at ss_hot reach -0.37 V to -0.41 V, close to the first pulse's
+-0.42 V.
 
 Codes 8, 12 and 16 meet the overshoot row at every corner, code 8 with six
 cells fired (section 4). NS still meets LDN far below its settled level: M2
@@ -779,8 +790,8 @@ The two clamps hold LDN in the supply-loss case, but the case still misses the
 row through causes 4 and 5, which no clamp on LDN can reach
 (miss:clamp_supply_loss). Because the rating row misses with or without the
 clamp, clamp_hold carries the clamp's figure. The planted fault clamp_removed
-(the two diodes taken out of the schematic) fails that row with 5.87 V at tt,
-4.98 V at ss_hot and 5.88 V at ff_cold (``signoff run
+(the two diodes taken out of the schematic) fails that row with 5.85 V at tt,
+4.98 V at ss_hot and 5.86 V at ff_cold (``signoff run
 signoff/vcsel_driver.toml``, faults check, in a clone of the project).
 
 The following table gives the largest pair voltage of each device of the unit

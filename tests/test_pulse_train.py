@@ -409,7 +409,8 @@ def test_figure_names(tmp_path):
     kinds = ("settled_drift_pct", "idle_drift_ma", "settled_drift_max_pct", "idle_drift_max_ma",
              "settling_max_pct")
     drift = {f"{kind}_{run}" for kind in kinds for run in RUNS}
-    hand  = {f"ns_handover_v_{run}_{number}" for run in RUNS for number in (1, 2)}
+    hand  = {f"{kind}_{run}_{number}" for kind in ("ns_handover_v", "ldn_low_v")
+             for run in RUNS for number in (1, 2)}
     split = {"energy_pct_cb_16", "energy_pct_g5_16", "energy_pct_g6_16", "energy_pct_hold_16",
              "energy_pct_rest_16", "energy_rest_share_pct_16", "vddb_unprobed_16",
              "cb_pc_stored_16", "cb_pc_below_vss_16", "cb_pc_above_vss_16", "cb_pc_left_16"}
@@ -593,6 +594,24 @@ def test_ns_of_every_pulse(tmp_path):
     found = train_post.figures(folder_with(tmp_path, on_16=wave), PERIOD)
     assert found["ns_handover_v_on_16_1"] == pytest.approx(0.9, abs=1e-9)
     assert found["ns_handover_v_on_16_2"] == pytest.approx(0.6, abs=1e-9)
+
+
+def test_lowest_ldn_of_every_pulse(tmp_path):
+    # the first pulse's LDN dips to -1 V and the second's to -0.4 V, 6 ns later;
+    # in the other order too, so that neither pulse takes the other's dip
+    for first, second in ((1.0, 0.4), (0.4, 1.0)):
+        wave = with_columns(default("on_12"),
+                            ldn=lambda t, c: dip(t, 0.7e-9, first) + dip(t, 6.7e-9, second) - 1.3)
+        found = train_post.figures(folder_with(tmp_path, on_12=wave), PERIOD)
+        assert found["ldn_low_v_on_12_1"] == pytest.approx(-first, abs=2e-3)
+        assert found["ldn_low_v_on_12_2"] == pytest.approx(-second, abs=2e-3)
+
+
+def test_lowest_ldn_above_vss_is_printed_as_it_is(tmp_path):
+    # a boost that never takes LDN below VSS reads its own positive low
+    wave = with_columns(default("on_8", count=1), ldn=lambda t, c: dip(t, 0.7e-9, depth=-0.2))
+    found = train_post.figures(folder_with(tmp_path, on_8=wave), PERIOD)
+    assert found["ldn_low_v_on_8_1"] == pytest.approx(0.2, abs=2e-3)
 
 
 def test_reference_hands_over_at_ninety_percent(tmp_path):

@@ -113,6 +113,7 @@ def pulses(wave):
             "settled":    settled,
             "idle":       bias,
             "ldn_on":     measure.window_max(t, wave[LDN], on, off),
+            "ldn_low":    measure.window_min(t, wave[LDN], on, off),
             "ldn_off":    measure.window_max(t, wave[LDN], off, after),
             # change of the current between the last two windows of the pulse
             "settling":   100 * (settled - earlier) / (settled - bias),
@@ -392,6 +393,7 @@ def figures(folder, period):
         found[f"settling_max_pct_{name}"]      = largest([p["settling"] for p in run])
         for number, pulse in enumerate(run, start=1):
             found[f"ns_handover_v_{name}_{number}"] = pulse["ns_hand"]
+            found[f"ldn_low_v_{name}_{number}"]     = pulse["ldn_low"]
     return found
 
 
