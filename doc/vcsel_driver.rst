@@ -565,9 +565,10 @@ simulations ran beside it.
 
 The specification's ranges allow corners that the three locked ones do not
 cover. ``make crossings`` runs the pulse bench on the schematic at five
-crossings (signoff/studies/crossings.toml, which includes the locked limits
-and adds the corners) and prints one table with ``taivo.sim.crossings``. The
-following table gives its run on this schematic, outside CI.
+crossings (signoff/studies/crossings.toml, which includes the driver's own
+configuration with the locked limits and adds the corners) and prints one
+table with ``taivo.sim.crossings``. The following table gives its run on this
+schematic, outside CI.
 
 ==========  =====================================  ======  ========  ========  ==========  ==========  ==========  =======
 Crossing    Process, supply, temperature, cmim     Rise    Boosted   Ref.      Overshoot   Overshoot   Overshoot   Boost

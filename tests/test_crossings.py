@@ -168,10 +168,10 @@ def test_configuration_crosses_the_locked_corners():
     driver = tomllib.loads(DRIVER.read_text())
     locked = tomllib.loads(LIMITS.read_text())["corner"]
 
-    assert config["include"] == "signoff/vcsel_driver.limits.toml"
-    assert config["spice"] == driver["spice"]
-    assert config["cell"] == [cell for cell in driver["cell"] if cell["name"] == "vcsel_driver"]
-    assert config["bench"] == [bench for bench in driver["bench"] if bench["name"] == "pulse"]
+    # the driver's own configuration, which includes the locked limits
+    assert config["include"] == "signoff/vcsel_driver.toml"
+    assert driver["include"] == "signoff/vcsel_driver.limits.toml"
+    assert set(config) == {"include", "corner"}
 
     own = {corner["name"]: corner for corner in config["corner"]}
     assert {name: (corner["process"], corner["vdd"], corner["temp"], corner.get("cap"))
