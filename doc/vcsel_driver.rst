@@ -584,8 +584,7 @@ ff_bcs      ff, 3.3 V, -40 C, bcs                  1.64    562       343       4
 
 Every crossing misses the rise ratio and the boost energy and meets the
 overshoot rows, each listed as a miss of its own (miss:crossing_NAME). The
-schematic of commit a839e66 read rise ratios of 1.33, 1.42, 1.19, 1.21 and
-1.73 at the same crossings. The boost releases short of the step at 3.0 V and
+boost releases short of the step at 3.0 V and
 with the small cmim, which is the window that the falling precharge level
 would open (section 4). At ff_bcs LDN also reaches 3.60 V after EN falls.
 
