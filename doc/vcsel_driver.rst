@@ -25,11 +25,17 @@ VDDB       supply     precharge of the boost capacitors, the M5 and M6 gate driv
                       NS hold level
 VSS        ground     output return and substrate
 LDN        analog     laser cathode through the bond wire
-EN         input      pulse, high while the laser is on
+EN         input      pulse, high while the laser is on. EN drives the gates of every
+                      cell and of the H and H2 timers, and every figure holds for a
+                      50 ps edge at the pin (the specification's t_edge). A slower
+                      edge raises the overshoot: driven through 20 ohm, the driver
+                      fails the overshoot rows at tt and ff_cold.
 SEL[15:0]  input      unit-cell current enables, thermometer code, static over a train
 BST[15:0]  input      unit-cell boost enables, thermometer code, static over a train
 IREF       input      3.75 mA into the follower line VF and the unit mirror reference
-                      GM (1:8 against M2)
+                      GM (1:8 against M2). VF stands above the supply at ss_hot
+                      (section 2), so a source on the chip's own supply cannot
+                      deliver this current there (miss:vf_headroom).
 IBIAS      input      3.69 mA into the bias mirror reference (1:13 against the bias M2)
 =========  =========  =================================================================
 
@@ -453,9 +459,15 @@ the 90% crossing. With the recharge completing within the low phase, the later
 code-16 pulses at ss_hot reach -0.37 V to -0.41 V, close to the first pulse's
 -0.42 V.
 
-Codes 8, 12 and 16 meet the overshoot row at every corner, code 8 with six
-cells fired (section 4). NS still meets LDN far below its settled level: M2
-turns on from H2 about 0.15 ns before LDN comes back above VSS and empties NS
+Codes 8, 12 and 16 meet the overshoot row at every corner with the bench's
+ideal IREF source, which lifts VF above the supply at ss_hot. Code 8 fires six
+cells (section 4). Fed from a current mirror on VDD, the driver fails the
+overshoot rows at ss_hot at codes 8, 12 and 16, and its settled current falls
+well short of the table wherever VF would stand near or above the supply, at
+ss_hot and at the 3.0 V crossings among them.
+
+NS still meets LDN far below its settled level: M2 turns on from H2 about
+0.15 ns before LDN comes back above VSS and empties NS
 from its hold level of 0.78 V to about 0.18 V at code 16, so the charge that
 NS takes back from LDN through M1 adds to the current as LDN rises
 (miss:ns_hold, miss:m2_gate_own_timer). With the model's eight cells at code
@@ -582,10 +594,10 @@ ss_wcs      ss, 3.0 V, 125 C, wcs                  0.81    407       504       3
 ff_bcs      ff, 3.3 V, -40 C, bcs                  1.64    562       343       4.5         3.8         3.4         19.8
 ==========  =====================================  ======  ========  ========  ==========  ==========  ==========  =======
 
-Every crossing misses the rise ratio and the boost energy and meets the
-overshoot rows, each listed as a miss of its own (miss:crossing_NAME). The
-boost releases short of the step at 3.0 V and
-with the small cmim, which is the window that the falling precharge level
+Every crossing misses the rise ratio and the boost energy and, with the
+bench's ideal IREF source, meets the overshoot rows, each listed as a miss of
+its own (miss:crossing_NAME). The boost releases short of the step at 3.0 V
+and with the small cmim, which is the window that the falling precharge level
 would open (section 4). At ff_bcs LDN also reaches 3.60 V after EN falls.
 
 6. Mismatch
