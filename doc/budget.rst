@@ -96,9 +96,9 @@ Two runs outside CI were made on this machine while other simulations ran
 beside them. The pulse bench with 20 pulses at tt (``make train-20``) took
 1610 s on one core, and the pulse bench at the five corner crossings
 (``make crossings``, three at a time) took 625 s. Unit_pulse on the extracted
-unit cells was not repeated on this machine; on an earlier, faster machine it
-took 233 s to 310 s a corner (``signoff sim signoff/vcsel_driver.toml
-unit_pulse --corner CORNER``). The layout check of vcsel_unit (``python3 -m
+unit cells took 175 s to 216 s a corner, with up to seven other runs beside it
+(``signoff sim signoff/vcsel_driver.toml unit_pulse --corner CORNER``). The
+layout check of vcsel_unit (``python3 -m
 taivo.checks.isolation build/gds/vcsel_unit.gds --block vcsel_unit``) takes
 under a second.
 
@@ -126,11 +126,11 @@ vcsel_unit``, counted in build/extracted/vcsel_unit.spice).
      - 1
      - 16
    * - wiring capacitors
-     - 68
-     - 1088
+     - 67
+     - 1072
    * - wiring capacitance
-     - 882 fF
-     - 14.1 pF
+     - 1083 fF
+     - 17.3 pF
 
 The 166 NMOS fingers are M1 (30), M2 (60), M3 (30), M4 (6), M6 (16) and six
 body switches of 4 fingers each. The 12 PMOS fingers are M5.

@@ -82,11 +82,11 @@ tests/test_sizing_driver.py``). No other temperature was run.
 
 The bench benches/ldn_cap.sp measures the capacitance of LDN on 16 idle
 extracted unit cells with the pad, without the clamp, at 10 MHz and again from a
-100 mV ramp. It reads 9.54 pF at tt, 9.87 pF at ss_hot and 9.43 pF at ff_cold
+100 mV ramp. It reads 9.59 pF at tt, 9.92 pF at ss_hot and 9.54 pF at ff_cold
 on the extracted netlist (``signoff sim signoff/vcsel_driver.toml ldn_cap
 --corner CORNER``), and 11.6 pF on the schematic at tt (the same with
-``--schematic``), so the plan's figure stands until the driver itself is
-extracted.
+``--schematic``). The ss_hot figure lies 0.2% above the plan's 9.9 pF, which
+the model keeps until the driver itself is extracted.
 
 The following table lists the modules.
 

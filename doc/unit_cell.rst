@@ -66,12 +66,12 @@ extracted netlist of the present layout with the isolbox include.
 ==================================  ====  ======  =======
 Figure                              tt    ss_hot  ff_cold
 ==================================  ====  ======  =======
-sink current at LDN = 0.4 V (mA)    24.7  22.0    25.8
+sink current at LDN = 0.4 V (mA)    24.8  22.0    25.8
 sink current at LDN = 0.6 V (mA)    27.3  26.0    27.6
 sink current at LDN = 0.8 V (mA)    28.4  27.8    28.4
 sink current at LDN = 1.0 V (mA)    29.0  28.7    29.0
 sink current at LDN = 1.5 V (mA)    30.1  29.8    30.2
-drop across M1 at LDN = 1.0 V (mV)  119   205     84
+drop across M1 at LDN = 1.0 V (mV)  111   204     77
 ==================================  ====  ======  =======
 
 The current still rises by 6% to 7% from 0.8 V to 1.5 V, because the short hv
@@ -122,13 +122,18 @@ nBuLay and an NWell ring in the drawn layout.
 
 The cell's bounding box is 273.5 um x 67.5 um, and it passes the kit's DRC,
 Magic's LVS and extraction in ``signoff run signoff/vcsel_driver.toml --only
-lock,drc,lvs,pex,faults``, which reports an area of 18449 um2
-(vcsel_unit.area_um2) and 1050 fF of wiring capacitance (vcsel_unit.wiring_fF).
+drc,lvs,pex``, which reports an area of 18449 um2 (vcsel_unit.area_um2) and
+1083 fF of wiring capacitance (vcsel_unit.wiring_fF).
 Every transistor is one SG13_dev PCell with its drain stripes joined on a
 Metal1 and Metal2 bus above the fingers, its source stripes on a bus below, and
 its gates on a contacted poly bar under the source bus. M1, M3 and M4 each sit
-with their body switches and a p+ tap of their well in an isolbox well (nBuLay
-under an NWell ring, tied to VDD). M2 and M6 share a p+ ring to VSS, and M5
+with their body switches in an isolbox well (nBuLay under an NWell ring, tied
+to VDD), inside a p+ ring 0.45 um wide that ties the well. The ring keeps every
+part of the n+ diffusion within 20 um of a p+ tie (LU.b of the SG13G2 Layout
+Rules): M1 and M3 are 29.7 um long, so a single tap at one end would leave
+their far ends beyond it. The ring lies 0.6 um inside the isolbox ring, where
+the nBuLay encloses it by 1.25 um (nmosi.b asks 1.24 um). Each well keeps 5 um
+between its last switch and the isolbox ring. M2 and M6 share a p+ ring to VSS, and M5
 sits in an NWell with an n+ ring to VDDB. The guard-ring primitives draw the
 rings. Cb is a single cmim. Its bottom plate is brought out through a Metal5
 tab along its top edge to a TopMetal1 bar, and its top plate rises on a
@@ -189,7 +194,7 @@ Every wire meets its limit. ``tests/test_vcsel_unit.py`` finds every sized
 wire in the drawn layout and holds the list of wires that fall short of their
 average current, which is empty.
 
-The small-signal capacitance of LDN on 16 idle cells with the pad is 9.54 pF
+The small-signal capacitance of LDN on 16 idle cells with the pad is 9.59 pF
 (c_ldn_pf of ``signoff sim signoff/vcsel_driver.toml ldn_cap --corner tt``).
 
 5. First look at the boost
@@ -222,21 +227,21 @@ present layout with the include and the wells' nodeset (the same without
 Figure                                         tt      tt      ss_hot  ss_hot  ff_cold  ff_cold
                                                sch.    ext.    sch.    ext.    sch.     ext.
 =============================================  ======  ======  ======  ======  =======  =======
-rise with the boost, code 16 (ps)              532     496     510     487     579      541
+rise with the boost, code 16 (ps)              532     497     510     487     579      542
 rise with BST all low, first 90% (ps)          319     312     400     394     320      313
-rise with BST all low, last 90% (ps)           319     1363    400     394     1452     1444
+rise with BST all low, last 90% (ps)           319     1366    400     394     1452     1446
 rise ratio                                     1.67    1.59    1.28    1.24    1.81     1.73
 settled current, boost on (A)                  0.553   0.546   0.523   0.519   0.558    0.55
-overshoot, boost on (%)                        12.2    11.5    10.0    10.3    9.8      8.4
+overshoot, boost on (%)                        12.2    11.6    10.0    10.4    9.8      8.5
 overshoot, BST all low (%)                     24.4    26.1    10.9    11.5    25.8     27.8
-lowest LDN (V)                                 -1.1    -1.01   -0.77   -0.69   -1.22    -1.12
-lowest B (V)                                   -1.38   -1.25   -1.29   -1.16   -1.38    -1.23
+lowest LDN (V)                                 -1.1    -1.00   -0.77   -0.69   -1.22    -1.12
+lowest B (V)                                   -1.38   -1.24   -1.29   -1.16   -1.38    -1.23
 lowest NS (V)                                  -0.079  -0.074  -0.051  -0.044  -0.094   -0.089
 largest V(LDN) - V(B), code 16 (V)             2.75    2.68    2.43    2.36    2.73     2.66
-largest V(LDN) - V(B), code 8, four fired (V)  2.9     2.8     2.59    2.48    2.85     2.74
-largest V(LDN) - V(B), code 4, one fired (V)   3.01    2.91    2.67    2.56    2.97     2.86
-largest LDN after EN falls (V)                 3.02    3.23    2.24    2.1     3.25     3.64
-peak Cb current of one cell, code 4 (mA)       44.8    45.6    32.3    33.7    51.3     52.2
+largest V(LDN) - V(B), code 8, four fired (V)  2.9     2.79    2.59    2.48    2.85     2.74
+largest V(LDN) - V(B), code 4, one fired (V)   3.01    2.90    2.67    2.56    2.97     2.86
+largest LDN after EN falls (V)                 3.02    3.23    2.24    2.1     3.25     3.63
+peak Cb current of one cell, code 4 (mA)       44.8    45.7    32.3    33.7    51.3     52.2
 =============================================  ======  ======  ======  ======  =======  =======
 
 The boost lengthens the rise at every corner. The following sequence was read
@@ -301,13 +306,20 @@ and the NWell around that hole must lie over nBuLay for at least 0.62 um
 lie inside a closed ring of tie Activ (p+ outside NWell, n+ inside NWell) that
 carries a closed Metal1 ring, and no part of the ring's Activ may lie more than
 6 um from a contact (LU.d and LU.d1). A ring open by one 5 nm grid step fails.
+No part of the n+ Activ outside NWell may lie more than 20 um from p+ Activ
+outside NWell (LU.b), where a tie inside an isolbox counts. The check grows the
+ties by a 64-sided polygon inscribed in the 20 um circle, so it may call a part
+up to 0.03 um inside the reach a violation and never passes one beyond it. It
+reports each far part by its box. The kit's KLayout deck, which signoff's drc
+runs, marks only an n+ shape of which no part lies within the reach, so this
+check is the one that judges the rule part by part.
 The check prints one line for each violation and exits non-zero, as it does
 for a missing or unreadable GDS, a missing top cell and an unknown block. On
 the unit cell it prints a single line:
 
 .. code-block:: text
 
-   isolation PASS vcsel_unit: 9 NMOS in isolated wells W1 W3 W4, guard rings closed: p+ ring VSS around M2 M6, n+ ring VDDB around M5
+   isolation PASS vcsel_unit: 9 NMOS in isolated wells W1 W3 W4, guard rings closed: p+ ring VSS around M2 M6, n+ ring VDDB around M5, p+ ring W1 around M1 MB1A MB1B, p+ ring W3 around M3 MB3A MB3B, p+ ring W4 around M4 MB4A MB4B
 
 Magic's extraction has no device for the isolbox junctions (p-well to nBuLay
 and nBuLay to substrate). ``signoff extract signoff/vcsel_driver.toml
@@ -348,11 +360,11 @@ has no [spice] include.
 =====================================  =======  =====
 Figure                                 Without  With
 =====================================  =======  =====
-rise with the boost, code 16 (ps)      541      496
+rise with the boost, code 16 (ps)      540      497
 rise with BST all low, first 90% (ps)  309      312
 rise ratio                             1.75     1.59
-lowest B (V)                           -1.37    -1.25
-lowest LDN (V)                         -1.18    -1.01
+lowest B (V)                           -1.37    -1.24
+lowest LDN (V)                         -1.17    -1.00
 =====================================  =======  =====
 
 W3 and W4 follow B through their body switches, so their junctions to the

@@ -36,6 +36,8 @@ WELLS    = {"W1": ("M1", "MB1A", "MB1B"),
             "W4": ("M4", "MB4A", "MB4B")}
 P_RING   = "p+ ring VSS around M2 M6"
 N_RING   = "n+ ring VDDB around M5"
+W_RINGS  = [f"p+ ring {net} around {' '.join(members)}" for net, members in WELLS.items()]
+REACH    = "more than 20.0 um from a p+ tie (LU.b)"
 
 # isolbox PCell at wellwidth 1.05u: NWell ring width, and its outer edge
 # beyond the nBuLay (the PCell's dd)
@@ -121,6 +123,15 @@ def command(*argv):
     return result.returncode, result.stdout.splitlines()
 
 
+def far_parts(lines):
+    """Boxes (x1, y1, x2, y2) of the n+ parts that the check puts beyond the LU.b reach."""
+    number = r"(-?[0-9.]+)"
+    pattern = (rf"isolation FAIL vcsel_unit n\+ Activ from \({number}, {number}\) "
+               rf"to \({number}, {number}\) {re.escape(REACH)}$")
+    return [tuple(float(value) for value in match.groups())
+            for match in (re.match(pattern, line) for line in lines) if match]
+
+
 def failures(lines):
     """Device or group -> messages of the check's violation lines."""
     found = {}
@@ -154,6 +165,7 @@ def test_intact_cell_passes(intact, tmp_path):
     assert code == 0
     assert len(lines) == 1 and lines[0].startswith("isolation PASS vcsel_unit")
     assert P_RING in lines[0] and N_RING in lines[0]
+    assert all(ring in lines[0] for ring in W_RINGS)
 
 
 def test_isolated_devices_follow_the_negative_nets(declared):
@@ -214,8 +226,8 @@ def test_device_on_a_negative_net_outside_a_well_fails(intact, declared):
 # ------------------------------------------------------------------
 # Guard ring faults
 # ------------------------------------------------------------------
-@pytest.mark.parametrize("kind, group", [("p", P_RING), ("n", N_RING)])
-def test_missing_guard_ring_fails_its_group(tmp_path, monkeypatch, kind, group):
+@pytest.mark.parametrize("kind, groups", [("p", [P_RING] + W_RINGS), ("n", [N_RING])])
+def test_missing_guard_ring_fails_its_group(tmp_path, monkeypatch, kind, groups):
     drawn = geometry.Drawing.tap_ring
 
     def without(self, inner, ring_kind, width=0.6):
@@ -227,7 +239,7 @@ def test_missing_guard_ring_fails_its_group(tmp_path, monkeypatch, kind, group):
     layout, _ = vcsel_unit.layout()
     code, lines = run(layout, tmp_path)
     assert code == 1
-    assert failures(lines) == {group: [f"no closed {kind}+ Activ ring"]}
+    assert failures(lines) == {group: [f"no closed {kind}+ Activ ring"] for group in groups}
 
 
 @pytest.mark.parametrize("kind, member, group, layer, message", [
@@ -287,12 +299,100 @@ def test_nsd_block_across_a_ring(intact, declared, kind, member, group, opens):
         assert group in result.rings
 
 
+def test_well_ring_removed_leaves_m1_beyond_the_reach(intact, tmp_path):
+    # without its p+ ring, the n+ of M1 and its switches has no tie in W1, and
+    # the nearest one outside lies beyond the isolbox ring
+    code, lines = run(cut_top(intact, ACTIV, ring_outline(intact, "M1", "p")), tmp_path)
+    assert code == 1
+    assert failures(lines) == {W_RINGS[0]: ["no closed p+ Activ ring"]}
+    m1 = isolation.gates(intact, intact.cell("vcsel_unit"), vcsel_unit.block_cell("M1")).bbox()
+    assert any(x1 <= m1.left * intact.dbu < x2 for x1, _, x2, _ in far_parts(lines))
+
+
 def test_missing_block_cell_is_named(intact, tmp_path):
     copy = intact.dup()
     copy.rename_cell(copy.cell("vcsel_unit_M4").cell_index(), "renamed_M4")
     code, lines = run(copy, tmp_path)
     assert code == 1
     assert failures(lines)["M4"] == ["no gates of vcsel_unit_M4 in vcsel_unit"]
+
+
+# ------------------------------------------------------------------
+# n+ Activ to its nearest p+ tie (LU.b), on drawn boxes
+# ------------------------------------------------------------------
+def drawn(ties=(), nplus=(), nwell=(), pplus_in_nwell=()):
+    """Far n+ parts of a cell of boxes in um: p+ ties, n+ Activ and NWell."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("boxes")
+
+    def put(layer, box):
+        cell.shapes(layout.layer(*layer)).insert(db.Box(*(round(v * 1000) for v in box)))
+
+    for box in list(ties) + list(pplus_in_nwell):
+        put(ACTIV, box)
+        put(PSD, box)
+    for box in nplus:
+        put(ACTIV, box)
+    for box in list(nwell):
+        put(NWELL, box)
+    violations = []
+    isolation.check_nplus_reach(isolation.Shapes(layout, cell), violations)
+    return far_parts(f"isolation FAIL vcsel_unit {line}" for line in violations)
+
+
+TIE = (0.0, 0.0, 1.0, 1.0)
+
+
+@pytest.mark.parametrize("gap, passes", [(19.95, True), (20.05, False)])
+def test_nplus_beside_a_tie_at_the_reach(gap, passes):
+    # the far edge of the n+ box lies gap um from the tie
+    far = drawn([TIE], [(gap, 0.0, 1.0 + gap, 1.0)])
+    assert (far == []) == passes
+
+
+@pytest.mark.parametrize("gap, passes", [(19.97, True), (20.03, False)])
+def test_nplus_diagonal_to_a_tie_at_the_reach(gap, passes):
+    # the far corner of the n+ box lies gap um from the tie's corner, at 45 degrees
+    step = round(gap / math.sqrt(2), 3)
+    far = drawn([TIE], [(step, step, 1.0 + step, 1.0 + step)])
+    assert (far == []) == passes
+
+
+def test_only_the_part_beyond_the_reach_is_reported():
+    # a bar whose near end touches the reach, as a wide device's diffusion does
+    assert drawn([TIE], [(2.0, 0.0, 40.0, 1.0)]) == [(21.0, 0.0, 40.0, 1.0)]
+
+
+@pytest.mark.parametrize("near_first", [True, False])
+def test_the_nearest_of_two_ties_counts(near_first):
+    near, far_tie = (0.0, 0.0, 1.0, 1.0), (61.0, 0.0, 62.0, 1.0)
+    ties = [near, far_tie] if near_first else [far_tie, near]
+    assert drawn(ties, [(11.0, 0.0, 12.0, 1.0)]) == []
+    assert drawn(ties, [(49.0, 0.0, 50.0, 1.0)]) == []
+    assert drawn(ties, [(31.0, 0.0, 32.0, 1.0)]) == [(31.0, 0.0, 32.0, 1.0)]
+
+
+def test_a_tie_ring_reaches_only_from_its_sides():
+    outer = db.Region(db.Box(0, 0, 100000, 100000)) - db.Region(db.Box(1000, 1000, 99000, 99000))
+    sides = [(b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000)
+             for b in (p.bbox() for p in outer.decompose_trapezoids_to_region().each())]
+    assert drawn(sides, [(49.0, 49.0, 51.0, 51.0)]) == [(49.0, 49.0, 51.0, 51.0)]
+    assert drawn(sides, [(20.0, 49.0, 21.0, 51.0)]) == []
+
+
+def test_nplus_inside_nwell_is_not_judged():
+    assert drawn([TIE], [(40.0, 0.0, 42.0, 1.0)], nwell=[(39.0, -1.0, 43.0, 2.0)]) == []
+
+
+def test_pplus_inside_nwell_is_no_tie():
+    pplus = (10.0, 0.0, 11.0, 1.0)
+    far = drawn([], [(30.0, 0.0, 31.0, 1.0)], nwell=[(9.0, -1.0, 12.0, 2.0)], pplus_in_nwell=[pplus])
+    assert far == [(30.0, 0.0, 31.0, 1.0)]
+
+
+def test_nplus_with_no_tie_at_all_fails():
+    assert drawn([], [(0.0, 0.0, 1.0, 1.0)]) == [(0.0, 0.0, 1.0, 1.0)]
 
 
 # ------------------------------------------------------------------

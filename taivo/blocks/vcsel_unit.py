@@ -50,6 +50,9 @@ SUBSTRATE = "VSS"
 GUARD_RINGS = [
     ("p", "VSS",  ("M2", "M6")),
     ("n", "VDDB", ("M5",)),
+    ("p", "W1",   ("M1", "MB1A", "MB1B")),
+    ("p", "W3",   ("M3", "MB3A", "MB3B")),
+    ("p", "W4",   ("M4", "MB4A", "MB4B")),
 ]
 
 
@@ -95,6 +98,11 @@ GROUP_GAP  = 3.0    # between wells and rings
 ISO_MARGIN = 1.5    # block to the inner edge of an isolbox ring
 RING_GAP   = 1.0    # block to a guard ring
 RING_WIDTH = rings.WIDTH
+WELL_TIE   = 0.45   # width of the p+ ring of an isolated well, inside ISO_MARGIN
+TIE_INSET  = 0.6    # that ring to the inner edge of the isolbox ring, so that the nBuLay,
+                    # 0.65 um beyond that edge, encloses it by 1.25 um (nmosi.b: 1.24 um)
+TAP_ROOM   = 2.0    # free width right of the last switch, which keeps each well at the
+                    # size that the driver's figures with the isolbox junctions hold for
 SLOT_SPACE = 0.45   # between straps on one device
 
 # the current-carrying nets on TopMetal1 next to the row, LDN first to keep its straps short
@@ -110,10 +118,10 @@ STRAP_STACKS = [("Metal3",), ("Metal3", "Metal4"), ("Metal3", "Metal4", "Metal5"
 DRIVE_MA = 30.0     # unit current in the drive phase
 BOOST_MA = 51.0     # peak Cb current of the one fired cell at code 4 (i_cb_peak_ma_4)
 
-# Cb carries more than a tenth of its peak current for 150 ps at codes 4 and 8
-# and 237 ps at code 16 in unit_pulse on the extracted cells at tt (signoff sim
-# signoff/vcsel_driver.toml unit_pulse --corner tt); 250 ps at the full peak
-# covers them.
+# Cb carries more than a tenth of its peak current for 155 ps at codes 4 and 8
+# and 239 ps at code 16 in unit_pulse on the extracted cells at tt (signoff sim
+# signoff/vcsel_driver.toml unit_pulse --corner tt, the slope of V(A) - V(B) in
+# its 5 ps waveforms); 250 ps at the full peak covers them.
 BOOST_TIME = 250e-12    # s of every pulse period
 
 # phases in which each device and each TopMetal1 net carries current
@@ -328,13 +336,11 @@ def layout_with_wiring(sizing=None, limits=LIMITS):
             placed = put(name, cursor, origin_y + ISO_MARGIN)
             cursor = placed.x2 + 1.5
             top = max(top, placed.y2)
-        tap = pdk.ptap1(ly, 2.0, 2.0)
-        draw.place(tap, cursor, origin_y + ISO_MARGIN)
-        tap_pin = Box(cursor + 0.15, origin_y + ISO_MARGIN + 0.15, cursor + 1.85, origin_y + ISO_MARGIN + 1.85)
-        draw.via("Metal1", "Metal2", tap_pin)
-        router.add(Pin(well, tap_pin, "Metal2", 1, 0.6))
-        cursor += 2.0
-        inner = Box(origin_x, origin_y, cursor + ISO_MARGIN, top + ISO_MARGIN)
+        # a p+ ring to the well inside the isolbox ring, so that no part of the
+        # n+ diffusion lies more than 20 um from a well tie (LU.b)
+        inner = Box(origin_x, origin_y, cursor + TAP_ROOM + ISO_MARGIN, top + ISO_MARGIN)
+        tie = rings.ptap_ring(draw, inner.grown(-(TIE_INSET + WELL_TIE)), well, WELL_TIE)
+        router.add(Pin(well, tie.pin, "Metal2", 1, 0.6))
         isolation = rings.isolbox_ring(draw, inner, WELL_RING)
         router.add(Pin(WELL_RING, isolation.pin, "Metal2", 1, 0.6))
         x = isolation.outer.x2 + GROUP_GAP

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import argparse
 import importlib
+import math
 import os
 import sys
 from dataclasses import dataclass
@@ -18,6 +19,8 @@ BLOCK_LAYERS = {"nSD:block": (7, 21), "nBuLay:block": (32, 21)}
 
 RING_OVERLAP = 0.62   # NWell over nBuLay around an isolated well (nmosi.d)
 TIE_REACH    = 6.0    # tie Activ beyond its nearest contact (LU.d, LU.d1)
+NPLUS_REACH  = 20.0   # any part of n+ Activ outside NWell to a p+ tie (LU.b)
+REACH_SIDES  = 64     # corners of the polygon inscribed in the reach circle
 
 # The isolbox PCell (wellwidth 1.05u) draws its nBuLay 0.4 um inside the outer
 # edge of its NWell ring, and its model's l and w are that outer edge.
@@ -281,6 +284,31 @@ def check_ring(shapes, found, kind, net, members, violations):
     return True
 
 
+def reach(shapes, region, distance):
+    """All points within distance um of region. The circle is the polygon of
+    REACH_SIDES corners inscribed in it, so a point up to 0.13% short of the
+    distance (and one dbu) may fall outside, and none beyond it falls inside."""
+    radius = shapes.dbu(distance)
+    # each corner rounded towards the centre, so that none lies outside the circle
+    circle = db.Polygon([db.Point(math.trunc(radius * math.cos(2 * math.pi * k / REACH_SIDES)),
+                                  math.trunc(radius * math.sin(2 * math.pi * k / REACH_SIDES)))
+                         for k in range(REACH_SIDES)])
+    return region.minkowski_sum(circle).merged() + region
+
+
+def check_nplus_reach(shapes, violations):
+    """Every part of n+ Activ outside NWell within NPLUS_REACH of a p+ tie (LU.b).
+    A tie in an isolated p-well counts, as it does for that well's devices."""
+    activ, psd = shapes["Activ"], shapes["pSD"]
+    nplus = ((activ - psd - shapes["nSD:block"]) + (activ & shapes["nSD"])).merged()
+    far = (nplus - shapes["NWell"]) - reach(shapes, tie_activ(shapes, "p"), NPLUS_REACH)
+    for polygon in far.each():
+        box = polygon.bbox()
+        violations.append(f"n+ Activ from ({shapes.um(box.left):.2f}, {shapes.um(box.bottom):.2f}) "
+                          f"to ({shapes.um(box.right):.2f}, {shapes.um(box.top):.2f}) more than "
+                          f"{NPLUS_REACH} um from a p+ tie (LU.b)")
+
+
 # ------------------------------------------------------------------
 # Check
 # ------------------------------------------------------------------
@@ -296,6 +324,7 @@ def check(layout, top, decl):
             violations.append(f"{name}: no gates of {decl.block_cell(name)} in {decl.cell}")
     missing = {name for name, region in found.items() if region.is_empty()}
     wells = check_wells(shapes, found, decl, violations)
+    check_nplus_reach(shapes, violations)
 
     rings = []
     for kind, net, members in decl.guard_rings:
