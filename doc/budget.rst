@@ -98,9 +98,8 @@ beside them. The pulse bench with 20 pulses at tt (``make train-20``) took
 (``make crossings``, three at a time) took 625 s. Unit_pulse on the extracted
 unit cells took 175 s to 216 s a corner, with up to seven other runs beside it
 (``signoff sim signoff/vcsel_driver.toml unit_pulse --corner CORNER``). The
-layout check of vcsel_unit (``python3 -m
-taivo.checks.isolation build/gds/vcsel_unit.gds --block vcsel_unit``) takes
-under a second.
+layout check of vcsel_unit (``python3 -m taivo.checks.isolation
+build/gds/vcsel_unit.gds --block vcsel_unit``) takes under a second.
 
 2. Size of the extracted netlist
 --------------------------------

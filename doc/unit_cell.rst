@@ -133,10 +133,10 @@ part of the n+ diffusion within 20 um of a p+ tie (LU.b of the SG13G2 Layout
 Rules): M1 and M3 are 29.7 um long, so a single tap at one end would leave
 their far ends beyond it. The ring lies 0.6 um inside the isolbox ring, where
 the nBuLay encloses it by 1.25 um (nmosi.b asks 1.24 um). Each well keeps 5 um
-between its last switch and the isolbox ring. M2 and M6 share a p+ ring to VSS, and M5
-sits in an NWell with an n+ ring to VDDB. The guard-ring primitives draw the
-rings. Cb is a single cmim. Its bottom plate is brought out through a Metal5
-tab along its top edge to a TopMetal1 bar, and its top plate rises on a
+between its last switch and the isolbox ring. M2 and M6 share a p+ ring to
+VSS, and M5 sits in an NWell with an n+ ring to VDDB. The guard-ring primitives
+draw the rings. Cb is a single cmim. Its bottom plate is brought out through a
+Metal5 tab along its top edge to a TopMetal1 bar, and its top plate rises on a
 TopMetal1 lead.
 
 The nets that carry the drive or boost current (LDN, B, A, VSS and NS) run on

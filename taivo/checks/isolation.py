@@ -250,13 +250,17 @@ def ring_name(kind, net, members):
     return f"{kind}+ ring {net} around {' '.join(members)}"
 
 
+def nplus_activ(shapes):
+    """Activ that is n+: outside pSD and nSD:block, or under nSD."""
+    activ = shapes["Activ"]
+    return ((activ - shapes["pSD"] - shapes["nSD:block"]) + (activ & shapes["nSD"])).merged()
+
+
 def tie_activ(shapes, kind):
     """Substrate ties (p+) outside NWell or NWell ties (n+) inside it."""
-    activ, psd = shapes["Activ"], shapes["pSD"]
     if kind == "p":
-        return (activ & psd) - shapes["NWell"]
-    nplus = (activ - psd - shapes["nSD:block"]) + (activ & shapes["nSD"])
-    return nplus.merged() & shapes["NWell"]
+        return (shapes["Activ"] & shapes["pSD"]) - shapes["NWell"]
+    return nplus_activ(shapes) & shapes["NWell"]
 
 
 def check_ring(shapes, found, kind, net, members, violations):
@@ -293,15 +297,13 @@ def reach(shapes, region, distance):
     circle = db.Polygon([db.Point(math.trunc(radius * math.cos(2 * math.pi * k / REACH_SIDES)),
                                   math.trunc(radius * math.sin(2 * math.pi * k / REACH_SIDES)))
                          for k in range(REACH_SIDES)])
-    return region.minkowski_sum(circle).merged() + region
+    return region.minkowski_sum(circle).merged()
 
 
 def check_nplus_reach(shapes, violations):
     """Every part of n+ Activ outside NWell within NPLUS_REACH of a p+ tie (LU.b).
     A tie in an isolated p-well counts, as it does for that well's devices."""
-    activ, psd = shapes["Activ"], shapes["pSD"]
-    nplus = ((activ - psd - shapes["nSD:block"]) + (activ & shapes["nSD"])).merged()
-    far = (nplus - shapes["NWell"]) - reach(shapes, tie_activ(shapes, "p"), NPLUS_REACH)
+    far = (nplus_activ(shapes) - shapes["NWell"]) - reach(shapes, tie_activ(shapes, "p"), NPLUS_REACH)
     for polygon in far.each():
         box = polygon.bbox()
         violations.append(f"n+ Activ from ({shapes.um(box.left):.2f}, {shapes.um(box.bottom):.2f}) "
