@@ -8,10 +8,10 @@ CI must finish within 60 minutes on a machine with two cores, and its plan is
 45 minutes. The following table gives the stages of one CI run with their
 count of simulations and their measured times. The run is ``taskset -c 0,1
 bash .ci/run`` with CI=true and an empty HOME in a fresh clone of main at
-commit ffbffa4, with shared/ beside it, pinned to two cores of this project's
-machine (AMD EPYC, eight cores under KVM), while CI runs of the same and the
-next commit used the other six cores. It exited 0 in 2824 s (47.1 minutes),
-inside the limit and over the plan.
+commit ed176d7, with shared/ beside it, pinned to two cores of this project's
+machine (AMD EPYC, eight cores under KVM), while the other six cores were
+mostly idle, with one test run and file reads of the same change. It exited 0
+in 2603 s (43.4 minutes), inside the limit and 1.6 minutes inside the plan.
 
 .. list-table::
    :header-rows: 1
@@ -22,45 +22,42 @@ inside the limit and over the plan.
      - Time
      - Source
    * - Tests (``python -m pytest -q``)
-     - 834 tests and 2 expected failures, among them one dnl run without
+     - 870 tests and 2 expected failures, among them one dnl run without
        mismatch, the driver's operating point without rshunt at three
        codes, the gate-line settling run of the driver at tt (one operating
        point and a 1.2 ns transient) and the ngspice checks of the benches
-     - 191 s
+     - 152 s
      - pytest's closing line
    * - Sign-off of the primitives
      - seven demo cells, DRC, LVS, extraction, mirror and cmim benches
-     - 26 s, 9 s, 10 s, 33 s
+     - 13 s, 5 s, 6 s, 18 s
      - signoff's log (DRC, LVS, extraction, spec)
    * - DRC, LVS and extraction of vcsel_unit
      - one cell
-     - 384 s, 368 s, 368 s
-     - signoff's log; they run beside the spec stage and beside each other
+     - 277 s, 3 s, 2 s
+     - signoff's log; the DRC runs beside the spec stage
    * - Spec stage of vcsel_driver
      - pulse at three corners (one ngspice run of four trains each, with the
        VDDB split's probes in the code-16 train), stress at three corners
        (five runs each), leakage at three corners (one edge run of three
        codes and up to three forced runs each), dnl with 40 mismatch samples
        at tt
-     - 2148 s
+     - 1878 s
      - signoff's log
    * - Faults stage of vcsel_driver
      - clamp_removed (the stress bench at three corners on a copy without
-       the clamp), guard_ring_missing and isolation_missing (one layout
-       build and check each)
-     - 417 s
+       the clamp), guard_ring_missing, isolation_missing and
+       well_tie_ring_missing (one layout build and check each)
+     - 527 s
      - signoff's log
    * - Whole run
      -
-     - 2824 s
+     - 2603 s
      - ``/usr/bin/time``
 
 The DRC shares the two cores with the spec stage's ngspice runs, and the whole
 run is about the sum of the tests and of the spec and faults stages. The
-driver's schematic holds 1170 hv devices. The same commit took 1577 s on the
-other six cores, and the next commit 1024 s there. Commit 2233401 had taken
-3155 s on two cores, with 346 s to 358 s for a pulse corner and 642 s for the
-faults stage.
+driver's schematic holds 1170 hv devices.
 
 The following table gives the single runs of the benches on the driver's
 schematic in the two-core CI run above, two at a time on its two cores, read
@@ -74,22 +71,22 @@ from the times of the files in each run folder.
      - Time
      - Command
    * - Pulse bench, one corner (four trains of 24.5 ns)
-     - 385 s to 410 s
+     - 249 s to 311 s
      - ``signoff sim signoff/vcsel_driver.toml pulse --corner CORNER
        --schematic``
    * - Stress bench, one corner (five cases)
-     - 170 s to 222 s
+     - 152 s to 166 s
      - ``signoff sim signoff/vcsel_driver.toml stress --corner CORNER
        --schematic``
    * - Stress bench without the clamp, one corner (faults stage)
-     - 147 s to 273 s
+     - 173 s to 349 s
      - the fault clamp_removed of ``signoff run signoff/vcsel_driver.toml``
    * - Leakage bench, one corner
-     - 129 s to 204 s
+     - 87 s to 139 s
      - ``signoff sim signoff/vcsel_driver.toml leakage --corner CORNER
        --schematic``
    * - Dnl bench, one mismatch sample at tt
-     - 26 s to 68 s
+     - 30 s to 84 s
      - ``signoff sim signoff/vcsel_driver.toml dnl --corner tt --schematic``
 
 Two runs outside CI were made on this machine while other simulations ran
