@@ -334,7 +334,7 @@ def drawn(ties=(), nplus=(), nwell=(), pplus_in_nwell=()):
         put(PSD, box)
     for box in nplus:
         put(ACTIV, box)
-    for box in list(nwell):
+    for box in nwell:
         put(NWELL, box)
     violations = []
     isolation.check_nplus_reach(isolation.Shapes(layout, cell), violations)
@@ -374,9 +374,9 @@ def test_the_nearest_of_two_ties_counts(near_first):
 
 
 def test_a_tie_ring_reaches_only_from_its_sides():
-    outer = db.Region(db.Box(0, 0, 100000, 100000)) - db.Region(db.Box(1000, 1000, 99000, 99000))
-    sides = [(b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000)
-             for b in (p.bbox() for p in outer.decompose_trapezoids_to_region().each())]
+    # a closed ring 1 um wide around a hole of 98 um
+    sides = [(0.0, 0.0, 100.0, 1.0), (0.0, 99.0, 100.0, 100.0),
+             (0.0, 1.0, 1.0, 99.0), (99.0, 1.0, 100.0, 99.0)]
     assert drawn(sides, [(49.0, 49.0, 51.0, 51.0)]) == [(49.0, 49.0, 51.0, 51.0)]
     assert drawn(sides, [(20.0, 49.0, 21.0, 51.0)]) == []
 
